@@ -1,0 +1,31 @@
+# EFMIR build targets
+
+PYTHON ?= python3
+CELLS := efmir_latch_x1 efmir_nandsr_x1
+
+.PHONY: install cells views storage signoff test check clean
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+cells:
+	efmir build --all
+	efmir storage --all
+
+# Copy the LEF that the build just wrote over the committed views
+views:
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+storage:
+	efmir storage --all
+
+signoff:
+	signoff run signoff/efmir.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+check: test cells signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,226 @@
+# Cross-coupled pair with matched output inverters, shared by latch_x1 and nandsr_x1
+#
+# Both cells are the same mirror-symmetric 10-site floorplan. Seven gate
+# columns c1 to c7, with c4 (the equaliser) only in the latch:
+#
+#   n row   out  | VGND | lower | mid | cross | node ‖ node | cross | mid | lower | VGND | out
+#   p row   out  | VPWR ‖ node | lower | VPWR | cross | node [c4] node | cross | VPWR | lower | node ‖ VPWR | out
+#
+# The storage nodes run from the n row to the p row on met1 at xl and xr.
+# Three li1 lines cross the middle of the cell: the left node at y_left,
+# the lower-column line at y_lower (EN in the latch) and the right node at
+# y_right. EN runs between the two storage nodes so that both couple to it
+# alike. The left node's inner p contact reaches its line through a jog at
+# y_jog and x_jog, left of the gate columns, and the right node carries the
+# mirror image of that jog so that the two nodes keep equal wiring. The lines are 0.34 um apart, so the poly pads of neighbouring
+# columns on neighbouring lines need columns 0.48 um apart. Keep y_right low
+# enough that the c7 poly contact clears the output pfet by 0.235 um
+# (licon.9 with psdm.5a).
+
+namespace eval cross {
+    variable width_sites 10
+    variable centre 2.40
+
+    # column and contact centres of the left half, mirrored about centre
+    variable x_out_contact 0.26
+    variable c1 0.475
+    variable x_rail_p 0.69
+    variable x_rail_n 0.95
+    variable x_node_p 1.21
+    variable c2 1.425
+    variable x_mid 1.665
+    variable c3 1.905
+    variable xl 2.12
+    variable pad_c1 0.68
+
+    # li1 lines and their met1 tracks
+    variable y_left 1.27
+    variable y_lower 1.61
+    variable y_right 1.95
+    variable y_jog 2.0
+    variable x_jog 0.80
+}
+
+proc cross::mirror {x} {
+    return [expr {2 * $cross::centre - $x}]
+}
+
+# sizes: dict from efmir::read_sizes
+# names: dict with keys out_n, out_p, lower_n, lower_p, cross_n, cross_p, equaliser
+#        (the size-table entries), pins out_left, out_right, lower_left,
+#        lower_right (lower_right equal to lower_left joins them into one pin),
+#        and ports, the schematic's port order
+proc cross::draw {sizes names} {
+    variable centre
+    variable x_out_contact
+    variable c1
+    variable x_rail_p
+    variable x_rail_n
+    variable x_node_p
+    variable c2
+    variable x_mid
+    variable c3
+    variable xl
+    variable pad_c1
+    variable y_lower
+    variable y_left
+    variable y_right
+    variable y_jog
+    variable x_jog
+
+    set w_out_n [efmir::size $sizes [dict get $names out_n] w]
+    set l_out_n [efmir::size $sizes [dict get $names out_n] l]
+    set w_out_p [efmir::size $sizes [dict get $names out_p] w]
+    set l_out_p [efmir::size $sizes [dict get $names out_p] l]
+    set w_lower_n [efmir::size $sizes [dict get $names lower_n] w]
+    set l_lower_n [efmir::size $sizes [dict get $names lower_n] l]
+    set w_lower_p [efmir::size $sizes [dict get $names lower_p] w]
+    set l_lower_p [efmir::size $sizes [dict get $names lower_p] l]
+    set w_cross_n [efmir::size $sizes [dict get $names cross_n] w]
+    set l_cross_n [efmir::size $sizes [dict get $names cross_n] l]
+    set w_cross_p [efmir::size $sizes [dict get $names cross_p] w]
+    set l_cross_p [efmir::size $sizes [dict get $names cross_p] l]
+    set equaliser [dict exists $names equaliser]
+
+    foreach l [list $l_out_n $l_out_p $l_lower_n $l_lower_p $l_cross_n $l_cross_p] {
+        if {$l != 0.15} {
+            error "this floorplan is drawn for L = 0.15 um only, not $l"
+        }
+    }
+
+    set c5 [mirror $c3]
+    set c6 [mirror $c2]
+    set c7 [mirror $c1]
+    set xr [mirror $xl]
+
+    # n row
+    efmir::strip n [list \
+        [list c $x_out_contact] [list g $c1 $w_out_n 0.15] [list c $x_rail_n] \
+        [list g $c2 $w_lower_n 0.15] [list c $x_mid] [list g $c3 $w_cross_n 0.15] [list c $xl]]
+    efmir::strip n [list \
+        [list c $xr] [list g $c5 $w_cross_n 0.15] [list c [mirror $x_mid]] \
+        [list g $c6 $w_lower_n 0.15] [list c [mirror $x_rail_n]] [list g $c7 $w_out_n 0.15] \
+        [list c [mirror $x_out_contact]]]
+
+    # p row
+    efmir::strip p [list [list c $x_out_contact] [list g $c1 $w_out_p 0.15] [list c $x_rail_p]]
+    efmir::strip p [list [list c [mirror $x_rail_p]] [list g $c7 $w_out_p 0.15] [list c [mirror $x_out_contact]]]
+    set inner [list \
+        [list c $x_node_p] [list g $c2 $w_lower_p 0.15] [list c $x_mid] [list g $c3 $w_cross_p 0.15] [list c $xl]]
+    set inner_right [list \
+        [list c $xr] [list g $c5 $w_cross_p 0.15] [list c [mirror $x_mid]] \
+        [list g $c6 $w_lower_p 0.15] [list c [mirror $x_node_p]]]
+    if {$equaliser} {
+        set w_eq [efmir::size $sizes [dict get $names equaliser] w]
+        set l_eq [efmir::size $sizes [dict get $names equaliser] l]
+        if {$l_eq != 0.15} {
+            error "this floorplan is drawn for L = 0.15 um only, not $l_eq"
+        }
+        efmir::strip p [concat $inner [list [list g $centre $w_eq 0.15]] $inner_right]
+    } else {
+        efmir::strip p $inner
+        efmir::strip p $inner_right
+    }
+
+    # extents of the contact li1
+    set n_w [expr {max($w_out_n, $w_lower_n, $w_cross_n)}]
+    lassign [efmir::contact_li n $n_w] n_li_bottom n_li_top
+    lassign [efmir::contact_li p $w_out_p] out_li_bottom out_li_top
+    set inner_w [expr {max($w_lower_p, $w_cross_p)}]
+    lassign [efmir::contact_li p $inner_w] inner_li_bottom inner_li_top
+
+    # rails
+    foreach x [list $x_rail_n [mirror $x_rail_n]] {
+        efmir::rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $n_li_top
+    }
+    foreach x [list $x_rail_p [mirror $x_rail_p] $x_mid [mirror $x_mid]] {
+        set bottom [expr {$x == $x_rail_p || $x == [mirror $x_rail_p] ? $out_li_bottom : $inner_li_bottom}]
+        efmir::rect locali [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $efmir::row_height
+    }
+
+    # outputs: one li1 strip from the n contact to the p contact
+    foreach x [list $x_out_contact [mirror $x_out_contact]] {
+        efmir::rect locali [expr {$x - 0.085}] $n_li_bottom [expr {$x + 0.085}] $out_li_top
+    }
+
+    # gate columns through the middle of the cell
+    foreach x [list $c1 $c2 $c3 $c5 $c6 $c7] {
+        efmir::rect poly [expr {$x - 0.075}] [expr {$efmir::ndiff_bottom + 0.1}] [expr {$x + 0.075}] [expr {$efmir::pdiff_top - 0.1}]
+    }
+    if {$equaliser} {
+        efmir::rect poly [expr {$centre - 0.075}] [expr {$y_lower - 0.165}] [expr {$centre + 0.075}] [expr {$efmir::pdiff_top - 0.1}]
+    }
+
+    # c1 and c7 are contacted beside their columns, clear of the output strips
+    efmir::rect poly [expr {$c1 - 0.075}] [expr {$y_left - 0.075}] $pad_c1 [expr {$y_left + 0.075}]
+    efmir::rect poly [mirror $pad_c1] [expr {$y_right - 0.075}] [expr {$c7 + 0.075}] [expr {$y_right + 0.075}]
+
+    # li1 lines
+    set lower_right [expr {[dict get $names lower_left] eq [dict get $names lower_right]}]
+    if {$lower_right} {
+        efmir::rect locali [expr {$c2 - 0.165}] [expr {$y_lower - 0.085}] [expr {$c6 + 0.165}] [expr {$y_lower + 0.085}]
+    }
+    efmir::rect locali [expr {$pad_c1 - 0.165}] [expr {$y_left - 0.085}] [expr {$c5 + 0.165}] [expr {$y_left + 0.085}]
+    efmir::rect locali [expr {$c3 - 0.165}] [expr {$y_right - 0.085}] [expr {[mirror $pad_c1] + 0.165}] [expr {$y_right + 0.085}]
+
+    # inner node contacts of the p row down to their lines
+    efmir::rect locali [expr {$x_node_p - 0.085}] [expr {$y_jog - 0.085}] [expr {$x_node_p + 0.085}] $inner_li_top
+    efmir::rect locali [expr {$x_jog - 0.085}] [expr {$y_jog - 0.085}] [expr {$x_node_p + 0.085}] [expr {$y_jog + 0.085}]
+    efmir::rect locali [expr {$x_jog - 0.085}] [expr {$y_left - 0.085}] [expr {$x_jog + 0.085}] [expr {$y_jog + 0.085}]
+    efmir::rect locali [expr {[mirror $x_node_p] - 0.085}] [expr {$y_jog - 0.085}] [expr {[mirror $x_node_p] + 0.085}] $inner_li_top
+    efmir::rect locali [expr {[mirror $x_node_p] - 0.085}] [expr {$y_jog - 0.085}] [expr {[mirror $x_jog] + 0.085}] [expr {$y_jog + 0.085}]
+    efmir::rect locali [expr {[mirror $x_jog] - 0.085}] [expr {$y_left - 0.085}] [expr {[mirror $x_jog] + 0.085}] [expr {$y_jog + 0.085}]
+
+    # storage nodes on met1 from the n row to the p row
+    set node_w_p $w_cross_p
+    if {$equaliser} {
+        set node_w_p [expr {min($w_cross_p, $w_eq)}]
+    }
+    set n_via [expr {$efmir::ndiff_bottom + $w_cross_n / 2.0}]
+    set p_via [expr {$efmir::pdiff_top - $node_w_p / 2.0}]
+    foreach {x y} [list $xl $y_left $xr $y_right] {
+        efmir::rect metal1 [expr {$x - 0.115}] [expr {$n_via - 0.145}] [expr {$x + 0.115}] [expr {$p_via + 0.145}]
+        foreach yv [list $n_via $y $p_via] {
+            efmir::rect mcon [expr {$x - 0.085}] [expr {$yv - 0.085}] [expr {$x + 0.085}] [expr {$yv + 0.085}]
+        }
+        efmir::rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # poly contacts last
+    efmir::poly_contact $pad_c1 $y_left
+    efmir::poly_contact $c2 $y_lower
+    efmir::poly_contact $c3 $y_right
+    efmir::poly_contact $c5 $y_left
+    efmir::poly_contact $c6 $y_lower
+    efmir::poly_contact [mirror $pad_c1] $y_right
+    if {$equaliser} {
+        efmir::poly_contact $centre $y_lower
+    }
+
+    # pins, numbered in the schematic's port order
+    set order [dict get $names ports]
+    set top [expr {$out_li_top - 0.1}]
+    set bottom [expr {$n_li_bottom + 0.1}]
+    foreach {key x} [list out_left $x_out_contact out_right [mirror $x_out_contact]] {
+        set net [dict get $names $key]
+        efmir::pin $net locali [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top [port_index $order $net] output
+    }
+    if {$lower_right} {
+        set net [dict get $names lower_left]
+        efmir::pin $net locali [expr {$c2 - 0.165}] [expr {$y_lower - 0.085}] [expr {$c6 + 0.165}] [expr {$y_lower + 0.085}] [port_index $order $net] input
+    } else {
+        foreach {key x} [list lower_left $c2 lower_right $c6] {
+            set net [dict get $names $key]
+            efmir::pin $net locali [expr {$x - 0.165}] [expr {$y_lower - 0.085}] [expr {$x + 0.165}] [expr {$y_lower + 0.085}] [port_index $order $net] input
+        }
+    }
+    efmir::rail_pins [port_index $order VPWR] [port_index $order VGND]
+}
+
+proc cross::port_index {order net} {
+    set index [lsearch -exact $order $net]
+    if {$index < 0} {
+        error "port $net is not in the port order '$order'"
+    }
+    return [expr {$index + 1}]
+}

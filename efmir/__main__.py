@@ -1,0 +1,3 @@
+from efmir.cli import main
+
+main(prog_name="efmir")

@@ -1,0 +1,75 @@
+"""The efmir command."""
+
+from pathlib import Path
+
+import click
+
+from efmir import build as builder
+from efmir.cells import CELLS, UnknownCell, lookup
+from efmir.storage_cap import NetlistError, measure_pair, read_netlist
+
+
+def resolve_cells(names, every: bool = False):
+    if every:
+        if names:
+            raise click.UsageError("give cell names or --all, not both")
+        return list(CELLS)
+    if not names:
+        raise click.UsageError("name at least one cell, or give --all")
+    try:
+        return [lookup(name) for name in names]
+    except UnknownCell as error:
+        raise click.BadParameter(str(error), param_hint="CELL") from None
+
+
+@click.group()
+@click.option("--root", type=click.Path(file_okay=False, path_type=Path), envvar="EFMIR_ROOT",
+              help="Project root (default: found from the working folder). Also EFMIR_ROOT.")
+@click.pass_context
+def main(context, root):
+    """EFMIR, PUF bit cells for SKY130."""
+    context.obj = {"root": root}
+
+
+@main.command()
+@click.argument("cells", nargs=-1)
+@click.option("--all", "every", is_flag=True, help="Build every cell of the registry.")
+@click.option("--no-signoff", is_flag=True, help="Stop after the layout.")
+@click.pass_context
+def build(context, cells, every, no_signoff):
+    """Netlist, draw and sign off CELL ..."""
+    chosen = resolve_cells(cells, every)
+    root = builder.project_root(context.obj["root"])
+    status = builder.build(chosen, root, with_signoff=not no_signoff)
+    context.exit(status)
+
+
+@main.command()
+@click.argument("cells", nargs=-1)
+@click.option("--all", "every", is_flag=True, help="Measure every cell of the registry.")
+@click.pass_context
+def storage(context, cells, every):
+    """Storage-node capacitance match of CELL ... on the extracted netlist."""
+    chosen = resolve_cells(cells, every)
+    root = builder.project_root(context.obj["root"])
+    rows, failed = [], False
+    for cell in chosen:
+        path = root / "build" / "extracted" / f"{cell.full_name}.spice"
+        try:
+            circuit = read_netlist(path).circuit(cell.full_name)
+            measurement = measure_pair(circuit, cell.storage_nodes)
+        except NetlistError as error:
+            click.echo(f"{cell.full_name}: {error}", err=True)
+            failed = True
+            continue
+        failed = failed or not measurement.passed
+        rows.append((cell, measurement))
+
+    if rows:
+        click.echo(f"{'cell':<18} {'node':>6} {'C fF':>9} {'node':>6} {'C fF':>9} {'diff fF':>9} {'limit fF':>9}  verdict")
+    for cell, measurement in rows:
+        (first, second), (first_ff, second_ff) = measurement.nodes, measurement.capacitances_ff
+        verdict = "pass" if measurement.passed else "FAIL"
+        click.echo(f"{cell.full_name:<18} {first:>6} {first_ff:>9.5f} {second:>6} {second_ff:>9.5f} "
+                   f"{measurement.difference_ff:>9.5f} {measurement.limit_ff:>9.5f}  {verdict}")
+    context.exit(1 if failed else 0)

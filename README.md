@@ -1,0 +1,36 @@
+# EFMIR
+
+EFMIR (Entropy From MIsmatch Ranking) is a set of SKY130 PUF bit cells and the Python package that builds, signs off and ranks them. The cells are drawn on the sky130_fd_sc_hs row (3.33 um rows, 0.48 um `unit` site, met1 rails and li1 pins), so they abut the hs cells and can be placed and routed with them.
+
+## Cells
+
+Each cell is one xschem schematic, one Magic Tcl layout source and one size table in `cells/CELL/`. The layout source reads the size table, so the two views are written from one table and generated apart, and LVS compares them. The storage nodes of every cell reach the pins only through matched output inverters, so a load on one output does not tip the race.
+
+| cell | function | ports | size |
+|---|---|---|---|
+| efmir_latch_x1 | cross-coupled inverters with PMOS precharge and equaliser and a split NMOS foot. EN low resets (Q = QB = 0), EN rising resolves by mismatch, EN high holds | EN, Q, QB | 10 sites, 4.80 x 3.33 um (15.98 um2) |
+| efmir_nandsr_x1 | two cross-coupled NAND2. S_N = R_N = 0 resets (Q = QN = 0), both rising together resolve by mismatch, otherwise an SR latch | S_N, R_N, Q, QN | 10 sites, 4.80 x 3.33 um (15.98 um2) |
+
+Both cells share one mirror-symmetric floorplan (`cells/cross.tcl`) on the row template (`cells/template.tcl`). Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and takes the evaluation result from the instance parameter `RESPONSE`.
+
+The two storage nodes must see equal wiring capacitance. `efmir storage` sums the extracted capacitors on each storage node and fails when they differ by 0.05 fF or more. The figures of the run behind this README are in `runs/storage.md`.
+
+## Sign-off
+
+The library is judged by `signoff`, a tool installed on the machine that this project needs (`signoff help`). The project configures it in `signoff/efmir.toml`, which includes the locked specification `signoff/efmir.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
+
+## Commands
+
+On a fresh machine, the main job (build every cell and sign off the library) is
+
+    make install && make cells signoff
+
+and the tests (unit tests, `make cells`, then `signoff run` whole) are
+
+    make install && make check
+
+`efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. `make views` copies the LEF just built over the committed `lef/`, which signoff compares with the rebuilt one.
+
+## Tools
+
+The flow uses xschem, Magic, netgen, ngspice, KLayout, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, all installed on the machine image, and Python 3.11 with click and pytest. Every tool that the brief names is installed here, so none is replaced.
