@@ -25,7 +25,12 @@ signoff:
 test:
 	$(PYTHON) -m pytest -q
 
-check: test cells signoff
+check:
+	@for target in test cells signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$target || exit 1; \
+		echo "=== $$target took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

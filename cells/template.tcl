@@ -1,11 +1,9 @@
 # EFMIR row template for sky130_fd_sc_hs rows, and drawing helpers for the cell sources
 
 namespace eval efmir {
-    # hs row, site and met1 grid
+    # hs row and site
     variable row_height 3.33
     variable site 0.48
-    variable met1_pitch 0.37
-    variable met1_offset 0.185
 
     # rails
     variable met1_rail_half 0.245
@@ -24,11 +22,8 @@ namespace eval efmir {
 
     # rule values used by the drawing helpers
     variable contact 0.17
-    variable contact_to_gate 0.055
-    variable diff_enclosure 0.06
     variable diff_end_enclosure 0.04
     variable poly_endcap 0.13
-    variable li_width 0.17
     variable grid 0.05
 
     variable cell ""
@@ -55,11 +50,6 @@ proc efmir::rect {layer x1 y1 x2 y2} {
     }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
-}
-
-proc efmir::erase_rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    erase $layer
 }
 
 # size table
@@ -258,43 +248,13 @@ proc efmir::contact_li {kind w} {
 
 # Poly contact centred on (x, y). The poly pad is upright to keep 0.21 um from
 # the next gate column; the li1 pad lies along the li1 line it joins.
-proc efmir::poly_contact {x y {li_left 0.165} {li_right 0.165}} {
+proc efmir::poly_contact {x y} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect locali [expr {$x - $li_left}] [expr {$y - 0.085}] [expr {$x + $li_right}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# li1 to met1 contact centred on (x, y)
-proc efmir::via_li_m1 {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# met1 track y of index k
-proc efmir::track {k} {
-    return [expr {$efmir::met1_offset + $k * $efmir::met1_pitch}]
-}
-
-# checks and views
-
-proc efmir::drc_errors {} {
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set total 0
-    set report [drc listall why]
-    foreach {why boxes} $report {
-        set count [llength $boxes]
-        incr total $count
-        puts stderr "drc: $why ($count)"
-        foreach b [lrange $boxes 0 2] {
-            puts stderr "   at [lmap v $b {expr {$v * 0.005}}] um"
-        }
-    }
-    return $total
-}
+# views
 
 proc efmir::finish {} {
     variable cell
@@ -307,8 +267,6 @@ proc efmir::finish {} {
     set contacts {}
     select top cell
     file mkdir build/gds build/lef
-    set errors [drc_errors]
-    puts "drc: $errors errors in Magic's rules for $cell"
     gds write build/gds/$cell.gds
     lef write build/lef/$cell.lef
     quit -noprompt

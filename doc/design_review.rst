@@ -34,6 +34,9 @@ runs or corners.
      - The matched output inverters are drawn in efmir_latch_x1 and
        efmir_nandsr_x1. The measurement ``efmir storage`` holds the extracted
        storage-node capacitance difference below 0.05 fF and has unit tests.
+       In the storage run of the first two cells the difference is 0.008 fF
+       (latch_x1) and 0.020 fF (nandsr_x1). EN runs between the two node
+       lines of latch_x1, so both couple to it alike (0.441 and 0.451 fF).
        The bench with one output at the largest Liberty load and the other
        open, at every spec corner, is not written yet and comes with the puf
        bench.
@@ -157,3 +160,77 @@ runs or corners.
      - Not written yet. The unit test with an arc just past the bound at each
        slow corner comes with the sizing issue, and the sign-off arcs at both
        corners with the Liberty characterisation step.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised four more cases,
+found by reasoning and without simulation. Each was worked with the shortest
+run or calculation that shows it. All four held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - S1
+     - rbit_x1 is meant to be decided by noise, yet random mismatch remains.
+       A pair of 0.42 by 0.15 um nfets has about 78 mV of offset sigma, while
+       thermal noise on a 3 fF node is about 1.2 mV rms. Only about 2% of
+       cells lie within two noise sigmas of balance, so almost every cell
+       repeats one value. Bias over 64 different instances still reads near
+       0.5, so every row passes while the silicon gives no random bits.
+     - High
+     - rbit_x1 gets an offset trim with a calibration loop, and a bench with
+       transient noise and mismatch that bounds each instance's own fraction
+       of ones over repeated evaluations. The cell is held back until it
+       passes that bench.
+     - Not built yet. The rule stands in the pending row of efmir_rbit_x1.
+       Calculation: kT/C at 3 fF and 300 K is 1.17 mV rms, and a normal
+       offset of 78 mV sigma lies within 2.34 mV of zero with probability
+       0.024.
+   * - S2
+     - Automatic routing of the race nets sets the array's bits. One
+       YA-to-A net 10 um longer than its twin adds about 2 fF, which at
+       100 uA and 1.62 V is 16 ps of skew, about 1 sigma of a four-stage
+       chain. Separately routed S_N and R_N nets do the same. The puf bench
+       joins cells ideally and block sign-off checks no race skew.
+     - High
+     - The race nets of puf_array32 are routed as a matched macro with no
+       buffering, with the SR release pins driven from one net, and the
+       array's extracted race paths are simulated against the offset and
+       bias limits.
+     - Not built yet. The rule stands in the pending row of puf_array32.
+       Calculation: 2 fF times 0.81 V over 100 uA is 16.2 ps.
+   * - S3
+     - No view gives the evaluation time. Liberty describes only reset, so
+       it has no arc from EN rising to Q, OpenSTA puts no limit on the path
+       to the readout, and cells near balance may be captured unresolved.
+     - High
+     - Measure the worst-corner resolution time with the near-zero offsets
+       included, publish it as the evaluate-to-output delay, constrain the
+       array readout with it, and sample responses at that time in every
+       bench.
+     - Still open and listed under the Liberty row. The resolution run of
+       latch_x1 on its extracted netlist, 64 instances under mismatch, gave
+       a median of 176 ps and a slowest of 254 ps at tt, and a median of
+       317 ps and a slowest of 1,689 ps at ss_n55C_1v62, five times the
+       median.
+   * - S4
+     - The sign-off bench for all eight cells does not fit the CI limit. At
+       28 runs a topology, five latch types at 15 s take 35 core-minutes and
+       two arbiters at 70 s take 65, so 100 core-minutes against 40
+       budgeted. With 25 for Liberty and 20 for the rest, the total is 145 of
+       the 120 that two cores give in an hour, before faults and the mc
+       results that ``compare --ci`` needs.
+     - High
+     - Budget all eight cells and the faults when the puf bench is written.
+       Nominal rows run on one instance, each sample's enrolment run is
+       reused, and ``compare --ci`` reads the sign-off figures instead of
+       running mc again.
+     - Not built yet. The rule stands in the pending row of the puf bench.
+       CI of this commit ran in 46 s on 8 cores without any bench.

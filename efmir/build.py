@@ -11,7 +11,7 @@ from pathlib import Path
 
 import click
 
-from efmir.cells import Cell
+from efmir.cells import CELLS, Cell
 
 SIGNOFF_CONFIG = "signoff/efmir.toml"
 SIGNOFF_CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -157,12 +157,33 @@ def signoff(cells: list[Cell], root: Path, tool: str) -> int:
     return first_failure
 
 
+def out_of_date(cell: Cell, root: Path) -> bool:
+    """True when the cell's netlist, GDS or LEF is missing or older than a source it is made from."""
+    outputs = [root / "build" / "schematic" / f"{cell.full_name}.spice",
+               root / "build" / "gds" / f"{cell.full_name}.gds",
+               root / "build" / "lef" / f"{cell.full_name}.lef"]
+    if not all(output.is_file() for output in outputs):
+        return True
+    sources = [*(root / cell.folder).iterdir(), root / "cells" / "template.tcl", root / "cells" / "cross.tcl"]
+    newest = max(source.stat().st_mtime for source in sources if source.is_file())
+    return min(output.stat().st_mtime for output in outputs) < newest
+
+
 def build(cells: list[Cell], root: Path, with_signoff: bool = True) -> int:
     """Build every cell in turn, then sign them off together. Returns signoff's first non-zero status, or 0."""
     tools = find_tools(["xschem", "magic", *(["signoff"] if with_signoff else [])])
-    for cell in cells:
+    chosen = list(cells)
+
+    # signoff judges every cell of its configuration, so the others must be built too
+    if with_signoff:
+        for cell in CELLS:
+            if cell not in chosen and out_of_date(cell, root):
+                click.echo(f"[{cell.full_name}] also built: {SIGNOFF_CONFIG} names it and its views are missing or out of date")
+                chosen.append(cell)
+
+    for cell in chosen:
         schematic(cell, root, tools["xschem"])
         layout(cell, root, tools["magic"])
     if not with_signoff:
         return 0
-    return signoff(cells, root, tools["signoff"])
+    return signoff(chosen, root, tools["signoff"])

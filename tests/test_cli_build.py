@@ -6,11 +6,13 @@ import textwrap
 import time
 
 import pytest
+from pathlib import Path
 from click.testing import CliRunner
 
 from efmir.cli import main
 
 CELL = "efmir_latch_x1"
+OTHER = "efmir_nandsr_x1"
 
 FAKE_HEAD = f"""#!{sys.executable}
 import json, os, sys
@@ -43,10 +45,19 @@ FAKES = {
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     root = tmp_path / "project"
-    (root / "cells" / CELL).mkdir(parents=True)
+    for name in (CELL, OTHER):
+        (root / "cells" / name).mkdir(parents=True)
+        (root / "cells" / name / f"{name}.sch").write_text("v {xschem version=3.4.5 file_version=1.2}\n")
+        (root / "cells" / name / f"{name}.tcl").write_text("quit -noprompt\n")
     (root / "pyproject.toml").write_text('[project]\nname = "efmir"\n')
-    (root / "cells" / CELL / f"{CELL}.sch").write_text("v {xschem version=3.4.5 file_version=1.2}\n")
-    (root / "cells" / CELL / f"{CELL}.tcl").write_text("quit -noprompt\n")
+
+    # the other cell is already built, after its sources
+    an_hour_ago = time.time() - 3600
+    for source in (root / "cells" / OTHER).iterdir():
+        os.utime(source, (an_hour_ago, an_hour_ago))
+    for folder, ending in (("schematic", "spice"), ("gds", "gds"), ("lef", "lef")):
+        (root / "build" / folder).mkdir(parents=True)
+        (root / "build" / folder / f"{OTHER}.{ending}").write_text(ending)
 
     kit = tmp_path / "pdk" / "sky130A" / "libs.tech"
     for rcfile in ("xschem/xschemrc", "magic/sky130A.magicrc"):
@@ -148,7 +159,6 @@ def test_stale_gds_fails(project, tmp_path, monkeypatch):
     install_fakes(tmp_path / "bin", monkeypatch)
     monkeypatch.setenv("FAKE_MAGIC_WRITES", "lef")
     old = project / "build" / "gds" / f"{CELL}.gds"
-    old.parent.mkdir(parents=True)
     old.write_text("gds")
     an_hour_ago = time.time() - 3600
     os.utime(old, (an_hour_ago, an_hour_ago))
@@ -165,3 +175,22 @@ def test_missing_schematic_fails(project, tmp_path, monkeypatch):
     assert result.exit_code == 1
     assert f"cells/{CELL}/{CELL}.sch is missing" in result.output
     assert calls(project) == []
+
+
+def test_other_cells_out_of_date_are_built_before_signoff(project, tmp_path, monkeypatch):
+    install_fakes(tmp_path / "bin", monkeypatch)
+    (project / "build" / "gds" / f"{OTHER}.gds").unlink()
+    result = CliRunner().invoke(main, ["build", "latch_x1"])
+    assert result.exit_code == 0, result.output
+    assert f"[{OTHER}] also built" in result.output
+    built = [Path(call["argv"][-1]).stem for call in calls(project) if call["tool"] == "magic"]
+    assert built == [CELL, OTHER]
+    assert ["extract", "signoff/efmir.toml", CELL, OTHER] in [call["argv"] for call in calls(project)]
+
+
+def test_other_cell_with_newer_source_is_built(project, tmp_path, monkeypatch):
+    install_fakes(tmp_path / "bin", monkeypatch)
+    (project / "cells" / OTHER / f"{OTHER}.tcl").write_text("quit -noprompt\n")
+    result = CliRunner().invoke(main, ["build", "latch_x1"])
+    assert result.exit_code == 0, result.output
+    assert f"[{OTHER}] also built" in result.output

@@ -29,7 +29,7 @@ and the tests (unit tests, `make cells`, then `signoff run` whole) are
 
     make install && make check
 
-`efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. `make views` copies the LEF just built over the committed `lef/`, which signoff compares with the rebuilt one.
+`efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. signoff judges every cell that `signoff/efmir.toml` names, so any other cell whose views are missing or older than its sources is built first, and the build says so. `make views` copies the LEF just built over the committed `lef/`, which signoff compares with the rebuilt one.
 
 ## Tools
 
