@@ -111,6 +111,8 @@ proc efmir::begin {name sites} {
     load $name -silent
     select top cell
     erase *
+    # Magic writes this box as BOUND (235/4). Its GDS style has no output
+    # layer for prBndry (236/0), so our cells carry none.
     property FIXED_BBOX [lambda_box 0 0 $width $row_height]
     rails
     wells

@@ -61,9 +61,11 @@ runs or corners.
      - The pin is renamed EN. EN low resets, a rising EN evaluates and EN high
        holds the result.
      - The latch_x1 pin is EN, with low reset, rising evaluate and high hold.
-       The sign-off logic check with the reset vectors judged, at tt and the
-       slow corners, comes with the Verilog and Liberty step and has not been
-       run yet.
+       signoff's logic check already drives the extracted cell with its own
+       alternating EN vectors at all four corners. Every reset step agrees
+       with the model. The evaluation steps differ, because the nominal cell
+       resolves to Q = 1 each time while the model's RESPONSE defaults to 0.
+       The vectors that mark evaluation unjudged come with the Liberty step.
    * - R4
      - In the NAND SR arbiter the sequence A=1, B=1, then A=0 hands the
        decision to B. The cell does not hold it until both inputs fall.
