@@ -93,9 +93,17 @@ def stale(path: Path, started: float) -> bool:
     return not path.is_file() or path.stat().st_mtime < started - CLOCK_SLACK
 
 
+def built_views(cell: Cell, root: Path) -> dict[str, Path]:
+    return {
+        "schematic": root / "build" / "schematic" / f"{cell.full_name}.spice",
+        "gds": root / "build" / "gds" / f"{cell.full_name}.gds",
+        "lef": root / "build" / "lef" / f"{cell.full_name}.lef",
+    }
+
+
 def schematic(cell: Cell, root: Path, xschem: str) -> None:
     source = cell.folder / f"{cell.full_name}.sch"
-    netlist = root / "build" / "schematic" / f"{cell.full_name}.spice"
+    netlist = built_views(cell, root)["schematic"]
     if not (root / source).is_file():
         raise BuildError(f"{source} is missing")
 
@@ -119,7 +127,7 @@ def schematic(cell: Cell, root: Path, xschem: str) -> None:
 
 def layout(cell: Cell, root: Path, magic: str) -> None:
     source = cell.folder / f"{cell.full_name}.tcl"
-    outputs = [root / "build" / "gds" / f"{cell.full_name}.gds", root / "build" / "lef" / f"{cell.full_name}.lef"]
+    outputs = [built_views(cell, root)[kind] for kind in ("gds", "lef")]
     if not (root / source).is_file():
         raise BuildError(f"{source} is missing")
     for output in outputs:
@@ -159,9 +167,7 @@ def signoff(cells: list[Cell], root: Path, tool: str) -> int:
 
 def out_of_date(cell: Cell, root: Path) -> bool:
     """True when the cell's netlist, GDS or LEF is missing or older than a source it is made from."""
-    outputs = [root / "build" / "schematic" / f"{cell.full_name}.spice",
-               root / "build" / "gds" / f"{cell.full_name}.gds",
-               root / "build" / "lef" / f"{cell.full_name}.lef"]
+    outputs = list(built_views(cell, root).values())
     if not all(output.is_file() for output in outputs):
         return True
     sources = [*(root / cell.folder).iterdir(), root / "cells" / "template.tcl", root / "cells" / "cross.tcl"]

@@ -17,7 +17,13 @@ def test_first_output_to_cross_counts_in_either_order():
 
 
 def test_instance_with_no_crossing_is_unresolved():
-    assert resolution.parse("t_en = 2e-09\nt_q0 failed\n", 1) == [None]
+    log = "t_en = 2e-09\n .meas tran t_q0 when v(q0)=0.9 rise=1 failed!\n .meas tran t_qb0 when v(qb0)=0.9 rise=1 failed!\n"
+    assert resolution.parse(log, 1) == [None]
+
+
+def test_measure_missing_from_the_log_fails():
+    with pytest.raises(SystemExit):
+        resolution.parse("t_en = 2e-09\n .meas tran t_q0 when v(q0)=0.9 rise=1 failed!\n", 1)
 
 
 def test_run_without_enable_edge_fails():

@@ -55,14 +55,21 @@ def deck(corner: str, instances: int, seed: int, netlist: Path, kit: Path, load_
 
 
 def parse(log: str, instances: int) -> list[float | None]:
-    values = {}
+    """Per-instance time, or None where neither output crossed. Every measure must be reported, as a value or as failed."""
+    values, failed = {}, set()
     for match in re.finditer(r"^\s*(t_\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
         values[match.group(1).lower()] = float(match.group(2))
+    for match in re.finditer(r"^\s*(?:\.meas\s+\w+\s+)?(t_\w+)\b[^\n]*\bfailed", log, re.MULTILINE | re.IGNORECASE):
+        failed.add(match.group(1).lower())
     if "t_en" not in values:
         raise SystemExit("ngspice gave no t_en, so the run cannot be read")
     times = []
     for index in range(instances):
-        found = [values[key] for key in (f"t_q{index}", f"t_qb{index}") if key in values]
+        keys = (f"t_q{index}", f"t_qb{index}")
+        silent = [key for key in keys if key not in values and key not in failed]
+        if silent:
+            raise SystemExit(f"ngspice reported nothing for {', '.join(silent)}")
+        found = [values[key] for key in keys if key in values]
         times.append(min(found) - values["t_en"] if found else None)
     return times
 
@@ -99,6 +106,8 @@ def main() -> int:
     parser.add_argument("--netlist", type=Path, default=Path("build/extracted/efmir_latch_x1.spice"))
     arguments = parser.parse_args()
 
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A"
     if not arguments.netlist.is_file():
         raise SystemExit(f"{arguments.netlist} is missing: run signoff extract first")
@@ -114,7 +123,7 @@ def main() -> int:
     if result.returncode != 0:
         raise SystemExit(f"ngspice exited {result.returncode}, see {folder / 'run.log'}")
 
-    times = parse(result.stdout, arguments.instances)
+    times = parse(result.stdout + result.stderr, arguments.instances)
     again = instance0_from_waveform(folder / "instance0.txt", CORNERS[arguments.corner][2] / 2)
     resolved = sorted(time * 1e12 for time in times if time is not None)
     unresolved = len(times) - len(resolved)
@@ -127,6 +136,11 @@ def main() -> int:
     first = "unresolved" if times[0] is None else f"{times[0] * 1e12:.1f}"
     second = "unresolved" if again is None else f"{again * 1e12:.1f}"
     print(f"instance 0 ps: {first} by .meas, {second} from its waveform")
+
+    # The two readings of instance 0 must agree to 1 ps, or neither is trusted
+    if (times[0] is None) != (again is None) or (again is not None and abs(times[0] - again) > 1e-12):
+        print("instance 0: .meas and the waveform disagree")
+        return 1
     return 1 if not resolved else 0
 
 
