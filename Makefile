@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS := efmir_latch_x1 efmir_nandsr_x1
 
-.PHONY: install cells views storage signoff test check clean
+.PHONY: install cells lib views storage signoff test check clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -12,9 +12,14 @@ cells:
 	efmir build --all
 	efmir storage --all
 
-# Copy the LEF that the build just wrote over the committed views
+lib:
+	efmir lib
+
+# Copy the LEF and Liberty that the build just wrote over the committed views
 views:
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	mkdir -p lib
+	cp build/lib/efmir__*.lib lib/
 
 storage:
 	efmir storage --all
@@ -26,7 +31,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 check:
-	@for target in test cells signoff; do \
+	@for target in test cells lib signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
 		echo "=== $$target took $$(( $$(date +%s) - start )) s"; \

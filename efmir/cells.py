@@ -1,6 +1,6 @@
 """Cell registry."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
@@ -14,16 +14,58 @@ class Cell:
     full_name: str
     ports: tuple[str, ...]
     storage_nodes: tuple[str, str]
+    inputs: tuple[str, ...] = ()
+    outputs: tuple[str, ...] = ()
+
+    # Liberty state: the latch group's attributes and each output's function of IQ and IQN
+    state: dict[str, str] = field(default_factory=dict, compare=False)
+    functions: dict[str, str] = field(default_factory=dict, compare=False)
+
+    # Input vectors that the characteriser walks through, one input edge at a time,
+    # and the input states in which the storage pair can hold either value
+    sequence: tuple[dict[str, int], ...] = field(default=(), compare=False)
+    bistable: tuple[dict[str, int], ...] = field(default=(), compare=False)
 
     @property
     def folder(self) -> Path:
         return Path("cells") / self.full_name
 
+    @property
+    def supplies(self) -> tuple[str, ...]:
+        return tuple(port for port in self.ports if port not in self.inputs + self.outputs)
 
-CELLS = (
-    Cell("latch_x1", "efmir_latch_x1", ("EN", "Q", "QB", "VPWR", "VGND"), ("left", "right")),
-    Cell("nandsr_x1", "efmir_nandsr_x1", ("S_N", "R_N", "Q", "QN", "VPWR", "VGND"), ("left", "right")),
+
+# EN low holds both storage nodes high, so both outputs are low. The rising
+# edge of EN resolves by mismatch, which no Liberty function can state: the
+# latch group only says that EN low clears both outputs and that EN high
+# holds.
+LATCH_X1 = Cell(
+    "latch_x1", "efmir_latch_x1", ("EN", "Q", "QB", "VPWR", "VGND"), ("left", "right"),
+    inputs=("EN",), outputs=("Q", "QB"),
+    state={"clear": "!EN", "preset": "!EN", "clear_preset_var1": "L", "clear_preset_var2": "L"},
+    functions={"Q": "IQ", "QB": "IQN"},
+    sequence=({"EN": 0}, {"EN": 1}, {"EN": 0}),
+    bistable=({"EN": 1},),
 )
+
+# The sequence never moves both inputs at once, so no step is a race.
+NANDSR_X1 = Cell(
+    "nandsr_x1", "efmir_nandsr_x1", ("S_N", "R_N", "Q", "QN", "VPWR", "VGND"), ("left", "right"),
+    inputs=("S_N", "R_N"), outputs=("Q", "QN"),
+    state={"clear": "!R_N", "preset": "!S_N", "clear_preset_var1": "L", "clear_preset_var2": "L"},
+    functions={"Q": "IQ", "QN": "IQN"},
+    sequence=(
+        {"S_N": 1, "R_N": 0},
+        {"S_N": 1, "R_N": 1},
+        {"S_N": 0, "R_N": 1},
+        {"S_N": 1, "R_N": 1},
+        {"S_N": 1, "R_N": 0},
+        {"S_N": 0, "R_N": 0},
+    ),
+    bistable=({"S_N": 1, "R_N": 1},),
+)
+
+CELLS = (LATCH_X1, NANDSR_X1)
 
 
 def lookup(name: str) -> Cell:

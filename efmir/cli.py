@@ -1,11 +1,17 @@
 """The efmir command."""
 
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import click
 
 from efmir import build as builder
 from efmir.cells import CELLS, UnknownCell, lookup
+from efmir.characterise import CharacteriseError, characterise
+from efmir.corners import LIMITS, CornerError, read_corners, select
+from efmir.liberty import LibertyError, lef_area, write_liberty
 from efmir.storage_cap import NetlistError, measure_pair, read_netlist
 
 
@@ -73,3 +79,43 @@ def storage(context, cells, every):
         click.echo(f"{cell.full_name:<18} {first:>6} {first_ff:>9.5f} {second:>6} {second_ff:>9.5f} "
                    f"{measurement.difference_ff:>9.5f} {measurement.limit_ff:>9.5f}  {verdict}")
     context.exit(1 if failed else 0)
+
+
+@main.command()
+@click.option("--corner", "corner_names", multiple=True, help="Only this corner of the specification (repeatable).")
+@click.option("--jobs", type=click.IntRange(min=1), default=os.cpu_count() or 1, show_default=True,
+              help="ngspice sessions at once, one thread each.")
+@click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
+@click.pass_context
+def lib(context, corner_names, jobs, kit):
+    """Characterise every cell at each corner and write build/lib/efmir__CORNER.lib."""
+    root = builder.project_root(context.obj["root"])
+    try:
+        corners = select(read_corners(root / LIMITS), corner_names)
+        areas = {cell.full_name: lef_area(root / "build" / "lef" / f"{cell.full_name}.lef") for cell in CELLS}
+    except (CornerError, LibertyError) as error:
+        raise click.ClickException(str(error)) from None
+
+    def session(cell, corner):
+        started = time.monotonic()
+        figures = characterise(cell, corner, root / "build" / "extracted" / f"{cell.full_name}.spice",
+                               root / "build" / "char" / cell.full_name / corner.name, kit)
+        click.echo(f"[{cell.full_name}] {corner.name} characterised in {time.monotonic() - started:.1f} s")
+        return figures
+
+    pairs = [(cell, corner) for corner in corners for cell in CELLS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(session, cell, corner) for cell, corner in pairs]
+        results, errors = [], []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except CharacteriseError as error:
+                errors.append(str(error))
+    if errors:
+        raise click.ClickException("\n".join(errors))
+
+    for corner in corners:
+        path = root / "build" / "lib" / f"efmir__{corner.name}.lib"
+        write_liberty(path, corner, [result for result in results if result.corner == corner], areas)
+        click.echo(f"wrote {path.relative_to(root)}")

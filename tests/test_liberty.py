@@ -1,0 +1,50 @@
+from pathlib import Path
+
+import pytest
+
+from efmir.cells import LATCH_X1
+from efmir.characterise import Figures
+from efmir.corners import Corner
+from efmir.liberty import LibertyError, lef_area, write_liberty
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
+SS = Corner("ss_125C_1v62", "ss", 1.62, 125)
+
+
+def latch_figures(corner=TT):
+    return Figures(LATCH_X1, corner, rise_capacitance={"EN": 4.9e-15}, fall_capacitance={"EN": 4.8e-15},
+                   leakage={"!EN": 5.3e-10, "EN": 3.9e-10})
+
+
+def test_area_is_width_times_height():
+    assert lef_area(CASES / "latch_x1.lef") == pytest.approx(4.8 * 3.33)
+
+
+@pytest.mark.parametrize("case, message", [("no_size", "0 SIZE"), ("garbled_size", "cannot read SIZE"), ("absent", "cannot read")])
+def test_bad_lef_fails(case, message):
+    with pytest.raises(LibertyError, match=message):
+        lef_area(CASES / f"{case}.lef")
+
+
+def test_liberty_holds_units_and_figures(tmp_path):
+    path = tmp_path / "efmir__tt_025C_1v80.lib"
+    write_liberty(path, TT, [latch_figures()], {"efmir_latch_x1": 15.984})
+    text = path.read_text()
+    assert 'library ("efmir__tt_025C_1v80") {' in text
+    assert 'capacitive_load_unit (1, "pf");' in text and 'leakage_power_unit : "1nW";' in text
+    assert "area : 15.984;" in text
+
+    # 4.85 fF is 0.00485 pF, and 0.53 nW at EN low
+    assert "capacitance : 0.00485;" in text
+    assert "rise_capacitance : 0.0049;" in text and "fall_capacitance : 0.0048;" in text
+    assert 'when : "!EN";\n            value : 0.53;' in text
+    assert "cell_leakage_power : 0.46;" in text
+    assert 'clear : "!EN";' in text and "clear_preset_var2 : L;" in text
+    assert 'function : "IQN";' in text
+    assert text.count("{") == text.count("}")
+
+
+def test_figures_of_another_corner_are_refused(tmp_path):
+    with pytest.raises(LibertyError, match="at ss_125C_1v62, not tt_025C_1v80"):
+        write_liberty(tmp_path / "x.lib", TT, [latch_figures(SS)], {"efmir_latch_x1": 15.984})

@@ -29,8 +29,18 @@ and the tests (unit tests, `make cells`, then `signoff run` whole) are
 
     make install && make check
 
-`efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. signoff judges every cell that `signoff/efmir.toml` names, so any other cell whose views are missing or older than its sources is built first, and the build says so. `make views` copies the LEF just built over the committed `lef/`, which signoff compares with the rebuilt one.
+`efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. signoff judges every cell that `signoff/efmir.toml` names, so any other cell whose views are missing or older than its sources is built first, and the build says so.
+
+`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib`. It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, in one ngspice session per cell and corner (one thread each, `--jobs` sessions at once). For now each cell has its area, pins, the latch function, input capacitance and leakage per input state, and no timing tables.
+
+| figure | how it is measured |
+|---|---|
+| input capacitance | charge drawn from the input source over the 5 ns after a 50 ps ramp, divided by the supply. `rise_capacitance` and `fall_capacitance` average the cell's edges of that direction, and `capacitance` is their mean |
+| leakage per input state | DC power from the supplies and the inputs, in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
+| cell leakage | mean over the input states |
+
+`make views` copies the LEF and Liberty just built over the committed `lef/` and `lib/`, which signoff compares with the rebuilt ones.
 
 ## Tools
 
-The flow uses xschem, Magic, netgen, ngspice, KLayout, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, all installed on the machine image, and Python 3.11 with click and pytest. Every tool that the brief names is installed here, so none is replaced.
+The flow uses xschem, Magic, netgen, ngspice, KLayout, OpenSTA, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, all installed on the machine image, and Python 3.11 with click and pytest. Every tool that the brief names is installed here, so none is replaced.
