@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS := efmir_latch_x1 efmir_nandsr_x1
 
-.PHONY: install cells lib views storage signoff test check clean
+.PHONY: install cells lib views storage block signoff test check clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -24,6 +24,15 @@ views:
 storage:
 	efmir storage --all
 
+# core32 through ORFS. The flow does not track its hook scripts, so every run
+# starts from an empty build/block.
+NUM_CORES ?= $(shell nproc)
+
+block:
+	rm -rf build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/core32/config.mk \
+		WORK_HOME=build/block NUM_CORES=$(NUM_CORES)
+
 signoff:
 	signoff run signoff/efmir.toml
 
@@ -31,7 +40,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 check:
-	@for target in test cells lib signoff; do \
+	@for target in test cells lib block signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
 		echo "=== $$target took $$(( $$(date +%s) - start )) s"; \

@@ -271,5 +271,32 @@ proc efmir::finish {} {
     file mkdir build/gds build/lef
     gds write build/gds/$cell.gds
     lef write build/lef/$cell.lef
+    drop_well_obstructions build/lef/$cell.lef
     quit -noprompt
+}
+
+# Magic puts the nwell in the LEF's OBS. The hs technology LEF has no well
+# layers, and OpenROAD then drops the whole OBS, so the router would run
+# over the storage nodes. The wells stay in the GDS.
+proc efmir::drop_well_obstructions {path} {
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set kept {}
+    set well 0
+    foreach line $lines {
+        if {[regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
+            set well [expr {$layer in {nwell pwell}}]
+        } elseif {[regexp {^\s*END\M} $line]} {
+            set well 0
+        }
+        if {!$well} {
+            lappend kept $line
+        }
+    }
+
+    set handle [open $path w]
+    puts -nonewline $handle [join $kept "\n"]
+    close $handle
 }

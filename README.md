@@ -23,9 +23,9 @@ The library is judged by `signoff`, a tool installed on the machine that this pr
 
 On a fresh machine, the main job (build every cell and sign off the library) is
 
-    make install && make cells signoff
+    make install && make cells lib block signoff
 
-and the tests (unit tests, `make cells`, then `signoff run` whole) are
+and the tests (unit tests, `make cells`, `make lib`, `make block`, then `signoff run` whole) are
 
     make install && make check
 
@@ -39,8 +39,10 @@ and the tests (unit tests, `make cells`, then `signoff run` whole) are
 | leakage per input state | DC power from the supplies and the inputs, in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
 | cell leakage | mean over the input states |
 
+`make block` places and routes `block/core32` with OpenROAD-flow-scripts on the sky130hs platform into `build/block/`, and signoff's routed check takes its final odb and GDS. The block holds eight latch_x1 on one enable and eight nandsr_x1 on one set and reset pair, one bit a row in the middle of the core, with the two outputs of each bit leaving on met3 at the same height on opposite edges. Only our cells and the hs tap and fill cells may be placed, because the kit ships no netlist of any other hs cell for routed LVS. The flow therefore starts from the netlist without synthesis, buffers no port, repairs no timing and inserts no antenna diode, and `place.tcl` marks every signal net don't-touch for the one `repair_design` that no setting skips.
+
 `make views` copies the LEF and Liberty just built over the committed `lef/` and `lib/`, which signoff compares with the rebuilt ones.
 
 ## Tools
 
-The flow uses xschem, Magic, netgen, ngspice, KLayout, OpenSTA, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, all installed on the machine image, and Python 3.11 with click and pytest. Every tool that the brief names is installed here, so none is replaced.
+The flow uses xschem, Magic, netgen, ngspice, KLayout, OpenSTA, OpenROAD-flow-scripts (`$FLOW_HOME`), Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, all installed on the machine image, and Python 3.11 with click and pytest. Every tool that the brief names is installed here, so none is replaced.
