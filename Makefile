@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS := efmir_latch_x1 efmir_nandsr_x1
 
-.PHONY: install cells lib views storage block signoff test check clean
+.PHONY: install cells lib reference latch-check views storage block signoff test check clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -15,11 +15,20 @@ cells:
 lib:
 	efmir lib
 
-# Copy the LEF and Liberty that the build just wrote over the committed views
+# Our characteriser on sky130_fd_sc_hs__inv_1, beside the hs Liberty
+reference:
+	efmir reference
+
+# A second simulation of the latch_x1 figures that signoff cannot simulate
+latch-check:
+	$(PYTHON) benches/checks/latch_x1.py
+
+# Copy the LEF, Liberty and Verilog that the build just wrote over the committed views
 views:
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
-	mkdir -p lib
+	mkdir -p lib verilog
 	cp build/lib/efmir__*.lib lib/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 storage:
 	efmir storage --all
@@ -40,7 +49,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 check:
-	@for target in test cells lib block signoff; do \
+	@for target in test cells lib latch-check reference block signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
 		echo "=== $$target took $$(( $$(date +%s) - start )) s"; \

@@ -159,9 +159,14 @@ runs or corners.
      - Medium
      - The bound and the arcs of every candidate are taken at both ss
        temperatures. ss_125C_1v62 and ss_n55C_1v62 are both Liberty corners.
-     - Not written yet. The unit test with an arc just past the bound at each
-       slow corner comes with the sizing issue, and the sign-off arcs at both
-       corners with the Liberty characterisation step.
+     - Partly covered. Both slow corners are characterised, and signoff's arcs
+       check passes nandsr_x1 at both. ``runs/slow-corners.md`` compares every
+       table point of the two: the rising outputs of nandsr_x1 (S_N to Q,
+       R_N to QN) are 18 to 51% slower at -55 C everywhere, and every falling
+       arc is slower cold at some points and hot at others (0.84 to 1.99 times
+       for latch_x1's EN to Q). No single ss corner bounds every arc. The unit
+       test with an arc just past the bound at each slow corner comes with the
+       sizing issue.
 
 Second review
 -------------

@@ -21,10 +21,16 @@ class Cell:
     state: dict[str, str] = field(default_factory=dict, compare=False)
     functions: dict[str, str] = field(default_factory=dict, compare=False)
 
-    # Input vectors that the characteriser walks through, one input edge at a time,
-    # and the input states in which the storage pair can hold either value
+    # Input vectors that the characteriser walks through, one input edge at a
+    # time; the input states in which the storage pair can hold either value;
+    # and the steps whose outcome is set by mismatch, which give no arc
     sequence: tuple[dict[str, int], ...] = field(default=(), compare=False)
     bistable: tuple[dict[str, int], ...] = field(default=(), compare=False)
+    races: tuple[tuple[dict[str, int], dict[str, int]], ...] = field(default=(), compare=False)
+
+    # Low pulses from the first bistable state: the storage node that starts
+    # high, which the pulse must bring low
+    pulses: dict[str, str] = field(default_factory=dict, compare=False)
 
     @property
     def folder(self) -> Path:
@@ -46,9 +52,11 @@ LATCH_X1 = Cell(
     functions={"Q": "IQ", "QB": "IQN"},
     sequence=({"EN": 0}, {"EN": 1}, {"EN": 0}),
     bistable=({"EN": 1},),
+    races=(({"EN": 0}, {"EN": 1}),),
 )
 
-# The sequence never moves both inputs at once, so no step is a race.
+# The sequence never moves both inputs at once, so no step is a race. It
+# sets, resets and holds, and releases each input alone from the reset state.
 NANDSR_X1 = Cell(
     "nandsr_x1", "efmir_nandsr_x1", ("S_N", "R_N", "Q", "QN", "VPWR", "VGND"), ("left", "right"),
     inputs=("S_N", "R_N"), outputs=("Q", "QN"),
@@ -61,8 +69,12 @@ NANDSR_X1 = Cell(
         {"S_N": 1, "R_N": 1},
         {"S_N": 1, "R_N": 0},
         {"S_N": 0, "R_N": 0},
+        {"S_N": 1, "R_N": 0},
+        {"S_N": 0, "R_N": 0},
+        {"S_N": 0, "R_N": 1},
     ),
     bistable=({"S_N": 1, "R_N": 1},),
+    pulses={"S_N": "right", "R_N": "left"},
 )
 
 CELLS = (LATCH_X1, NANDSR_X1)

@@ -1,4 +1,4 @@
-"""ngspice characterisation of the extracted cells: pin capacitance and leakage per input state."""
+"""ngspice characterisation of the extracted cells: timing, energy, pin capacitance and leakage."""
 
 import math
 import os
@@ -12,20 +12,41 @@ from efmir.cells import Cell
 from efmir.corners import Corner
 from efmir.storage_cap import NetlistError, parse_netlist, statements
 
-STEP_NS = 10.0
-EDGE_NS = 0.05
-TIME_STEP_PS = 2
+# Table axes: input slew (20% to 80%, ns) and output load (pF), over the
+# range of the hs x1 templates
+SLEWS_NS = (0.01, 0.05, 0.2, 0.6, 1.5)
+LOADS_PF = (0.0005, 0.005, 0.02, 0.06, 0.16)
 
-# Input charge is integrated over the first half of the step after an edge
+STEP_NS = 10.0
+TIME_STEP_PS = 10
+
+# Thresholds of the library: delays at 50%, slews from 20% to 80% with a
+# straight ramp, so the full ramp lasts slew / 0.6
+DELAY_SHARE = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# Input charge is integrated over the first half of the step after an edge,
+# supply energy over the first nine tenths, and the rest of the step gives
+# the standing power that is taken off that energy
 CHARGE_SHARE = 0.5
+ENERGY_SHARE = 0.9
+
+# Pulse widths: the pulse starts at PULSE_START_NS, the cell is read
+# PULSE_SETTLE_NS after the pulse ends, and the bisection starts from
+# 0 and a width that must work; the stated width is the least that worked
+# in PULSE_STEPS halvings, with PULSE_GUARD added
+PULSE_START_NS = 1.0
+PULSE_SETTLE_NS = 3.0
+PULSE_STEPS = 10
+PULSE_GUARD = 1.05
 
 # An output more than this share of vdd away from both rails has not settled
 RAIL_SHARE = 0.1
 
 # A hung ngspice is a failure, never a result
-TIMEOUT_S = 900
+TIMEOUT_S = 1800
 
-MEASURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)", re.IGNORECASE)
+MEASURE = re.compile(r"^\s*((?:lv|d|tr|tf|e|s|q|leak|node|pulse|reach)_\w+)\s*=\s*(\S+)", re.IGNORECASE)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", re.IGNORECASE)
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
                            r"unable to open|could not find a valid modelname|too (few|many) parameters", re.IGNORECASE)
@@ -38,19 +59,39 @@ class CharacteriseError(RuntimeError):
 
 @dataclass(frozen=True)
 class Edge:
+    """An input edge of a run copy, at step index of that copy's sequence."""
+
+    copy: int
     pin: str
     rising: bool
-    start_ns: float
     index: int
+    race: bool
 
     @property
-    def measure(self) -> str:
-        return f"q_{self.pin.lower()}_{self.index}"
+    def start_ns(self) -> float:
+        return self.index * STEP_NS
+
+    @property
+    def name(self) -> str:
+        return f"{self.copy}_{self.index}"
+
+
+@dataclass(frozen=True)
+class Run:
+    """A transient copy of the cell: a sequence of input vectors and, for a copy that starts in a
+    bistable state, the storage node that starts high."""
+
+    index: int
+    sequence: tuple
+    high: str | None
+
+    def port(self, port: str) -> str:
+        return f"{port}_r{self.index}"
 
 
 @dataclass(frozen=True)
 class Rest:
-    """One DC copy of the cell for leakage: an input state and, in a bistable state, which node is held high."""
+    """A DC copy of the cell for leakage: an input state and, in a bistable state, which node is held high."""
 
     levels: dict
     high: str | None
@@ -67,6 +108,16 @@ class Rest:
         return f"{port}_l{self.index}"
 
 
+@dataclass(frozen=True)
+class Arc:
+    """An input edge that moves an output: one instance of a Liberty arc."""
+
+    related: str
+    input_rising: bool
+    output: str
+    output_rising: bool
+
+
 @dataclass
 class Figures:
     cell: Cell
@@ -74,6 +125,17 @@ class Figures:
     rise_capacitance: dict[str, float] = field(default_factory=dict)
     fall_capacitance: dict[str, float] = field(default_factory=dict)
     leakage: dict[str, float] = field(default_factory=dict)
+
+    # {Arc: 5 by 5 table over slew and load}; the worst over the arc's instances
+    delay: dict = field(default_factory=dict)
+    transition: dict = field(default_factory=dict)
+
+    # {(output, related, output_rising): table} in J, and {(input, rising): row over slew} for quiet edges
+    output_energy: dict = field(default_factory=dict)
+    input_energy: dict = field(default_factory=dict)
+
+    # {input: least low pulse over slew} in s
+    pulse: dict = field(default_factory=dict)
 
     def capacitance(self, pin: str) -> float:
         return (self.rise_capacitance[pin] + self.fall_capacitance[pin]) / 2
@@ -88,30 +150,54 @@ def when(cell: Cell, levels: dict) -> str:
     return "&".join(("" if levels[pin] else "!") + pin for pin in cell.inputs)
 
 
-def schedule(cell: Cell) -> tuple[list[Edge], float]:
-    """The input edges of the cell's sequence, one step a vector, and the stop time."""
+def check_sequence(cell: Cell) -> None:
     if not cell.sequence:
         raise CharacteriseError(f"{cell.full_name} has no characterisation sequence")
-    edges = []
     for index, levels in enumerate(cell.sequence):
         if set(levels) != set(cell.inputs):
             raise CharacteriseError(f"{cell.full_name}: vector {index} sets {sorted(levels)}, not the inputs {list(cell.inputs)}")
-        if index == 0:
-            continue
-        previous = cell.sequence[index - 1]
-        moved = [pin for pin in cell.inputs if levels[pin] != previous[pin]]
+    for state in cell.bistable:
+        if state not in cell.sequence[:-1]:
+            raise CharacteriseError(f"{cell.full_name}: the sequence never leaves the bistable state {when(cell, state)}")
+
+
+def runs(cell: Cell) -> list[Run]:
+    """The cell's sequence, and for each bistable state a short run out of it with each storage node high."""
+    check_sequence(cell)
+    found = [Run(0, tuple(cell.sequence), None)]
+    for state in cell.bistable:
+        after = cell.sequence[cell.sequence.index(state) + 1]
+        for high in cell.storage_nodes:
+            found.append(Run(len(found), (state, after), high))
+    return found
+
+
+def edges(cell: Cell, run: Run) -> list[Edge]:
+    found = []
+    for index in range(1, len(run.sequence)):
+        before, after = run.sequence[index - 1], run.sequence[index]
+        moved = [pin for pin in cell.inputs if after[pin] != before[pin]]
         if len(moved) != 1:
             raise CharacteriseError(f"{cell.full_name}: vector {index} moves {len(moved)} inputs; each step must move one")
-        edges.append(Edge(moved[0], bool(levels[moved[0]]), index * STEP_NS, index))
+        race = any(before == start and after == end for start, end in cell.races)
+        found.append(Edge(run.index, moved[0], bool(after[moved[0]]), index, race))
+    return found
+
+
+def schedule(cell: Cell) -> tuple[list[Edge], float]:
+    """Every edge of every run copy, and the stop time of the longest."""
+    every = runs(cell)
+    found = [edge for run in every for edge in edges(cell, run)]
     for pin in cell.inputs:
         for rising in (True, False):
-            if not any(edge.pin == pin and edge.rising == rising for edge in edges):
+            if not any(edge.pin == pin and edge.rising == rising for edge in found if edge.copy == 0):
                 raise CharacteriseError(f"{cell.full_name}: the sequence has no {'rising' if rising else 'falling'} edge on {pin}")
-    return edges, len(cell.sequence) * STEP_NS
+    return found, max(len(run.sequence) for run in every) * STEP_NS
 
 
 def rests(cell: Cell) -> list[Rest]:
     """Every input state of the sequence, and a bistable one twice, once with each storage node high."""
+    check_sequence(cell)
     found, seen = [], []
     for levels in cell.sequence:
         if levels in seen:
@@ -154,67 +240,191 @@ def check_netlist(path: Path, cell: Cell) -> None:
             return
 
 
-def pwl(edges: list[Edge], pin: str, first: int) -> str:
-    points = ["0", "{vdd}" if first else "0"]
-    for edge in edges:
+def pwl(cell: Cell, run: Run, pin: str) -> str:
+    """A source that follows the run's sequence with straight ramps of the parameter ramp_ns."""
+    points = ["0", "{vdd}" if run.sequence[0][pin] else "0"]
+    for edge in edges(cell, run):
         if edge.pin != pin:
             continue
         before, after = ("0", "{vdd}") if edge.rising else ("{vdd}", "0")
-        points += [f"{edge.start_ns:g}n", before, f"{edge.start_ns + EDGE_NS:g}n", after]
+        points += [f"{edge.start_ns:g}n", before, f"{{{edge.start_ns:g}n+ramp_ns*1n}}", after]
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(cell: Cell, corner: Corner, netlist: Path, library: Path) -> tuple[str, list[str]]:
-    """The deck text and the names of every figure it must print."""
-    edges, stop = schedule(cell)
-    first = cell.sequence[0]
+def level(port: str) -> str:
+    """Supply ports: VPWR and the n-well tie VPB at vdd, the rest at ground."""
+    return "{vdd}" if port in ("VPWR", "VPB") else "0"
+
+
+def point_name(row: int, column: int) -> str:
+    return f"{row}{column}"
+
+
+def point_measures(cell: Cell, corner: Corner, row: int, column: int) -> list[str]:
+    """Measures of one slew and load point: levels at each step end, and for each edge the crossing
+    of every output, its 20% to 80% time and the supply energy."""
+    half, low, high = DELAY_SHARE * corner.vdd, SLEW_LOW * corner.vdd, SLEW_HIGH * corner.vdd
+    point = point_name(row, column)
+    lines = []
+    for run in runs(cell):
+        for step in range(len(run.sequence)):
+            end = (step + 1) * STEP_NS
+            for pin in cell.outputs:
+                lines.append(f"meas tran lv_{run.index}_{step}_{pin.lower()}_{point} find v({run.port(pin)}) at={end - 0.01:g}n")
+        for edge in edges(cell, run):
+            start = edge.start_ns
+            direction = "rise" if edge.rising else "fall"
+            source = run.port(edge.pin)
+            for pin in cell.outputs:
+                out = run.port(pin)
+                tag = f"{edge.name}_{pin.lower()}_{point}"
+                lines.append(f"meas tran d_{tag} trig v({source}) val={half:g} {direction}=1 td={start:g}n "
+                             f"targ v({out}) val={half:g} cross=1 td={start:g}n")
+                lines.append(f"meas tran tr_{tag} trig v({out}) val={low:g} rise=1 td={start:g}n "
+                             f"targ v({out}) val={high:g} rise=1 td={start:g}n")
+                lines.append(f"meas tran tf_{tag} trig v({out}) val={high:g} fall=1 td={start:g}n "
+                             f"targ v({out}) val={low:g} fall=1 td={start:g}n")
+            energy_end = start + ENERGY_SHARE * STEP_NS
+            lines.append(f"meas tran e_{edge.name}_{point} integ supply{run.index} from={start:g}n to={energy_end:g}n")
+            lines.append(f"meas tran s_{edge.name}_{point} avg supply{run.index} from={energy_end:g}n to={start + STEP_NS:g}n")
+            if (row, column) == (0, 0):
+                lines.append(f"meas tran q_{edge.name} integ i(v{source.lower()}) from={start:g}n "
+                             f"to={start + CHARGE_SHARE * STEP_NS:g}n")
+    return lines
+
+
+# Each part is its own ngspice session, because every copy of the cell in a
+# circuit is solved at every time step of every transient: the DC copies for
+# leakage would triple the cost of the timing runs.
+PARTS = ("static", "timing", "pulse")
+
+
+def deck(cell: Cell, corner: Corner, netlist: Path, library: Path, part: str) -> str:
+    if part not in PARTS:
+        raise CharacteriseError(f"no deck part '{part}'; the parts are {', '.join(PARTS)}")
     lines = [
-        f"* {cell.full_name} characterisation at {corner.name}",
+        f"* {cell.full_name} characterisation at {corner.name}, {part}",
         f'.lib "{library}" {corner.process}',
         f'.include "{Path(netlist).resolve()}"',
         f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
+        f".param vdd={corner.vdd:g} ramp_ns={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={LOADS_PF[0]:g}",
     ]
+    circuit, control = {"static": static_part, "timing": timing_part, "pulse": pulse_part}[part](cell, corner)
+    return "\n".join(lines + circuit + [".control", *control, "quit", ".endc", ".end", ""])
 
-    # transient copy for input charge
-    lines.append(f"xdut {' '.join(cell.ports)} {cell.full_name}")
-    for port in cell.supplies:
-        lines.append(f"v{port.lower()} {port} 0 {'{vdd}' if port == 'VPWR' else 0}")
-    for pin in cell.inputs:
-        lines.append(f"v{pin.lower()} {pin} 0 {pwl(edges, pin, first[pin])}")
 
-    # DC copies for leakage
+def static_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
+    """DC copies held in each input state, and their power from every source."""
+    lines = []
     for rest in rests(cell):
         lines.append(f"xleak{rest.index} {' '.join(map(rest.port, cell.ports))} {cell.full_name}")
         for port in cell.supplies:
-            lines.append(f"v{rest.port(port).lower()} {rest.port(port)} 0 {'{vdd}' if port == 'VPWR' else 0}")
+            lines.append(f"v{rest.port(port).lower()} {rest.port(port)} 0 {level(port)}")
         for pin in cell.inputs:
             lines.append(f"v{rest.port(pin).lower()} {rest.port(pin)} 0 {'{vdd}' if rest.levels[pin] else 0}")
         if rest.high is not None:
             low = next(node for node in cell.storage_nodes if node != rest.high)
             lines.append(f".nodeset v(xleak{rest.index}.{rest.high})={{vdd}} v(xleak{rest.index}.{low})=0")
 
-    control, names = [".control", "op"], []
+    control = ["op"]
     for rest in rests(cell):
         power = " + ".join(f"v({rest.port(port)})*i(v{rest.port(port).lower()})" for port in cell.supplies + cell.inputs)
         control += [f"let {rest.measure} = -({power})", f"print {rest.measure}"]
-        names.append(rest.measure)
         for node in cell.outputs + (cell.storage_nodes if rest.high else ()):
             probe = rest.port(node) if node in cell.outputs else f"xleak{rest.index}.{node}"
             control += [f"let {rest.node_measure(node)} = v({probe})", f"print {rest.node_measure(node)}"]
-            names.append(rest.node_measure(node))
-
-    control.append(f"tran {TIME_STEP_PS}p {stop:g}n")
-    for edge in edges:
-        end = edge.start_ns + CHARGE_SHARE * STEP_NS
-        control.append(f"meas tran {edge.measure} integ i(v{edge.pin.lower()}) from={edge.start_ns:g}n to={end:g}n")
-        names.append(edge.measure)
-    control += ["quit", ".endc"]
-    return "\n".join(lines + control + [".end", ""]), names
+    return lines, control
 
 
-def read_measures(text: str, names: list[str]) -> dict[str, float]:
-    """Every named measure's value. A failed, missing or unreadable one, or an ngspice error, raises."""
+def timing_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
+    """The sequence and the runs out of each bistable state, stepped over slew and load."""
+    _, stop = schedule(cell)
+    lines = []
+    for run in runs(cell):
+        lines.append(f"xrun{run.index} {' '.join(map(run.port, cell.ports))} {cell.full_name}")
+        for port in cell.supplies:
+            lines.append(f"v{run.port(port).lower()} {run.port(port)} 0 {level(port)}")
+        for pin in cell.inputs:
+            lines.append(f"v{run.port(pin).lower()} {run.port(pin)} 0 {pwl(cell, run, pin)}")
+        for pin in cell.outputs:
+            lines.append(f"cload_{run.port(pin).lower()} {run.port(pin)} 0 {{load_pf*1p}}")
+        if run.high is not None:
+            low = next(node for node in cell.storage_nodes if node != run.high)
+            lines.append(f".ic v(xrun{run.index}.{run.high})={{vdd}} v(xrun{run.index}.{low})=0")
+
+    control = []
+    for row, slew in enumerate(SLEWS_NS):
+        for column, load in enumerate(LOADS_PF):
+            control += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam load_pf={load:g}", "reset",
+                        f"tran {TIME_STEP_PS}p {stop:g}n"]
+            for run in runs(cell):
+                supply = " + ".join(f"v({run.port(port)})*i(v{run.port(port).lower()})" for port in cell.supplies)
+                control.append(f"let supply{run.index} = -({supply})")
+            control += point_measures(cell, corner, row, column)
+            control.append("destroy all")
+    return lines, control
+
+
+def pulse_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
+    """One copy a pulsed input, held in a bistable state until its pulse."""
+    lines = []
+    for index, (pin, high) in enumerate(cell.pulses.items()):
+        start = pulse_start(cell)
+        lines.append(f"xpulse{index} {' '.join(f'{port}_p{index}' for port in cell.ports)} {cell.full_name}")
+        for port in cell.supplies:
+            lines.append(f"v{port.lower()}_p{index} {port}_p{index} 0 {level(port)}")
+        for other in cell.inputs:
+            source = pulse_pwl(index) if other == pin else ("{vdd}" if start[other] else "0")
+            lines.append(f"v{other.lower()}_p{index} {other}_p{index} 0 {source}")
+        low = next(node for node in cell.storage_nodes if node != high)
+        lines.append(f".ic v(xpulse{index}.{high})={{vdd}} v(xpulse{index}.{low})=0")
+        lines.append(f".param pw_{index}={PULSE_START_NS:g}")
+    return lines, pulse_control(cell, corner)
+
+
+def pulse_start(cell: Cell) -> dict:
+    if not cell.bistable:
+        raise CharacteriseError(f"{cell.full_name} has pulses but no bistable state to start them from")
+    return cell.bistable[0]
+
+
+def pulse_pwl(index: int) -> str:
+    """A low pulse of width pw_INDEX ns between the starts of its two ramps, the ramps summed as they overlap."""
+    width, ramp, start = f"pw_{index}", "ramp_ns", PULSE_START_NS
+    bottom = f"{{vdd*(1-min({width},{ramp})/{ramp})}}"
+    return (f"pwl(0 {{vdd}} {start:g}n {{vdd}} {{({start:g}+min({width},{ramp}))*1n}} {bottom} "
+            f"{{({start:g}+max({width},{ramp}))*1n+1f}} {bottom} {{({start:g}+{width}+{ramp})*1n+2f}} {{vdd}})")
+
+
+def pulse_widest(slew_ns: float) -> float:
+    """A width in ns that must work: the whole ramp down and up, and 2 ns at the bottom."""
+    return 2 * slew_ns / (SLEW_HIGH - SLEW_LOW) + 2.0
+
+
+def pulse_control(cell: Cell, corner: Corner) -> list[str]:
+    """Bisection of each pulse at each slew, in ngspice's control language."""
+    lines = []
+    for index, (pin, high) in enumerate(cell.pulses.items()):
+        node = f"v(xpulse{index}.{high})"
+        for row, slew in enumerate(SLEWS_NS):
+            widest = pulse_widest(slew)
+            stop = PULSE_START_NS + widest + slew / (SLEW_HIGH - SLEW_LOW) + PULSE_SETTLE_NS
+            run = [f"tran {TIME_STEP_PS / 2:g}p {stop:g}n", f"meas tran final find {node} at={stop - 0.01:g}n"]
+            lines += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam pw_{index}={widest:g}", "reset", *run,
+                      f"let reach_{index}_{row} = final", f"print reach_{index}_{row}", "destroy all",
+                      "set low = 0", f"set high = {widest:g}",
+                      f"repeat {PULSE_STEPS}",
+                      "let middle = ($low + $high) / 2", 'set middle = "$&middle"',
+                      f"alterparam pw_{index} = $middle", "reset", *run,
+                      f"if final < {corner.vdd / 2:g}", 'set high = "$middle"', "else", 'set low = "$middle"', "end",
+                      "destroy all", "end",
+                      f'echo "pulse_{index}_{row} = $high"']
+    return lines
+
+
+def read_measures(text: str) -> tuple[dict[str, float], set[str]]:
+    """Every printed figure, and the names of the measures that failed. An ngspice error or a value that
+    is no number raises."""
     errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line) and not FAILED.match(line)]
     if errors:
         raise CharacteriseError("ngspice reported: " + "; ".join(errors[:3]))
@@ -222,17 +432,29 @@ def read_measures(text: str, names: list[str]) -> dict[str, float]:
     found = {}
     for line in text.splitlines():
         match = MEASURE.match(line)
-        if match and match[1].lower() in names:
+        if match:
+            name = match[1].lower()
             if not NUMBER.fullmatch(match[2]):
-                raise CharacteriseError(f"measure {match[1]} printed '{match[2]}', which is no number")
-            found[match[1].lower()] = float(match[2])
-    problems = [name for name in names if name in failed or name not in found]
-    if problems:
-        raise CharacteriseError(f"measures failed or not printed: {', '.join(problems)}")
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise CharacteriseError(f"measures not finite: {', '.join(bad)}")
-    return found
+                raise CharacteriseError(f"{name} printed '{match[2]}', which is no number")
+            value = float(match[2])
+            if not math.isfinite(value):
+                raise CharacteriseError(f"{name} is not finite")
+            found[name] = value
+    return found, failed
+
+
+class Measures:
+    """Looks figures up by name and fails on one that is missing or failed."""
+
+    def __init__(self, found: dict[str, float], failed: set[str]):
+        self.found, self.failed = found, failed
+
+    def __getitem__(self, name: str) -> float:
+        if name in self.failed:
+            raise CharacteriseError(f"measure {name} failed")
+        if name not in self.found:
+            raise CharacteriseError(f"measure {name} was not printed")
+        return self.found[name]
 
 
 def settled(volts: float, vdd: float) -> int | None:
@@ -244,28 +466,156 @@ def settled(volts: float, vdd: float) -> int | None:
     return None
 
 
-def figures(cell: Cell, corner: Corner, measures: dict[str, float]) -> Figures:
-    edges, _ = schedule(cell)
-    result = Figures(cell, corner)
-    for pin in cell.inputs:
-        for rising, table in ((True, result.rise_capacitance), (False, result.fall_capacitance)):
-            charges = [abs(measures[edge.measure]) for edge in edges if edge.pin == pin and edge.rising == rising]
-            table[pin] = sum(charges) / len(charges) / corner.vdd
+def output_levels(cell: Cell, corner: Corner, measures: Measures, run: Run, point: str) -> list[dict[str, int]]:
+    levels = []
+    for step in range(len(run.sequence)):
+        found = {}
+        for pin in cell.outputs:
+            volts = measures[f"lv_{run.index}_{step}_{pin.lower()}_{point}"]
+            found[pin] = settled(volts, corner.vdd)
+            if found[pin] is None:
+                raise CharacteriseError(f"{pin} is at {volts:.3f} V at the end of step {step} of run {run.index} "
+                                        f"(point {point}), so the cell has not settled")
+        levels.append(found)
+    return levels
 
+
+def holds(expression: str, levels: dict[str, int]) -> bool:
+    """A Liberty expression of input pins (!, &, |, parentheses) at the given levels."""
+    text = re.sub(r"[A-Za-z_]\w*", lambda match: str(levels[match[0]]) if match[0] in levels else "?", expression)
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    if "?" in text or not re.fullmatch(r"[01()\s]*(?:(?:not|and|or)[01()\s]*)*", text):
+        raise CharacteriseError(f"cannot evaluate '{expression}' at {levels}")
+    return bool(eval(text, {"__builtins__": {}}))
+
+
+def check_function(cell: Cell, run: Run, levels: list[dict[str, int]], point: str) -> None:
+    """The outputs at each step end must be what the latch group says, and after a race exactly one
+    of a complementary pair is high. This is our own check of the cell's logic, which covers the
+    evaluating step that a nominal netlist cannot show to signoff."""
+    state = None
+    if run.high is not None:
+        if sorted(levels[0].values()) != [0, 1]:
+            raise CharacteriseError(f"run {run.index} starts with {run.high} high but its outputs are {levels[0]} (point {point})")
+        state = levels[0]
+    for step, inputs in enumerate(run.sequence):
+        clear, preset = (holds(cell.state[key], inputs) for key in ("clear", "preset"))
+        race = step > 0 and any(run.sequence[step - 1] == start and inputs == end for start, end in cell.races)
+        if clear and preset:
+            internal = {"IQ": cell.state["clear_preset_var1"] == "H", "IQN": cell.state["clear_preset_var2"] == "H"}
+        elif clear or preset:
+            internal = {"IQ": preset, "IQN": clear}
+        elif race:
+            internal = None
+        else:
+            internal = "hold"
+
+        observed = levels[step]
+        if internal is None:
+            if sorted(observed.values()) != [0, 1]:
+                raise CharacteriseError(f"after the race at step {step} of run {run.index} (point {point}) the outputs are "
+                                        f"{observed}, not one high and one low")
+            state = observed
+            continue
+        wanted = state if internal == "hold" else {pin: int(internal[cell.functions[pin]]) for pin in cell.outputs}
+        if wanted is None:
+            raise CharacteriseError(f"run {run.index} holds at step {step} with no state before it")
+        if observed != wanted:
+            raise CharacteriseError(f"at step {step} of run {run.index} (point {point}) the outputs are {observed}, "
+                                    f"where the function gives {wanted}")
+        state = observed
+
+
+def leakage(cell: Cell, corner: Corner, measures: Measures) -> dict[str, float]:
     by_state = {}
     for rest in rests(cell):
         state = when(cell, rest.levels)
         levels = {node: settled(measures[rest.node_measure(node)], corner.vdd)
                   for node in cell.outputs + (cell.storage_nodes if rest.high else ())}
-        drifted = [node for node, level in levels.items() if level is None]
+        drifted = [node for node, value in levels.items() if value is None]
         if drifted:
             raise CharacteriseError(f"{', '.join(drifted)} not at a rail in the DC state {state}")
         if rest.high and levels[rest.high] != 1:
             raise CharacteriseError(f"the DC state {state} lost its stored value ({rest.high} is not high)")
         by_state.setdefault(state, []).append(measures[rest.measure])
-    for state, watts in by_state.items():
-        result.leakage[state] = sum(watts) / len(watts)
+    return {state: sum(watts) / len(watts) for state, watts in by_state.items()}
+
+
+def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
+    every, _ = schedule(cell)
+    result = Figures(cell, corner, leakage=leakage(cell, corner, measures))
+
+    # input capacitance: charge over swing at the fastest slew and lightest load
+    for pin in cell.inputs:
+        for rising, table in ((True, result.rise_capacitance), (False, result.fall_capacitance)):
+            charges = [abs(measures[f"q_{edge.name}"]) for edge in every if edge.copy == 0 and edge.pin == pin and edge.rising == rising]
+            table[pin] = sum(charges) / len(charges) / corner.vdd
+
+    shape = (len(SLEWS_NS), len(LOADS_PF))
+    delay, transition, output_energy, input_energy = {}, {}, {}, {}
+    for row, column in ((row, column) for row in range(shape[0]) for column in range(shape[1])):
+        point = point_name(row, column)
+        load = LOADS_PF[column] * 1e-12
+        for run in runs(cell):
+            levels = output_levels(cell, corner, measures, run, point)
+            if cell.state:
+                check_function(cell, run, levels, point)
+            for edge in edges(cell, run):
+                before, after = levels[edge.index - 1], levels[edge.index]
+                moved = [pin for pin in cell.outputs if before[pin] != after[pin]]
+                energy = measures[f"e_{edge.name}_{point}"] - measures[f"s_{edge.name}_{point}"] * ENERGY_SHARE * STEP_NS * 1e-9
+                energy -= sum(load * corner.vdd ** 2 for pin in moved if after[pin])
+                if not moved:
+                    if column == 0:
+                        input_energy.setdefault((edge.pin, edge.rising), {}).setdefault(row, []).append(energy)
+                    continue
+                if edge.race:
+                    continue
+                for pin in moved:
+                    arc = Arc(edge.pin, edge.rising, pin, bool(after[pin]))
+                    tag = f"{edge.name}_{pin.lower()}_{point}"
+                    seconds = measures[f"d_{tag}"]
+                    slew = measures[f"{'tr' if arc.output_rising else 'tf'}_{tag}"]
+                    # A slow input can be passed at half swing by a fast output, so a delay may be
+                    # negative, but never by more than the half ramp before the crossing.
+                    half_ramp = DELAY_SHARE * SLEWS_NS[row] / (SLEW_HIGH - SLEW_LOW) * 1e-9
+                    if not -half_ramp < seconds < STEP_NS * 1e-9 or not 0 < slew < STEP_NS * 1e-9:
+                        raise CharacteriseError(f"{arc.related} to {pin} at point {point}: delay {seconds:.4g} s and slew "
+                                                f"{slew:.4g} s are outside the step")
+                    delay.setdefault(arc, {}).setdefault((row, column), []).append(seconds)
+                    transition.setdefault(arc, {}).setdefault((row, column), []).append(slew)
+                    key = (pin, edge.pin, arc.output_rising)
+                    output_energy.setdefault(key, {}).setdefault((row, column), []).append(energy / len(moved))
+
+    # worst over an arc's instances for timing, mean for energy
+    for arc, table in delay.items():
+        result.delay[arc] = grid(table, shape, max, f"delay {arc}")
+        result.transition[arc] = grid(transition[arc], shape, max, f"transition {arc}")
+    for key, table in output_energy.items():
+        result.output_energy[key] = grid(table, shape, mean, f"energy {key}")
+    for key, rows in input_energy.items():
+        result.input_energy[key] = [mean(rows[row]) for row in range(shape[0])]
+
+    for index, (pin, high) in enumerate(cell.pulses.items()):
+        widths = []
+        for row, slew in enumerate(SLEWS_NS):
+            if settled(measures[f"reach_{index}_{row}"], corner.vdd) != 0:
+                raise CharacteriseError(f"a low pulse of {pulse_widest(slew):g} ns on {pin} at slew {slew:g} ns "
+                                        f"does not bring {high} low, so the bisection has no bracket")
+            widths.append(measures[f"pulse_{index}_{row}"] * 1e-9 * PULSE_GUARD)
+        result.pulse[pin] = widths
     return result
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def grid(table: dict, shape: tuple[int, int], pick, what: str) -> list[list[float]]:
+    missing = [point for point in ((row, column) for row in range(shape[0]) for column in range(shape[1])) if point not in table]
+    if missing:
+        raise CharacteriseError(f"{what} was not seen at slew and load points {missing}")
+    return [[pick(table[row, column]) for column in range(shape[1])] for row in range(shape[0])]
 
 
 def spice_init(kit: str) -> str:
@@ -277,33 +627,54 @@ def spice_init(kit: str) -> str:
     return text.rstrip("\n") + "\nset num_threads=1\n"
 
 
-def characterise(cell: Cell, corner: Corner, netlist: Path, folder: Path, kit: str = "sky130A") -> Figures:
-    """One ngspice session for one cell at one corner, in its own run folder."""
+def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, kit: str = "sky130A") -> tuple[dict, set]:
+    """One part's ngspice session in a run folder of its own: what it printed, and what failed."""
     library = kit_library(kit)
     check_netlist(netlist, cell)
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CharacteriseError("ngspice is not on PATH")
+    text = deck(cell, corner, netlist, library, part)
 
-    text, names = deck(cell, corner, netlist, library)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spice_init(kit))
     (folder / "deck.sp").write_text(text)
-
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
+    where = f"{cell.full_name} at {corner.name}, {part}"
     try:
         done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
                               timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{cell.full_name} at {corner.name}: ngspice did not finish in {TIMEOUT_S} s") from None
+        raise CharacteriseError(f"{where}: ngspice did not finish in {TIMEOUT_S} s") from None
     (folder / "run.log").write_text(done.stdout)
     try:
         if done.returncode != 0:
             raise CharacteriseError(f"ngspice exited {done.returncode}")
-        return figures(cell, corner, read_measures(done.stdout, names))
+        return read_measures(done.stdout)
     except CharacteriseError as error:
-        raise CharacteriseError(f"{cell.full_name} at {corner.name}: {error}; see {folder / 'run.log'}") from None
+        raise CharacteriseError(f"{where}: {error}; see {folder / 'run.log'}") from None
+
+
+def parts(cell: Cell) -> list[str]:
+    return [part for part in PARTS if part != "pulse" or cell.pulses]
+
+
+def combine(cell: Cell, corner: Corner, results: list[tuple[dict, set]]) -> Figures:
+    found, failed = {}, set()
+    for values, missed in results:
+        found.update(values)
+        failed |= missed
+    try:
+        return figures(cell, corner, Measures(found, failed))
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell.full_name} at {corner.name}: {error}") from None
+
+
+def characterise(cell: Cell, corner: Corner, netlist: Path, folder: Path, kit: str = "sky130A") -> Figures:
+    """Every part in turn, each in a subfolder of folder."""
+    results = [measure(cell, corner, netlist, Path(folder) / part, part, kit) for part in parts(cell)]
+    return combine(cell, corner, results)

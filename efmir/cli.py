@@ -9,9 +9,11 @@ import click
 
 from efmir import build as builder
 from efmir.cells import CELLS, UnknownCell, lookup
-from efmir.characterise import CharacteriseError, characterise
+from efmir.characterise import CharacteriseError, combine, measure, parts
 from efmir.corners import LIMITS, CornerError, read_corners, select
 from efmir.liberty import LibertyError, lef_area, write_liberty
+from efmir.reference import KIT_CELLS, HS_LIBERTY, ReferenceError, compare, device_models, extract, flow_file, kit_cell, summary
+from efmir.verilog import VerilogError, write_verilog
 from efmir.storage_cap import NetlistError, measure_pair, read_netlist
 
 
@@ -88,7 +90,7 @@ def storage(context, cells, every):
 @click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
 @click.pass_context
 def lib(context, corner_names, jobs, kit):
-    """Characterise every cell at each corner and write build/lib/efmir__CORNER.lib."""
+    """Characterise every cell at each corner and write build/lib/efmir__CORNER.lib and build/verilog/CELL.v."""
     root = builder.project_root(context.obj["root"])
     try:
         corners = select(read_corners(root / LIMITS), corner_names)
@@ -96,26 +98,84 @@ def lib(context, corner_names, jobs, kit):
     except (CornerError, LibertyError) as error:
         raise click.ClickException(str(error)) from None
 
-    def session(cell, corner):
+    def session(cell, corner, part):
         started = time.monotonic()
-        figures = characterise(cell, corner, root / "build" / "extracted" / f"{cell.full_name}.spice",
-                               root / "build" / "char" / cell.full_name / corner.name, kit)
-        click.echo(f"[{cell.full_name}] {corner.name} characterised in {time.monotonic() - started:.1f} s")
-        return figures
+        found = measure(cell, corner, root / "build" / "extracted" / f"{cell.full_name}.spice",
+                        root / "build" / "char" / cell.full_name / corner.name / part, part, kit)
+        click.echo(f"[{cell.full_name}] {corner.name} {part} took {time.monotonic() - started:.1f} s")
+        return found
 
-    pairs = [(cell, corner) for corner in corners for cell in CELLS]
+    sessions = [(cell, corner, part) for corner in corners for cell in CELLS for part in parts(cell)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(session, cell, corner) for cell, corner in pairs]
-        results, errors = [], []
-        for future in futures:
+        futures = {key: pool.submit(session, *key) for key in sessions}
+        measured, errors = {}, []
+        for key, future in futures.items():
             try:
-                results.append(future.result())
+                measured[key] = future.result()
             except CharacteriseError as error:
                 errors.append(str(error))
     if errors:
         raise click.ClickException("\n".join(errors))
 
+    results = []
     for corner in corners:
-        path = root / "build" / "lib" / f"efmir__{corner.name}.lib"
-        write_liberty(path, corner, [result for result in results if result.corner == corner], areas)
-        click.echo(f"wrote {path.relative_to(root)}")
+        for cell in CELLS:
+            try:
+                results.append(combine(cell, corner, [measured[cell, corner, part] for part in parts(cell)]))
+            except CharacteriseError as error:
+                errors.append(str(error))
+    if errors:
+        raise click.ClickException("\n".join(errors))
+
+    try:
+        for corner in corners:
+            path = root / "build" / "lib" / f"efmir__{corner.name}.lib"
+            write_liberty(path, corner, [result for result in results if result.corner == corner], areas)
+            click.echo(f"wrote {path.relative_to(root)}")
+
+        # Verilog delays come from the typical corner only
+        typical = [result for result in results if result.corner.process == "tt"]
+        if not typical:
+            click.echo("Verilog not written: no tt corner was characterised in this run")
+        for result in typical:
+            path = root / "build" / "verilog" / f"{result.cell.full_name}.v"
+            write_verilog(path, root / result.cell.folder / f"{result.cell.full_name}.v", result)
+            click.echo(f"wrote {path.relative_to(root)}")
+    except (LibertyError, VerilogError) as error:
+        raise click.ClickException(str(error)) from None
+
+
+@main.command()
+@click.option("--cell", "names", multiple=True, default=list(KIT_CELLS), show_default=True, help="hs kit cell (repeatable).")
+@click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
+@click.pass_context
+def reference(context, names, kit):
+    """Characterise hs kit cells from the platform GDS and print their tables beside the hs Liberty at tt."""
+    root = builder.project_root(context.obj["root"])
+    try:
+        corner = next(corner for corner in read_corners(root / LIMITS) if corner.process == "tt")
+        liberty = flow_file(HS_LIBERTY).read_text()
+        for name in names:
+            started = time.monotonic()
+            folder = root / "build" / "reference" / name
+            netlist = extract(name, root, folder)
+            cell = kit_cell(name, netlist)
+            result = combine(cell, corner, [measure(cell, corner, netlist, folder / part, part, kit) for part in parts(cell)])
+            rows = compare(result, liberty)
+
+            devices = ", ".join(device_models(netlist))
+            click.echo(f"{name} at {corner.name}, characterised in {time.monotonic() - started:.1f} s. "
+                       f"Both sides simulate the kit's own devices ({devices}).")
+            click.echo(f"{'table':<16} {'arc':<6} {'slew ns':>8} {'load pF':>8} {'ours ps':>9} {'hs ps':>9} {'error %':>8}")
+            for row in rows:
+                if row.kind.startswith("cell_"):
+                    click.echo(f"{row.kind:<16} {row.related + '-' + row.pin:<6} {row.slew_ns:>8g} {row.load_pf:>8g} "
+                               f"{row.ours_ns * 1e3:>9.1f} {row.kit_ns * 1e3:>9.1f} {row.error_pct:>8.2f}")
+            for label, kinds in (("delays", ("cell_rise", "cell_fall")), ("transitions", ("rise_transition", "fall_transition"))):
+                median, worst = summary([row for row in rows if row.kind in kinds])
+                click.echo(f"{name} {label}: median error {median:.2f} %, worst {worst.error_pct:+.2f} % "
+                           f"({worst.kind} at slew {worst.slew_ns:g} ns, load {worst.load_pf:g} pF)")
+    except (CornerError, ReferenceError, CharacteriseError) as error:
+        raise click.ClickException(str(error)) from None
+    except StopIteration:
+        raise click.ClickException(f"{LIMITS} names no tt corner") from None

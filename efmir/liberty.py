@@ -3,11 +3,15 @@
 import re
 from pathlib import Path
 
-from efmir.characterise import Figures
+from efmir.characterise import LOADS_PF, SLEWS_NS, Arc, Figures
 from efmir.corners import Corner
 
 PICO = 1e12
 NANO = 1e9
+
+# Largest load and input slew of the tables
+MAX_CAPACITANCE_PF = LOADS_PF[-1]
+MAX_TRANSITION_NS = SLEWS_NS[-1]
 
 
 class LibertyError(ValueError):
@@ -75,7 +79,122 @@ def header(corner: Corner) -> list[str]:
         "    default_input_pin_cap : 0;",
         "    default_output_pin_cap : 0;",
         "    default_leakage_power_density : 0;",
+        *template("lu_table_template", "delay_5x5", True),
+        *template("power_lut_template", "energy_5x5", True),
+        *template("power_lut_template", "energy_slew_5", False),
+        *template("lu_table_template", "pulse_5", False),
     ]
+
+
+def axis(values) -> str:
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def template(kind: str, name: str, with_load: bool) -> list[str]:
+    variable = {"delay_5x5": "input_net_transition", "pulse_5": "related_pin_transition"}.get(name, "input_transition_time")
+    lines = [f'    {kind} ("{name}") {{', f"        variable_1 : {variable};"]
+    if with_load:
+        lines.append("        variable_2 : total_output_net_capacitance;")
+    lines.append(f"        index_1 ({axis(SLEWS_NS)});")
+    if with_load:
+        lines.append(f"        index_2 ({axis(LOADS_PF)});")
+    lines.append("    }")
+    return lines
+
+
+def table(kind: str, name: str, rows, scale: float, indent: str) -> list[str]:
+    """A 5 by 5 table (or a row over slew) in the library's units."""
+    lines = [f'{indent}{kind} ("{name}") {{', f"{indent}    index_1 ({axis(SLEWS_NS)});"]
+    if isinstance(rows[0], list):
+        lines.append(f"{indent}    index_2 ({axis(LOADS_PF)});")
+        body = [axis(value * scale for value in row) for row in rows]
+        joiner = ", \\\n" + indent + "            "
+        lines.append(f"{indent}    values ({joiner.join(body)});")
+    else:
+        lines.append(f"{indent}    values ({axis(value * scale for value in rows)});")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def zero(kind: str, indent: str) -> list[str]:
+    return [f'{indent}{kind} ("scalar") {{', f'{indent}    values ("0");', f"{indent}}}"]
+
+
+def timing_type(result: Figures, arcs: list[Arc]) -> str:
+    """clear or preset, from the pin's part in the latch group, as the output's function sees it."""
+    cell, arc = result.cell, arcs[0]
+    roles = {role for role in ("clear", "preset") if re.search(rf"\b{arc.related}\b", cell.state.get(role, ""))}
+    if not roles:
+        raise LibertyError(f"{cell.full_name}: {arc.related} moves {arc.output} but is neither clear nor preset")
+    if cell.functions[arc.output] == "IQN":
+        roles = {"preset" if role == "clear" else "clear" for role in roles}
+    if len(roles) == 1:
+        return roles.pop()
+    directions = {found.output_rising for found in arcs}
+    if len(directions) != 1:
+        raise LibertyError(f"{cell.full_name}: {arc.related} both clears and presets {arc.output}, in both directions")
+    return "preset" if directions.pop() else "clear"
+
+
+def timing_sense(arcs: list[Arc]) -> str:
+    senses = {arc.input_rising == arc.output_rising for arc in arcs}
+    if senses == {True}:
+        return "positive_unate"
+    if senses == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def timing_groups(result: Figures, pin: str) -> list[str]:
+    lines = []
+    related = sorted({arc.related for arc in result.delay if arc.output == pin}, key=result.cell.inputs.index)
+    for name in related:
+        arcs = [arc for arc in result.delay if arc.output == pin and arc.related == name]
+        lines += ["            timing () {", f'                related_pin : "{name}";',
+                  f'                timing_sense : "{timing_sense(arcs)}";', f'                timing_type : "{timing_type(result, arcs)}";']
+        for rising in (True, False):
+            found = [arc for arc in arcs if arc.output_rising == rising]
+            if len(found) > 1:
+                raise LibertyError(f"{result.cell.full_name}: {name} moves {pin} {'up' if rising else 'down'} from both edges")
+            if found:
+                edge = "rise" if rising else "fall"
+                lines += table(f"cell_{edge}", "delay_5x5", result.delay[found[0]], NANO, " " * 16)
+                lines += table(f"{edge}_transition", "delay_5x5", result.transition[found[0]], NANO, " " * 16)
+        lines.append("            }")
+    return lines
+
+
+def output_power(result: Figures, pin: str) -> list[str]:
+    lines = []
+    related = sorted({key[1] for key in result.output_energy if key[0] == pin}, key=result.cell.inputs.index)
+    for name in related:
+        lines += ["            internal_power () {", f'                related_pin : "{name}";']
+        for rising in (True, False):
+            kind = "rise_power" if rising else "fall_power"
+            rows = result.output_energy.get((pin, name, rising))
+            lines += table(kind, "energy_5x5", rows, PICO, " " * 16) if rows else zero(kind, " " * 16)
+        lines.append("            }")
+    return lines
+
+
+def pulse_width(result: Figures, pin: str) -> list[str]:
+    """The least low pulse that sets or resets the cell, over the pin's own slew."""
+    if pin not in result.pulse:
+        return []
+    return ["            timing () {", f'                related_pin : "{pin}";', '                timing_type : "min_pulse_width";',
+            *table("fall_constraint", "pulse_5", result.pulse[pin], NANO, " " * 16), "            }"]
+
+
+def input_power(result: Figures, pin: str) -> list[str]:
+    if not any(key[0] == pin for key in result.input_energy):
+        return []
+    lines = ["            internal_power () {"]
+    for rising in (True, False):
+        kind = "rise_power" if rising else "fall_power"
+        row = result.input_energy.get((pin, rising))
+        lines += table(kind, "energy_slew_5", row, PICO, " " * 16) if row else zero(kind, " " * 16)
+    lines.append("            }")
+    return lines
 
 
 def cell_group(result: Figures, area: float) -> list[str]:
@@ -104,8 +223,11 @@ def cell_group(result: Figures, area: float) -> list[str]:
             f"            capacitance : {number(result.capacitance(pin) * PICO)};",
             f"            rise_capacitance : {number(result.rise_capacitance[pin] * PICO)};",
             f"            fall_capacitance : {number(result.fall_capacitance[pin] * PICO)};",
+            f"            max_transition : {number(MAX_TRANSITION_NS)};",
             '            related_power_pin : "VPWR";',
             '            related_ground_pin : "VGND";',
+            *pulse_width(result, pin),
+            *input_power(result, pin),
             "        }",
         ]
     for pin in cell.outputs:
@@ -113,8 +235,11 @@ def cell_group(result: Figures, area: float) -> list[str]:
             f'        pin ("{pin}") {{',
             '            direction : "output";',
             f'            function : "{cell.functions[pin]}";',
+            f"            max_capacitance : {number(MAX_CAPACITANCE_PF)};",
             '            related_power_pin : "VPWR";',
             '            related_ground_pin : "VGND";',
+            *timing_groups(result, pin),
+            *output_power(result, pin),
             "        }",
         ]
     lines.append("    }")

@@ -4,47 +4,72 @@ from pathlib import Path
 import pytest
 
 from efmir.cells import LATCH_X1, NANDSR_X1
-from efmir.characterise import (CharacteriseError, check_netlist, deck, figures, kit_library, read_measures, rests,
-                                schedule)
+from efmir.characterise import (ENERGY_SHARE, Run, check_function, holds, LOADS_PF, PULSE_GUARD, SLEWS_NS, STEP_NS, Arc, CharacteriseError, Measures,
+                                check_netlist, deck, edges, figures, kit_library, point_name, pulse_widest, read_measures,
+                                rests, runs, schedule)
 from efmir.corners import Corner
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
 SS = Corner("ss_n55C_1v62", "ss", 1.62, -55)
 
+POINTS = [point_name(row, column) for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF))]
+
 
 def latch_measures(**changes):
+    """A latch run in which the nominal cell resolves to Q = 1, with round figures at every point."""
     measures = {
-        "q_en_1": -8.8e-15, "q_en_2": 8.7e-15,
         "leak_0": 5.3e-10, "node_0_q": 0.0, "node_0_qb": 0.0,
         "leak_1": 3.8e-10, "node_1_q": 0.0, "node_1_qb": 1.8, "node_1_left": 1.8, "node_1_right": 0.0,
         "leak_2": 4.0e-10, "node_2_q": 1.8, "node_2_qb": 0.0, "node_2_left": 0.0, "node_2_right": 1.8,
+        "q_0_1": -8.8e-15, "q_0_2": 8.7e-15, "q_1_1": 8.0e-15, "q_2_1": 8.0e-15,
     }
+    levels = {0: [(0, 0), (1, 0), (0, 0)], 1: [(0, 1), (0, 0)], 2: [(1, 0), (0, 0)]}
+    for point in POINTS:
+        for run, steps in levels.items():
+            for step, (q, qb) in enumerate(steps):
+                measures[f"lv_{run}_{step}_q_{point}"] = 1.8 * q
+                measures[f"lv_{run}_{step}_qb_{point}"] = 1.8 * qb
+        for edge in ("0_1", "0_2", "1_1", "2_1"):
+            measures[f"e_{edge}_{point}"] = 30e-15
+            measures[f"s_{edge}_{point}"] = 1e-9
+            for pin in ("q", "qb"):
+                measures[f"d_{edge}_{pin}_{point}"] = 100e-12
+                measures[f"tr_{edge}_{pin}_{point}"] = 40e-12
+                measures[f"tf_{edge}_{pin}_{point}"] = 30e-12
     measures.update(changes)
-    return measures
+    return Measures(measures, set())
 
 
-def test_latch_schedule_has_one_rise_and_one_fall():
-    edges, stop = schedule(LATCH_X1)
-    assert [(edge.pin, edge.rising, edge.start_ns) for edge in edges] == [("EN", True, 10.0), ("EN", False, 20.0)]
-    assert stop == 30.0
+def test_latch_runs_leave_the_bistable_state_both_ways():
+    found = [(run.sequence, run.high) for run in runs(LATCH_X1)]
+    assert found == [(({"EN": 0}, {"EN": 1}, {"EN": 0}), None),
+                     (({"EN": 1}, {"EN": 0}), "left"), (({"EN": 1}, {"EN": 0}), "right")]
 
 
-def test_nandsr_schedule_moves_one_input_a_step():
-    edges, _ = schedule(NANDSR_X1)
-    assert [(edge.pin, edge.rising) for edge in edges] == [
-        ("R_N", True), ("S_N", False), ("S_N", True), ("R_N", False), ("S_N", False)]
+def test_latch_schedule_marks_the_evaluation_as_a_race():
+    every, stop = schedule(LATCH_X1)
+    assert [(edge.copy, edge.pin, edge.rising, edge.start_ns, edge.race) for edge in every] == [
+        (0, "EN", True, 10.0, True), (0, "EN", False, 20.0, False), (1, "EN", False, 10.0, False), (2, "EN", False, 10.0, False)]
+    assert stop == 3 * STEP_NS
+
+
+def test_nandsr_sequence_moves_one_input_a_step():
+    found = [(edge.pin, edge.rising) for edge in edges(NANDSR_X1, runs(NANDSR_X1)[0])]
+    assert found == [("R_N", True), ("S_N", False), ("S_N", True), ("R_N", False), ("S_N", False), ("S_N", True),
+                     ("S_N", False), ("R_N", True)]
+    assert not any(edge.race for edge in schedule(NANDSR_X1)[0])
 
 
 def test_two_inputs_in_one_step_are_refused():
-    cell = replace(NANDSR_X1, sequence=({"S_N": 0, "R_N": 0}, {"S_N": 1, "R_N": 1}))
+    cell = replace(NANDSR_X1, sequence=({"S_N": 0, "R_N": 0}, {"S_N": 1, "R_N": 1}), bistable=({"S_N": 0, "R_N": 0},))
     with pytest.raises(CharacteriseError, match="moves 2 inputs"):
         schedule(cell)
 
 
 def test_a_missing_edge_is_refused():
-    cell = replace(LATCH_X1, sequence=({"EN": 0}, {"EN": 1}))
-    with pytest.raises(CharacteriseError, match="no falling edge on EN"):
+    cell = replace(LATCH_X1, sequence=({"EN": 1}, {"EN": 0}), races=())
+    with pytest.raises(CharacteriseError, match="no rising edge on EN"):
         schedule(cell)
 
 
@@ -54,16 +79,57 @@ def test_bistable_state_is_measured_both_ways():
     assert len(rests(NANDSR_X1)) == 5
 
 
-def test_deck_loads_the_corner_and_holds_each_state(tmp_path):
-    text, names = deck(LATCH_X1, SS, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"))
-    assert '.lib "/kit/sky130.lib.spice" ss' in text.splitlines()
-    assert ".temp -55" in text and ".param vdd=1.62" in text
-    assert "ven EN 0 pwl(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0)" in text
-    assert "ven_l1 EN_l1 0 {vdd}" in text
-    assert ".nodeset v(xleak1.left)={vdd} v(xleak1.right)=0" in text
-    assert ".nodeset v(xleak2.right)={vdd} v(xleak2.left)=0" in text
-    assert "let leak_0 = -(v(VPWR_l0)*i(vvpwr_l0) + v(VGND_l0)*i(vvgnd_l0) + v(EN_l0)*i(ven_l0))" in text
-    assert sorted(names) == sorted(latch_measures())
+def test_deck_loads_the_corner_and_steps_every_point(tmp_path):
+    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "timing").splitlines()
+    assert '.lib "/kit/sky130.lib.spice" ss' in lines
+    assert ".temp -55" in lines
+    assert "ven_r0 EN_r0 0 pwl(0 0 10n 0 {10n+ramp_ns*1n} {vdd} 20n {vdd} {20n+ramp_ns*1n} 0)" in lines
+    assert ".ic v(xrun1.left)={vdd} v(xrun1.right)=0" in lines
+    assert lines.count("reset") == len(SLEWS_NS) * len(LOADS_PF)
+    assert not any(line.startswith("xleak") for line in lines)
+
+    # a 1.5 ns slew is a 2.5 ns ramp from rail to rail
+    assert "alterparam ramp_ns=2.5" in lines and "alterparam load_pf=0.16" in lines
+
+
+def test_static_deck_holds_each_state(tmp_path):
+    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "static").splitlines()
+    assert ".nodeset v(xleak2.right)={vdd} v(xleak2.left)=0" in lines
+    assert "let leak_0 = -(v(VPWR_l0)*i(vvpwr_l0) + v(VGND_l0)*i(vvgnd_l0) + v(EN_l0)*i(ven_l0))" in lines
+    assert "op" in lines and not any(line.startswith("tran") for line in lines)
+
+
+def test_unknown_part_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no deck part 'noise'"):
+        deck(LATCH_X1, SS, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "noise")
+
+
+def test_pulse_deck_bisects_each_input_at_each_slew(tmp_path):
+    text = deck(NANDSR_X1, TT, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "pulse")
+    assert ".ic v(xpulse0.right)={vdd} v(xpulse0.left)=0" in text
+    assert "vr_n_p0 R_N_p0 0 {vdd}" in text
+    assert text.count('echo "pulse_1_') == len(SLEWS_NS)
+    assert pulse_widest(0.6) == pytest.approx(4.0)
+
+
+def test_arcs_leave_out_the_race():
+    result = figures(LATCH_X1, TT, latch_measures())
+    assert set(result.delay) == {Arc("EN", False, "Q", False), Arc("EN", False, "QB", False)}
+
+
+def test_delay_is_the_worst_instance():
+    # EN falling drops Q in run 0 and run 2; the slower of the two is kept, in both orders
+    for slow, fast in (("0_2", "2_1"), ("2_1", "0_2")):
+        result = figures(LATCH_X1, TT, latch_measures(**{f"d_{slow}_q_00": 150e-12, f"d_{fast}_q_00": 120e-12}))
+        assert result.delay[Arc("EN", False, "Q", False)][0][0] == pytest.approx(150e-12)
+    assert result.transition[Arc("EN", False, "Q", False)][0][0] == pytest.approx(30e-12)
+
+
+def test_energy_takes_off_standing_power():
+    result = figures(LATCH_X1, TT, latch_measures())
+    # 30 fJ less 1 nW over 9 ns; one output falls, so no load charge comes off
+    expected = 30e-15 - 1e-9 * ENERGY_SHARE * STEP_NS * 1e-9
+    assert result.output_energy["Q", "EN", False][4][4] == pytest.approx(expected)
 
 
 def test_capacitance_is_charge_over_swing():
@@ -82,6 +148,8 @@ def test_leakage_averages_both_stored_values():
 def test_output_between_rails_fails():
     with pytest.raises(CharacteriseError, match="QB not at a rail"):
         figures(LATCH_X1, TT, latch_measures(node_1_qb=0.9))
+    with pytest.raises(CharacteriseError, match="has not settled"):
+        figures(LATCH_X1, TT, latch_measures(lv_0_1_q_23=1.0))
 
 
 def test_lost_stored_value_fails():
@@ -89,36 +157,72 @@ def test_lost_stored_value_fails():
         figures(LATCH_X1, TT, latch_measures(node_2_left=1.8, node_2_right=0.0, node_2_q=0.0, node_2_qb=1.8))
 
 
+def test_delay_past_the_step_fails():
+    with pytest.raises(CharacteriseError, match="outside the step"):
+        figures(LATCH_X1, TT, latch_measures(d_0_2_q_44=STEP_NS * 1e-9 * 1.01))
+
+
+def test_negative_delay_within_the_half_ramp_is_kept():
+    # at slew 0.6 ns the ramp lasts 1 ns, so the output may cross up to 0.5 ns before the input
+    result = figures(LATCH_X1, TT, latch_measures(d_0_2_q_30=-0.49e-9, d_2_1_q_30=-0.495e-9))
+    assert result.delay[Arc("EN", False, "Q", False)][3][0] == pytest.approx(-0.49e-9)
+    with pytest.raises(CharacteriseError, match="outside the step"):
+        figures(LATCH_X1, TT, latch_measures(d_0_2_q_30=-0.51e-9, d_2_1_q_30=-0.495e-9))
+
+
+def test_pulse_is_the_least_width_that_worked_with_a_guard():
+    measures = latch_measures().found
+    cell = replace(LATCH_X1, pulses={"EN": "left"})
+    for row in range(len(SLEWS_NS)):
+        measures[f"reach_0_{row}"] = 0.0
+        measures[f"pulse_0_{row}"] = 0.2 + row
+    result = figures(cell, TT, Measures(measures, set()))
+    assert result.pulse["EN"][2] == pytest.approx(2.2e-9 * PULSE_GUARD)
+
+
+def test_pulse_without_a_bracket_fails():
+    measures = latch_measures().found
+    cell = replace(LATCH_X1, pulses={"EN": "left"})
+    for row in range(len(SLEWS_NS)):
+        measures[f"reach_0_{row}"] = 1.8 if row == 3 else 0.0
+        measures[f"pulse_0_{row}"] = 0.2
+    with pytest.raises(CharacteriseError, match="no bracket"):
+        figures(cell, TT, Measures(measures, set()))
+
+
 LOG = """
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 leak_0 = 5.300641e-10
-q_en_1              =  -8.83516e-15 from=  1.00000e-08 to=  1.50000e-08
+q_0_1              =  -8.83516e-15 from=  1.00000e-08 to=  1.50000e-08
+pulse_0_1 = 2.5E-01
 """
 
 
 def test_measures_are_read():
-    assert read_measures(LOG, ["leak_0", "q_en_1"]) == {"leak_0": 5.300641e-10, "q_en_1": -8.83516e-15}
+    found, failed = read_measures(LOG)
+    assert found == {"leak_0": 5.300641e-10, "q_0_1": -8.83516e-15, "pulse_0_1": 0.25}
+    assert failed == set()
 
 
 def test_missing_measure_fails():
-    with pytest.raises(CharacteriseError, match="q_en_2"):
-        read_measures(LOG, ["leak_0", "q_en_1", "q_en_2"])
+    with pytest.raises(CharacteriseError, match="q_0_2 was not printed"):
+        Measures(*read_measures(LOG))["q_0_2"]
 
 
 def test_failed_measure_fails():
-    log = LOG + "Error: measure  q_en_2  integ : out of interval\n meas tran q_en_2 integ i(ven) from=20n to=25n failed!\n"
-    with pytest.raises(CharacteriseError, match="q_en_2"):
-        read_measures(log, ["leak_0", "q_en_1", "q_en_2"])
+    log = LOG + "Error: measure  q_0_2  integ : out of interval\n meas tran q_0_2 integ i(ven) from=20n to=25n failed!\n"
+    with pytest.raises(CharacteriseError, match="measure q_0_2 failed"):
+        Measures(*read_measures(log))["q_0_2"]
 
 
 def test_garbled_value_fails():
     with pytest.raises(CharacteriseError, match="no number"):
-        read_measures(LOG.replace("5.300641e-10", "5.3x-10"), ["leak_0", "q_en_1"])
+        read_measures(LOG.replace("5.300641e-10", "5.3x-10"))
 
 
 def test_ngspice_error_fails():
     with pytest.raises(CharacteriseError, match="Timestep too small"):
-        read_measures(LOG + "doAnalyses: TRAN:  Timestep too small\n", ["leak_0", "q_en_1"])
+        read_measures(LOG + "doAnalyses: TRAN:  Timestep too small\n")
 
 
 def test_missing_netlist_names_the_build():
@@ -139,3 +243,40 @@ def test_bad_netlist_fails(case, message):
 def test_kit_not_on_this_machine_fails():
     with pytest.raises(CharacteriseError, match="kit 'nokit'"):
         kit_library("nokit")
+
+
+def test_function_check_passes_a_latch_that_resets_and_resolves():
+    figures(LATCH_X1, TT, latch_measures())
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"lv_0_0_q_00": 1.8}, "where the function gives"),
+    ({"lv_0_1_qb_12": 1.8}, "not one high and one low"),
+    ({"lv_0_1_q_44": 0.0}, "not one high and one low"),
+    ({"lv_1_0_qb_00": 0.0}, "starts with left high"),
+    ({"lv_2_1_q_31": 1.8}, "where the function gives"),
+])
+def test_function_check_fails_a_latch_that_misbehaves(changes, message):
+    with pytest.raises(CharacteriseError, match=message):
+        figures(LATCH_X1, TT, latch_measures(**changes))
+
+
+def test_function_check_follows_set_and_reset():
+    run = Run(0, ({"S_N": 1, "R_N": 0}, {"S_N": 1, "R_N": 1}, {"S_N": 0, "R_N": 1}, {"S_N": 0, "R_N": 0}), None)
+    good = [{"Q": 0, "QN": 1}, {"Q": 0, "QN": 1}, {"Q": 1, "QN": 0}, {"Q": 0, "QN": 0}]
+    check_function(NANDSR_X1, run, good, "00")
+    for step, wrong in ((1, {"Q": 1, "QN": 0}), (2, {"Q": 0, "QN": 1}), (3, {"Q": 1, "QN": 0})):
+        levels = list(good)
+        levels[step] = wrong
+        with pytest.raises(CharacteriseError, match=f"at step {step}"):
+            check_function(NANDSR_X1, run, levels, "00")
+
+
+def test_expressions_are_evaluated_and_garbage_refused():
+    assert holds("!S_N & !R_N", {"S_N": 0, "R_N": 0})
+    assert not holds("!S_N & !R_N", {"S_N": 1, "R_N": 0})
+    assert holds("(EN | !EN)", {"EN": 1})
+    with pytest.raises(CharacteriseError, match="cannot evaluate"):
+        holds("!EN_N", {"EN": 1})
+    with pytest.raises(CharacteriseError, match="cannot evaluate"):
+        holds("__import__('os')", {"EN": 1})

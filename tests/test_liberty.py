@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from efmir.cells import LATCH_X1
-from efmir.characterise import Figures
+from efmir.cells import LATCH_X1, NANDSR_X1
+from efmir.characterise import Arc, Figures
 from efmir.corners import Corner
 from efmir.liberty import LibertyError, lef_area, write_liberty
 
@@ -48,3 +48,47 @@ def test_liberty_holds_units_and_figures(tmp_path):
 def test_figures_of_another_corner_are_refused(tmp_path):
     with pytest.raises(LibertyError, match="at ss_125C_1v62, not tt_025C_1v80"):
         write_liberty(tmp_path / "x.lib", TT, [latch_figures(SS)], {"efmir_latch_x1": 15.984})
+
+
+def arcs_of(*arcs):
+    return {arc: [[1e-10] * 5 for _ in range(5)] for arc in arcs}
+
+
+@pytest.mark.parametrize("arc, kind, sense", [
+    (Arc("S_N", False, "Q", True), "preset", "negative_unate"),
+    (Arc("S_N", False, "QN", False), "clear", "positive_unate"),
+    (Arc("R_N", False, "Q", False), "clear", "positive_unate"),
+    (Arc("R_N", False, "QN", True), "preset", "negative_unate"),
+])
+def test_set_and_reset_arcs_follow_the_latch_group(tmp_path, arc, kind, sense):
+    result = Figures(NANDSR_X1, TT, rise_capacitance={"S_N": 1e-15, "R_N": 1e-15},
+                     fall_capacitance={"S_N": 1e-15, "R_N": 1e-15}, leakage={"S_N&R_N": 1e-10})
+    result.delay = arcs_of(arc)
+    result.transition = arcs_of(arc)
+    path = tmp_path / "x.lib"
+    write_liberty(path, TT, [result], {"efmir_nandsr_x1": 15.984})
+    group = path.read_text().split(f'related_pin : "{arc.related}";')[1]
+    assert group.split("\n")[1].strip() == f'timing_sense : "{sense}";'
+    assert group.split("\n")[2].strip() == f'timing_type : "{kind}";'
+    assert ("cell_rise" if arc.output_rising else "cell_fall") in group.split("timing ()")[0]
+
+
+def test_enable_that_clears_both_outputs_is_a_clear_arc_on_each(tmp_path):
+    result = latch_figures()
+    result.delay = arcs_of(Arc("EN", False, "Q", False), Arc("EN", False, "QB", False))
+    result.transition = dict(result.delay)
+    path = tmp_path / "x.lib"
+    write_liberty(path, TT, [result], {"efmir_latch_x1": 15.984})
+    text = path.read_text()
+    assert text.count('timing_type : "clear";') == 2 and text.count('timing_sense : "positive_unate";') == 2
+
+
+def test_pulse_width_is_a_low_pulse_table(tmp_path):
+    result = latch_figures()
+    result.pulse = {"EN": [1e-10, 2e-10, 3e-10, 4e-10, 5e-10]}
+    path = tmp_path / "x.lib"
+    write_liberty(path, TT, [result], {"efmir_latch_x1": 15.984})
+    text = path.read_text()
+    assert 'timing_type : "min_pulse_width";' in text
+    assert 'fall_constraint ("pulse_5") {' in text and 'values ("0.1, 0.2, 0.3, 0.4, 0.5");' in text
+    assert "rise_constraint" not in text

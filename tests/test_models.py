@@ -8,6 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "models" / "tb_models.v"
 MODELS = [ROOT / "cells" / name / f"{name}.v" for name in ("efmir_latch_x1", "efmir_nandsr_x1")]
 
+# the committed views: the same bodies with specify blocks that efmir lib wrote
+VIEWS = [ROOT / "verilog" / f"{name}.v" for name in ("efmir_latch_x1", "efmir_nandsr_x1")]
+
 # Q and QB (or QN) of each instance after each step: latch RESPONSE 0, latch RESPONSE 1, SR RESPONSE 0, SR RESPONSE 1
 EXPECTED = {
     "reset": "latch 00 00 sr 00 00",
@@ -38,8 +41,9 @@ def run_bench(tmp_path, sources):
     return steps
 
 
-def test_reset_evaluate_hold(tmp_path):
-    assert run_bench(tmp_path, MODELS) == EXPECTED
+@pytest.mark.parametrize("sources", [MODELS, VIEWS], ids=["bodies", "views"])
+def test_reset_evaluate_hold(tmp_path, sources):
+    assert run_bench(tmp_path, sources) == EXPECTED
 
 
 def test_bench_notices_a_model_that_ignores_response(tmp_path):
