@@ -77,12 +77,48 @@ NANDSR_X1 = Cell(
     pulses={"S_N": "right", "R_N": "left"},
 )
 
+# Swap or pass: C low passes A to YA and B to YB, C high crosses them. The
+# two data paths are matched; C is the asymmetric input. No state, so no
+# latch group.
+ARBSTAGE_X1 = Cell(
+    "arbstage_x1", "efmir_arbstage_x1", ("A", "B", "C", "YA", "YB", "VPWR", "VGND"), (),
+    inputs=("A", "B", "C"), outputs=("YA", "YB"),
+    functions={"YA": "(A&!C) | (B&C)", "YB": "(B&!C) | (A&C)"},
+    sequence=tuple(dict(zip("ABC", levels)) for levels in (
+        (0, 0, 0), (1, 0, 0), (0, 0, 0), (0, 1, 0), (0, 0, 0),
+        (0, 0, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1), (0, 0, 1), (0, 1, 1),
+        (0, 1, 0), (1, 1, 0), (1, 0, 0), (1, 0, 1), (1, 0, 0),
+        (0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 1, 1),
+    )),
+)
+
+# Two cross-coupled NAND2 with a metastability filter on the outputs. Both
+# inputs low reset the cell with Q = QN = 0. The first input to rise wins, and
+# the other then holds it. A falling input starts a second race, which the
+# other input wins at once if it is high: the decision is valid only while
+# both inputs are high.
+ARBITER_X1 = Cell(
+    "arbiter_x1", "efmir_arbiter_x1", ("A", "B", "Q", "QN", "VPWR", "VGND"), ("left", "right"),
+    inputs=("A", "B"), outputs=("Q", "QN"),
+    state={"clear": "!A", "preset": "!B", "clear_preset_var1": "L", "clear_preset_var2": "L"},
+    functions={"Q": "IQ", "QN": "IQN"},
+    sequence=tuple(dict(zip("AB", levels)) for levels in (
+        (0, 1), (1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (0, 0), (1, 0),
+    )),
+    bistable=({"A": 1, "B": 1},),
+    pulses={"B": "left", "A": "right"},
+)
+
 CELLS = (LATCH_X1, NANDSR_X1)
+
+# Cells being drawn: known to efmir build, not yet signed off or characterised
+DRAFTS = (ARBSTAGE_X1, ARBITER_X1)
+
 
 
 def lookup(name: str) -> Cell:
     """Find a cell by its short name (latch_x1) or its full name (efmir_latch_x1)."""
-    for cell in CELLS:
+    for cell in CELLS + DRAFTS:
         if name in (cell.name, cell.full_name):
             return cell
     known = ", ".join(f"{cell.name} ({cell.full_name})" for cell in CELLS)

@@ -526,6 +526,15 @@ def check_function(cell: Cell, run: Run, levels: list[dict[str, int]], point: st
         state = observed
 
 
+def check_logic(cell: Cell, run: Run, levels: list[dict[str, int]], point: str) -> None:
+    """A cell with no state: every output at each step end is its function of the inputs."""
+    for step, inputs in enumerate(run.sequence):
+        wanted = {pin: int(holds(cell.functions[pin], inputs)) for pin in cell.outputs}
+        if levels[step] != wanted:
+            raise CharacteriseError(f"at step {step} of run {run.index} (point {point}) the outputs are {levels[step]}, "
+                                    f"where the function gives {wanted}")
+
+
 def leakage(cell: Cell, corner: Corner, measures: Measures) -> dict[str, float]:
     by_state = {}
     for rest in rests(cell):
@@ -560,6 +569,8 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
             levels = output_levels(cell, corner, measures, run, point)
             if cell.state:
                 check_function(cell, run, levels, point)
+            else:
+                check_logic(cell, run, levels, point)
             for edge in edges(cell, run):
                 before, after = levels[edge.index - 1], levels[edge.index]
                 moved = [pin for pin in cell.outputs if before[pin] != after[pin]]

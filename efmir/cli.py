@@ -54,11 +54,16 @@ def build(context, cells, every, no_signoff):
 
 @main.command()
 @click.argument("cells", nargs=-1)
-@click.option("--all", "every", is_flag=True, help="Measure every cell of the registry.")
+@click.option("--all", "every", is_flag=True, help="Measure every cell of the registry that has storage nodes.")
 @click.pass_context
 def storage(context, cells, every):
     """Storage-node capacitance match of CELL ... on the extracted netlist."""
     chosen = resolve_cells(cells, every)
+    if every:
+        chosen = [cell for cell in chosen if cell.storage_nodes]
+    without = [cell.full_name for cell in chosen if not cell.storage_nodes]
+    if without:
+        raise click.BadParameter(f"{', '.join(without)} has no storage nodes", param_hint="CELL")
     root = builder.project_root(context.obj["root"])
     rows, failed = [], False
     for cell in chosen:
@@ -85,7 +90,7 @@ def storage(context, cells, every):
 
 @main.command()
 @click.option("--corner", "corner_names", multiple=True, help="Only this corner of the specification (repeatable).")
-@click.option("--jobs", type=click.IntRange(min=1), default=os.cpu_count() or 1, show_default=True,
+@click.option("--jobs", type=click.IntRange(min=1), default=len(os.sched_getaffinity(0)), show_default="the cores this process may use",
               help="ngspice sessions at once, one thread each.")
 @click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
 @click.pass_context
@@ -172,9 +177,13 @@ def reference(context, names, kit):
                     click.echo(f"{row.kind:<16} {row.related + '-' + row.pin:<6} {row.slew_ns:>8g} {row.load_pf:>8g} "
                                f"{row.ours_ns * 1e3:>9.1f} {row.kit_ns * 1e3:>9.1f} {row.error_pct:>8.2f}")
             for label, kinds in (("delays", ("cell_rise", "cell_fall")), ("transitions", ("rise_transition", "fall_transition"))):
-                median, worst = summary([row for row in rows if row.kind in kinds])
+                chosen = [row for row in rows if row.kind in kinds]
+                median, worst = summary(chosen)
+                widest = max(chosen, key=lambda row: abs(row.ours_ns - row.kit_ns))
                 click.echo(f"{name} {label}: median error {median:.2f} %, worst {worst.error_pct:+.2f} % "
-                           f"({worst.kind} at slew {worst.slew_ns:g} ns, load {worst.load_pf:g} pF)")
+                           f"({worst.kind} at slew {worst.slew_ns:g} ns, load {worst.load_pf:g} pF); largest difference "
+                           f"{(widest.ours_ns - widest.kit_ns) * 1e3:+.1f} ps ({widest.kind} at slew {widest.slew_ns:g} ns, "
+                           f"load {widest.load_pf:g} pF)")
     except (CornerError, ReferenceError, CharacteriseError) as error:
         raise click.ClickException(str(error)) from None
     except StopIteration:

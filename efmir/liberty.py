@@ -121,8 +121,11 @@ def zero(kind: str, indent: str) -> list[str]:
 
 
 def timing_type(result: Figures, arcs: list[Arc]) -> str:
-    """clear or preset, from the pin's part in the latch group, as the output's function sees it."""
+    """combinational for a cell with no state; else clear or preset, from the pin's part in the latch
+    group, as the output's function sees it."""
     cell, arc = result.cell, arcs[0]
+    if not cell.state:
+        return "combinational"
     roles = {role for role in ("clear", "preset") if re.search(rf"\b{arc.related}\b", cell.state.get(role, ""))}
     if not roles:
         raise LibertyError(f"{cell.full_name}: {arc.related} moves {arc.output} but is neither clear nor preset")
@@ -145,6 +148,11 @@ def timing_sense(arcs: list[Arc]) -> str:
     return "non_unate"
 
 
+def worst(tables: dict, arcs: list[Arc]) -> list[list[float]]:
+    rows = [tables[arc] for arc in arcs]
+    return [[max(values) for values in zip(*lines)] for lines in zip(*rows)]
+
+
 def timing_groups(result: Figures, pin: str) -> list[str]:
     lines = []
     related = sorted({arc.related for arc in result.delay if arc.output == pin}, key=result.cell.inputs.index)
@@ -154,12 +162,13 @@ def timing_groups(result: Figures, pin: str) -> list[str]:
                   f'                timing_sense : "{timing_sense(arcs)}";', f'                timing_type : "{timing_type(result, arcs)}";']
         for rising in (True, False):
             found = [arc for arc in arcs if arc.output_rising == rising]
-            if len(found) > 1:
+            if len(found) > 1 and result.cell.state:
                 raise LibertyError(f"{result.cell.full_name}: {name} moves {pin} {'up' if rising else 'down'} from both edges")
             if found:
+                # a non-unate arc states the slower of its two input edges
                 edge = "rise" if rising else "fall"
-                lines += table(f"cell_{edge}", "delay_5x5", result.delay[found[0]], NANO, " " * 16)
-                lines += table(f"{edge}_transition", "delay_5x5", result.transition[found[0]], NANO, " " * 16)
+                lines += table(f"cell_{edge}", "delay_5x5", worst(result.delay, found), NANO, " " * 16)
+                lines += table(f"{edge}_transition", "delay_5x5", worst(result.transition, found), NANO, " " * 16)
         lines.append("            }")
     return lines
 

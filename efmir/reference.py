@@ -21,7 +21,7 @@ EXTRACT_TIMEOUT_S = 300
 
 # The kit cells we compare with, and how the characteriser walks them
 KIT_CELLS = {
-    "sky130_fd_sc_hs__inv_1": {"inputs": ("A",), "sequence": ({"A": 0}, {"A": 1}, {"A": 0})},
+    "sky130_fd_sc_hs__inv_1": {"inputs": ("A",), "functions": {"Y": "!A"}, "sequence": ({"A": 0}, {"A": 1}, {"A": 0})},
 }
 
 
@@ -79,7 +79,10 @@ def kit_cell(name: str, netlist: Path) -> Cell:
     outputs = tuple(port for port in ports if port not in inputs and port not in SUPPLIES)
     if set(inputs) - set(ports) or not outputs:
         raise ReferenceError(f"{netlist}: .subckt {name} has ports {' '.join(ports)}")
-    return Cell(name, name, ports, (), inputs=inputs, outputs=outputs, sequence=KIT_CELLS[name]["sequence"])
+    setup = KIT_CELLS[name]
+    if set(setup["functions"]) != set(outputs):
+        raise ReferenceError(f"{netlist}: .subckt {name} has outputs {' '.join(outputs)}, not {' '.join(setup['functions'])}")
+    return Cell(name, name, ports, (), inputs=inputs, outputs=outputs, functions=setup["functions"], sequence=setup["sequence"])
 
 
 def device_models(netlist: Path) -> list[str]:

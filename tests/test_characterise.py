@@ -280,3 +280,25 @@ def test_expressions_are_evaluated_and_garbage_refused():
         holds("!EN_N", {"EN": 1})
     with pytest.raises(CharacteriseError, match="cannot evaluate"):
         holds("__import__('os')", {"EN": 1})
+
+
+def test_logic_check_follows_the_mux_function():
+    from efmir.cells import ARBSTAGE_X1
+    from efmir.characterise import check_logic
+    run = runs(ARBSTAGE_X1)[0]
+    good = [{"YA": int(holds(ARBSTAGE_X1.functions["YA"], levels)), "YB": int(holds(ARBSTAGE_X1.functions["YB"], levels))}
+            for levels in run.sequence]
+    check_logic(ARBSTAGE_X1, run, good, "00")
+    assert good[6] == {"YA": 0, "YB": 1}
+    bad = list(good)
+    bad[6] = {"YA": 1, "YB": 0}
+    with pytest.raises(CharacteriseError, match="at step 6"):
+        check_logic(ARBSTAGE_X1, run, bad, "00")
+
+
+def test_mux_sequence_shows_every_arc_and_state():
+    from efmir.cells import ARBSTAGE_X1
+    every, _ = schedule(ARBSTAGE_X1)
+    seen = {(edge.pin, edge.rising) for edge in every}
+    assert seen == {(pin, rising) for pin in "ABC" for rising in (True, False)}
+    assert len(rests(ARBSTAGE_X1)) == 8

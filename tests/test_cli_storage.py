@@ -72,3 +72,9 @@ def test_unknown_cell_fails(project):
     result = storage("nokit_cell")
     assert result.exit_code != 0
     assert "nokit_cell" in result.output
+
+
+def test_cell_without_storage_nodes_is_refused_by_name(project):
+    result = storage("arbstage_x1")
+    assert result.exit_code == 2
+    assert "efmir_arbstage_x1 has no storage nodes" in result.output

@@ -92,3 +92,19 @@ def test_pulse_width_is_a_low_pulse_table(tmp_path):
     assert 'timing_type : "min_pulse_width";' in text
     assert 'fall_constraint ("pulse_5") {' in text and 'values ("0.1, 0.2, 0.3, 0.4, 0.5");' in text
     assert "rise_constraint" not in text
+
+
+def test_non_unate_arc_states_the_slower_edge(tmp_path):
+    from efmir.cells import ARBSTAGE_X1
+    slow, fast = [[3e-10] * 5 for _ in range(5)], [[1e-10] * 5 for _ in range(5)]
+    for first, second in ((slow, fast), (fast, slow)):
+        result = Figures(ARBSTAGE_X1, TT, rise_capacitance=dict.fromkeys("ABC", 1e-15),
+                         fall_capacitance=dict.fromkeys("ABC", 1e-15), leakage={"!A&!B&!C": 1e-10})
+        result.delay = {Arc("C", True, "YA", True): first, Arc("C", False, "YA", True): second}
+        result.transition = dict(result.delay)
+        path = tmp_path / "x.lib"
+        write_liberty(path, TT, [result], {"efmir_arbstage_x1": 20.0})
+        text = path.read_text()
+        assert 'timing_sense : "non_unate";' in text and 'timing_type : "combinational";' in text
+        assert 'values ("0.3, 0.3, 0.3, 0.3, 0.3"' in text.split("cell_rise")[1]
+        assert "latch (" not in text and 'function : "(A&!C) | (B&C)";' in text

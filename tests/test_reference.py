@@ -56,3 +56,15 @@ def test_summary_takes_the_median_and_the_worst_in_either_order():
 def test_summary_of_nothing_fails():
     with pytest.raises(ReferenceError, match="nothing to compare"):
         summary([])
+
+
+def test_kit_cell_takes_the_extracted_port_order(tmp_path):
+    from efmir.reference import kit_cell
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hs__inv_1 VNB VPB VPWR VGND Y A\n.ends\n")
+    cell = kit_cell("sky130_fd_sc_hs__inv_1", netlist)
+    assert cell.ports == ("VNB", "VPB", "VPWR", "VGND", "Y", "A")
+    assert cell.inputs == ("A",) and cell.outputs == ("Y",) and cell.supplies == ("VNB", "VPB", "VPWR", "VGND")
+    netlist.write_text(".subckt sky130_fd_sc_hs__inv_1 VNB VPB VPWR VGND Z A\n.ends\n")
+    with pytest.raises(ReferenceError, match="outputs Z"):
+        kit_cell("sky130_fd_sc_hs__inv_1", netlist)
