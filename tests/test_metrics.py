@@ -1,0 +1,96 @@
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from efmir.metrics import ENROLMENT, ResponseError, Responses, bias, flips, read_responses, uniqueness, worst_and_best
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "mc"
+
+
+def test_three_instances_worked_by_hand():
+    # enrolment 10, 01, 11: the pairs differ in 2, 1 and 1 of 2 bits, so 4 of 6
+    responses = read_responses(CASES / "hand.csv")
+    assert uniqueness(responses) == pytest.approx(4 / 6)
+    assert bias(responses, ENROLMENT) == pytest.approx(4 / 6)
+    # ss: instance 1 went 01 to 11; ff: 10, 01 and 11 all went to 00
+    assert flips(responses, "ss_n55C_1v62") == pytest.approx(1 / 6)
+    assert flips(responses, "ff_n55C_1v98") == pytest.approx(4 / 6)
+    assert worst_and_best(responses) == (("ff_n55C_1v98", pytest.approx(4 / 6)), ("ss_n55C_1v62", pytest.approx(1 / 6)))
+
+
+def tally(path):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "puf_tally.py"), str(path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    found = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if words[0] == "uniqueness":
+            found["uniqueness"] = Fraction(words[1])
+        else:
+            found[words[1]] = Fraction(words[2])
+    return found
+
+
+@pytest.mark.parametrize("case", ["hand", "drawn"])
+def test_the_tally_agrees_exactly(case):
+    responses = read_responses(CASES / f"{case}.csv")
+    counted = tally(CASES / f"{case}.csv")
+    assert counted.pop("uniqueness") == Fraction(uniqueness(responses)).limit_denominator(10**6)
+    assert counted == {condition: Fraction(flips(responses, condition)).limit_denominator(10**6)
+                       for condition in responses.conditions if condition != ENROLMENT}
+
+
+def words(rates):
+    """Two instances of 4 bits, enrolled at 0000 and 1111, with the given number of flips at each condition."""
+    table = {ENROLMENT: {0: (0, 0, 0, 0), 1: (1, 1, 1, 1)}}
+    for condition, count in rates.items():
+        first = tuple(1 if bit < count else 0 for bit in range(4))
+        table[condition] = {0: first, 1: (1, 1, 1, 1)}
+    return Responses(table, 4)
+
+
+@pytest.mark.parametrize("rates", [
+    {"ss_n55C_1v62": 3, "ff_n55C_1v98": 1},
+    {"ss_n55C_1v62": 1, "ff_n55C_1v98": 3},
+])
+def test_worst_and_best_in_both_orders(rates):
+    (worst, worst_rate), (best, best_rate) = worst_and_best(words(rates))
+    assert rates[worst] == 3 and rates[best] == 1
+    assert worst_rate == pytest.approx(3 / 8) and best_rate == pytest.approx(1 / 8)
+
+
+def test_ties_go_to_the_first_name():
+    (worst, _), (best, _) = worst_and_best(words({"ss_n55C_1v62": 2, "ff_n55C_1v98": 2}))
+    assert worst == best == "ff_n55C_1v98"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("instance,condition,bit0\n0,tt_025C_1v80,2\n", "cannot read"),
+    ("instance,condition,bit0\n0,tt_025C_1v80,1\n1,tt_025C_1v80\n", "2 fields"),
+    ("instance,condition,bit0\n0,ss_n55C_1v62,1\n1,ss_n55C_1v62,0\n", "no enrolment"),
+    ("instance,condition,bit0\n0,tt_025C_1v80,1\n1,tt_025C_1v80,0\n0,ss_n55C_1v62,1\n", "other instances"),
+    ("instance,condition,bit1\n0,tt_025C_1v80,1\n", "bit0"),
+])
+def test_garbled_responses_fail(tmp_path, text, message):
+    path = tmp_path / "responses.csv"
+    path.write_text(text)
+    with pytest.raises(ResponseError, match=message):
+        read_responses(path)
+
+
+def test_missing_responses_fail(tmp_path):
+    with pytest.raises(ResponseError, match="cannot read"):
+        read_responses(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("text", ["", "instance,condition,bit0\n0,tt_025C_1v80,x\n", "instance,condition,bit0\n0,tt_025C_1v80,1\n"])
+def test_the_tally_fails_on_a_garbled_file(tmp_path, text):
+    path = tmp_path / "responses.csv"
+    path.write_text(text)
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "puf_tally.py"), str(path)], capture_output=True, text=True)
+    assert done.returncode == 1
