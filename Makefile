@@ -1,9 +1,9 @@
 # EFMIR build targets
 
 PYTHON ?= python3
-CELLS := efmir_latch_x1 efmir_nandsr_x1
+CELLS := efmir_latch_x1 efmir_nandsr_x1 efmir_arbstage_x1 efmir_arbiter_x1
 
-.PHONY: install cells lib reference latch-check views storage block signoff test check clean
+.PHONY: install cells lib reference second views storage block signoff test check clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -19,9 +19,10 @@ lib:
 reference:
 	efmir reference
 
-# A second simulation of the latch_x1 figures that signoff cannot simulate
-latch-check:
+# Second simulations of the figures that signoff does not simulate
+second:
 	$(PYTHON) benches/checks/latch_x1.py
+	$(PYTHON) benches/checks/arbiter_x1.py
 
 # Copy the LEF, Liberty and Verilog that the build just wrote over the committed views
 views:
@@ -49,7 +50,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 check:
-	@for target in test cells lib latch-check reference block signoff; do \
+	@for target in test cells lib second reference block signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
 		echo "=== $$target took $$(( $$(date +%s) - start )) s"; \

@@ -73,8 +73,10 @@ runs or corners.
      - The model and the datasheet state that the decision is valid only
        while both inputs are high. The readout captures it before the launch
        edge falls, and the sequence is part of the ``vectors`` step.
-     - Not written yet. The sign-off logic check with that sequence comes with
-       the arbiter cells' step.
+     - signoff's logic check judges arbiter_x1 on the vectors A=1, B=1, A=0,
+       B=0, B=1, A=1, B=0, A=0 at all four corners, where A falling hands the
+       decision to B and B falling hands it back. The datasheet is not
+       written yet.
    * - R5
      - Sign-off takes its models from $SIGNOFF_HEADER, and a no-mismatch patch
        in the mc deck writer never reached a spec row. The fault went uncaught

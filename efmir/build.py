@@ -170,7 +170,8 @@ def out_of_date(cell: Cell, root: Path) -> bool:
     outputs = list(built_views(cell, root).values())
     if not all(output.is_file() for output in outputs):
         return True
-    sources = [*(root / cell.folder).iterdir(), root / "cells" / "template.tcl", root / "cells" / "cross.tcl"]
+    # the cell's own folder and the shared floorplans and template beside it
+    sources = [*(root / cell.folder).iterdir(), *(root / "cells").glob("*.tcl")]
     newest = max(source.stat().st_mtime for source in sources if source.is_file())
     return min(output.stat().st_mtime for output in outputs) < newest
 

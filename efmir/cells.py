@@ -4,6 +4,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 
+# Output loads of the timing tables, in pF, over the range of the hs x1 templates
+LOADS_PF = (0.0005, 0.005, 0.02, 0.06, 0.16)
+
+
 class UnknownCell(LookupError):
     pass
 
@@ -31,6 +35,9 @@ class Cell:
     # Low pulses from the first bistable state: the storage node that starts
     # high, which the pulse must bring low
     pulses: dict[str, str] = field(default_factory=dict, compare=False)
+
+    # Output loads of the timing tables; the last is the Liberty max_capacitance
+    loads: tuple[float, ...] = field(default=LOADS_PF, compare=False)
 
     @property
     def folder(self) -> Path:
@@ -90,6 +97,9 @@ ARBSTAGE_X1 = Cell(
         (0, 1, 0), (1, 1, 0), (1, 0, 0), (1, 0, 1), (1, 0, 0),
         (0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 1, 1),
     )),
+    # The outputs drive the next stage of a chain; the output inverters are
+    # minimum size to keep the two races light.
+    loads=(0.0005, 0.003, 0.01, 0.02, 0.04),
 )
 
 # Two cross-coupled NAND2 with a metastability filter on the outputs. Both
@@ -107,12 +117,15 @@ ARBITER_X1 = Cell(
     )),
     bistable=({"A": 1, "B": 1},),
     pulses={"B": "left", "A": "right"},
+    # Each output charges through two pfets in series, so the cell drives less
+    # than the hs x1 range: 160 fF takes up to 6.9 ns to half swing.
+    loads=(0.0005, 0.003, 0.01, 0.02, 0.04),
 )
 
-CELLS = (LATCH_X1, NANDSR_X1)
+CELLS = (LATCH_X1, NANDSR_X1, ARBSTAGE_X1, ARBITER_X1)
 
 # Cells being drawn: known to efmir build, not yet signed off or characterised
-DRAFTS = (ARBSTAGE_X1, ARBITER_X1)
+DRAFTS = ()
 
 
 

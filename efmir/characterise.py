@@ -8,14 +8,13 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from efmir.cells import Cell
+from efmir.cells import LOADS_PF, Cell
 from efmir.corners import Corner
 from efmir.storage_cap import NetlistError, parse_netlist, statements
 
-# Table axes: input slew (20% to 80%, ns) and output load (pF), over the
-# range of the hs x1 templates
+# Input slew axis of the tables (20% to 80%, ns), over the range of the hs
+# templates; the load axis is the cell's own
 SLEWS_NS = (0.01, 0.05, 0.2, 0.6, 1.5)
-LOADS_PF = (0.0005, 0.005, 0.02, 0.06, 0.16)
 
 STEP_NS = 10.0
 TIME_STEP_PS = 10
@@ -307,7 +306,7 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: Path, part: str) ->
         f'.lib "{library}" {corner.process}',
         f'.include "{Path(netlist).resolve()}"',
         f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} ramp_ns={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={LOADS_PF[0]:g}",
+        f".param vdd={corner.vdd:g} ramp_ns={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={cell.loads[0]:g}",
     ]
     circuit, control = {"static": static_part, "timing": timing_part, "pulse": pulse_part}[part](cell, corner)
     return "\n".join(lines + circuit + [".control", *control, "quit", ".endc", ".end", ""])
@@ -354,7 +353,7 @@ def timing_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
 
     control = []
     for row, slew in enumerate(SLEWS_NS):
-        for column, load in enumerate(LOADS_PF):
+        for column, load in enumerate(cell.loads):
             control += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam load_pf={load:g}", "reset",
                         f"tran {TIME_STEP_PS}p {stop:g}n"]
             for run in runs(cell):
@@ -560,11 +559,11 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
             charges = [abs(measures[f"q_{edge.name}"]) for edge in every if edge.copy == 0 and edge.pin == pin and edge.rising == rising]
             table[pin] = sum(charges) / len(charges) / corner.vdd
 
-    shape = (len(SLEWS_NS), len(LOADS_PF))
+    shape = (len(SLEWS_NS), len(cell.loads))
     delay, transition, output_energy, input_energy = {}, {}, {}, {}
     for row, column in ((row, column) for row in range(shape[0]) for column in range(shape[1])):
         point = point_name(row, column)
-        load = LOADS_PF[column] * 1e-12
+        load = cell.loads[column] * 1e-12
         for run in runs(cell):
             levels = output_levels(cell, corner, measures, run, point)
             if cell.state:

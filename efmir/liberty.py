@@ -9,8 +9,7 @@ from efmir.corners import Corner
 PICO = 1e12
 NANO = 1e9
 
-# Largest load and input slew of the tables
-MAX_CAPACITANCE_PF = LOADS_PF[-1]
+# Largest input slew of the tables; the largest load is the cell's own
 MAX_TRANSITION_NS = SLEWS_NS[-1]
 
 
@@ -102,11 +101,11 @@ def template(kind: str, name: str, with_load: bool) -> list[str]:
     return lines
 
 
-def table(kind: str, name: str, rows, scale: float, indent: str) -> list[str]:
-    """A 5 by 5 table (or a row over slew) in the library's units."""
+def table(kind: str, name: str, rows, scale: float, indent: str, loads=LOADS_PF) -> list[str]:
+    """A 5 by 5 table over slew and the cell's loads (or a row over slew) in the library's units."""
     lines = [f'{indent}{kind} ("{name}") {{', f"{indent}    index_1 ({axis(SLEWS_NS)});"]
     if isinstance(rows[0], list):
-        lines.append(f"{indent}    index_2 ({axis(LOADS_PF)});")
+        lines.append(f"{indent}    index_2 ({axis(loads)});")
         body = [axis(value * scale for value in row) for row in rows]
         joiner = ", \\\n" + indent + "            "
         lines.append(f"{indent}    values ({joiner.join(body)});")
@@ -167,8 +166,9 @@ def timing_groups(result: Figures, pin: str) -> list[str]:
             if found:
                 # a non-unate arc states the slower of its two input edges
                 edge = "rise" if rising else "fall"
-                lines += table(f"cell_{edge}", "delay_5x5", worst(result.delay, found), NANO, " " * 16)
-                lines += table(f"{edge}_transition", "delay_5x5", worst(result.transition, found), NANO, " " * 16)
+                loads = result.cell.loads
+                lines += table(f"cell_{edge}", "delay_5x5", worst(result.delay, found), NANO, " " * 16, loads)
+                lines += table(f"{edge}_transition", "delay_5x5", worst(result.transition, found), NANO, " " * 16, loads)
         lines.append("            }")
     return lines
 
@@ -181,7 +181,7 @@ def output_power(result: Figures, pin: str) -> list[str]:
         for rising in (True, False):
             kind = "rise_power" if rising else "fall_power"
             rows = result.output_energy.get((pin, name, rising))
-            lines += table(kind, "energy_5x5", rows, PICO, " " * 16) if rows else zero(kind, " " * 16)
+            lines += table(kind, "energy_5x5", rows, PICO, " " * 16, result.cell.loads) if rows else zero(kind, " " * 16)
         lines.append("            }")
     return lines
 
@@ -244,7 +244,7 @@ def cell_group(result: Figures, area: float) -> list[str]:
             f'        pin ("{pin}") {{',
             '            direction : "output";',
             f'            function : "{cell.functions[pin]}";',
-            f"            max_capacitance : {number(MAX_CAPACITANCE_PF)};",
+            f"            max_capacitance : {number(cell.loads[-1])};",
             '            related_power_pin : "VPWR";',
             '            related_ground_pin : "VGND";',
             *timing_groups(result, pin),

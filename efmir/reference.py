@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from efmir.cells import Cell
-from efmir.characterise import LOADS_PF, SLEWS_NS, Figures
+from efmir.characterise import SLEWS_NS, Figures
 from efmir.storage_cap import statements
 
 HS_GDS = Path("platforms/sky130hs/gds/sky130_fd_sc_hs.gds")
@@ -190,7 +190,7 @@ def compare(result: Figures, liberty: str) -> list[Row]:
             kind = rising_kind if arc.output_rising else falling_kind
             kit = liberty_table(liberty, result.cell.full_name, arc.output, arc.related, kind)
             for row, slew in enumerate(SLEWS_NS):
-                for column, load in enumerate(LOADS_PF):
+                for column, load in enumerate(result.cell.loads):
                     rows.append(Row(kind, arc.related, arc.output, slew, load, values[row][column] * 1e9, kit.at(slew, load)))
     return rows
 

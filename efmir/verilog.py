@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from efmir.characterise import LOADS_PF, SLEWS_NS, Figures
+from efmir.characterise import SLEWS_NS, Figures
 from efmir.liberty import NANO, number
 
 # The table entry that every specify delay is taken from
@@ -19,7 +19,7 @@ def specify(result: Figures) -> list[str]:
     cell = result.cell
     lines = [
         "    // delays in ns from the tt Liberty tables at input slew "
-        f"{number(SLEWS_NS[SLEW_INDEX])} ns and load {number(LOADS_PF[LOAD_INDEX])} pF",
+        f"{number(SLEWS_NS[SLEW_INDEX])} ns and load {number(result.cell.loads[LOAD_INDEX])} pF",
         "    specify",
     ]
     paths = sorted({(arc.related, arc.output) for arc in result.delay},

@@ -9,10 +9,14 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
+from efmir.cells import CELLS
 from efmir.cli import main
 
 CELL = "efmir_latch_x1"
 OTHER = "efmir_nandsr_x1"
+
+# the rest of the registry, built and up to date in every test
+SETTLED = [cell.full_name for cell in CELLS if cell.full_name not in (CELL, OTHER)]
 
 FAKE_HEAD = f"""#!{sys.executable}
 import json, os, sys
@@ -45,19 +49,21 @@ FAKES = {
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     root = tmp_path / "project"
-    for name in (CELL, OTHER):
+    for name in (CELL, OTHER, *SETTLED):
         (root / "cells" / name).mkdir(parents=True)
         (root / "cells" / name / f"{name}.sch").write_text("v {xschem version=3.4.5 file_version=1.2}\n")
         (root / "cells" / name / f"{name}.tcl").write_text("quit -noprompt\n")
     (root / "pyproject.toml").write_text('[project]\nname = "efmir"\n')
 
-    # the other cell is already built, after its sources
+    # the other cells are already built, after their sources
     an_hour_ago = time.time() - 3600
-    for source in (root / "cells" / OTHER).iterdir():
-        os.utime(source, (an_hour_ago, an_hour_ago))
+    for name in (OTHER, *SETTLED):
+        for source in (root / "cells" / name).iterdir():
+            os.utime(source, (an_hour_ago, an_hour_ago))
     for folder, ending in (("schematic", "spice"), ("gds", "gds"), ("lef", "lef")):
         (root / "build" / folder).mkdir(parents=True)
-        (root / "build" / folder / f"{OTHER}.{ending}").write_text(ending)
+        for name in (OTHER, *SETTLED):
+            (root / "build" / folder / f"{name}.{ending}").write_text(ending)
 
     kit = tmp_path / "pdk" / "sky130A" / "libs.tech"
     for rcfile in ("xschem/xschemrc", "magic/sky130A.magicrc"):

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
+from efmir.cells import CELLS
 from efmir.cli import main
 
 ROOT = Path(__file__).parent.parent
@@ -17,8 +18,8 @@ def project(tmp_path, monkeypatch):
     shutil.copy(ROOT / "signoff" / "efmir.limits.toml", tmp_path / "signoff")
     (tmp_path / "build" / "lef").mkdir(parents=True)
     (tmp_path / "build" / "extracted").mkdir(parents=True)
-    for cell in ("efmir_latch_x1", "efmir_nandsr_x1"):
-        shutil.copy(CASES / "liberty" / "latch_x1.lef", tmp_path / "build" / "lef" / f"{cell}.lef")
+    for cell in CELLS:
+        shutil.copy(CASES / "liberty" / "latch_x1.lef", tmp_path / "build" / "lef" / f"{cell.full_name}.lef")
     monkeypatch.setenv("EFMIR_ROOT", str(tmp_path))
     return tmp_path
 

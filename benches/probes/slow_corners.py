@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from efmir.cells import CELLS  # noqa: E402
-from efmir.characterise import LOADS_PF, SLEWS_NS  # noqa: E402
+from efmir.characterise import SLEWS_NS  # noqa: E402
 from efmir.reference import ReferenceError, groups, liberty_table  # noqa: E402
 
 CORNERS = ("ss_n55C_1v62", "ss_125C_1v62")
@@ -49,7 +49,7 @@ def main() -> int:
         for cell in CELLS:
             for pin, related, kind in arcs(texts[CORNERS[0]], cell.full_name):
                 cold, hot = (liberty_table(texts[corner], cell.full_name, pin, related, kind) for corner in CORNERS)
-                ratios = [cold.at(slew, load) / hot.at(slew, load) for slew in SLEWS_NS for load in LOADS_PF]
+                ratios = [cold.at(slew, load) / hot.at(slew, load) for slew in SLEWS_NS for load in cell.loads]
                 slower = CORNERS[0] if min(ratios) > 1 else CORNERS[1] if max(ratios) < 1 else "neither"
                 lines.append(f"| {cell.full_name} | {related} to {pin} | {kind} | {slower} | {min(ratios):.3f} | {max(ratios):.3f} |")
     except (ReferenceError, StopIteration, IndexError) as error:

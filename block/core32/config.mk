@@ -3,7 +3,7 @@ export DESIGN_NAME = core32
 
 # Paths are relative to the project root, where the flow runs
 BLOCK_DIR := $(dir $(DESIGN_CONFIG))
-ROW_CELLS := efmir_latch_x1 efmir_nandsr_x1
+ROW_CELLS := efmir_latch_x1 efmir_nandsr_x1 efmir_arbstage_x1 efmir_arbiter_x1
 
 export VERILOG_FILES = $(BLOCK_DIR)core32.v
 export SDC_FILE = $(BLOCK_DIR)core32.sdc
@@ -17,11 +17,11 @@ export ADDITIONAL_LIBS = build/lib/efmir__tt_025C_1v80.lib
 # platform's map is empty, which puts the routing on layers 1/0 to 12/0.
 export GDS_LAYER_MAP = $(abspath $(BLOCK_DIR)sky130.map)
 
-# floorplan: 16 rows of 84 sites, one bit a row. The die is three 7.2 um
-# global routing cells either side of the bit column, so that the global
+# floorplan: 20 rows of 84 sites, one cell a row. The die is three 7.2 um
+# global routing cells either side of the cell column, so that the global
 # router sees the two outputs of a bit alike.
-export DIE_AREA = 0 0 43.20 66.60
-export CORE_AREA = 1.44 6.66 41.76 59.94
+export DIE_AREA = 0 0 43.20 79.92
+export CORE_AREA = 1.44 6.66 41.76 73.26
 export IO_CONSTRAINTS = $(BLOCK_DIR)pins.tcl
 export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(BLOCK_DIR)place.tcl
 export FASTROUTE_TCL = $(BLOCK_DIR)fastroute.tcl

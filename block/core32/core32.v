@@ -7,7 +7,11 @@ module core32 (
     output wire [7:0] latch_q,
     output wire [7:0] latch_qb,
     output wire [7:0] nandsr_q,
-    output wire [7:0] nandsr_qn
+    output wire [7:0] nandsr_qn,
+    input  wire       launch,
+    input  wire [2:0] challenge,
+    output wire       arbiter_q,
+    output wire       arbiter_qn
 );
 
     // latch bits
@@ -29,5 +33,12 @@ module core32 (
     efmir_nandsr_x1 nandsr5 (.S_N(s_n), .R_N(r_n), .Q(nandsr_q[5]), .QN(nandsr_qn[5]));
     efmir_nandsr_x1 nandsr6 (.S_N(s_n), .R_N(r_n), .Q(nandsr_q[6]), .QN(nandsr_qn[6]));
     efmir_nandsr_x1 nandsr7 (.S_N(s_n), .R_N(r_n), .Q(nandsr_q[7]), .QN(nandsr_qn[7]));
+
+    // arbiter chain: one launch edge races down both paths
+    wire [2:0] race_a, race_b;
+    efmir_arbstage_x1 stage0 (.A(launch), .B(launch), .C(challenge[0]), .YA(race_a[0]), .YB(race_b[0]));
+    efmir_arbstage_x1 stage1 (.A(race_a[0]), .B(race_b[0]), .C(challenge[1]), .YA(race_a[1]), .YB(race_b[1]));
+    efmir_arbstage_x1 stage2 (.A(race_a[1]), .B(race_b[1]), .C(challenge[2]), .YA(race_a[2]), .YB(race_b[2]));
+    efmir_arbiter_x1 arbiter (.A(race_a[2]), .B(race_b[2]), .Q(arbiter_q), .QN(arbiter_qn));
 
 endmodule

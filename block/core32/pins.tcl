@@ -9,7 +9,8 @@ set rows [core32::rows]
 
 # Both outputs of a bit leave at the same height on opposite edges, on the
 # met3 track nearest the middle of its row, so their routes match.
-foreach {index instance west east} $core32::bits {
+foreach {index instance sites west east} $core32::bits {
+    if {$west eq "-"} continue
     set middle [expr {[lindex [[lindex $rows $index] getOrigin] 1] / double([core32::dbu]) + 1.665}]
     set y [format %.3f [expr {0.37 + 0.74 * round(($middle - 0.37) / 0.74)}]]
     place_pin -pin_name $west -layer met3 -location [list 0 $y] \

@@ -4,17 +4,16 @@ source [file join [file dirname [info script]] bits.tcl]
 
 set block [ord::get_db_block]
 set rows [core32::rows]
-set x [expr {[core32::column_x] / double([core32::dbu])}]
-
-foreach {index instance west east} $core32::bits {
+foreach {index instance sites west east} $core32::bits {
     set row [lindex $rows $index]
+    set x [expr {[core32::column_x $sites] / double([core32::dbu])}]
     set y [expr {[lindex [$row getOrigin] 1] / double([core32::dbu])}]
     place_inst -name $instance -location [list $x $y] \
         -orientation [$row getOrient] -status FIRM
 }
 
 # Taps are placed before this step, so check that none lies under a bit
-foreach {index instance west east} $core32::bits {
+foreach {index instance sites west east} $core32::bits {
     set box [[$block findInst $instance] getBBox]
     foreach inst [$block getInsts] {
         if {[$inst getName] eq $instance} continue
