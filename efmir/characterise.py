@@ -312,18 +312,25 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: Path, part: str) ->
     return "\n".join(lines + circuit + [".control", *control, "quit", ".endc", ".end", ""])
 
 
+def copy_lines(cell: Cell, instance: str, port, inputs: dict[str, str], high: str | None = None,
+               hold: str = ".ic") -> list[str]:
+    """One copy of the cell with supplies and input sources of its own. port gives a port's node, and a
+    copy that starts in a bistable state holds its high node with .ic or .nodeset."""
+    lines = [f"{instance} {' '.join(map(port, cell.ports))} {cell.full_name}"]
+    lines += [f"v{port(name).lower()} {port(name)} 0 {level(name)}" for name in cell.supplies]
+    lines += [f"v{port(pin).lower()} {port(pin)} 0 {inputs[pin]}" for pin in cell.inputs]
+    if high is not None:
+        low = next(node for node in cell.storage_nodes if node != high)
+        lines.append(f"{hold} v({instance}.{high})={{vdd}} v({instance}.{low})=0")
+    return lines
+
+
 def static_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
     """DC copies held in each input state, and their power from every source."""
     lines = []
     for rest in rests(cell):
-        lines.append(f"xleak{rest.index} {' '.join(map(rest.port, cell.ports))} {cell.full_name}")
-        for port in cell.supplies:
-            lines.append(f"v{rest.port(port).lower()} {rest.port(port)} 0 {level(port)}")
-        for pin in cell.inputs:
-            lines.append(f"v{rest.port(pin).lower()} {rest.port(pin)} 0 {'{vdd}' if rest.levels[pin] else 0}")
-        if rest.high is not None:
-            low = next(node for node in cell.storage_nodes if node != rest.high)
-            lines.append(f".nodeset v(xleak{rest.index}.{rest.high})={{vdd}} v(xleak{rest.index}.{low})=0")
+        inputs = {pin: "{vdd}" if rest.levels[pin] else "0" for pin in cell.inputs}
+        lines += copy_lines(cell, f"xleak{rest.index}", rest.port, inputs, rest.high, ".nodeset")
 
     control = ["op"]
     for rest in rests(cell):
@@ -340,16 +347,10 @@ def timing_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
     _, stop = schedule(cell)
     lines = []
     for run in runs(cell):
-        lines.append(f"xrun{run.index} {' '.join(map(run.port, cell.ports))} {cell.full_name}")
-        for port in cell.supplies:
-            lines.append(f"v{run.port(port).lower()} {run.port(port)} 0 {level(port)}")
-        for pin in cell.inputs:
-            lines.append(f"v{run.port(pin).lower()} {run.port(pin)} 0 {pwl(cell, run, pin)}")
+        inputs = {pin: pwl(cell, run, pin) for pin in cell.inputs}
+        lines += copy_lines(cell, f"xrun{run.index}", run.port, inputs, run.high)
         for pin in cell.outputs:
             lines.append(f"cload_{run.port(pin).lower()} {run.port(pin)} 0 {{load_pf*1p}}")
-        if run.high is not None:
-            low = next(node for node in cell.storage_nodes if node != run.high)
-            lines.append(f".ic v(xrun{run.index}.{run.high})={{vdd}} v(xrun{run.index}.{low})=0")
 
     control = []
     for row, slew in enumerate(SLEWS_NS):
@@ -369,14 +370,8 @@ def pulse_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
     lines = []
     for index, (pin, high) in enumerate(cell.pulses.items()):
         start = pulse_start(cell)
-        lines.append(f"xpulse{index} {' '.join(f'{port}_p{index}' for port in cell.ports)} {cell.full_name}")
-        for port in cell.supplies:
-            lines.append(f"v{port.lower()}_p{index} {port}_p{index} 0 {level(port)}")
-        for other in cell.inputs:
-            source = pulse_pwl(index) if other == pin else ("{vdd}" if start[other] else "0")
-            lines.append(f"v{other.lower()}_p{index} {other}_p{index} 0 {source}")
-        low = next(node for node in cell.storage_nodes if node != high)
-        lines.append(f".ic v(xpulse{index}.{high})={{vdd}} v(xpulse{index}.{low})=0")
+        inputs = {other: pulse_pwl(index) if other == pin else ("{vdd}" if start[other] else "0") for other in cell.inputs}
+        lines += copy_lines(cell, f"xpulse{index}", lambda port, index=index: f"{port}_p{index}", inputs, high)
         lines.append(f".param pw_{index}={PULSE_START_NS:g}")
     return lines, pulse_control(cell, corner)
 
