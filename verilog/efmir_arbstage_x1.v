@@ -22,12 +22,12 @@ module efmir_arbstage_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.003 pF
     specify
-        (A => YA) = (0.132445, 0.211804);
-        (A => YB) = (0.130664, 0.21324);
-        (B => YA) = (0.130825, 0.213216);
-        (B => YB) = (0.132407, 0.211972);
-        (C => YA) = (0.115926, 0.231949);
-        (C => YB) = (0.115682, 0.232072);
+        (A => YA) = (0.132414, 0.211792);
+        (A => YB) = (0.130687, 0.213292);
+        (B => YA) = (0.130828, 0.213222);
+        (B => YB) = (0.132401, 0.211973);
+        (C => YA) = (0.115928, 0.232012);
+        (C => YB) = (0.115687, 0.232136);
     endspecify
 endmodule
 `endcelldefine

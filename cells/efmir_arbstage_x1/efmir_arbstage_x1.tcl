@@ -47,6 +47,11 @@ namespace eval arbstage {
     # B's met1 bridge over A on the axis, and cbar's loop down to t1
     variable bridge 0.34
     variable loop 1.39
+
+    # A's pad sits right of its gate contact, so that a via1 landing on it
+    # clears B's bridge leg by more than the met1 spacing. B's li1 runs on
+    # past its gate by the same length to keep the lines matched.
+    variable pad_shift 0.20
 }
 
 proc arbstage::mirror {x} {
@@ -81,6 +86,7 @@ proc arbstage::draw {sizes} {
     variable finger
     variable bridge
     variable loop
+    variable pad_shift
 
     foreach name {mux_n mux_p out_n out_p} {
         set w($name) [efmir::size $sizes $name w]
@@ -195,10 +201,11 @@ proc arbstage::draw {sizes} {
     set a_left [list [expr {$col_a - 0.165}] [expr {$centre + 0.085}]]
     line {*}$a_left $t2
     efmir::rect locali [expr {$centre - 0.085}] [expr {$t2 - 0.085}] [expr {$centre + 0.085}] [expr {$t3 + 0.085}]
-    line [expr {$centre - 0.085}] [expr {[mirror $col_b] + 0.165}] $t3
+    set a_pad [expr {[mirror $col_b] + $pad_shift}]
+    line [expr {$centre - 0.085}] [expr {$a_pad + 0.085}] $t3
 
     # B: t3 from its gate in mux a, over A on met1, t2 through mux b
-    set b_left [list [expr {$col_b - 0.165}] [expr {$centre - $bridge + 0.085}]]
+    set b_left [list [expr {$col_b - $pad_shift - 0.085}] [expr {$centre - $bridge + 0.085}]]
     line {*}$b_left $t3
     line [expr {$centre + $bridge - 0.085}] [expr {[mirror $col_a] + 0.165}] $t2
     set left [expr {$centre - $bridge}]
@@ -222,8 +229,8 @@ proc arbstage::draw {sizes} {
     }
 
     # A's pad, to match the capacitance of B's bridge
-    efmir::rect metal1 [expr {[mirror $col_b] - 0.115}] [expr {$t3 - 0.185}] [expr {[mirror $col_b] + 0.115}] [expr {$t3 + 0.185}]
-    via [mirror $col_b] $t3
+    efmir::rect metal1 [expr {$a_pad - 0.115}] [expr {$t3 - 0.185}] [expr {$a_pad + 0.115}] [expr {$t3 + 0.185}]
+    via $a_pad $t3
 
     # poly contacts
     foreach x [list $x_pass $x_swap_p] {
