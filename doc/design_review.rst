@@ -214,7 +214,12 @@ run or calculation that shows it. All four held for the plan.
        array's extracted race paths are simulated against the offset and
        bias limits.
      - Not built yet. The rule stands in the pending row of puf_array32.
-       Calculation: 2 fF times 0.81 V over 100 uA is 16.2 ps.
+       Calculation: 2 fF times 0.81 V over 100 uA is 16.2 ps. The stage
+       itself is matched: in the extracted arbstage_x1 the wiring of A and B
+       differs by 0.022 fF and that of YA and YB by 0.00007 fF, and 16
+       mismatch samples of its schematic at tt spread one stage's skew by
+       4.6 ps (rising) and 16.7 ps (falling). core32's chain is routed with
+       no matching and only proves that the cells route.
    * - S3
      - No view gives the evaluation time. Liberty describes only reset, so
        it has no arc from EN rising to Q, OpenSTA puts no limit on the path
