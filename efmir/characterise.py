@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from efmir.cells import LOADS_PF, Cell
+from efmir.cells import Cell
 from efmir.corners import Corner
 from efmir.storage_cap import NetlistError, parse_netlist, statements
 

@@ -3,7 +3,8 @@
 import re
 from pathlib import Path
 
-from efmir.characterise import LOADS_PF, SLEWS_NS, Arc, Figures
+from efmir.cells import LOADS_PF
+from efmir.characterise import SLEWS_NS, Arc, Figures
 from efmir.corners import Corner
 
 PICO = 1e12

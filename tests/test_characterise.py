@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from efmir.cells import LATCH_X1, NANDSR_X1
-from efmir.characterise import (ENERGY_SHARE, Run, check_function, holds, LOADS_PF, PULSE_GUARD, SLEWS_NS, STEP_NS, Arc, CharacteriseError, Measures,
-                                check_netlist, deck, edges, figures, kit_library, point_name, pulse_widest, read_measures,
-                                rests, runs, schedule)
+from efmir.cells import LATCH_X1, LOADS_PF, NANDSR_X1
+from efmir.characterise import (ENERGY_SHARE, PULSE_GUARD, SLEWS_NS, STEP_NS, Arc, CharacteriseError, Measures, Run,
+                                check_function, check_netlist, deck, edges, figures, holds, kit_library, point_name,
+                                pulse_widest, read_measures, rests, runs, schedule)
 from efmir.corners import Corner
 
 CASES = Path(__file__).parent / "cases" / "characterise"
