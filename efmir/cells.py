@@ -124,14 +124,11 @@ ARBITER_X1 = Cell(
 
 CELLS = (LATCH_X1, NANDSR_X1, ARBSTAGE_X1, ARBITER_X1)
 
-# Cells being drawn: known to efmir build, not yet signed off or characterised
-DRAFTS = ()
-
 
 
 def lookup(name: str) -> Cell:
     """Find a cell by its short name (latch_x1) or its full name (efmir_latch_x1)."""
-    for cell in CELLS + DRAFTS:
+    for cell in CELLS:
         if name in (cell.name, cell.full_name):
             return cell
     known = ", ".join(f"{cell.name} ({cell.full_name})" for cell in CELLS)

@@ -9,7 +9,7 @@ import click
 
 from efmir import build as builder
 from efmir.cells import CELLS, UnknownCell, lookup
-from efmir.characterise import CharacteriseError, combine, measure, parts
+from efmir.characterise import CharacteriseError, characterise, combine, measure, parts
 from efmir.corners import LIMITS, CornerError, read_corners, select
 from efmir.liberty import LibertyError, lef_area, write_liberty
 from efmir.reference import KIT_CELLS, HS_LIBERTY, ReferenceError, compare, device_models, extract, flow_file, kit_cell, summary
@@ -165,7 +165,7 @@ def reference(context, names, kit):
             folder = root / "build" / "reference" / name
             netlist = extract(name, root, folder)
             cell = kit_cell(name, netlist)
-            result = combine(cell, corner, [measure(cell, corner, netlist, folder / part, part, kit) for part in parts(cell)])
+            result = characterise(cell, corner, netlist, folder, kit)
             rows = compare(result, liberty)
 
             devices = ", ".join(device_models(netlist))
