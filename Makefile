@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS := efmir_latch_x1 efmir_nandsr_x1 efmir_arbstage_x1 efmir_arbiter_x1
 
-.PHONY: install cells lib reference second views storage block signoff test check clean
+.PHONY: install cells lib reference second views storage block signoff test built-tests check clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -23,6 +23,8 @@ reference:
 second:
 	$(PYTHON) benches/checks/latch_x1.py
 	$(PYTHON) benches/checks/arbiter_x1.py
+	$(PYTHON) benches/checks/offset_sigma.py --cell efmir_latch_x1
+	$(PYTHON) benches/checks/resolution_tau.py --cell efmir_latch_x1
 
 # Copy the LEF, Liberty and Verilog that the build just wrote over the committed views
 views:
@@ -49,8 +51,12 @@ signoff:
 test:
 	$(PYTHON) -m pytest -q
 
+# Tests that simulate the netlists of the build
+built-tests:
+	$(PYTHON) -m pytest -q tests/built
+
 check:
-	@for target in test cells lib second reference block signoff; do \
+	@for target in test cells built-tests lib second reference block signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
 		echo "=== $$target took $$(( $$(date +%s) - start )) s"; \

@@ -37,9 +37,9 @@ runs or corners.
        In the storage run of the first two cells the difference is 0.008 fF
        (latch_x1) and 0.020 fF (nandsr_x1). EN runs between the two node
        lines of latch_x1, so both couple to it alike (0.441 and 0.451 fF).
-       The bench with one output at the largest Liberty load and the other
-       open, at every spec corner, is not written yet and comes with the puf
-       bench.
+       The puf benches of latch_x1 and nandsr_x1 load Q with the largest
+       Liberty load (0.16 pF) and leave QB or QN open, at all four spec
+       corners, and so do the resolution fit of ``efmir lib`` and ``efmir mc``.
    * - R2
      - The sizing objective counted worst-corner flips of 64 fixed draws and
        moved in steps of 1/64. Doubling the equaliser took 8 flips to 7, inside
@@ -85,8 +85,13 @@ runs or corners.
      - Two faults replace it. The ``puf`` bench sets MC_MM_SWITCH=0 after the
        header, which fails spec uniqueness. The deck-writer patch is caught by
        an own test of ``efmir mc`` run by command.
-     - Not written yet. The sign-off patch and its faults check come with the
-       puf bench, and the test of ``efmir mc`` with the first mc issue.
+     - Both faults are ``[[fault]]`` entries. ``no_mismatch_response`` sets
+       MC_MM_SWITCH=0 after the header in the response and enrolment decks of
+       the puf bench and targets the latch_x1_uniqueness row.
+       ``no_mismatch_study`` loads the corner's model section without _mm in
+       the ``efmir mc`` deck writer and is caught by
+       ``tests/built/test_mc_command.py``, run by command. signoff's faults
+       check gives the verdict on both (see ``runs/puf-benches.md``).
    * - R6
      - A row with mismatch samples contains no nominal cell, so one row cannot
        give offset over sigma. The mean of 64 per-instance offsets has a
@@ -94,7 +99,13 @@ runs or corners.
      - High
      - The nominal offset comes from a row without samples and sigma from a
        row with samples. A goal bounds the worst offset over the least sigma.
-     - Not written yet. The spec rows and the goal come with the puf bench.
+     - A nominal run of each puf bench prints ``offset`` with mismatch off,
+       and a sample run prints ``sigma`` from 64 instances and
+       ``offset_in_sigma``, the bench's own nominal offset over that sigma at
+       the same corner. The locked goal divides the worst offset by the least
+       sigma. The offset is a bisected balance current, so it carries no
+       sampling error of a mean, only a bisection step of 0.001 uA
+       (0.0006 sigma at the least sigma of latch_x1).
    * - R7
      - Deck cost grows with size. 512 cells took 103 s and 3.4 GB (0.82 MB a
        device), the planned deck of 25,000 devices would need 20 GB, and the
@@ -103,7 +114,12 @@ runs or corners.
      - Every session is budgeted by device count, with at most 8,000 devices.
        Sign-off decks hold 64 cells, grid words are 8 bits, and every deck
        runs with the kit's spinit.
-     - Not written yet. The budget table is measured in the first mc issue.
+     - Every session of ours holds one instance (the puf benches and the
+       resolution fit) or one word of W cells (``efmir mc``), seeded in a
+       loop, and ``efmir mc`` refuses a word past 8,000 devices as counted
+       from the size table. The run folders get the kit's spinit. A study of
+       64 words of 8 latch_x1 is 104 devices a session (see
+       ``runs/puf-benches.md`` for its time and memory).
    * - R8
      - On a 2-core CI machine the plan needed about 360 core-minutes of
        ngspice, past the hard limit of 120 minutes.
@@ -151,8 +167,14 @@ runs or corners.
      - The patch widens the side that adds to the measured residual, and its
        build remakes layout and extraction. An own test fails if the residual
        changes sign.
-     - Not written yet. The faults check and the residual-sign test come with
-       the puf bench.
+     - The nominal latch_x1 leans toward Q = 1 (balance current -0.23 uA at
+       tt, 0.08 sigma, and -0.07 uA at ss, -55 C). ``latch_offset`` widens
+       MNXL, the pull-down of the left node, from 0.50 to 0.55 um in the size
+       table, the schematic and the layout source, and its build remakes the
+       layout; signoff extracts it again. In a probe of the patched cell the
+       balance moved by 0.158 sigma at tt and 0.250 sigma at ss, -55 C.
+       ``tests/built/test_residual_sign.py`` fails if the nominal cell stops
+       leaning toward Q = 1 at tt or at ss, -55 C.
    * - R13
      - The delay bound was taken only at ss, 125 C, yet in this kit the pfet is
        stronger there than cold (51 against 37 uA at -55 C). A candidate could
@@ -229,11 +251,16 @@ run or calculation that shows it. All four held for the plan.
        included, publish it as the evaluate-to-output delay, constrain the
        array readout with it, and sample responses at that time in every
        bench.
-     - Still open and listed under the Liberty row. The resolution run of
-       latch_x1 on its extracted netlist, 64 instances under mismatch, gave
-       a median of 176 ps and a slowest of 254 ps at tt, and a median of
-       317 ps and a slowest of 1,689 ps at ss_n55C_1v62, five times the
-       median.
+     - ``efmir lib`` writes ``efmir_resolution_ns`` into each corner's
+       Liberty, and every bench reads both outputs' levels at that time. It
+       is fitted from runs just off balance of the eight instances nearest
+       balance, because the natural offsets of 64 instances gave a tau of
+       0.23 ns at ss, -55 C while instances at balance part with 0.5 to
+       1.1 ns. latch_x1 gets 4.15 ns at tt and 17.49 ns at ss_n55C_1v62.
+       A first fit from the natural offsets gave 8.7 ns there, and one of 128
+       sign-off instances (seed 83, 4e-5 uA from balance) was unresolved at
+       that time. The array's wait is not built yet and stays with the
+       puf_array32 row.
    * - S4
      - The sign-off bench for all eight cells does not fit the CI limit. At
        28 runs a topology, five latch types at 15 s take 35 core-minutes and
@@ -246,5 +273,75 @@ run or calculation that shows it. All four held for the plan.
        Nominal rows run on one instance, each sample's enrolment run is
        reused, and ``compare --ci`` reads the sign-off figures instead of
        running mc again.
-     - Not built yet. The rule stands in the pending row of the puf bench.
-       CI of this commit ran in 46 s on 8 cores without any bench.
+     - Each latch type has its own bench. The time of each run under
+       ``taskset -c 0,1`` and the projection to eight cells and the faults
+       are in ``runs/puf-benches.md``.
+
+Review of the changed parts
+---------------------------
+
+After the first puf bench was planned, the changed parts of the plan and the
+lock were read again by one reviewer with no part in them, who ran short
+probes. Each finding was fixed in the plan and in the lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - T1
+     - With MC_MM_SWITCH=0 in the whole bench, both samples print the same.
+       signoff calls that an error, and its faults check counts only an item
+       that goes from pass to fail, so the no-mismatch fault is never caught.
+     - High
+     - The planted fault removes mismatch from the response deck only. Sigma
+       comes from the offset deck, which keeps it.
+     - ``no_mismatch_response`` patches the response and enrolment decks
+       only. The bench makes no check of its own that would stop it, so the
+       run prints its figures and uniqueness falls to 0. The faults check's
+       verdict is in ``runs/puf-benches.md``.
+   * - T2
+     - The offset fault targeted a goal, which signoff refuses as a fault
+       target, and fault runs skip stretch rows.
+     - High
+     - The lock has binding rows CELL_offset_in_sigma (max 0.2, two samples,
+       four corners), and the fault targets that row.
+     - ``latch_offset`` targets spec:latch_x1_offset_in_sigma. Unpatched,
+       the row gives 0.043 to 0.088 at the four corners.
+   * - T3
+     - A Liberty arc at the 1e-6 resolution time cannot re-simulate within 5%
+       against the nominal 1.09 ns, and at balance Q crosses half supply and
+       falls back, so a first crossing can read the wrong bit.
+     - High
+     - No evaluation arc in Liberty. The 1e-6 time is a defined cell
+       attribute and goes into the datasheet, and the benches read final
+       levels at that time.
+     - The Liberty of latch_x1 and nandsr_x1 holds no evaluation arc and
+       carries ``efmir_resolution_ns``, which OpenSTA and Yosys read in
+       signoff's liberty check. The benches and ``efmir mc`` read levels, and
+       a level within 10% of neither rail fails the run. The datasheet is not
+       written yet.
+   * - T4
+     - At a trim step equal to the noise, 49% of well-trimmed rbit cells miss
+       0.4 to 0.6. Even at p = 0.5 all 64 instances pass 100 evaluations with
+       probability 0.10. trnoise does not repeat, and 400 evaluations cost
+       about 17 hours a run.
+     - High
+     - A step of 0.6 mV or less, coarse plus fine analog trim, deterministic
+       acceptance from the residual and a trrandom noise sigma, and trnoise as
+       a study outside CI.
+     - Not built yet. The rule stands in the pending row of efmir_rbit_x1.
+   * - T5
+     - 64 copies in one netlist cost 9.6 s and 0.7 GB to set up and 8 to 12 s
+       a transient, so a sample run takes about 105 s and a latch type
+       14 core-minutes.
+     - High
+     - A loop of single instances, or a margin read from one transient, and
+       the budget measured again under two cores.
+     - The benches loop over single instances with ``setseed`` and
+       ``reset``, and bisect with ``alter``, which needs no reset. Per-run
+       times under ``taskset -c 0,1`` are in ``runs/puf-benches.md``.

@@ -36,6 +36,11 @@ class Cell:
     # high, which the pulse must bring low
     pulses: dict[str, str] = field(default_factory=dict, compare=False)
 
+    # Latch types: the input levels that hold the reset, all of which switch
+    # together to start the race, and the storage node whose inverter drives Q
+    reset: dict[str, int] = field(default_factory=dict, compare=False)
+    q_from: str = ""
+
     # Output loads of the timing tables; the last is the Liberty max_capacitance
     loads: tuple[float, ...] = field(default=LOADS_PF, compare=False)
 
@@ -60,6 +65,8 @@ LATCH_X1 = Cell(
     sequence=({"EN": 0}, {"EN": 1}, {"EN": 0}),
     bistable=({"EN": 1},),
     races=(({"EN": 0}, {"EN": 1}),),
+    reset={"EN": 0},
+    q_from="left",
 )
 
 # The sequence never moves both inputs at once, so no step is a race. It
@@ -82,6 +89,8 @@ NANDSR_X1 = Cell(
     ),
     bistable=({"S_N": 1, "R_N": 1},),
     pulses={"S_N": "right", "R_N": "left"},
+    reset={"S_N": 0, "R_N": 0},
+    q_from="right",
 )
 
 # Swap or pass: C low passes A to YA and B to YB, C high crosses them. The

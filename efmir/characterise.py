@@ -136,6 +136,9 @@ class Figures:
     # {input: least low pulse over slew} in s
     pulse: dict = field(default_factory=dict)
 
+    # Latch types: time from the release by which all but 1e-6 of instances have resolved, in ns
+    resolution_ns: float | None = None
+
     def capacitance(self, pin: str) -> float:
         return (self.rise_capacitance[pin] + self.fall_capacitance[pin]) / 2
 

@@ -1,5 +1,7 @@
 """The efmir command."""
 
+import dataclasses
+import json
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +14,8 @@ from efmir.cells import CELLS, UnknownCell, lookup
 from efmir.characterise import CharacteriseError, characterise, combine, measure, parts
 from efmir.corners import LIMITS, CornerError, read_corners, select
 from efmir.liberty import LibertyError, lef_area, write_liberty
+from efmir.mc import McError, Study, run_cli as run_study
+from efmir.puf import FIT_INSTANCES, Conditions, PufError, kit_section, resolution
 from efmir.reference import KIT_CELLS, HS_LIBERTY, ReferenceError, compare, device_models, extract, flow_file, kit_cell, summary
 from efmir.verilog import VerilogError, write_verilog
 from efmir.storage_cap import NetlistError, measure_pair, read_netlist
@@ -105,30 +109,44 @@ def lib(context, corner_names, jobs, kit):
 
     def session(cell, corner, part):
         started = time.monotonic()
-        found = measure(cell, corner, root / "build" / "extracted" / f"{cell.full_name}.spice",
-                        root / "build" / "char" / cell.full_name / corner.name / part, part, kit)
+        netlist = root / "build" / "extracted" / f"{cell.full_name}.spice"
+        folder = root / "build" / "char" / cell.full_name / corner.name / part
+        if part == "resolution":
+            conditions = Conditions(corner.name, kit_section(kit, f"{corner.process}_mm"), corner.temp, corner.vdd)
+            found = resolution(cell, conditions, netlist, folder, kit)[0]
+        else:
+            found = measure(cell, corner, netlist, folder, part, kit)
         click.echo(f"[{cell.full_name}] {corner.name} {part} took {time.monotonic() - started:.1f} s")
         return found
 
-    sessions = [(cell, corner, part) for corner in corners for cell in CELLS for part in parts(cell)]
+    # The resolution fits go first, because they are the longest sessions
+    sessions = [(cell, corner, "resolution") for corner in corners for cell in CELLS if cell.reset]
+    sessions += [(cell, corner, part) for corner in corners for cell in CELLS for part in parts(cell)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(session, *key) for key in sessions}
         measured, errors = {}, []
         for key, future in futures.items():
             try:
                 measured[key] = future.result()
-            except CharacteriseError as error:
-                errors.append(str(error))
+            except (CharacteriseError, PufError) as error:
+                errors.append(f"{key[0].full_name} at {key[1].name}, {key[2]}: {error}")
     if errors:
         raise click.ClickException("\n".join(errors))
 
-    results = []
+    results, fits = [], {}
     for corner in corners:
         for cell in CELLS:
             try:
-                results.append(combine(cell, corner, [measured[cell, corner, part] for part in parts(cell)]))
+                result = combine(cell, corner, [measured[cell, corner, part] for part in parts(cell)])
             except CharacteriseError as error:
                 errors.append(str(error))
+                continue
+            if cell.reset:
+                fit = measured[cell, corner, "resolution"]
+                result.resolution_ns = fit.resolution_ns
+                fits.setdefault(cell.full_name, {})[corner.name] = {
+                    **dataclasses.asdict(fit), "instances": FIT_INSTANCES, "load_pf": cell.loads[-1]}
+            results.append(result)
     if errors:
         raise click.ClickException("\n".join(errors))
 
@@ -137,6 +155,9 @@ def lib(context, corner_names, jobs, kit):
             path = root / "build" / "lib" / f"efmir__{corner.name}.lib"
             write_liberty(path, corner, [result for result in results if result.corner == corner], areas)
             click.echo(f"wrote {path.relative_to(root)}")
+        path = root / "build" / "lib" / "resolution.json"
+        path.write_text(json.dumps(fits, indent=2, sort_keys=True) + "\n")
+        click.echo(f"wrote {path.relative_to(root)}")
 
         # Verilog delays come from the typical corner only
         typical = [result for result in results if result.corner.process == "tt"]
@@ -147,6 +168,31 @@ def lib(context, corner_names, jobs, kit):
             write_verilog(path, root / result.cell.folder / f"{result.cell.full_name}.v", result)
             click.echo(f"wrote {path.relative_to(root)}")
     except (LibertyError, VerilogError) as error:
+        raise click.ClickException(str(error)) from None
+
+
+@main.command()
+@click.argument("cell")
+@click.option("--corner", "process", required=True, help="Process corner: tt, ss, ff, sf or fs.")
+@click.option("--temp", type=float, required=True, help="Temperature in C.")
+@click.option("--vdd", type=float, required=True, help="Supply in V.")
+@click.option("--instances", type=int, default=64, show_default=True, help="PUF instances (words).")
+@click.option("--word", type=int, default=8, show_default=True, help="Bits of one word, one cell each.")
+@click.option("--seed", type=int, default=1, show_default=True, help="The seed block: instance i takes seed (seed - 1) * instances + i + 1.")
+@click.option("--extracted", is_flag=True, help="Simulate the netlist that signoff extract writes, not the schematic's.")
+@click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
+@click.pass_context
+def mc(context, cell, process, temp, vdd, instances, word, seed, extracted, kit):
+    """Bias, stability, uniqueness and offset over sigma of CELL's words under mismatch, with enrolment at tt, 25 C, 1.8 V."""
+    try:
+        chosen = lookup(cell)
+    except UnknownCell as error:
+        raise click.BadParameter(str(error), param_hint="CELL") from None
+    root = builder.project_root(context.obj["root"])
+    study = Study(chosen, process, temp, vdd, instances, word, seed, extracted)
+    try:
+        run_study(study, root, kit, click.echo)
+    except McError as error:
         raise click.ClickException(str(error)) from None
 
 

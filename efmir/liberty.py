@@ -1,5 +1,6 @@
 """Liberty files from the characteriser's figures, one file a corner."""
 
+import math
 import re
 from pathlib import Path
 
@@ -79,6 +80,7 @@ def header(corner: Corner) -> list[str]:
         "    default_input_pin_cap : 0;",
         "    default_output_pin_cap : 0;",
         "    default_leakage_power_density : 0;",
+        "    define (efmir_resolution_ns, cell, float);",
         *template("lu_table_template", "delay_5x5", True),
         *template("power_lut_template", "energy_5x5", True),
         *template("power_lut_template", "energy_slew_5", False),
@@ -214,6 +216,8 @@ def cell_group(result: Figures, area: float) -> list[str]:
         f"        area : {number(area)};",
         f"        cell_leakage_power : {number(result.cell_leakage * NANO)};",
     ]
+    if result.resolution_ns is not None:
+        lines.append(f"        efmir_resolution_ns : {math.ceil(result.resolution_ns * 100) / 100:.2f};")
     for state, watts in result.leakage.items():
         lines += ["        leakage_power () {", f'            when : "{state}";', f"            value : {number(watts * NANO)};", "        }"]
     lines += [

@@ -6,6 +6,7 @@ from efmir.cells import LATCH_X1, NANDSR_X1
 from efmir.characterise import Arc, Figures
 from efmir.corners import Corner
 from efmir.liberty import LibertyError, lef_area, write_liberty
+from efmir.puf import read_resolution_ns
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
@@ -108,3 +109,20 @@ def test_non_unate_arc_states_the_slower_edge(tmp_path):
         assert 'timing_sense : "non_unate";' in text and 'timing_type : "combinational";' in text
         assert 'values ("0.3, 0.3, 0.3, 0.3, 0.3"' in text.split("cell_rise")[1]
         assert "latch (" not in text and 'function : "(A&!C) | (B&C)";' in text
+
+
+def test_resolution_time_is_rounded_up_and_read_back(tmp_path):
+    path = tmp_path / "efmir__tt_025C_1v80.lib"
+    result = latch_figures()
+    result.resolution_ns = 4.1401
+    write_liberty(path, TT, [result], {"efmir_latch_x1": 15.984})
+    text = path.read_text()
+    assert "define (efmir_resolution_ns, cell, float);" in text
+    assert "efmir_resolution_ns : 4.15;" in text
+    assert read_resolution_ns(path, LATCH_X1) == 4.15
+
+
+def test_cells_without_a_resolution_time_carry_none(tmp_path):
+    path = tmp_path / "efmir__tt_025C_1v80.lib"
+    write_liberty(path, TT, [latch_figures()], {"efmir_latch_x1": 15.984})
+    assert "efmir_resolution_ns :" not in path.read_text()

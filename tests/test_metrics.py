@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from efmir.metrics import ENROLMENT, ResponseError, Responses, bias, flips, read_responses, uniqueness, worst_and_best
+from efmir.metrics import (ENROLMENT, ResponseError, Responses, bias, flips, offset_in_sigma, read_responses, uniqueness,
+                           uniqueness_interval, wilson, worst_and_best, write_responses)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mc"
@@ -94,3 +95,64 @@ def test_the_tally_fails_on_a_garbled_file(tmp_path, text):
     path.write_text(text)
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "puf_tally.py"), str(path)], capture_output=True, text=True)
     assert done.returncode == 1
+
+
+# intervals
+
+def test_wilson_interval_by_hand():
+    # 32 of 64: centre 0.5, half width 1.96 sqrt(0.25 / 64 + 1.96^2 / 16384) / (1 + 1.96^2 / 64) = 0.11898
+    item = wilson(32, 64)
+    assert (item.value, item.size) == (0.5, 64)
+    assert item.low == pytest.approx(0.381021, abs=1e-6) and item.high == pytest.approx(0.618979, abs=1e-6)
+    # none of 64: the upper end is (1.96^2 / 64) / (1 + 1.96^2 / 64) = 0.056624
+    assert wilson(0, 64).high == pytest.approx(0.056624, abs=1e-6)
+
+
+@pytest.mark.parametrize("count, total", [(65, 64), (-1, 64), (0, 0)])
+def test_impossible_fractions_fail(count, total):
+    with pytest.raises(ResponseError):
+        wilson(count, total)
+
+
+def test_uniqueness_interval_by_hand():
+    # words 00, 01, 11: distances 1, 2 and 1 of 2 bits. Leaving one out gives 0.5, 1.0 and 0.5, so the
+    # jackknife variance is 2/3 (0.02778 + 0.11111 + 0.02778) = 0.11111 and the spread 0.33333
+    words = {ENROLMENT: {0: (0, 0), 1: (0, 1), 2: (1, 1)}}
+    item = uniqueness_interval(Responses(words, 2))
+    assert item.value == pytest.approx(2 / 3)
+    assert item.low == pytest.approx(2 / 3 - 1.959964 / 3, abs=1e-5)
+    assert item.high == pytest.approx(2 / 3 + 1.959964 / 3, abs=1e-5)
+
+
+def test_offset_in_sigma_by_hand():
+    # stdev of 1 to 6 is 1.870829; 1.96 / sqrt(2 x 5) = 0.619795, so sigma lies in 1.870829 / 1.619795 to
+    # 1.870829 / 0.380205, and 0.2 / sigma in 0.2 / 4.920579 to 0.2 / 1.154979
+    sigma, ratio = offset_in_sigma(-0.2, [1, 2, 3, 4, 5, 6])
+    assert sigma.value == pytest.approx(1.870829, abs=1e-6)
+    assert (sigma.low, sigma.high) == (pytest.approx(1.154979, abs=1e-6), pytest.approx(4.920579, abs=1e-6))
+    assert ratio.value == pytest.approx(0.106904, abs=1e-6)
+    assert (ratio.low, ratio.high) == (pytest.approx(0.040646, abs=1e-6), pytest.approx(0.173163, abs=1e-6))
+
+
+@pytest.mark.parametrize("offsets", [[1.0, 1.0, 1.0], [1.0, 2.0]])
+def test_sigma_of_too_few_or_equal_offsets_fails(offsets):
+    with pytest.raises(ResponseError):
+        offset_in_sigma(0.1, offsets)
+
+
+def test_written_responses_read_back_and_tally(tmp_path):
+    words = {"ss_n55C_1v62": {0: (1, 0), 1: (1, 1), 2: (0, 0)}, ENROLMENT: {0: (1, 0), 1: (0, 1), 2: (1, 1)}}
+    path = tmp_path / "responses.csv"
+    write_responses(path, words)
+    assert path.read_text().splitlines()[1].split(",")[1] == ENROLMENT
+    responses = read_responses(path)
+    assert responses.words == words
+    found = tally(path)
+    assert found["uniqueness"] == Fraction(4, 6) and found["ss_n55C_1v62"] == Fraction(3, 6)
+    assert not (tmp_path / "responses.partial").exists()
+
+
+def test_words_of_two_widths_are_not_written(tmp_path):
+    with pytest.raises(ResponseError, match="widths"):
+        write_responses(tmp_path / "responses.csv", {ENROLMENT: {0: (1, 0), 1: (1,)}})
+    assert not (tmp_path / "responses.csv").exists()

@@ -1,0 +1,198 @@
+"""efmir mc: PUF words of one cell under the kit's mismatch, at one condition and at enrolment."""
+
+import math
+import shutil
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from efmir import metrics
+from efmir.cells import Cell
+from efmir.corners import PROCESSES
+from efmir.puf import (INSTANCE_STEPS, RELEASE_NS, Conditions, PufError, disagreements, instance_seeds, kit_section,
+                       measure, nominal_offset, resolution, step_ua)
+
+# Every session stays within this many devices, because each nfet_01v8
+# expands the kit's 48 bins and costs about 0.82 MB
+MAX_DEVICES = 8000
+
+ENROLMENT = ("tt", 25.0, 1.8)
+
+
+class McError(RuntimeError):
+    pass
+
+
+def condition_name(process: str, temp: float, vdd: float) -> str:
+    """The corner naming of the specification: ss_n55C_1v62."""
+    degrees = f"n{-temp:02g}" if temp < 0 else f"{temp:03g}"
+    volts = f"{vdd:.2f}".replace(".", "v")
+    return f"{process}_{degrees}C_{volts}"
+
+
+def device_count(path: Path) -> int:
+    """Devices of one cell, from its size table: every entry lists the devices that share it."""
+    try:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+    except OSError as error:
+        raise McError(f"cannot read the size table {path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise McError(f"the size table {path} is garbled: {error}") from None
+    count = 0
+    for name, entry in table.items():
+        devices = entry.get("devices") if isinstance(entry, dict) else None
+        if not isinstance(devices, list) or not devices or not all(isinstance(device, str) for device in devices):
+            raise McError(f"the size table {path}: entry {name} has no list of devices")
+        for key in ("w", "l"):
+            if not isinstance(entry.get(key), (int, float)) or entry[key] <= 0:
+                raise McError(f"the size table {path}: entry {name} has no positive {key}")
+        count += len(devices)
+    if count == 0:
+        raise McError(f"the size table {path} lists no device")
+    return count
+
+
+@dataclass
+class Study:
+    cell: Cell
+    process: str
+    temp: float
+    vdd: float
+    instances: int
+    word: int
+    seed: int
+    extracted: bool
+
+    @property
+    def condition(self) -> str:
+        return condition_name(self.process, self.temp, self.vdd)
+
+    @property
+    def folder_name(self) -> str:
+        source = "extracted" if self.extracted else "schematic"
+        return f"{self.condition}-w{self.word}-i{self.instances}-s{self.seed}-{source}"
+
+    def netlist(self, root: Path) -> Path:
+        kind = "extracted" if self.extracted else "schematic"
+        return root / "build" / kind / f"{self.cell.full_name}.spice"
+
+
+def check(study: Study, root: Path) -> int:
+    """Everything that can be refused before a simulation: returns the devices of one session."""
+    if not study.cell.reset:
+        raise McError(f"{study.cell.full_name} is not a latch-type cell; efmir mc runs latch, nandsr and norsr types")
+    if study.process not in PROCESSES:
+        raise McError(f"unknown corner '{study.process}'. Known corners: {', '.join(PROCESSES)}")
+    if not -60 <= study.temp <= 130 or not 1.0 <= study.vdd <= 2.2:
+        raise McError(f"{study.temp:g} C and {study.vdd:g} V lie outside the models' range for this kit")
+    if study.instances < 3 or study.word < 1 or study.seed < 1:
+        raise McError("--instances must be 3 or more, --word and --seed 1 or more")
+    netlist = study.netlist(root)
+    if not netlist.is_file():
+        which = "signoff extract, through `efmir build " if study.extracted else "`efmir build "
+        raise McError(f"{netlist.relative_to(root)} is missing: {which}{study.cell.name}` writes it")
+    devices = study.word * device_count(root / study.cell.folder / "sizes.toml")
+    if devices > MAX_DEVICES:
+        raise McError(f"a word of {study.word} cells is {devices} devices, past the {MAX_DEVICES} of one session")
+    return devices
+
+
+def interval(item: metrics.Interval, digits: int = 4) -> str:
+    return f"{item.value:.{digits}f} (95% {item.low:.{digits}f} to {item.high:.{digits}f}, n = {item.size})"
+
+
+def run(study: Study, root: Path, kit: str = "sky130A", echo=print) -> dict:
+    """Runs the study into build/mc/CELL/RUN and returns its figures. Nothing is left in the folder's
+    results unless every stage passed."""
+    devices = check(study, root)
+    folder = root / "build" / "mc" / study.cell.full_name / study.folder_name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    netlist = study.netlist(root)
+    seeds = instance_seeds(study.seed, study.instances)
+    echo(f"[mc] {study.cell.full_name} at {study.condition}: {study.instances} instances of {study.word} bits, "
+         f"{devices} devices a session, seeds {seeds[0]} to {seeds[-1]}, {netlist.relative_to(root)}")
+
+    def stage(label, work):
+        echo(f"[mc] {label}")
+        started = time.monotonic()
+        result = work()
+        echo(f"[mc] {label} took {time.monotonic() - started:.1f} s")
+        return result
+
+    corner = Conditions(study.condition, kit_section(kit, f"{study.process}_mm"), study.temp, study.vdd)
+    resolved = stage(f"resolution fit at {study.condition}", lambda: resolution(
+        study.cell, corner, netlist, folder / "fit", kit, study.instances)[0])
+    measured = stage(f"responses at {resolved.resolution_ns:.2f} ns and balance currents at {study.condition}",
+                     lambda: measure(study.cell, netlist, corner, study.word, seeds, folder / "corner", "mc", kit,
+                                     stop_ns=RELEASE_NS + resolved.resolution_ns, steps=INSTANCE_STEPS))
+    words = {study.condition: {instance.number: instance.bits for instance in measured}}
+
+    # Enrolment on the same netlist and seeds, which gives the same draws
+    if (study.process, study.temp, study.vdd) != ENROLMENT:
+        process, temp, vdd = ENROLMENT
+        enrolment = Conditions(metrics.ENROLMENT, kit_section(kit, f"{process}_mm"), temp, vdd)
+        typical = stage(f"resolution fit at {metrics.ENROLMENT}", lambda: resolution(
+            study.cell, enrolment, netlist, folder / "enrolment-fit", kit, study.instances)[0])
+        enrolled = stage(f"enrolment at {metrics.ENROLMENT}, read at {typical.resolution_ns:.2f} ns", lambda: measure(
+            study.cell, netlist, enrolment, study.word, seeds, folder / "enrolment", "mc enrolment", kit,
+            stop_ns=RELEASE_NS + typical.resolution_ns))
+        words[metrics.ENROLMENT] = {instance.number: instance.bits for instance in enrolled}
+
+    nominal_conditions = Conditions(study.condition, corner.models, study.temp, study.vdd, mismatch=False)
+    nominal = stage(f"nominal offset at {study.condition}", lambda: nominal_offset(
+        study.cell, netlist, nominal_conditions, folder / "nominal", kit))
+
+    # The sign of every balance current must predict its response
+    wrong = disagreements(study.cell, measured, INSTANCE_STEPS)
+    if wrong:
+        raise McError(f"{len(wrong)} bits resolve against the sign of their balance current: " + "; ".join(wrong[:4]))
+    balances = [value for instance in measured for value in instance.balance_ua]
+
+    responses = metrics.Responses(words, study.word)
+    ones = sum(bit for word in words[study.condition].values() for bit in word)
+    total = study.instances * study.word
+    flips = round(metrics.flips(responses, study.condition) * total)
+    sigma, ratio = metrics.offset_in_sigma(nominal, balances)
+    figures = {
+        "bias": metrics.wilson(ones, total),
+        "flips": metrics.wilson(flips, total),
+        "uniqueness": metrics.uniqueness_interval(responses),
+        "sigma_ua": sigma,
+        "offset_in_sigma": ratio,
+        "offset_ua": nominal,
+        "resolution": resolved,
+    }
+    metrics.write_responses(folder / "responses.csv", words)
+    (folder / "summary.txt").write_text(summary(study, figures) + "\n")
+    echo(summary(study, figures))
+    echo(f"[mc] wrote {(folder / 'responses.csv').relative_to(root)}")
+    return figures
+
+
+def summary(study: Study, figures: dict) -> str:
+    resolved = figures["resolution"]
+    lines = [
+        f"{study.cell.full_name} at {study.condition} against enrolment at {metrics.ENROLMENT}, "
+        f"{study.instances} instances of {study.word} bits, seeds from {instance_seeds(study.seed, 1)[0]}",
+        f"bias              {interval(figures['bias'])}",
+        f"stability (flips) {interval(figures['flips'])}",
+        f"uniqueness        {interval(figures['uniqueness'])} at enrolment",
+        f"offset over sigma {interval(figures['offset_in_sigma'])}",
+        f"sigma             {interval(figures['sigma_ua'], 3)} uA, nominal offset {figures['offset_ua']:+.4f} uA "
+        f"(balance steps {step_ua(INSTANCE_STEPS):g} uA)",
+        f"resolution        t0 {resolved.t0_ns:.3f} ns and tau {resolved.tau_ns:.4f} ns of the slowest of {resolved.lines} "
+        f"instances near balance, output settling {resolved.settle_ns:.3f} ns; all but 1e-6 resolved by "
+        f"{math.ceil(resolved.resolution_ns * 100) / 100:.2f} ns, where the responses were read",
+    ]
+    return "\n".join(lines)
+
+
+def run_cli(study: Study, root: Path, kit: str, echo) -> None:
+    try:
+        run(study, root, kit, echo)
+    except (McError, PufError, metrics.ResponseError) as error:
+        raise McError(str(error)) from None

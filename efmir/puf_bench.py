@@ -1,0 +1,118 @@
+"""The sign-off bench puf_CELL of a latch-type cell. signoff runs it once for each corner and sample:
+python3 -m efmir.puf_bench CELL, from the project's root."""
+
+import os
+import statistics
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from efmir import metrics
+from efmir.cells import UnknownCell, lookup
+from efmir.puf import (RELEASE_NS, Conditions, PufError, instance_seeds, kit_section, measure,
+                       nominal_offset, read_resolution_ns, read_signoff_header)
+
+# 64 single-bit instances a sample, each a run of its own with its own seed.
+# 64 copies in one netlist cost 8 to 12 s a transient; one copy about 0.1 s.
+INSTANCES = 64
+
+# The offset deck only gives sigma, so 8 steps of 0.25 uA do. Against 12
+# steps, sigma moved by 0.4% and 0.6% in the two samples at ss, -55 C, and
+# the bench is a quarter shorter. The nominal offset is bisected finer.
+SIGMA_STEPS = 8
+
+ENROLMENT = ("tt", 25.0, 1.8)
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise PufError(f"{name} is not set: signoff sets it for every run of a command bench")
+    return value
+
+
+def number(name: str) -> float:
+    try:
+        return float(environment(name))
+    except ValueError:
+        raise PufError(f"{name} is '{os.environ[name]}', no number") from None
+
+
+def progress(text: str) -> None:
+    print(f"[puf] {text}", file=sys.stderr, flush=True)
+
+
+def bench(cell_name: str, root: Path) -> dict[str, float]:
+    cell = lookup(cell_name)
+    header, seed, mismatch = read_signoff_header(Path(environment("SIGNOFF_HEADER")))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = environment("SIGNOFF_CORNER")
+    process, temp, vdd = environment("SIGNOFF_PROCESS"), number("SIGNOFF_TEMP"), number("SIGNOFF_VDD")
+    kit = os.environ.get("PDK", "sky130A")
+    models = tuple(line for line in header if not line.lower().startswith((".temp", ".param vdd")))
+    here = Conditions(corner, models, temp, vdd)
+
+    nominal = nominal_offset(cell, netlist, replace(here, mismatch=False), folder / "nominal", kit)
+    progress(f"{cell.full_name} at {corner}: nominal offset {nominal:+.4f} uA")
+    if not mismatch:
+        return {"offset": abs(nominal)}
+
+    # Responses at the corner, read at the corner's resolution time
+    seeds = instance_seeds(seed, INSTANCES)
+    started = time.monotonic()
+    stop = RELEASE_NS + read_resolution_ns(root / "build" / "lib" / f"efmir__{corner}.lib", cell)
+    measured = measure(cell, netlist, here, 1, seeds, folder / "response", "response", kit, stop_ns=stop)
+    words = {corner: {instance.number: instance.bits for instance in measured}}
+    progress(f"responses of seeds {seeds[0]} to {seeds[-1]} read at {stop:g} ns, {time.monotonic() - started:.1f} s")
+
+    # Enrolment on the same netlist and seeds, which gives the same draws
+    if (process, temp, vdd) != ENROLMENT:
+        started = time.monotonic()
+        enrolment = Conditions(metrics.ENROLMENT, kit_section(kit, f"{ENROLMENT[0]}_mm"), *ENROLMENT[1:])
+        stop = RELEASE_NS + read_resolution_ns(root / "build" / "lib" / f"efmir__{metrics.ENROLMENT}.lib", cell)
+        enrolled = measure(cell, netlist, enrolment, 1, seeds, folder / "enrolment", "enrolment", kit, stop_ns=stop)
+        words[metrics.ENROLMENT] = {instance.number: instance.bits for instance in enrolled}
+        progress(f"enrolment read at {stop:g} ns, {time.monotonic() - started:.1f} s")
+    elif corner != metrics.ENROLMENT:
+        words[metrics.ENROLMENT] = words.pop(corner)
+        corner = metrics.ENROLMENT
+
+    # Balance currents of the same instances
+    started = time.monotonic()
+    balanced = measure(cell, netlist, here, 1, seeds, folder / "offset", "offset", kit, steps=SIGMA_STEPS)
+    balances = [instance.balance_ua[0] for instance in balanced]
+    progress(f"balance currents, {SIGMA_STEPS} steps each, {time.monotonic() - started:.1f} s")
+
+    responses = metrics.Responses(words, 1)
+    metrics.write_responses(folder / "responses.csv", words)
+    sigma = statistics.stdev(balances)
+    if sigma <= 0:
+        raise PufError("every instance has the same balance current")
+    return {
+        "bias": metrics.bias(responses, corner),
+        "uniqueness": metrics.uniqueness(responses),
+        "flips": metrics.flips(responses, corner),
+        "sigma": sigma,
+        "offset_in_sigma": abs(nominal) / sigma,
+    }
+
+
+def main(arguments: list[str]) -> int:
+    if len(arguments) != 1:
+        print("usage: python3 -m efmir.puf_bench CELL", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    try:
+        figures = bench(arguments[0], root)
+    except (PufError, UnknownCell, metrics.ResponseError) as error:
+        print(f"puf_{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

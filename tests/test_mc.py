@@ -1,0 +1,93 @@
+import shutil
+from pathlib import Path
+
+import pytest
+from click.testing import CliRunner
+
+from efmir import mc
+from efmir.cells import ARBSTAGE_X1, LATCH_X1
+from efmir.cli import main
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "mc"
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "pyproject.toml").write_text('[project]\nname = "efmir"\n')
+    folder = tmp_path / LATCH_X1.folder
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / LATCH_X1.folder / "sizes.toml", folder)
+    (tmp_path / "build" / "schematic").mkdir(parents=True)
+    (tmp_path / "build" / "schematic" / "efmir_latch_x1.spice").write_text(".subckt efmir_latch_x1 EN Q QB VPWR VGND\n.ends\n")
+    monkeypatch.setenv("EFMIR_ROOT", str(tmp_path))
+    return tmp_path
+
+
+def study(**changes):
+    settings = dict(cell=LATCH_X1, process="ss", temp=-55.0, vdd=1.62, instances=64, word=8, seed=1, extracted=False)
+    settings.update(changes)
+    return mc.Study(**settings)
+
+
+def run(*arguments):
+    return CliRunner().invoke(main, ["mc", *arguments])
+
+
+def test_condition_names_follow_the_specification():
+    assert mc.condition_name("ss", -55, 1.62) == "ss_n55C_1v62"
+    assert mc.condition_name("tt", 25, 1.8) == "tt_025C_1v80"
+    assert mc.condition_name("ff", 125, 1.98) == "ff_125C_1v98"
+
+
+def test_devices_are_counted_from_the_size_table():
+    assert mc.device_count(ROOT / LATCH_X1.folder / "sizes.toml") == 13
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_sizes.toml", "garbled"),
+    ("no_devices_sizes.toml", "no list of devices"),
+    ("absent_sizes.toml", "cannot read"),
+])
+def test_bad_size_tables_fail(name, message):
+    with pytest.raises(mc.McError, match=message):
+        mc.device_count(CASES / name)
+
+
+def test_a_word_past_the_device_budget_is_refused(project):
+    assert mc.check(study(word=615), project) == 615 * 13
+    with pytest.raises(mc.McError, match="past the 8000"):
+        mc.check(study(word=616), project)
+
+
+def test_unknown_corner_fails_and_writes_nothing(project):
+    result = run("latch_x1", "--corner", "xx", "--temp", "25", "--vdd", "1.8")
+    assert result.exit_code == 1
+    assert "unknown corner 'xx'" in result.output
+    assert not (project / "build" / "mc").exists()
+
+
+def test_unknown_cell_fails(project):
+    result = run("latch_x9", "--corner", "tt", "--temp", "25", "--vdd", "1.8")
+    assert result.exit_code == 2
+    assert "unknown cell 'latch_x9'" in result.output
+
+
+def test_missing_extracted_netlist_names_its_build(project):
+    result = run("latch_x1", "--corner", "tt", "--temp", "25", "--vdd", "1.8", "--extracted")
+    assert result.exit_code == 1
+    assert "build/extracted/efmir_latch_x1.spice is missing: signoff extract, through `efmir build latch_x1`" in result.output
+    assert not (project / "build" / "mc").exists()
+
+
+def test_garbled_size_table_fails_and_writes_nothing(project):
+    shutil.copy(CASES / "garbled_sizes.toml", project / LATCH_X1.folder / "sizes.toml")
+    result = run("latch_x1", "--corner", "tt", "--temp", "25", "--vdd", "1.8")
+    assert result.exit_code == 1
+    assert "garbled" in result.output
+    assert not (project / "build" / "mc").exists()
+
+
+def test_cells_without_a_race_are_refused(project):
+    with pytest.raises(mc.McError, match="not a latch-type cell"):
+        mc.check(study(cell=ARBSTAGE_X1), project)

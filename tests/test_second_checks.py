@@ -1,0 +1,177 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+CHECKS = Path(__file__).resolve().parent.parent / "benches" / "checks"
+CASES = Path(__file__).resolve().parent / "cases" / "second"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, CHECKS / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+offset = load("offset_sigma")
+tau = load("resolution_tau")
+CheckError = offset.CheckError
+
+
+# Limits
+
+@pytest.mark.parametrize("hand, measured, inside", [
+    (2.69 * 0.671, 2.69, True),
+    (2.69 * 0.669, 2.69, False),
+    (2.69 * 1.499, 2.69, True),
+    (2.69 * 1.501, 2.69, False),
+])
+def test_ratio_limits(hand, measured, inside):
+    assert offset.agrees(hand / measured) is inside
+
+
+# resolution.json
+
+def test_case_file_is_read():
+    path = CASES / "resolution.json"
+    assert offset.read_result(path, "efmir_latch_x1", "tt_025C_1v80", "sigma_ua") == 2.69
+    assert offset.read_result(path, "efmir_nandsr_x1", "tt_025C_1v80", "tau_ns") == 0.06
+    assert offset.instances(path, "efmir_latch_x1", "tt_025C_1v80") == 64
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(CheckError, match="is missing"):
+        offset.read_result(tmp_path / "resolution.json", "efmir_latch_x1", "tt_025C_1v80", "sigma_ua")
+
+
+def test_garbled_results_fail():
+    with pytest.raises(CheckError, match="is garbled"):
+        offset.read_result(CASES / "garbled.json", "efmir_latch_x1", "tt_025C_1v80", "sigma_ua")
+
+
+def test_figure_that_is_no_number_fails():
+    with pytest.raises(CheckError, match="no positive number"):
+        offset.read_result(CASES / "text_sigma.json", "efmir_latch_x1", "tt_025C_1v80", "sigma_ua")
+
+
+def test_absent_cell_and_field_fail():
+    with pytest.raises(CheckError, match="has no efmir_arbiter_x1"):
+        offset.read_result(CASES / "resolution.json", "efmir_arbiter_x1", "tt_025C_1v80", "sigma_ua")
+    with pytest.raises(CheckError, match="has no spread_ua"):
+        offset.read_result(CASES / "resolution.json", "efmir_latch_x1", "tt_025C_1v80", "spread_ua")
+
+
+# Kit mismatch
+
+@pytest.mark.parametrize("kind, width, expected_mv, within_mv", [
+    ("nfet_01v8", 0.42, 55.0, 0.5),
+    ("nfet_01v8", 0.84, 24.0, 0.5),
+    ("pfet_01v8", 0.42, 23.0, 0.5),
+    ("pfet_01v8", 0.84, 16.5, 0.1),
+])
+def test_vth_sigma_matches_the_mismatch_samples(kind, width, expected_mv, within_mv):
+    constant = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}[kind]
+    assert offset.vth_sigma(kind, width, 0.15, constant) * 1e3 == pytest.approx(expected_mv, abs=within_mv)
+
+
+def test_unknown_device_kind_fails():
+    with pytest.raises(CheckError, match="nfet_01v8_lvt"):
+        offset.vth_sigma("nfet_01v8_lvt", 0.42, 0.15, 5.456e-3)
+
+
+def test_changed_kit_term_fails(tmp_path):
+    (tmp_path / "continuous").mkdir()
+    (tmp_path / "continuous" / "models_global.spice").write_text(".param\n+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03\n")
+    (tmp_path / "continuous" / "models_fet.spice").write_text(
+        ".subckt sky130_fd_pr__pfet_01v8 d g s b mult=1\n"
+        "+ delvto = {sw_mm_vth0_sky130_fd_pr__pfet_01v8*AGAUSS(0,1.0,1)/sqrt(l*w)}\n.model pshort_model.1 pmos\n")
+    with pytest.raises(CheckError, match="not the one this check was written for"):
+        offset.matching(tmp_path, "pfet_01v8")
+
+
+# Devices and their share
+
+def test_latch_devices_on_the_storage_nodes():
+    devices = offset.read_devices((CASES / "latch_x1.spice").read_text(), "efmir_latch_x1")
+    found = {term.device.name: term for term in offset.terms(devices)}
+    assert sorted(found) == ["x0", "x1", "x10", "x11", "x12", "x3", "x7", "x8", "x9"]
+    assert found["x8"].partner.name == "x3" and found["x3"].below
+    assert found["x7"].share == 1.0 and found["x10"].share == 0.5
+    assert (found["x8"].device.width, found["x8"].device.length) == (0.5, 0.15)
+
+
+def test_stack_sees_each_device_through_the_other():
+    upper = offset.Device("x8", "nfet_01v8", "left", "right", "tail_left", 0.5, 0.15)
+    lower = offset.Device("x3", "nfet_01v8", "tail_left", "en", "vgnd", 0.5, 0.15)
+    points = {"x8": offset.Point(gm=80e-6, gds=4e-6, gmbs=16e-6), "x3": offset.Point(gm=4e-6, gds=620e-6, gmbs=0.0)}
+    assert offset.effective_gm(offset.Term(upper, 0.5, lower), points) == pytest.approx(80e-6 * 620 / 720)
+    assert offset.effective_gm(offset.Term(lower, 0.5, upper, below=True), points) == pytest.approx(4e-6 * 100 / 720)
+
+
+def test_hand_sigma_adds_in_quadrature():
+    assert offset.hand_sigma([3e-6, 4e-6]) == pytest.approx(5e-6)
+
+
+def test_printed_values_are_read_and_infinite_ones_fail():
+    assert offset.printed("v(x1.left) = 8.359466e-01\nNo. of Data Rows : 1\n") == {"v(x1.left)": 0.8359466}
+    with pytest.raises(CheckError):
+        offset.printed("@m.x1.x8.msky130_fd_pr__nfet_01v8[gm] = inf\n")
+
+
+# Tau
+
+def test_fit_finds_one_slope_under_two_intercepts():
+    points = [(side, x, t0 + 0.068 * x) for side, t0 in (("left falls", 0.23), ("right falls", 1.4))
+              for x in (1.3, 3.6, 5.9, 8.2)]
+    slope, intercepts = tau.fit(points)
+    assert slope == pytest.approx(0.068)
+    assert intercepts == pytest.approx({"left falls": 0.23, "right falls": 1.4})
+
+
+@pytest.mark.parametrize("slopes, straight", [([0.068, 0.0815], True), ([0.068, 0.0817], False), ([0.068, 0.0545], True),
+                                              ([0.068, 0.0543], False)])
+def test_local_slopes_must_stay_near_tau(slopes, straight):
+    assert tau.straight(slopes, 0.068) is straight
+
+
+def test_output_plateau_bends_the_slope():
+    points = [("right falls", x, t) for x, t in ((1.313, 0.2024), (3.616, 0.2608), (5.918, 0.2897), (8.221, 0.2955))]
+    slope, _ = tau.fit(points)
+    assert not tau.straight([each[-1] for each in tau.local_slopes(points)], slope)
+
+
+def test_balance_is_read_from_both_stages():
+    text = "coarse -2.25098E-07 -2.24121E-07\nfine -2.25098E-07 2.26021E-10 2.26081E-10\n"
+    assert tau.read_balance(text) == pytest.approx(-2.25098e-07 + 2.26051e-10)
+
+
+def test_balance_on_the_bracket_fails():
+    with pytest.raises(CheckError, match="outside"):
+        tau.read_balance("coarse 3.19990E-05 3.2e-05\nfine 3.19990E-05 0 1E-10\n")
+
+
+def test_incomplete_bisection_fails():
+    with pytest.raises(CheckError, match="no complete bisection"):
+        tau.read_balance("coarse -2.25098E-07 -2.24121E-07\n")
+    with pytest.raises(CheckError, match="cannot read"):
+        tau.read_balance("coarse -2.25098E-07 nan?\nfine 0 0 1\n")
+
+
+def test_crossing_is_interpolated_and_rising_only():
+    assert tau.crossing([0, 1, 2], [0.0, 1.0, 2.0], 1.5) == pytest.approx(1.5)
+    assert tau.crossing([0, 1, 2], [2.0, 1.0, 0.0], 1.5) is None
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "point0.txt"
+    path.write_text("0 0 0 1.8\n1e-12 0 1e-12\n")
+    with pytest.raises(CheckError, match="holds 3 fields"):
+        tau.read_wave(path, 2)
+    path.write_text("0 0 0 x\n")
+    with pytest.raises(CheckError, match="cannot read"):
+        tau.read_wave(path, 2)
+    with pytest.raises(CheckError, match="cannot read"):
+        tau.read_wave(path.with_name("absent.txt"), 2)

@@ -29,7 +29,7 @@ On a fresh machine, the main job (build every cell and sign off the library) is
 
     make install && make cells lib block signoff
 
-and the tests (unit tests, `make cells`, `make lib`, `make second`, `make reference`, `make block`, then `signoff run` whole) are
+and the tests (unit tests, `make cells`, the tests that simulate the build, `make lib`, `make second`, `make reference`, `make block`, then `signoff run` whole) are
 
     make install && make check
 
@@ -47,11 +47,47 @@ The timing session walks each cell through a fixed sequence of input vectors tha
 | input capacitance | charge drawn from the input source over the 5 ns after a 10 ps edge, divided by the supply |
 | leakage per input state | DC power from the supplies and the inputs in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
 
-At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), and arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not).
+At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), and the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`). Each of the last two must agree within a factor of 1.5.
 
 `efmir reference` extracts sky130_fd_sc_hs__inv_1 from the platform GDS with Magic, characterises it with the same code at tt, and prints its delay tables beside the hs Liberty's with the median and worst error. Both sides simulate the kit cell's own devices (nfet_01v8_lvt and pfet_01v8), while our cells use nfet_01v8 and pfet_01v8.
 
 `make block` places and routes `block/core32` with OpenROAD-flow-scripts on the sky130hs platform into `build/block/`, and signoff's routed check takes its final odb and GDS. The block holds eight latch_x1 on one enable, eight nandsr_x1 on one set and reset pair, and a chain of three arbstage_x1 launched by one edge into an arbiter_x1, one cell a row in the middle of the core, with the two outputs of each bit leaving on met3 at the same height on opposite edges. Only our cells and the hs tap and fill cells may be placed, because the kit ships no netlist of any other hs cell for routed LVS. The flow therefore starts from the netlist without synthesis, buffers no port, repairs no timing and inserts no antenna diode, and `place.tcl` marks every signal net don't-touch for the one `repair_design` that no setting skips.
+
+## PUF figures
+
+A latch-type cell is judged by what its mismatch does: the fraction of ones (bias), the mean Hamming distance between instances at enrolment (uniqueness), the bits that change from enrolment at tt, 25 C, 1.8 V (flips), and the nominal cell's offset over the spread of the offset (offset over sigma). Every figure is simulated with the kit's mismatch models on single instances in a loop. Each instance is seeded with `setseed` and `reset`, because `.option seed` returns every reset to one sample, and one copy simulates about a hundred times faster than a copy among 64 in one netlist. Instance i of sample K takes seed 64 (K - 1) + i + 1, so the same netlist and seed give the same draw at every corner and enrolment needs no copy of its own.
+
+The offset is a current. A source from one storage node to the other, inside the cell, is bisected until the pair balances (12 steps over +-32 uA, so 0.016 uA, read 2.5 ns after the release); the nominal cell, with mismatch off, is bisected in 16 steps and read at 5 ns. A negative balance current pushes charge into the left node, so the cell leans the way that node falls without it. The sigma of latch_x1 over 64 instances is 1.6 to 4.4 uA, depending on the corner.
+
+Responses are read from both outputs' levels at the cell's `efmir_resolution_ns`, never from a crossing, because near balance an output can cross half supply and fall back. Q carries the largest Liberty load and QN is open, the worst legal split.
+
+### Resolution time
+
+The pair of a latch-type cell resolves in t = t0 + tau ln(1 uA / offset), so a cell close to balance takes as long as it likes. `efmir lib` writes the time by which all but 1e-6 of instances have resolved into each corner's Liberty as the defined cell attribute `efmir_resolution_ns`. It bisects 64 instances for sigma, takes the eight nearest balance, bisects each of them again to about 0.3 pA, and runs each 1e-3, 1e-4 and 1e-5 uA off its balance. Each of those eight gives a line, and the slowest line at the offset below which 1e-6 of a Gaussian with that sigma lies, plus the slowest time from the nodes parting to both outputs' final levels, is the attribute. The instances far from balance must not be used: they resolve while the common mode is still falling and follow a tau four times shorter than at the metastable point (0.23 against 0.5 to 1.1 ns at ss, -55 C). `build/lib/resolution.json` keeps each fit.
+
+### efmir mc
+
+    efmir mc latch_x1 --corner ss --temp -55 --vdd 1.62 --instances 64 --word 8 --extracted
+
+runs a study of 64 words of 8 cells, seeds from `--seed`, on the extracted netlist (or on the schematic's without `--extracted`). It fits its own resolution time at the condition and at enrolment, reads the words there, bisects every cell's balance current, and finds the nominal offset, each stage one ngspice session of one thread. It writes `build/mc/CELL/RUN/responses.csv` (one row per instance and condition, one column per bit) and a summary, and prints bias, flips, uniqueness and offset over sigma with their sizes and 95% intervals (Wilson for the fractions, a jackknife over instances for uniqueness, and the spread of a sample sigma for the ratio). Every response must agree with the sign of its balance current beyond two bisection steps, or the study fails. `tools/puf_tally.py` recounts uniqueness and flips from `responses.csv` with no import from efmir.
+
+### Sign-off benches
+
+`puf_latch_x1` and `puf_nandsr_x1` are command benches in `signoff/efmir.toml` (`python3 -m efmir.puf_bench CELL`), each run by signoff once for each corner and sample. A sample run has a response deck at the corner, an enrolment deck at tt, 25 C, 1.8 V on the same seeds (away from tt), an offset deck that gives sigma, and a nominal deck with mismatch off, and prints `bias`, `uniqueness`, `flips`, `sigma` (uA) and `offset_in_sigma`. A nominal run prints `offset` (uA). `runs/puf-benches.md` gives the figures and the time of each run.
+
+### Planted faults
+
+Each fault of the brief is a patch under `tests/faults/` with a `[[fault]]` entry, and signoff's faults check plants it in a copy of the project and needs the named item to fail.
+
+| fault | patch | must fail |
+|---|---|---|
+| one latch_x1 pull-down (MNXL) widened from 0.50 to 0.55 um, on the side the nominal cell already leans to | `latch_offset.patch`, layout and schematic rebuilt | spec row latch_x1_offset_in_sigma |
+| mismatch off in the response and enrolment decks of the puf bench | `no_mismatch_response.patch` | spec row latch_x1_uniqueness |
+| mismatch off in the deck writer of `efmir mc` | `no_mismatch_mc.patch` | `tests/built/test_mc_command.py`, run by command |
+| arbstage_x1's challenge and data pins exchanged | `arbstage_pins.patch`, GDS rebuilt | LVS of efmir_arbstage_x1 |
+| worst and best condition exchanged in the flip summary | `corners_exchanged.patch` | `tests/test_metrics.py -k worst_and_best`, run by command |
+
+The offset fault only adds to the offset if the nominal cell keeps leaning toward Q = 1, so `tests/built/test_residual_sign.py` fails if that lean changes sign at tt or at ss, -55 C.
 
 `make views` copies the LEF, Liberty and Verilog just built over the committed `lef/`, `lib/` and `verilog/`, which signoff compares with the rebuilt ones.
 

@@ -1,0 +1,90 @@
+# PUF figures of latch_x1 and nandsr_x1
+
+All runs below used the netlists that `signoff extract` wrote from the layouts of the commit that adds this file, and the Liberty that `efmir lib` wrote from them. Balance currents are in uA, drawn out of the left storage node and pushed into the right one.
+
+## Sign-off benches
+
+Each row is one `signoff sim signoff/efmir.toml puf_CELL --corner CORNER --samples 2` run: two samples of 64 single-bit instances (seeds 1 to 64 and 65 to 128) and a nominal run. `signoff run --only spec,goals` under `taskset -c 0,1` printed the same figures. Q carries 0.16 pF and QB or QN is open, and both outputs are read at the corner's `efmir_resolution_ns` after the release.
+
+| cell | corner | bias | uniqueness | flips | sigma uA | offset_in_sigma | offset uA | efmir_resolution_ns |
+|---|---|---|---|---|---|---|---|---|
+| latch_x1 | tt_025C_1v80 | 0.578 / 0.641 | 0.496 / 0.468 | 0.000 / 0.000 | 2.85 / 3.09 | 0.079 / 0.073 | 0.225 | 4.15 |
+| latch_x1 | ss_125C_1v62 | 0.578 / 0.672 | 0.496 / 0.468 | 0.031 / 0.031 | 1.80 / 1.91 | 0.080 / 0.075 | 0.144 | 5.64 |
+| latch_x1 | ss_n55C_1v62 | 0.578 / 0.656 | 0.496 / 0.468 | 0.031 / 0.047 | 1.62 / 1.73 | 0.046 / 0.043 | 0.075 | 17.49 |
+| latch_x1 | ff_n55C_1v98 | 0.594 / 0.609 | 0.496 / 0.468 | 0.047 / 0.062 | 4.37 / 4.79 | 0.088 / 0.081 | 0.386 | 3.08 |
+| nandsr_x1 | tt_025C_1v80 | 0.484 / 0.500 | 0.507 / 0.508 | 0.000 / 0.000 | 1.87 / 1.88 | 0.049 / 0.049 | 0.091 | 4.09 |
+| nandsr_x1 | ss_125C_1v62 | 0.484 / 0.438 | 0.507 / 0.508 | 0.031 / 0.062 | 1.23 / 1.19 | 0.047 / 0.049 | 0.058 | 5.49 |
+| nandsr_x1 | ss_n55C_1v62 | 0.469 / 0.438 | 0.507 / 0.508 | 0.016 / 0.062 | 1.09 / 1.06 | 0.000 / 0.000 | 0.000 | 17.61 |
+| nandsr_x1 | ff_n55C_1v98 | 0.516 / 0.516 | 0.507 / 0.508 | 0.031 / 0.016 | 2.85 / 2.96 | 0.066 / 0.063 | 0.187 | 3.03 |
+
+Uniqueness is taken at enrolment, so it is the same at every corner of a sample. With one bit an instance it is close to 2b(1 - b) for a bias b, and the study figure comes from `efmir mc` below.
+
+The misses of the specification:
+
+- latch_x1 bias lies above 0.6 in five of eight samples (0.609 to 0.672). Its nominal cell leans toward Q = 1 by 0.04 to 0.09 sigma, which moves the expected bias by only 0.02 to 0.04, and 64 bits spread the fraction by 0.06. Seeds 65 to 128 happen to give 39 to 43 ones. `efmir mc` on 512 cells gives 0.51 to 0.54.
+- latch_x1 flips reach 0.0625 (4 of 64) at ff_n55C_1v98 in sample 2, and nandsr_x1 flips reach 0.0625 at both ss corners in sample 2. On 512 cells `efmir mc` gives 0.027 to 0.043, all below the 0.05 bound, but the upper ends of their 95% intervals pass it.
+- The goal latch_x1_offset_sigma is 0.239: the worst nominal offset (0.386 uA at ff_n55C_1v98) over the least sigma (1.618 uA at ss_n55C_1v62). At each corner on its own the offset is 0.04 to 0.09 sigma. nandsr_x1 gives 0.176 and meets it.
+
+## efmir mc, 64 words of 8 bits
+
+`efmir mc CELL --corner P --temp T --vdd V --instances 64 --word 8 --extracted`, seeds 1 to 64, eight studies at once on an 8-core machine. Intervals are 95%: Wilson for bias and flips (512 bits), a jackknife over the 64 instances for uniqueness, and the spread of a sample sigma over 512 balance currents for offset over sigma. Every response agreed with the sign of its balance current.
+
+| cell | corner | bias | flips | uniqueness | offset over sigma | sigma uA | resolution ns | time s |
+|---|---|---|---|---|---|---|---|---|
+| latch_x1 | tt_025C_1v80 | 0.531 (0.488 to 0.574) | 0.000 (0 to 0.007) | 0.490 (0.474 to 0.506) | 0.072 (0.068 to 0.077) | 3.11 | 4.15 | 324 |
+| latch_x1 | ss_125C_1v62 | 0.527 (0.484 to 0.570) | 0.043 (0.029 to 0.064) | 0.490 (0.474 to 0.506) | 0.073 (0.069 to 0.078) | 1.97 | 5.65 | 448 |
+| latch_x1 | ss_n55C_1v62 | 0.512 (0.469 to 0.555) | 0.027 (0.016 to 0.045) | 0.490 (0.474 to 0.506) | 0.042 (0.040 to 0.045) | 1.77 | 17.50 | 531 |
+| latch_x1 | ff_n55C_1v98 | 0.535 (0.492 to 0.578) | 0.031 (0.019 to 0.050) | 0.490 (0.474 to 0.506) | 0.082 (0.077 to 0.086) | 4.74 | 3.08 | 413 |
+| nandsr_x1 | tt_025C_1v80 | 0.496 (0.453 to 0.539) | 0.000 (0 to 0.007) | 0.499 (0.487 to 0.510) | 0.051 (0.048 to 0.054) | 1.79 | 4.09 | 297 |
+| nandsr_x1 | ss_125C_1v62 | 0.498 (0.455 to 0.541) | 0.037 (0.024 to 0.057) | 0.499 (0.487 to 0.510) | 0.051 (0.048 to 0.054) | 1.15 | 5.49 | 394 |
+| nandsr_x1 | ss_n55C_1v62 | 0.482 (0.439 to 0.526) | 0.033 (0.021 to 0.053) | 0.499 (0.487 to 0.510) | 0.0005 (0.0004 to 0.0005) | 1.03 | 17.61 | 494 |
+| nandsr_x1 | ff_n55C_1v98 | 0.506 (0.463 to 0.549) | 0.029 (0.018 to 0.048) | 0.499 (0.487 to 0.510) | 0.068 (0.063 to 0.072) | 2.77 | 3.04 | 396 |
+
+Each study fits its own resolution time at the condition and at enrolment and reads there, so its column agrees with the Liberty attribute to the rounding. The largest resident set that `/usr/bin/time` reported for a study was 107 MB.
+
+## Resolution time
+
+The fit of `efmir lib` at each corner, from `build/lib/resolution.json`. tau and t0 are those of the slowest of the eight lines, and the settling is the slowest from the storage nodes parting by half a supply to both outputs at their final levels.
+
+| cell | corner | sigma uA | t0 ns | tau ns | settling ns | efmir_resolution_ns |
+|---|---|---|---|---|---|---|
+| latch_x1 | tt_025C_1v80 | 2.85 | 0.233 | 0.076 | 2.97 | 4.15 |
+| latch_x1 | ss_125C_1v62 | 1.80 | 0.302 | 0.124 | 3.73 | 5.64 |
+| latch_x1 | ss_n55C_1v62 | 1.62 | 0.901 | 0.883 | 5.03 | 17.49 |
+| latch_x1 | ff_n55C_1v98 | 4.37 | 0.177 | 0.041 | 2.40 | 3.08 |
+| nandsr_x1 | tt_025C_1v80 | 1.87 | 0.198 | 0.066 | 3.04 | 4.09 |
+| nandsr_x1 | ss_125C_1v62 | 1.23 | 0.233 | 0.107 | 3.83 | 5.49 |
+| nandsr_x1 | ss_n55C_1v62 | 1.09 | -1.851 | 1.051 | 5.27 | 17.61 |
+| nandsr_x1 | ff_n55C_1v98 | 2.85 | 0.142 | 0.037 | 2.42 | 3.03 |
+
+At ss, -55 C the pair sits at its metastable point for a long time, and the eight lines there have tau from 0.48 to 1.11 ns (latch_x1) and from 0.58 to 1.05 ns (nandsr_x1). Elsewhere they agree within 15%. A fit over the natural offsets of 64 instances gave 0.23 ns and 8.7 ns for latch_x1, and one sign-off instance of 128 (seed 83, 4e-5 uA from balance, tau 1.19 ns) was still unresolved at that time. The slowest line of eight sets the attribute now, and seed 83 parts at 9.9 ns and reads at 14.4 ns, inside 17.49 ns. A larger sample can still find a slower line.
+
+At tt the fitted tau of latch_x1 (75.6 ps) was held against a second simulation of the nominal cell 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), and its sigma against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`). Both run in `make second`, and CI prints their ratios.
+
+## Time on two cores
+
+`signoff run signoff/efmir.toml --only spec,goals` under `taskset -c 0,1` ran both benches (8 sample runs and 4 nominal runs each) in 353 s of wall time. Each run's time, with two runs sharing the two cores:
+
+| bench | nominal runs | sample runs at tt | sample runs away from tt | all runs |
+|---|---|---|---|---|
+| puf_latch_x1 | 1 to 3 s | 34 to 36 s | 38 to 49 s | 329 s |
+| puf_nandsr_x1 | 2 to 3 s | 37 to 39 s | 41 to 52 s | 370 s |
+
+Of a sample run away from tt, the offset deck (64 bisections of 12 steps) takes 26 to 35 s, the response deck 4 to 14 s (longest at ss, -55 C, where it runs 18 ns) and the enrolment deck 4.5 to 7 s.
+
+The resolution fit adds one session per latch-type cell and corner to `efmir lib`: 43 to 52 s on one core of an 8-core machine with eight sessions at once, so about 6 core-minutes for the two cells.
+
+### Projected to eight cells
+
+Everything below runs two sessions at a time on two cores, so a core-minute of work is half a minute of CI.
+
+| item | core-minutes | basis |
+|---|---|---|
+| puf benches of five latch types | 30 | 6 each, as measured |
+| puf benches of three arbiter types | 21 | 7 each, estimated, because the chain bench is not written |
+| faults of the puf benches | 12 | the offset fault reruns latch_x1_offset_in_sigma and the no-mismatch fault latch_x1_uniqueness, about 6 each with the offset fault's build; the two by command take under a minute |
+| resolution fits of five latch types | 16 | 3.2 each, as measured |
+| characterisation of eight cells | 68 | twice the 34 measured for four cells under `taskset -c 0,1` |
+| total | 147 | 74 minutes on two cores |
+
+The rest of CI (install, tests, cells, block, reference, `make second` and signoff's other checks) took about 6 minutes of wall time on two cores in the last such run, so eight cells project to about 80 minutes, 20 past the limit of 60. The benches and their faults (63 core-minutes) are about at their budget of 60, and characterisation (84 with the fits) is far past its 25. The timing sessions are most of it (75 to 143 s a corner for the SR and arbiter cells on two cores), so they are where the next cut must come from.
