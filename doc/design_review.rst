@@ -127,9 +127,14 @@ runs or corners.
      - Characterisation runs one session per cell and corner and steps with
        alterparam. The CI budget is set in core-minutes for 2 cores and
        measured under taskset before W, S and the sample counts are fixed.
-     - Not written yet. The CI stage times come once the puf bench lands,
-       together with a run under ``taskset -c 0,1``. The one-session
-       characterisation comes with the Liberty characterisation step.
+     - Characterisation runs three sessions per cell and corner (static,
+       timing and pulse) and steps slew and load with alterparam, and the
+       latch types add one resolution session. ``.ci/run`` prints every
+       stage's time. The commit that added the puf benches ran green on a
+       clean clone under ``taskset -c 0,1`` in 2,406 s, of which ``efmir lib``
+       took 1,316 s and signoff, with the five faults, 811 s.
+       ``runs/puf-benches.md`` projects eight cells to about 80 minutes on two
+       cores, 20 past the limit, mostly in characterisation.
    * - R9
      - PSO scores 820 candidates and ABC 1,620, at about 22 to 60 s each. That
        is 45 to 90 minutes on 8 cores and 2.5 to 5 hours on 2, where 30

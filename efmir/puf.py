@@ -76,7 +76,7 @@ class Conditions:
 @dataclass(frozen=True)
 class Instance:
     """One mismatch instance: a word of bits, each with its response and balance current, and for the
-    first instances of a fit the split and settling times just off balance."""
+    instances of a fit nearest balance the fine balance and the runs just off it."""
 
     number: int
     seed: int

@@ -19,7 +19,8 @@ INSTANCES = 64
 
 # The offset deck only gives sigma, so 8 steps of 0.25 uA do. Against 12
 # steps, sigma moved by 0.4% and 0.6% in the two samples at ss, -55 C, and
-# the bench is a quarter shorter. The nominal offset is bisected finer.
+# the deck took 24 s in place of 34 s on one core. The nominal offset is
+# bisected finer.
 SIGMA_STEPS = 8
 
 ENROLMENT = ("tt", 25.0, 1.8)

@@ -99,7 +99,7 @@ def test_the_tally_fails_on_a_garbled_file(tmp_path, text):
 
 # intervals
 
-def test_wilson_interval_by_hand():
+def test_wilson_interval_at_one_point():
     # 32 of 64: centre 0.5, half width 1.96 sqrt(0.25 / 64 + 1.96^2 / 16384) / (1 + 1.96^2 / 64) = 0.11898
     item = wilson(32, 64)
     assert (item.value, item.size) == (0.5, 64)
@@ -114,7 +114,7 @@ def test_impossible_fractions_fail(count, total):
         wilson(count, total)
 
 
-def test_uniqueness_interval_by_hand():
+def test_uniqueness_interval_at_one_point():
     # words 00, 01, 11: distances 1, 2 and 1 of 2 bits. Leaving one out gives 0.5, 1.0 and 0.5, so the
     # jackknife variance is 2/3 (0.02778 + 0.11111 + 0.02778) = 0.11111 and the spread 0.33333
     words = {ENROLMENT: {0: (0, 0), 1: (0, 1), 2: (1, 1)}}
@@ -124,7 +124,7 @@ def test_uniqueness_interval_by_hand():
     assert item.high == pytest.approx(2 / 3 + 1.959964 / 3, abs=1e-5)
 
 
-def test_offset_in_sigma_by_hand():
+def test_offset_in_sigma_at_one_point():
     # stdev of 1 to 6 is 1.870829; 1.96 / sqrt(2 x 5) = 0.619795, so sigma lies in 1.870829 / 1.619795 to
     # 1.870829 / 0.380205, and 0.2 / sigma in 0.2 / 4.920579 to 0.2 / 1.154979
     sigma, ratio = offset_in_sigma(-0.2, [1, 2, 3, 4, 5, 6])

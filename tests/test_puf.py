@@ -211,7 +211,7 @@ def tail(t0, tau, settle=(0.2, 0.5, 0.1)):
                                          for offset, late in zip(puf.TAIL_UA, settle)))
 
 
-def test_fit_recovers_a_line_and_the_resolution_time_by_hand():
+def test_fit_recovers_a_line_and_the_resolution_time_at_one_point():
     result = puf.fit([tail(0.3, 0.1), tail(0.3, 0.1, (0.3, 0.3, 0.3))], OFFSETS)
     assert result.t0_ns == pytest.approx(0.3)
     assert result.tau_ns == pytest.approx(0.1)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offset sigma of a latch-type cell at tt by hand, held against the mismatch instances of efmir lib."""
+"""Offset sigma of a latch-type cell at tt from the kit's Vth sigma and each device's transconductance, held against the mismatch instances of efmir lib."""
 
 import argparse
 import json

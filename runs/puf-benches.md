@@ -4,26 +4,26 @@ All runs below used the netlists that `signoff extract` wrote from the layouts o
 
 ## Sign-off benches
 
-Each row is one `signoff sim signoff/efmir.toml puf_CELL --corner CORNER --samples 2` run: two samples of 64 single-bit instances (seeds 1 to 64 and 65 to 128) and a nominal run. `signoff run --only spec,goals` under `taskset -c 0,1` printed the same figures. Q carries 0.16 pF and QB or QN is open, and both outputs are read at the corner's `efmir_resolution_ns` after the release.
+Each row is two samples of 64 single-bit instances (seeds 1 to 64 and 65 to 128) and a nominal run, from `signoff run signoff/efmir.toml --only spec,goals` under `taskset -c 0,1`. The CI run of commit d578854 printed the same figures. Q carries 0.16 pF and QB or QN is open, and both outputs are read at the corner's `efmir_resolution_ns` after the release.
 
 | cell | corner | bias | uniqueness | flips | sigma uA | offset_in_sigma | offset uA | efmir_resolution_ns |
 |---|---|---|---|---|---|---|---|---|
-| latch_x1 | tt_025C_1v80 | 0.578 / 0.641 | 0.496 / 0.468 | 0.000 / 0.000 | 2.85 / 3.09 | 0.079 / 0.073 | 0.225 | 4.15 |
-| latch_x1 | ss_125C_1v62 | 0.578 / 0.672 | 0.496 / 0.468 | 0.031 / 0.031 | 1.80 / 1.91 | 0.080 / 0.075 | 0.144 | 5.64 |
-| latch_x1 | ss_n55C_1v62 | 0.578 / 0.656 | 0.496 / 0.468 | 0.031 / 0.047 | 1.62 / 1.73 | 0.046 / 0.043 | 0.075 | 17.49 |
-| latch_x1 | ff_n55C_1v98 | 0.594 / 0.609 | 0.496 / 0.468 | 0.047 / 0.062 | 4.37 / 4.79 | 0.088 / 0.081 | 0.386 | 3.08 |
-| nandsr_x1 | tt_025C_1v80 | 0.484 / 0.500 | 0.507 / 0.508 | 0.000 / 0.000 | 1.87 / 1.88 | 0.049 / 0.049 | 0.091 | 4.09 |
-| nandsr_x1 | ss_125C_1v62 | 0.484 / 0.438 | 0.507 / 0.508 | 0.031 / 0.062 | 1.23 / 1.19 | 0.047 / 0.049 | 0.058 | 5.49 |
-| nandsr_x1 | ss_n55C_1v62 | 0.469 / 0.438 | 0.507 / 0.508 | 0.016 / 0.062 | 1.09 / 1.06 | 0.000 / 0.000 | 0.000 | 17.61 |
-| nandsr_x1 | ff_n55C_1v98 | 0.516 / 0.516 | 0.507 / 0.508 | 0.031 / 0.016 | 2.85 / 2.96 | 0.066 / 0.063 | 0.187 | 3.03 |
+| latch_x1 | tt_025C_1v80 | 0.578 / 0.641 | 0.496 / 0.468 | 0.000 / 0.000 | 2.84 / 3.09 | 0.079 / 0.073 | 0.225 | 4.15 |
+| latch_x1 | ss_125C_1v62 | 0.578 / 0.672 | 0.496 / 0.468 | 0.031 / 0.031 | 1.79 / 1.92 | 0.080 / 0.075 | 0.144 | 5.64 |
+| latch_x1 | ss_n55C_1v62 | 0.578 / 0.656 | 0.496 / 0.468 | 0.031 / 0.047 | 1.63 / 1.72 | 0.046 / 0.043 | 0.075 | 17.49 |
+| latch_x1 | ff_n55C_1v98 | 0.594 / 0.609 | 0.496 / 0.468 | 0.047 / 0.062 | 4.38 / 4.78 | 0.088 / 0.081 | 0.386 | 3.08 |
+| nandsr_x1 | tt_025C_1v80 | 0.484 / 0.500 | 0.507 / 0.508 | 0.000 / 0.000 | 1.86 / 1.89 | 0.049 / 0.048 | 0.091 | 4.09 |
+| nandsr_x1 | ss_125C_1v62 | 0.484 / 0.438 | 0.507 / 0.508 | 0.031 / 0.062 | 1.24 / 1.19 | 0.047 / 0.049 | 0.058 | 5.49 |
+| nandsr_x1 | ss_n55C_1v62 | 0.469 / 0.438 | 0.507 / 0.508 | 0.016 / 0.062 | 1.09 / 1.05 | 0.000 / 0.000 | 0.000 | 17.61 |
+| nandsr_x1 | ff_n55C_1v98 | 0.516 / 0.516 | 0.507 / 0.508 | 0.031 / 0.016 | 2.85 / 2.97 | 0.066 / 0.063 | 0.187 | 3.03 |
 
 Uniqueness is taken at enrolment, so it is the same at every corner of a sample. With one bit an instance it is close to 2b(1 - b) for a bias b, and the study figure comes from `efmir mc` below.
 
 The misses of the specification:
 
-- latch_x1 bias lies above 0.6 in five of eight samples (0.609 to 0.672). Its nominal cell leans toward Q = 1 by 0.04 to 0.09 sigma, which moves the expected bias by only 0.02 to 0.04, and 64 bits spread the fraction by 0.06. Seeds 65 to 128 happen to give 39 to 43 ones. `efmir mc` on 512 cells gives 0.51 to 0.54.
+- latch_x1 bias lies above 0.6 in four of eight samples (0.609 to 0.672), all of them sample 2. Its nominal cell leans toward Q = 1 by 0.04 to 0.09 sigma, which moves the expected bias by only 0.02 to 0.04, and 64 bits spread the fraction by 0.06. Seeds 65 to 128 happen to give 39 to 43 ones. `efmir mc` on 512 cells gives 0.51 to 0.54.
 - latch_x1 flips reach 0.0625 (4 of 64) at ff_n55C_1v98 in sample 2, and nandsr_x1 flips reach 0.0625 at both ss corners in sample 2. On 512 cells `efmir mc` gives 0.027 to 0.043, all below the 0.05 bound, but the upper ends of their 95% intervals pass it.
-- The goal latch_x1_offset_sigma is 0.239: the worst nominal offset (0.386 uA at ff_n55C_1v98) over the least sigma (1.618 uA at ss_n55C_1v62). At each corner on its own the offset is 0.04 to 0.09 sigma. nandsr_x1 gives 0.176 and meets it.
+- The goal latch_x1_offset_sigma is 0.238: the worst nominal offset (0.386 uA at ff_n55C_1v98) over the least sigma (1.626 uA at ss_n55C_1v62). At each corner on its own the offset is 0.04 to 0.09 sigma. nandsr_x1 gives 0.178 and meets it.
 
 ## efmir mc, 64 words of 8 bits
 
@@ -63,16 +63,16 @@ At tt the fitted tau of latch_x1 (75.6 ps) was held against a second simulation 
 
 ## Time on two cores
 
-`signoff run signoff/efmir.toml --only spec,goals` under `taskset -c 0,1` ran both benches (8 sample runs and 4 nominal runs each) in 353 s of wall time. Each run's time, with two runs sharing the two cores:
+`signoff run signoff/efmir.toml --only spec,goals` under `taskset -c 0,1` ran both benches (8 sample runs and 4 nominal runs each) in 351 s of wall time. Each run's time, with two runs sharing the two cores:
 
 | bench | nominal runs | sample runs at tt | sample runs away from tt | all runs |
 |---|---|---|---|---|
-| puf_latch_x1 | 1 to 3 s | 34 to 36 s | 38 to 49 s | 329 s |
-| puf_nandsr_x1 | 2 to 3 s | 37 to 39 s | 41 to 52 s | 370 s |
+| puf_latch_x1 | 2 s | 33 s | 40 to 56 s | 357 s |
+| puf_nandsr_x1 | 2 s | 32 to 33 s | 36 to 54 s | 336 s |
 
-Of a sample run away from tt, the offset deck (64 bisections of 12 steps) takes 26 to 35 s, the response deck 4 to 14 s (longest at ss, -55 C, where it runs 18 ns) and the enrolment deck 4.5 to 7 s.
+Of a sample run away from tt, the offset deck (64 bisections of 8 steps) takes 21 to 28 s, the response deck 6 to 20 s (longest at ss, -55 C, where it runs 18 ns) and the enrolment deck 6 to 7 s. The offset deck of 64 instances at ss, -55 C took 24 s alone on one core, and 34 s with 12 steps.
 
-The resolution fit adds one session per latch-type cell and corner to `efmir lib`: 43 to 52 s on one core of an 8-core machine with eight sessions at once, so about 6 core-minutes for the two cells.
+In the CI run of commit d578854 under `taskset -c 0,1` (2,406 s in all), `efmir lib` took 1,316 s with the eight resolution sessions at 51 to 86 s each, and signoff took 811 s, of which spec took 407 s beside logic and arcs and the five faults 402 s.
 
 ### Projected to eight cells
 
@@ -80,11 +80,11 @@ Everything below runs two sessions at a time on two cores, so a core-minute of w
 
 | item | core-minutes | basis |
 |---|---|---|
-| puf benches of five latch types | 30 | 6 each, as measured |
+| puf benches of five latch types | 29 | 5.8 each, as measured |
 | puf benches of three arbiter types | 21 | 7 each, estimated, because the chain bench is not written |
 | faults of the puf benches | 12 | the offset fault reruns latch_x1_offset_in_sigma and the no-mismatch fault latch_x1_uniqueness, about 6 each with the offset fault's build; the two by command take under a minute |
-| resolution fits of five latch types | 16 | 3.2 each, as measured |
-| characterisation of eight cells | 68 | twice the 34 measured for four cells under `taskset -c 0,1` |
-| total | 147 | 74 minutes on two cores |
+| resolution fits of five latch types | 22 | 4.3 each, from the CI run |
+| characterisation of eight cells | 68 | twice the 34 measured for four cells under `taskset -c 0,1` before the fits |
+| total | 152 | 76 minutes on two cores |
 
-The rest of CI (install, tests, cells, block, reference, `make second` and signoff's other checks) took about 6 minutes of wall time on two cores in the last such run, so eight cells project to about 80 minutes, 20 past the limit of 60. The benches and their faults (63 core-minutes) are about at their budget of 60, and characterisation (84 with the fits) is far past its 25. The timing sessions are most of it (75 to 143 s a corner for the SR and arbiter cells on two cores), so they are where the next cut must come from.
+The rest of CI (install, tests, cells, block, reference, `make second` and signoff's other checks) took about 6 minutes of wall time on two cores in the last such run, so eight cells project to about 82 minutes, 22 past the limit of 60. The benches and their faults (62 core-minutes) are about at their budget of 60, and characterisation (90 with the fits) is far past its 25. The timing sessions are most of it (75 to 143 s a corner for the SR and arbiter cells on two cores), so they are where the next cut must come from.
