@@ -232,9 +232,9 @@ def balance_lines(cell: Cell, width: int, steps: int, decide_ns: float) -> list[
     return lines + bisection_lines(cell, width, steps, decide_ns)
 
 
-def fine_lines(cell: Cell) -> list[str]:
-    """A second bisection of bit 0 in a window around the first one's result, read later."""
-    widen = FINE_WIDEN * step_ua(INSTANCE_STEPS) * 1e-6
+def fine_lines(cell: Cell, steps: int) -> list[str]:
+    """A second bisection of bit 0 in a window around the result of the first one's steps, read later."""
+    widen = FINE_WIDEN * step_ua(steps) * 1e-6
     return ["setplot const", f"let lo0 = lo0 - {widen:g}", f"let hi0 = hi0 + {widen:g}",
             *bisection_lines(cell, 1, FINE_STEPS, FINE_DECIDE_NS)]
 
@@ -274,8 +274,8 @@ def control(cell: Cell, conditions: Conditions, width: int, seeds: list[int], st
         if steps is not None:
             lines += balance_lines(cell, width, steps, decide_ns)
             lines += [f'echo "balance {number}"', *printed_bounds(width)]
-        if number < tails:
-            lines += fine_lines(cell) + [f'echo "fine {number}"', *printed_bounds(1)]
+        if number < tails and steps is not None:
+            lines += fine_lines(cell, steps) + [f'echo "fine {number}"', *printed_bounds(1)]
             lines += tail_lines(cell, number, conditions.vdd)
     return lines + ["quit", ".endc", ".end", ""]
 
