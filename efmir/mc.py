@@ -177,7 +177,7 @@ def summary(study: Study, figures: dict) -> str:
     resolved = figures["resolution"]
     lines = [
         f"{study.cell.full_name} at {study.condition} against enrolment at {metrics.ENROLMENT}, "
-        f"{study.instances} instances of {study.word} bits, seeds from {instance_seeds(study.seed, 1)[0]}",
+        f"{study.instances} instances of {study.word} bits, seeds from {instance_seeds(study.seed, study.instances)[0]}",
         f"bias              {interval(figures['bias'])}",
         f"stability (flips) {interval(figures['flips'])}",
         f"uniqueness        {interval(figures['uniqueness'])} at enrolment",

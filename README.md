@@ -35,7 +35,7 @@ and the tests (unit tests, `make cells`, the tests that simulate the build, `mak
 
 `efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. signoff judges every cell that `signoff/efmir.toml` names, so any other cell whose views are missing or older than its sources is built first, and the build says so.
 
-`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models. Each cell and corner takes three ngspice sessions of one thread each (`--jobs` sessions at once): a DC session for leakage, a timing session that steps input slew and load with `alterparam`, and a pulse-width session. They are kept apart because every copy of the cell in a circuit is solved at every time step, and the DC copies would triple the cost of the timing runs.
+`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models. Each cell and corner takes three ngspice sessions of one thread each (`--jobs` sessions at once): a DC session for leakage, a timing session that steps input slew and load with `alterparam`, and a pulse-width session. The latch types take a fourth, the resolution fit described under PUF figures. They are kept apart because every copy of the cell in a circuit is solved at every time step, and the DC copies would triple the cost of the timing runs.
 
 The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
 
