@@ -91,7 +91,7 @@ runs or corners.
        ``no_mismatch_study`` loads the corner's model section without _mm in
        the ``efmir mc`` deck writer and is caught by
        ``tests/built/test_mc_command.py``, run by command. signoff's faults
-       check gives the verdict on both (see ``runs/puf-benches.md``).
+       check caught both in the CI run of commit d578854.
    * - R6
      - A row with mismatch samples contains no nominal cell, so one row cannot
        give offset over sigma. The mean of 64 per-instance offsets has a
@@ -133,8 +133,8 @@ runs or corners.
        stage's time. The commit that added the puf benches ran green on a
        clean clone under ``taskset -c 0,1`` in 2,406 s, of which ``efmir lib``
        took 1,316 s and signoff, with the five faults, 811 s.
-       ``runs/puf-benches.md`` projects eight cells to about 80 minutes on two
-       cores, 20 past the limit, mostly in characterisation.
+       ``runs/puf-benches.md`` projects eight cells to about 82 minutes on two
+       cores, 22 past the limit, mostly in characterisation.
    * - R9
      - PSO scores 820 candidates and ABC 1,620, at about 22 to 60 s each. That
        is 45 to 90 minutes on 8 cores and 2.5 to 5 hours on 2, where 30
@@ -177,7 +177,9 @@ runs or corners.
        MNXL, the pull-down of the left node, from 0.50 to 0.55 um in the size
        table, the schematic and the layout source, and its build remakes the
        layout; signoff extracts it again. In a probe of the patched cell the
-       balance moved by 0.158 sigma at tt and 0.250 sigma at ss, -55 C.
+       balance moved by 0.158 sigma at tt and 0.250 sigma at ss, -55 C, and
+       in the faults check of commit d578854 the row rose to 0.175 to 0.292,
+       past 0.2 in six of eight samples.
        ``tests/built/test_residual_sign.py`` fails if the nominal cell stops
        leaning toward Q = 1 at tt or at ss, -55 C.
    * - R13
@@ -307,8 +309,8 @@ probes. Each finding was fixed in the plan and in the lock.
        comes from the offset deck, which keeps it.
      - ``no_mismatch_response`` patches the response and enrolment decks
        only. The bench makes no check of its own that would stop it, so the
-       run prints its figures and uniqueness falls to 0. The faults check's
-       verdict is in ``runs/puf-benches.md``.
+       run prints its figures and uniqueness falls to 0 in all eight
+       samples, which signoff's faults check counted as caught.
    * - T2
      - The offset fault targeted a goal, which signoff refuses as a fault
        target, and fault runs skip stretch rows.
@@ -316,7 +318,8 @@ probes. Each finding was fixed in the plan and in the lock.
      - The lock has binding rows CELL_offset_in_sigma (max 0.2, two samples,
        four corners), and the fault targets that row.
      - ``latch_offset`` targets spec:latch_x1_offset_in_sigma. Unpatched,
-       the row gives 0.043 to 0.088 at the four corners.
+       the row gives 0.043 to 0.088 at the four corners, and signoff's faults
+       check caught the patched cell at 0.175 to 0.292.
    * - T3
      - A Liberty arc at the 1e-6 resolution time cannot re-simulate within 5%
        against the nominal 1.09 ns, and at balance Q crosses half supply and

@@ -72,7 +72,7 @@ At tt the fitted tau of latch_x1 (75.6 ps) was held against a second simulation 
 
 Of a sample run away from tt, the offset deck (64 bisections of 8 steps) takes 21 to 28 s, the response deck 6 to 20 s (longest at ss, -55 C, where it runs 18 ns) and the enrolment deck 6 to 7 s. The offset deck of 64 instances at ss, -55 C took 24 s alone on one core, and 34 s with 12 steps.
 
-In the CI run of commit d578854 under `taskset -c 0,1` (2,406 s in all), `efmir lib` took 1,316 s with the eight resolution sessions at 51 to 86 s each, and signoff took 811 s, of which spec took 407 s beside logic and arcs and the five faults 402 s.
+In the CI run of commit d578854 under `taskset -c 0,1` (2,406 s in all), `efmir lib` took 1,316 s with the eight resolution sessions at 51 to 86 s each, and signoff took 811 s, of which spec took 407 s beside logic and arcs and the five faults 402 s. The faults check caught all five: latch_offset with latch_x1_offset_in_sigma at 0.175 to 0.292 (six of eight samples past 0.2), no_mismatch_response with latch_x1_uniqueness at 0 in all eight, the two own tests by their failures, and arbstage_pins in LVS.
 
 ### Projected to eight cells
 
