@@ -635,15 +635,12 @@ def spice_init(kit: str) -> str:
     return text.rstrip("\n") + "\nset num_threads=1\n"
 
 
-def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, kit: str = "sky130A") -> tuple[dict, set]:
-    """One part's ngspice session in a run folder of its own: what it printed, and what failed."""
-    library = kit_library(kit)
-    check_netlist(netlist, cell)
+def session(text: str, folder: Path, kit: str, where: str) -> str:
+    """One ngspice session on one thread in a run folder of its own, with the kit's spinit: what it
+    printed. A missing ngspice, a hang or a non-zero exit raises."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CharacteriseError("ngspice is not on PATH")
-    text = deck(cell, corner, netlist, library, part)
-
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -651,7 +648,6 @@ def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, 
     (folder / ".spiceinit").write_text(spice_init(kit))
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    where = f"{cell.full_name} at {corner.name}, {part}"
     try:
         done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
@@ -659,12 +655,21 @@ def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, 
     except subprocess.TimeoutExpired:
         raise CharacteriseError(f"{where}: ngspice did not finish in {TIMEOUT_S} s") from None
     (folder / "run.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise CharacteriseError(f"{where}: ngspice exited {done.returncode}; see {folder / 'run.log'}")
+    return done.stdout
+
+
+def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, kit: str = "sky130A") -> tuple[dict, set]:
+    """One part's ngspice session in a run folder of its own: what it printed, and what failed."""
+    library = kit_library(kit)
+    check_netlist(netlist, cell)
+    where = f"{cell.full_name} at {corner.name}, {part}"
+    output = session(deck(cell, corner, netlist, library, part), folder, kit, where)
     try:
-        if done.returncode != 0:
-            raise CharacteriseError(f"ngspice exited {done.returncode}")
-        return read_measures(done.stdout)
+        return read_measures(output)
     except CharacteriseError as error:
-        raise CharacteriseError(f"{where}: {error}; see {folder / 'run.log'}") from None
+        raise CharacteriseError(f"{where}: {error}; see {Path(folder) / 'run.log'}") from None
 
 
 def parts(cell: Cell) -> list[str]:

@@ -1,17 +1,14 @@
 """Mismatch decks of the latch-type cells: responses, balance currents and the resolution time."""
 
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from efmir.cells import Cell
-from efmir.characterise import (NGSPICE_ERROR, SLEW_HIGH, SLEW_LOW, SLEWS_NS, TIME_STEP_PS, TIMEOUT_S,
-                                CharacteriseError, check_netlist, kit_library, spice_init)
+from efmir.characterise import (NGSPICE_ERROR, SLEW_HIGH, SLEW_LOW, SLEWS_NS, TIME_STEP_PS, CharacteriseError,
+                                check_netlist, kit_library, session)
 
 # Release: every input leaves its reset level at RELEASE_NS on a 0.05 ns edge
 RELEASE_NS = 0.5
@@ -290,33 +287,15 @@ def deck(cell: Cell, netlist: Path, conditions: Conditions, width: int, seeds: l
 
 
 def run(text: str, folder: Path, kit: str = "sky130A") -> str:
-    """One ngspice session on one thread in folder: its printed output. An error, a non-zero exit or a
-    hang raises."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise PufError("ngspice is not on PATH")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    """One ngspice session of a deck: its printed output. Any error line fails it too."""
     try:
-        (folder / ".spiceinit").write_text(spice_init(kit))
+        output = session(text, folder, kit, f"the deck in {folder}")
     except CharacteriseError as error:
         raise PufError(str(error)) from None
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    try:
-        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise PufError(f"ngspice did not finish in {TIMEOUT_S} s in {folder}") from None
-    (folder / "run.log").write_text(done.stdout)
-    errors = [line.strip() for line in done.stdout.splitlines() if NGSPICE_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        reason = "; ".join(errors[:3]) or f"ngspice exited {done.returncode}"
-        raise PufError(f"{reason}; see {folder / 'run.log'}")
-    return done.stdout
+    errors = [line.strip() for line in output.splitlines() if NGSPICE_ERROR.search(line)]
+    if errors:
+        raise PufError(f"{'; '.join(errors[:3])}; see {Path(folder) / 'run.log'}")
+    return output
 
 
 def number(text: str, where: str) -> float:
