@@ -263,7 +263,7 @@ run or calculation that shows it. All four held for the plan.
        is fitted from runs just off balance of the eight instances nearest
        balance, because the natural offsets of 64 instances gave a tau of
        0.23 ns at ss, -55 C while instances at balance part with 0.5 to
-       1.1 ns. latch_x1 gets 4.15 ns at tt and 17.49 ns at ss_n55C_1v62.
+       1.1 ns. latch_x1 gets 4.15 ns at tt and 17.50 ns at ss_n55C_1v62.
        A first fit from the natural offsets gave 8.7 ns there, and one of 128
        sign-off instances (seed 83, 4e-5 uA from balance) was unresolved at
        that time. The array's wait is not built yet and stays with the

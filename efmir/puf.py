@@ -9,6 +9,7 @@ from pathlib import Path
 from efmir.cells import Cell
 from efmir.characterise import (NGSPICE_ERROR, SLEW_HIGH, SLEW_LOW, SLEWS_NS, TIME_STEP_PS, CharacteriseError,
                                 check_netlist, kit_library, session)
+from efmir.reference import ReferenceError, groups
 
 # Release: every input leaves its reset level at RELEASE_NS on a 0.05 ns edge
 RELEASE_NS = 0.5
@@ -472,15 +473,14 @@ def fit(tails: list[Instance], balances: list[float]) -> Resolution:
 def read_resolution_ns(liberty: Path, cell: Cell) -> float:
     """efmir_resolution_ns of the cell in a Liberty file that efmir lib wrote."""
     try:
-        text = Path(liberty).read_text()
+        cells = [body for name, body in groups(Path(liberty).read_text(), "cell") if name == cell.full_name]
     except OSError as error:
         raise PufError(f"cannot read {liberty}: {error.strerror or error}; `efmir lib` writes it") from None
-    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell.full_name)}"?\s*\)\s*\{{', text, re.MULTILINE)
-    if not start:
-        raise PufError(f"{liberty} has no cell {cell.full_name}")
-    following = re.search(r'^\s*cell\s*\(', text[start.end():], re.MULTILINE)
-    body = text[start.end():start.end() + following.start()] if following else text[start.end():]
-    found = re.findall(r"^\s*efmir_resolution_ns\s*:\s*([^;\s]+)\s*;", body, re.MULTILINE)
+    except ReferenceError as error:
+        raise PufError(f"{liberty}: {error}") from None
+    if len(cells) != 1:
+        raise PufError(f"{liberty} has {len(cells)} cells named {cell.full_name}, not one")
+    found = re.findall(r"^\s*efmir_resolution_ns\s*:\s*([^;\s]+)\s*;", cells[0], re.MULTILINE)
     if len(found) != 1:
         raise PufError(f"{liberty}: {cell.full_name} has {len(found)} efmir_resolution_ns attributes, not one")
     value = number(found[0], f"{liberty}, {cell.full_name}")

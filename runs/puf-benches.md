@@ -9,13 +9,13 @@ Each row is two samples of 64 single-bit instances (seeds 1 to 64 and 65 to 128)
 | cell | corner | bias | uniqueness | flips | sigma uA | offset_in_sigma | offset uA | efmir_resolution_ns |
 |---|---|---|---|---|---|---|---|---|
 | latch_x1 | tt_025C_1v80 | 0.578 / 0.641 | 0.496 / 0.468 | 0.000 / 0.000 | 2.84 / 3.09 | 0.079 / 0.073 | 0.225 | 4.15 |
-| latch_x1 | ss_125C_1v62 | 0.578 / 0.672 | 0.496 / 0.468 | 0.031 / 0.031 | 1.79 / 1.92 | 0.080 / 0.075 | 0.144 | 5.64 |
-| latch_x1 | ss_n55C_1v62 | 0.578 / 0.656 | 0.496 / 0.468 | 0.031 / 0.047 | 1.63 / 1.72 | 0.046 / 0.043 | 0.075 | 17.49 |
+| latch_x1 | ss_125C_1v62 | 0.578 / 0.672 | 0.496 / 0.468 | 0.031 / 0.031 | 1.79 / 1.92 | 0.080 / 0.075 | 0.144 | 5.65 |
+| latch_x1 | ss_n55C_1v62 | 0.578 / 0.656 | 0.496 / 0.468 | 0.031 / 0.047 | 1.63 / 1.72 | 0.046 / 0.043 | 0.075 | 17.50 |
 | latch_x1 | ff_n55C_1v98 | 0.594 / 0.609 | 0.496 / 0.468 | 0.047 / 0.062 | 4.38 / 4.78 | 0.088 / 0.081 | 0.386 | 3.08 |
 | nandsr_x1 | tt_025C_1v80 | 0.484 / 0.500 | 0.507 / 0.508 | 0.000 / 0.000 | 1.86 / 1.89 | 0.049 / 0.048 | 0.091 | 4.09 |
 | nandsr_x1 | ss_125C_1v62 | 0.484 / 0.438 | 0.507 / 0.508 | 0.031 / 0.062 | 1.24 / 1.19 | 0.047 / 0.049 | 0.058 | 5.49 |
 | nandsr_x1 | ss_n55C_1v62 | 0.469 / 0.438 | 0.507 / 0.508 | 0.016 / 0.062 | 1.09 / 1.05 | 0.000 / 0.000 | 0.000 | 17.61 |
-| nandsr_x1 | ff_n55C_1v98 | 0.516 / 0.516 | 0.507 / 0.508 | 0.031 / 0.016 | 2.85 / 2.97 | 0.066 / 0.063 | 0.187 | 3.03 |
+| nandsr_x1 | ff_n55C_1v98 | 0.516 / 0.516 | 0.507 / 0.508 | 0.031 / 0.016 | 2.85 / 2.97 | 0.066 / 0.063 | 0.187 | 3.04 |
 
 Uniqueness is taken at enrolment, so it is the same at every corner of a sample. With one bit an instance it is close to 2b(1 - b) for a bias b, and the study figure comes from `efmir mc` below.
 
@@ -44,20 +44,20 @@ Each study fits its own resolution time at the condition and at enrolment and re
 
 ## Resolution time
 
-The fit of `efmir lib` at each corner, from `build/lib/resolution.json`. tau and t0 are those of the slowest of the eight lines, and the settling is the slowest from the storage nodes parting by half a supply to both outputs at their final levels.
+The fit of `efmir lib` at each corner, from `build/lib/resolution.json`, with the attribute as the Liberty holds it (rounded up to 10 ps). tau and t0 are those of the slowest of the eight lines, and the settling is the slowest from the storage nodes parting by half a supply to both outputs at their final levels.
 
 | cell | corner | sigma uA | t0 ns | tau ns | settling ns | efmir_resolution_ns |
 |---|---|---|---|---|---|---|
 | latch_x1 | tt_025C_1v80 | 2.85 | 0.233 | 0.076 | 2.97 | 4.15 |
-| latch_x1 | ss_125C_1v62 | 1.80 | 0.302 | 0.124 | 3.73 | 5.64 |
-| latch_x1 | ss_n55C_1v62 | 1.62 | 0.901 | 0.883 | 5.03 | 17.49 |
+| latch_x1 | ss_125C_1v62 | 1.80 | 0.302 | 0.124 | 3.73 | 5.65 |
+| latch_x1 | ss_n55C_1v62 | 1.62 | 0.901 | 0.883 | 5.03 | 17.50 |
 | latch_x1 | ff_n55C_1v98 | 4.37 | 0.177 | 0.041 | 2.40 | 3.08 |
 | nandsr_x1 | tt_025C_1v80 | 1.87 | 0.198 | 0.066 | 3.04 | 4.09 |
 | nandsr_x1 | ss_125C_1v62 | 1.23 | 0.233 | 0.107 | 3.83 | 5.49 |
 | nandsr_x1 | ss_n55C_1v62 | 1.09 | -1.851 | 1.051 | 5.27 | 17.61 |
-| nandsr_x1 | ff_n55C_1v98 | 2.85 | 0.142 | 0.037 | 2.42 | 3.03 |
+| nandsr_x1 | ff_n55C_1v98 | 2.85 | 0.142 | 0.037 | 2.42 | 3.04 |
 
-At ss, -55 C the pair sits at its metastable point for a long time, and the eight lines there have tau from 0.48 to 1.11 ns (latch_x1) and from 0.58 to 1.05 ns (nandsr_x1). Elsewhere they agree within 15%. A fit over the natural offsets of 64 instances gave 0.23 ns and 8.7 ns for latch_x1, and one sign-off instance of 128 (seed 83, 4e-5 uA from balance, tau 1.19 ns) was still unresolved at that time. The slowest line of eight sets the attribute now, and seed 83 parts at 9.9 ns and reads at 14.4 ns, inside 17.49 ns. A larger sample can still find a slower line.
+At ss, -55 C the pair sits at its metastable point for a long time, and the eight lines there have tau from 0.48 to 1.11 ns (latch_x1) and from 0.58 to 1.05 ns (nandsr_x1). Elsewhere they agree within 15%. A fit over the natural offsets of 64 instances gave 0.23 ns and 8.7 ns for latch_x1, and one sign-off instance of 128 (seed 83, 4e-5 uA from balance, tau 1.19 ns) was still unresolved at that time. The slowest line of eight sets the attribute now, and seed 83 parts at 9.9 ns and reads at 14.4 ns, inside 17.50 ns. A larger sample can still find a slower line.
 
 At tt the fitted tau of latch_x1 (75.6 ps) was held against a second simulation of the nominal cell 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), and its sigma against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`). Both run in `make second`, and CI prints their ratios.
 
