@@ -220,6 +220,28 @@ def kit_library(kit: str) -> Path:
     return library
 
 
+def kit_section(kit: str, section: str) -> tuple[str, ...]:
+    """The lines of one .lib section of the kit's combined model library, with absolute include paths.
+    Including them loads in well under a second, where .lib on the whole file takes about 7 s."""
+    library = kit_library(kit)
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".lib" and len(words) == 2 and words[1] == section:
+            inside = True
+        elif words[0].lower() == ".endl" and inside:
+            break
+        elif inside and words[0].lower() == ".include":
+            lines.append(f'.include "{library.parent / words[1].strip(chr(34))}"')
+        elif inside and words[0].lower() == ".param":
+            lines.append(line.strip())
+    if not inside or not lines:
+        raise CharacteriseError(f"{library} has no section {section}")
+    return tuple(lines)
+
+
 def check_netlist(path: Path, cell: Cell) -> None:
     """The extracted netlist must hold the cell's subcircuit with the registry's ports in order."""
     try:
@@ -301,12 +323,12 @@ def point_measures(cell: Cell, corner: Corner, row: int, column: int) -> list[st
 PARTS = ("static", "timing", "pulse")
 
 
-def deck(cell: Cell, corner: Corner, netlist: Path, library: Path, part: str) -> str:
+def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], part: str) -> str:
     if part not in PARTS:
         raise CharacteriseError(f"no deck part '{part}'; the parts are {', '.join(PARTS)}")
     lines = [
         f"* {cell.full_name} characterisation at {corner.name}, {part}",
-        f'.lib "{library}" {corner.process}',
+        *library,
         f'.include "{Path(netlist).resolve()}"',
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g} ramp_ns={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={cell.loads[0]:g}",
@@ -662,7 +684,7 @@ def session(text: str, folder: Path, kit: str, where: str) -> str:
 
 def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, kit: str = "sky130A") -> tuple[dict, set]:
     """One part's ngspice session in a run folder of its own: what it printed, and what failed."""
-    library = kit_library(kit)
+    library = kit_section(kit, corner.process)
     check_netlist(netlist, cell)
     where = f"{cell.full_name} at {corner.name}, {part}"
     output = session(deck(cell, corner, netlist, library, part), folder, kit, where)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from efmir.cells import Cell
 from efmir.characterise import (NGSPICE_ERROR, SLEW_HIGH, SLEW_LOW, SLEWS_NS, TIME_STEP_PS, CharacteriseError,
-                                check_netlist, kit_library, session)
+                                check_netlist, session)
+from efmir import characterise
 from efmir.reference import ReferenceError, groups
 
 # Release: every input leaves its reset level at RELEASE_NS on a 0.05 ns edge
@@ -103,25 +104,10 @@ def instance_seeds(sample: int, count: int) -> list[int]:
 
 
 def kit_section(kit: str, section: str) -> tuple[str, ...]:
-    """The lines of one .lib section of the kit's combined model library, with absolute include paths.
-    Including them loads in well under a second, where .lib on the whole file takes about 7 s."""
-    library = kit_library(kit)
-    lines, inside = [], False
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".lib" and len(words) == 2 and words[1] == section:
-            inside = True
-        elif words[0].lower() == ".endl" and inside:
-            break
-        elif inside and words[0].lower() == ".include":
-            lines.append(f'.include "{library.parent / words[1].strip(chr(34))}"')
-        elif inside and words[0].lower() == ".param":
-            lines.append(line.strip())
-    if not inside or not lines:
-        raise PufError(f"{library} has no section {section}")
-    return tuple(lines)
+    try:
+        return characterise.kit_section(kit, section)
+    except CharacteriseError as error:
+        raise PufError(str(error)) from None
 
 
 def read_signoff_header(path: Path) -> tuple[tuple[str, ...], int | None, bool]:

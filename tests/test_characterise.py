@@ -12,6 +12,7 @@ from efmir.corners import Corner
 CASES = Path(__file__).parent / "cases" / "characterise"
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
 SS = Corner("ss_n55C_1v62", "ss", 1.62, -55)
+MODELS = (".param MC_MM_SWITCH=0", ".include \"/kit/models.spice\"")
 
 POINTS = [point_name(row, column) for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF))]
 
@@ -80,8 +81,8 @@ def test_bistable_state_is_measured_both_ways():
 
 
 def test_deck_loads_the_corner_and_steps_every_point(tmp_path):
-    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "timing").splitlines()
-    assert '.lib "/kit/sky130.lib.spice" ss' in lines
+    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "timing").splitlines()
+    assert lines[1:3] == list(MODELS)
     assert ".temp -55" in lines
     assert "ven_r0 EN_r0 0 pwl(0 0 10n 0 {10n+ramp_ns*1n} {vdd} 20n {vdd} {20n+ramp_ns*1n} 0)" in lines
     assert ".ic v(xrun1.left)={vdd} v(xrun1.right)=0" in lines
@@ -93,7 +94,7 @@ def test_deck_loads_the_corner_and_steps_every_point(tmp_path):
 
 
 def test_static_deck_holds_each_state(tmp_path):
-    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "static").splitlines()
+    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "static").splitlines()
     assert ".nodeset v(xleak2.right)={vdd} v(xleak2.left)=0" in lines
     assert "let leak_0 = -(v(VPWR_l0)*i(vvpwr_l0) + v(VGND_l0)*i(vvgnd_l0) + v(EN_l0)*i(ven_l0))" in lines
     assert "op" in lines and not any(line.startswith("tran") for line in lines)
@@ -101,11 +102,11 @@ def test_static_deck_holds_each_state(tmp_path):
 
 def test_unknown_part_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no deck part 'noise'"):
-        deck(LATCH_X1, SS, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "noise")
+        deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "noise")
 
 
 def test_pulse_deck_bisects_each_input_at_each_slew(tmp_path):
-    text = deck(NANDSR_X1, TT, tmp_path / "cell.spice", Path("/kit/sky130.lib.spice"), "pulse")
+    text = deck(NANDSR_X1, TT, tmp_path / "cell.spice", MODELS, "pulse")
     assert ".ic v(xpulse0.right)={vdd} v(xpulse0.left)=0" in text
     assert "vr_n_p0 R_N_p0 0 {vdd}" in text
     assert text.count('echo "pulse_1_') == len(SLEWS_NS)

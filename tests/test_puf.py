@@ -37,7 +37,7 @@ def test_unknown_section_fails():
 
 
 def test_unknown_kit_fails():
-    with pytest.raises(puf.CharacteriseError, match="nokit"):
+    with pytest.raises(puf.PufError, match="nokit"):
         puf.kit_section("nokit", "tt_mm")
 
 
