@@ -97,6 +97,31 @@ def test_the_tally_fails_on_a_garbled_file(tmp_path, text):
     assert done.returncode == 1
 
 
+def run_tally(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "puf_tally.py"), *arguments], capture_output=True,
+                          text=True)
+
+
+@pytest.mark.parametrize("option", ["--help", "-h"])
+def test_the_tally_gives_its_help(option):
+    done = run_tally(option)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("usage: puf_tally.py") and "uniqueness at enrolment" in done.stdout
+
+
+@pytest.mark.parametrize("arguments", [["--bogus", str(CASES / "hand.csv")], [], [str(CASES / "hand.csv")] * 2])
+def test_the_tally_rejects_a_bad_command_line(arguments):
+    done = run_tally(*arguments)
+    assert done.returncode == 2
+    assert done.stderr.startswith("usage: puf_tally.py") and done.stdout == ""
+
+
+def test_the_tally_fails_on_a_missing_file(tmp_path):
+    done = run_tally(str(tmp_path / "absent.csv"))
+    assert done.returncode == 1
+    assert "cannot read" in done.stderr and done.stdout == ""
+
+
 # intervals
 
 def test_wilson_interval_at_one_point():

@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Uniqueness and flip counts from a responses.csv, computed apart from the efmir package.
+"""Uniqueness and flip counts from a responses.csv, computed apart from the efmir package."""
 
-Usage: puf_tally.py RESPONSES.csv
-
-Prints the uniqueness at enrolment (tt_025C_1v80) as a count of differing bit
-pairs over the bit pairs compared, and for every other condition the number of
-bits that differ from the same instance's enrolment.
-"""
-
+import argparse
 import sys
 from fractions import Fraction
 
@@ -15,13 +9,16 @@ ENROLMENT = "tt_025C_1v80"
 
 
 def main(arguments: list[str]) -> int:
-    if len(arguments) != 1:
-        print(__doc__.strip().splitlines()[2], file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(
+        description=f"Prints the uniqueness at enrolment ({ENROLMENT}) as the differing bit pairs over the bit "
+                    "pairs compared, and for every other condition the bits that differ from the same instance's "
+                    "enrolment.")
+    parser.add_argument("responses", metavar="RESPONSES.csv", help="the responses.csv of an efmir mc run")
+    path = parser.parse_args(arguments).responses
     try:
-        lines = open(arguments[0]).read().splitlines()
+        lines = open(path).read().splitlines()
     except OSError as error:
-        print(f"cannot read {arguments[0]}: {error}", file=sys.stderr)
+        print(f"cannot read {path}: {error}", file=sys.stderr)
         return 1
 
     header = lines[0].split(",") if lines else []

@@ -57,7 +57,7 @@ At every step of every run, at each corner and table point, the outputs must set
 
 A latch-type cell is judged by what its mismatch does: the fraction of ones (bias), the mean Hamming distance between instances at enrolment (uniqueness), the bits that change from enrolment at tt, 25 C, 1.8 V (flips), and the nominal cell's offset over the spread of the offset (offset over sigma). Every figure is simulated with the kit's mismatch models on single instances in a loop. Each instance is seeded with `setseed` and `reset`, because `.option seed` returns every reset to one sample, and one copy simulates about a hundred times faster than a copy among 64 in one netlist. Instance i of sample K takes seed 64 (K - 1) + i + 1, so the same netlist and seed give the same draw at every corner and enrolment needs no copy of its own.
 
-The offset is a current. A source from one storage node to the other, inside the cell, is bisected until the pair balances, over +-32 uA with the sign read 2.5 ns after the release. `efmir mc` and the resolution fit take 12 steps (0.016 uA), the sign-off benches 8 (0.25 uA), which moves sigma by under 1%, and the nominal cell, with mismatch off, 16 steps read at 5 ns. A negative balance current pushes charge into the left node, so the cell leans the way that node falls without it. The sigma of latch_x1 over 64 instances is 1.6 to 4.8 uA, depending on the corner and the sample.
+The offset is a current. A source from one storage node to the other, inside the cell, is bisected until the pair balances, over +-32 uA with the sign read 2.5 ns after the release. Every balance current is taken with the release edge at a 0.05 ns input slew (20% to 80%), which is a full ramp of 83 ps, and the balance depends on that slew. With a 0.1 ns EN ramp instead, the sigma of the same 16 instances moved by 3% and their balances by 0.2 uA rms. `efmir mc` and the resolution fit take 12 steps (0.016 uA), the sign-off benches 8 (0.25 uA), which moves sigma by under 1%, and the nominal cell, with mismatch off, 16 steps read at 5 ns. A negative balance current pushes charge into the left node, so the cell leans the way that node falls without it. The sigma of latch_x1 over 64 instances is 1.6 to 4.8 uA, depending on the corner and the sample.
 
 Responses are read from both outputs' levels at the cell's `efmir_resolution_ns`, never from a crossing, because near balance an output can cross half supply and fall back. Q carries the largest Liberty load and QN is open, the worst legal split.
 
