@@ -45,9 +45,13 @@ export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export FILL_CELLS = sky130_fd_sc_hs__fill_1 sky130_fd_sc_hs__fill_2 \
                     sky130_fd_sc_hs__fill_4 sky130_fd_sc_hs__fill_8
 
-# OpenSTA's power analysis crashes on a Liberty latch group with no enable,
-# which both row cells have. The block has no clock and no arcs, so the
-# metrics reports and the IR drop analysis, its two users here, are left out.
-export SKIP_REPORT_METRICS = 1
-export PWR_NETS_VOLTAGES =
-export GND_NETS_VOLTAGES =
+# power activity for every step that reports metrics, IR drop included
+POWER_ACTIVITY_TCL := $(BLOCK_DIR)power_activity.tcl
+export PRE_FLOORPLAN_TCL = $(POWER_ACTIVITY_TCL)
+export PRE_GLOBAL_PLACE_TCL = $(POWER_ACTIVITY_TCL)
+export PRE_RESIZE_TCL = $(POWER_ACTIVITY_TCL)
+export PRE_DETAIL_PLACE_TCL = $(POWER_ACTIVITY_TCL)
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(POWER_ACTIVITY_TCL)
+export PRE_CTS_TCL = $(POWER_ACTIVITY_TCL)
+export PRE_GLOBAL_ROUTE_TCL = $(POWER_ACTIVITY_TCL)
+export PRE_FINAL_REPORT_TCL = $(POWER_ACTIVITY_TCL)
