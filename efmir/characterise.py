@@ -16,19 +16,32 @@ from efmir.storage_cap import NetlistError, parse_netlist, statements
 # templates; the load axis is the cell's own
 SLEWS_NS = (0.01, 0.05, 0.2, 0.6, 1.5)
 
-STEP_NS = 10.0
 TIME_STEP_PS = 10
+
+# Step lengths of the timing runs. A scan of the sequence with long steps and
+# an adaptive time step finds when every net of the cell has settled after
+# each edge. The timing run gives each step that time with a margin and runs
+# at a fixed 10 ps step throughout, so no quiet hold is paid for at 10 ps.
+SCAN_STEP_NS = 30.0
+SCAN_MAX_STEP_PS = 200
+SETTLE_SHARE = 0.01
+SETTLE_MARGIN = 1.3
+SETTLE_FLOOR_NS = 0.3
+STEP_GRID_NS = 0.1
 
 # Thresholds of the library: delays at 50%, slews from 20% to 80% with a
 # straight ramp, so the full ramp lasts slew / 0.6
 DELAY_SHARE = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
-# Input charge is integrated over the first half of the step after an edge,
-# supply energy over the first nine tenths, and the rest of the step gives
-# the standing power that is taken off that energy
-CHARGE_SHARE = 0.5
+# Supply energy and input charge are integrated over the first nine tenths
+# of the step after an edge, and the DC power of the state that the step
+# ends in, from the static session, is taken off that energy. Both start a
+# little before the edge, because ngspice's integ measure drops most of the
+# first time step when its window opens a hair after a time point, and the
+# edge's own breakpoint is such a point.
 ENERGY_SHARE = 0.9
+LEAD_NS = 0.05
 
 # Pulse widths: the pulse starts at PULSE_START_NS, the cell is read
 # PULSE_SETTLE_NS after the pulse ends, and the bisection starts from
@@ -45,7 +58,7 @@ RAIL_SHARE = 0.1
 # A hung ngspice is a failure, never a result
 TIMEOUT_S = 1800
 
-MEASURE = re.compile(r"^\s*((?:lv|d|tr|tf|e|s|q|leak|node|pulse|reach)_\w+)\s*=\s*(\S+)", re.IGNORECASE)
+MEASURE = re.compile(r"^\s*((?:lv|d|tr|tf|e|q|w0|w1|len|leak|node|pulse|reach)_\w+)\s*=\s*(\S+)", re.IGNORECASE)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", re.IGNORECASE)
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
                            r"unable to open|could not find a valid modelname|too (few|many) parameters", re.IGNORECASE)
@@ -65,10 +78,6 @@ class Edge:
     rising: bool
     index: int
     race: bool
-
-    @property
-    def start_ns(self) -> float:
-        return self.index * STEP_NS
 
     @property
     def name(self) -> str:
@@ -186,15 +195,15 @@ def edges(cell: Cell, run: Run) -> list[Edge]:
     return found
 
 
-def schedule(cell: Cell) -> tuple[list[Edge], float]:
-    """Every edge of every run copy, and the stop time of the longest."""
+def schedule(cell: Cell) -> tuple[list[Edge], int]:
+    """Every edge of every run copy, and the number of steps of the longest."""
     every = runs(cell)
     found = [edge for run in every for edge in edges(cell, run)]
     for pin in cell.inputs:
         for rising in (True, False):
             if not any(edge.pin == pin and edge.rising == rising for edge in found if edge.copy == 0):
                 raise CharacteriseError(f"{cell.full_name}: the sequence has no {'rising' if rising else 'falling'} edge on {pin}")
-    return found, max(len(run.sequence) for run in every) * STEP_NS
+    return found, max(len(run.sequence) for run in every)
 
 
 def rests(cell: Cell) -> list[Rest]:
@@ -265,13 +274,14 @@ def check_netlist(path: Path, cell: Cell) -> None:
 
 
 def pwl(cell: Cell, run: Run, pin: str) -> str:
-    """A source that follows the run's sequence with straight ramps of the parameter ramp_ns."""
+    """A source that follows the run's sequence with straight ramps of the parameter ramp_ns. Step k
+    starts at the parameter start_k, in seconds, so that each table point can have its own step lengths."""
     points = ["0", "{vdd}" if run.sequence[0][pin] else "0"]
     for edge in edges(cell, run):
         if edge.pin != pin:
             continue
         before, after = ("0", "{vdd}") if edge.rising else ("{vdd}", "0")
-        points += [f"{edge.start_ns:g}n", before, f"{{{edge.start_ns:g}n+ramp_ns*1n}}", after]
+        points += [f"{{start_{edge.index}}}", before, f"{{start_{edge.index}+ramp_ns*1n}}", after]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -284,48 +294,76 @@ def point_name(row: int, column: int) -> str:
     return f"{row}{column}"
 
 
-def point_measures(cell: Cell, corner: Corner, row: int, column: int) -> list[str]:
-    """Measures of one slew and load point: levels at each step end, and for each edge the crossing
-    of every output, its 20% to 80% time and the supply energy."""
+def starts(lengths) -> list[float]:
+    """Start of every step in ns, and the stop time last."""
+    found = [0.0]
+    for length in lengths:
+        found.append(found[-1] + length)
+    return found
+
+
+def watched(cell: Cell, run: Run) -> list[tuple[str, str]]:
+    """The outputs and storage nodes of a run copy, which must be still by the end of each step: a name
+    for the measures and the node."""
+    found = [(pin.lower(), run.port(pin)) for pin in cell.outputs]
+    return found + [(node.lower(), f"xrun{run.index}.{node}") for node in cell.storage_nodes]
+
+
+def point_measures(cell: Cell, corner: Corner, run: Run, row: int, column: int, lengths) -> list[str]:
+    """Measures of one slew and load point: levels at each step end, each watched node at the end of the
+    energy window, and for each edge the crossing of every output, its 20% to 80% time, the supply
+    energy and the input charge."""
     half, low, high = DELAY_SHARE * corner.vdd, SLEW_LOW * corner.vdd, SLEW_HIGH * corner.vdd
     point = point_name(row, column)
+    times = starts(lengths)
     lines = []
-    for run in runs(cell):
-        for step in range(len(run.sequence)):
-            end = (step + 1) * STEP_NS
-            for pin in cell.outputs:
-                lines.append(f"meas tran lv_{run.index}_{step}_{pin.lower()}_{point} find v({run.port(pin)}) at={end - 0.01:g}n")
-        for edge in edges(cell, run):
-            start = edge.start_ns
-            direction = "rise" if edge.rising else "fall"
-            source = run.port(edge.pin)
-            for pin in cell.outputs:
-                out = run.port(pin)
-                tag = f"{edge.name}_{pin.lower()}_{point}"
-                lines.append(f"meas tran d_{tag} trig v({source}) val={half:g} {direction}=1 td={start:g}n "
-                             f"targ v({out}) val={half:g} cross=1 td={start:g}n")
-                lines.append(f"meas tran tr_{tag} trig v({out}) val={low:g} rise=1 td={start:g}n "
-                             f"targ v({out}) val={high:g} rise=1 td={start:g}n")
-                lines.append(f"meas tran tf_{tag} trig v({out}) val={high:g} fall=1 td={start:g}n "
-                             f"targ v({out}) val={low:g} fall=1 td={start:g}n")
-            energy_end = start + ENERGY_SHARE * STEP_NS
-            lines.append(f"meas tran e_{edge.name}_{point} integ supply{run.index} from={start:g}n to={energy_end:g}n")
-            lines.append(f"meas tran s_{edge.name}_{point} avg supply{run.index} from={energy_end:g}n to={start + STEP_NS:g}n")
-            if (row, column) == (0, 0):
-                lines.append(f"meas tran q_{edge.name} integ i(v{source.lower()}) from={start:g}n "
-                             f"to={start + CHARGE_SHARE * STEP_NS:g}n")
+    for step, length in enumerate(lengths):
+        lines.append(f'echo "len_{run.index}_{point}_{step} = {length * 1e-9:.6g}"')
+    for step in range(len(run.sequence)):
+        quiet, end = times[step] + ENERGY_SHARE * lengths[step], times[step + 1]
+        for pin in cell.outputs:
+            lines.append(f"meas tran lv_{run.index}_{step}_{pin.lower()}_{point} find v({run.port(pin)}) at={end - 0.01:g}n")
+        for name, node in watched(cell, run):
+            lines.append(f"meas tran w0_{run.index}_{step}_{name}_{point} find v({node}) at={quiet:g}n")
+            lines.append(f"meas tran w1_{run.index}_{step}_{name}_{point} find v({node}) at={end - 0.01:g}n")
+    for edge in edges(cell, run):
+        start, length = times[edge.index], lengths[edge.index]
+        direction = "rise" if edge.rising else "fall"
+        source = run.port(edge.pin)
+        for pin in cell.outputs:
+            out = run.port(pin)
+            tag = f"{edge.name}_{pin.lower()}_{point}"
+            lines.append(f"meas tran d_{tag} trig v({source}) val={half:g} {direction}=1 td={start:g}n "
+                         f"targ v({out}) val={half:g} cross=1 td={start:g}n")
+            lines.append(f"meas tran tr_{tag} trig v({out}) val={low:g} rise=1 td={start:g}n "
+                         f"targ v({out}) val={high:g} rise=1 td={start:g}n")
+            lines.append(f"meas tran tf_{tag} trig v({out}) val={high:g} fall=1 td={start:g}n "
+                         f"targ v({out}) val={low:g} fall=1 td={start:g}n")
+        energy_end = start + ENERGY_SHARE * length
+        lines.append(f"meas tran e_{edge.name}_{point} integ supply{run.index} from={start - LEAD_NS:g}n to={energy_end:g}n")
+        if (row, column) == (0, 0):
+            lines.append(f"meas tran q_{edge.name} integ i(v{source.lower()}) from={start - LEAD_NS:g}n "
+                         f"to={energy_end:g}n")
     return lines
 
 
 # Each part is its own ngspice session, because every copy of the cell in a
 # circuit is solved at every time step of every transient: the DC copies for
-# leakage would triple the cost of the timing runs.
+# leakage would triple the cost of the timing runs. The scan is the timing
+# run's first session.
 PARTS = ("static", "timing", "pulse")
 
 
-def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], part: str) -> str:
-    if part not in PARTS:
+def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], part: str,
+         run: Run | None = None, lengths: dict | None = None, pulse: int | None = None) -> str:
+    if part not in PARTS + ("scan",):
         raise CharacteriseError(f"no deck part '{part}'; the parts are {', '.join(PARTS)}")
+    if part in ("timing", "scan") and run is None:
+        raise CharacteriseError(f"the {part} deck is one run copy, and none was given")
+    if part == "pulse" and pulse not in range(len(cell.pulses)):
+        raise CharacteriseError(f"{cell.full_name} has no pulsed input {pulse}")
+    if part == "timing" and lengths is None:
+        raise CharacteriseError("the timing deck needs the step lengths of its scan")
     lines = [
         f"* {cell.full_name} characterisation at {corner.name}, {part}",
         *library,
@@ -333,7 +371,18 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], pa
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g} ramp_ns={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={cell.loads[0]:g}",
     ]
-    circuit, control = {"static": static_part, "timing": timing_part, "pulse": pulse_part}[part](cell, corner)
+    if part in ("timing", "scan"):
+        lines.append(".param " + " ".join(f"start_{step}={step * SCAN_STEP_NS:g}n" for step in range(1, len(run.sequence))))
+    if part == "scan":
+        # Trapezoidal steps of 200 ps ring by tens of mV on a lightly loaded output, which would read
+        # as motion, so the scan integrates with Gear
+        lines.append(".option method=gear")
+    if part == "static":
+        circuit, control = static_part(cell, corner)
+    elif part == "pulse":
+        circuit, control = pulse_part(cell, corner, pulse)
+    else:
+        circuit, control = timing_part(cell, corner, run, lengths if part == "timing" else None)
     return "\n".join(lines + circuit + [".control", *control, "quit", ".endc", ".end", ""])
 
 
@@ -367,38 +416,116 @@ def static_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
     return lines, control
 
 
-def timing_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
-    """The sequence and the runs out of each bistable state, stepped over slew and load."""
-    _, stop = schedule(cell)
-    lines = []
-    for run in runs(cell):
-        inputs = {pin: pwl(cell, run, pin) for pin in cell.inputs}
-        lines += copy_lines(cell, f"xrun{run.index}", run.port, inputs, run.high)
-        for pin in cell.outputs:
-            lines.append(f"cload_{run.port(pin).lower()} {run.port(pin)} 0 {{load_pf*1p}}")
+def scan_file(point: str) -> str:
+    return f"scan_{point}.txt"
 
-    control = []
+
+def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None) -> tuple[list[str], list[str]]:
+    """One run copy, stepped over slew and load. Without step lengths this is the scan: SCAN_STEP_NS
+    steps at an adaptive time step, writing the copy's outputs and storage nodes for each point. Stack
+    nodes between two off devices drift for tens of ns on leakage alone, carry no energy worth the
+    wait, and are not watched."""
+    count = len(run.sequence)
+    inputs = {pin: pwl(cell, run, pin) for pin in cell.inputs}
+    lines = copy_lines(cell, f"xrun{run.index}", run.port, inputs, run.high)
+    for pin in cell.outputs:
+        lines.append(f"cload_{run.port(pin).lower()} {run.port(pin)} 0 {{load_pf*1p}}")
+
+    control = ["set wr_singlescale", "set wr_vecnames"] if lengths is None else []
     for row, slew in enumerate(SLEWS_NS):
         for column, load in enumerate(cell.loads):
-            control += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam load_pf={load:g}", "reset",
-                        f"tran {TIME_STEP_PS}p {stop:g}n"]
-            for run in runs(cell):
-                supply = " + ".join(f"v({run.port(port)})*i(v{run.port(port).lower()})" for port in cell.supplies)
-                control.append(f"let supply{run.index} = -({supply})")
-            control += point_measures(cell, corner, row, column)
+            point = point_name(row, column)
+            control += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam load_pf={load:g}"]
+            if lengths is None:
+                control += ["reset", f"tran {TIME_STEP_PS}p {count * SCAN_STEP_NS:g}n 0 {SCAN_MAX_STEP_PS}p"]
+                probes = [f"v({node})" for _, node in watched(cell, run)]
+                control += [f"wrdata {scan_file(point)} {' '.join(probes)}", "destroy all"]
+                continue
+            times = starts(lengths[point])
+            control += [f"alterparam start_{step}={times[step] * 1e-9:.9g}" for step in range(1, count)]
+            control += ["reset", f"tran {TIME_STEP_PS}p {times[-1]:g}n"]
+            supply = " + ".join(f"v({run.port(port)})*i(v{run.port(port).lower()})" for port in cell.supplies)
+            control.append(f"let supply{run.index} = -({supply})")
+            control += point_measures(cell, corner, run, row, column, lengths[point])
             control.append("destroy all")
     return lines, control
 
 
-def pulse_part(cell: Cell, corner: Corner) -> tuple[list[str], list[str]]:
-    """One copy a pulsed input, held in a bistable state until its pulse."""
-    lines = []
-    for index, (pin, high) in enumerate(cell.pulses.items()):
-        start = pulse_start(cell)
-        inputs = {other: pulse_pwl(index) if other == pin else ("{vdd}" if start[other] else "0") for other in cell.inputs}
-        lines += copy_lines(cell, f"xpulse{index}", lambda port, index=index: f"{port}_p{index}", inputs, high)
-        lines.append(f".param pw_{index}={PULSE_START_NS:g}")
-    return lines, pulse_control(cell, corner)
+def read_scan(text: str, where: str) -> tuple[list[str], list[list[float]]]:
+    """Column names and rows of a wrdata file written with one time column and the vector names."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise CharacteriseError(f"{where} holds no scan")
+    names, rows = lines[0], []
+    if names[0].lower() != "time":
+        raise CharacteriseError(f"{where} does not start with a time column")
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names):
+            raise CharacteriseError(f"{where}, line {number}: {len(fields)} fields, not {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise CharacteriseError(f"{where}, line {number}: a field is no number") from None
+    return names, rows
+
+
+def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float, where: str) -> list[float]:
+    """For each of count steps of step_ns, when every column last stood more than SETTLE_SHARE of vdd
+    away from its level at the step's end, in ns from the step's start. The sample after the last one
+    outside counts, so the time is never early."""
+    band = SETTLE_SHARE * vdd
+    found = []
+    for step in range(count):
+        begin, end = step * step_ns * 1e-9, (step + 1) * step_ns * 1e-9
+        inside = [row for row in rows if begin <= row[0] < end]
+        if len(inside) < 2:
+            raise CharacteriseError(f"{where}: step {step} has {len(inside)} time points")
+        final = inside[-1]
+        settle = 0.0
+        for previous, row in zip(inside, inside[1:]):
+            if any(abs(value - last) > band for value, last in zip(previous[1:], final[1:])):
+                settle = row[0] - begin
+        if settle > (end - begin) / 2:
+            raise CharacteriseError(f"{where}: the cell is still moving {settle * 1e9:.3g} ns into step {step}, "
+                                    f"past half the scan's {step_ns:g} ns")
+        found.append(settle * 1e9)
+    return found
+
+
+def step_length(settle_ns: float, ramp_ns: float) -> float:
+    """A step long enough for the full input ramp and the settling, with a margin, on the step grid."""
+    wanted = max(SETTLE_MARGIN * settle_ns, ramp_ns) + SETTLE_FLOOR_NS
+    return math.ceil(round(wanted / STEP_GRID_NS, 6)) * STEP_GRID_NS
+
+
+def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path) -> dict[str, tuple[float, ...]]:
+    """Step lengths of every point of a run copy from the scan files in folder."""
+    count = len(run.sequence)
+    lengths = {}
+    for row, slew in enumerate(SLEWS_NS):
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        for column in range(len(cell.loads)):
+            point = point_name(row, column)
+            path = Path(folder) / scan_file(point)
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise CharacteriseError(f"cannot read the scan {path}: {error.strerror or error}") from None
+            _, rows = read_scan(text, str(path))
+            settles = settle_times(rows, count, SCAN_STEP_NS, corner.vdd,
+                                   f"{cell.full_name} at {corner.name}, run {run.index}, point {point}")
+            lengths[point] = tuple(step_length(settle, ramp if step else 0.0) for step, settle in enumerate(settles))
+    return lengths
+
+
+def pulse_part(cell: Cell, corner: Corner, index: int) -> tuple[list[str], list[str]]:
+    """The copy of one pulsed input, held in a bistable state until its pulse."""
+    pin, high = list(cell.pulses.items())[index]
+    start = pulse_start(cell)
+    inputs = {other: pulse_pwl(index) if other == pin else ("{vdd}" if start[other] else "0") for other in cell.inputs}
+    lines = copy_lines(cell, f"xpulse{index}", lambda port: f"{port}_p{index}", inputs, high)
+    lines.append(f".param pw_{index}={PULSE_START_NS:g}")
+    return lines, pulse_control(cell, corner, index)
 
 
 def pulse_start(cell: Cell) -> dict:
@@ -420,22 +547,24 @@ def pulse_widest(slew_ns: float) -> float:
     return 2 * slew_ns / (SLEW_HIGH - SLEW_LOW) + 2.0
 
 
-def pulse_control(cell: Cell, corner: Corner) -> list[str]:
-    """Bisection of each pulse at each slew, in ngspice's control language."""
-    lines = []
-    for index, (pin, high) in enumerate(cell.pulses.items()):
+def pulse_control(cell: Cell, corner: Corner, index: int) -> list[str]:
+    """Bisection of one input's pulse at each slew, in ngspice's control language. Each run lasts until
+    PULSE_SETTLE_NS after its own pulse has ended, so a narrow pulse is not simulated for the widest."""
+    lines = ["set numdgt=12"]
+    for high in (list(cell.pulses.values())[index],):
         node = f"v(xpulse{index}.{high})"
         for row, slew in enumerate(SLEWS_NS):
-            widest = pulse_widest(slew)
-            stop = PULSE_START_NS + widest + slew / (SLEW_HIGH - SLEW_LOW) + PULSE_SETTLE_NS
-            run = [f"tran {TIME_STEP_PS / 2:g}p {stop:g}n", f"meas tran final find {node} at={stop - 0.01:g}n"]
-            lines += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam pw_{index}={widest:g}", "reset", *run,
+            ramp, widest = slew / (SLEW_HIGH - SLEW_LOW), pulse_widest(slew)
+            run = [f"let stop = ({PULSE_START_NS:g} + $width + {ramp:g} + {PULSE_SETTLE_NS:g}) * 1e-9", 'set stop = "$&stop"',
+                   "let read = stop - 1e-11", 'set read = "$&read"',
+                   f"alterparam pw_{index} = $width", "reset",
+                   f"tran {TIME_STEP_PS / 2:g}p $stop", f"meas tran final find {node} at=$read"]
+            lines += [f"alterparam ramp_ns={ramp:g}", f"set width = {widest:g}", *run,
                       f"let reach_{index}_{row} = final", f"print reach_{index}_{row}", "destroy all",
                       "set low = 0", f"set high = {widest:g}",
                       f"repeat {PULSE_STEPS}",
-                      "let middle = ($low + $high) / 2", 'set middle = "$&middle"',
-                      f"alterparam pw_{index} = $middle", "reset", *run,
-                      f"if final < {corner.vdd / 2:g}", 'set high = "$middle"', "else", 'set low = "$middle"', "end",
+                      "let middle = ($low + $high) / 2", 'set width = "$&middle"', *run,
+                      f"if final < {corner.vdd / 2:g}", 'set high = "$width"', "else", 'set low = "$width"', "end",
                       "destroy all", "end",
                       f'echo "pulse_{index}_{row} = $high"']
     return lines
@@ -569,6 +698,41 @@ def leakage(cell: Cell, corner: Corner, measures: Measures) -> dict[str, float]:
     return {state: sum(watts) / len(watts) for state, watts in by_state.items()}
 
 
+def standing(cell: Cell, corner: Corner, measures: Measures, run: Run, step: int, point: str) -> float:
+    """DC power of the state in which a step of a run copy ends, from the static session. In a bistable
+    state the storage node that the step leaves high picks the copy."""
+    levels = run.sequence[step]
+    high = None
+    if levels in cell.bistable:
+        high = next((node for node in cell.storage_nodes
+                     if settled(measures[f"w1_{run.index}_{step}_{node.lower()}_{point}"], corner.vdd) == 1), None)
+        if high is None:
+            raise CharacteriseError(f"no storage node is high at the end of step {step} of run {run.index} (point {point})")
+    for rest in rests(cell):
+        if rest.levels == levels and rest.high == high:
+            return measures[rest.measure]
+    raise CharacteriseError(f"the static session holds no state {when(cell, levels)}")
+
+
+def step_lengths(measures: Measures, run: Run, point: str) -> list[float]:
+    """The step lengths, in s, that a run copy's timing session printed for a point."""
+    lengths = [measures[f"len_{run.index}_{point}_{step}"] for step in range(len(run.sequence))]
+    if not all(0 < length < 1e-6 for length in lengths):
+        raise CharacteriseError(f"run {run.index} at point {point} has step lengths {lengths}, outside 0 to 1 us")
+    return lengths
+
+
+def check_still(cell: Cell, corner: Corner, measures: Measures, run: Run, point: str) -> None:
+    """Every output and storage node must move less than SETTLE_SHARE of vdd over the last tenth of each
+    step, where the standing power is read."""
+    for step in range(len(run.sequence)):
+        for name, _ in watched(cell, run):
+            moved = measures[f"w1_{run.index}_{step}_{name}_{point}"] - measures[f"w0_{run.index}_{step}_{name}_{point}"]
+            if abs(moved) > SETTLE_SHARE * corner.vdd:
+                raise CharacteriseError(f"{name} of run {run.index} moves {moved:+.4f} V in the last tenth of step {step} "
+                                        f"(point {point}), so the step is too short for the energy")
+
+
 def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
     every, _ = schedule(cell)
     result = Figures(cell, corner, leakage=leakage(cell, corner, measures))
@@ -585,6 +749,8 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
         point = point_name(row, column)
         load = cell.loads[column] * 1e-12
         for run in runs(cell):
+            lengths = step_lengths(measures, run, point)
+            check_still(cell, corner, measures, run, point)
             levels = output_levels(cell, corner, measures, run, point)
             if cell.state:
                 check_function(cell, run, levels, point)
@@ -593,8 +759,16 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
             for edge in edges(cell, run):
                 before, after = levels[edge.index - 1], levels[edge.index]
                 moved = [pin for pin in cell.outputs if before[pin] != after[pin]]
-                energy = measures[f"e_{edge.name}_{point}"] - measures[f"s_{edge.name}_{point}"] * ENERGY_SHARE * STEP_NS * 1e-9
-                energy -= sum(load * corner.vdd ** 2 for pin in moved if after[pin])
+                # The charge that a rising output has drawn into its load by the window's end comes off,
+                # not the full CV2, so a load still settling there does not read as internal energy
+                length = lengths[edge.index]
+                energy = measures[f"e_{edge.name}_{point}"]
+                energy -= standing(cell, corner, measures, run, edge.index, point) * (ENERGY_SHARE * length + LEAD_NS * 1e-9)
+                for pin in moved:
+                    if after[pin]:
+                        swing = (measures[f"w0_{run.index}_{edge.index}_{pin.lower()}_{point}"]
+                                 - measures[f"lv_{run.index}_{edge.index - 1}_{pin.lower()}_{point}"])
+                        energy -= load * corner.vdd * swing
                 if not moved:
                     if column == 0:
                         input_energy.setdefault((edge.pin, edge.rising), {}).setdefault(row, []).append(energy)
@@ -609,7 +783,7 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
                     # A slow input can be passed at half swing by a fast output, so a delay may be
                     # negative, but never by more than the half ramp before the crossing.
                     half_ramp = DELAY_SHARE * SLEWS_NS[row] / (SLEW_HIGH - SLEW_LOW) * 1e-9
-                    if not -half_ramp < seconds < STEP_NS * 1e-9 or not 0 < slew < STEP_NS * 1e-9:
+                    if not -half_ramp < seconds < length or not 0 < slew < length:
                         raise CharacteriseError(f"{arc.related} to {pin} at point {point}: delay {seconds:.4g} s and slew "
                                                 f"{slew:.4g} s are outside the step")
                     delay.setdefault(arc, {}).setdefault((row, column), []).append(seconds)
@@ -687,7 +861,36 @@ def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, 
     library = kit_section(kit, corner.process)
     check_netlist(netlist, cell)
     where = f"{cell.full_name} at {corner.name}, {part}"
-    output = session(deck(cell, corner, netlist, library, part), folder, kit, where)
+    if part == "static":
+        output = session(deck(cell, corner, netlist, library, part), folder, kit, where)
+        return read_output(output, where, folder)
+
+    # A session for each pulsed input and for each run copy, because every
+    # copy in a circuit is solved at every time step of every transient
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    found, failed = {}, set()
+    if part == "pulse":
+        for index, pin in enumerate(cell.pulses):
+            output = session(deck(cell, corner, netlist, library, part, pulse=index), folder / pin, kit, f"{where} of {pin}")
+            values, missed = read_output(output, f"{where} of {pin}", folder / pin)
+            found.update(values)
+            failed |= missed
+        return found, failed
+    for run in runs(cell):
+        scan = folder / f"run{run.index}_scan"
+        session(deck(cell, corner, netlist, library, "scan", run), scan, kit, f"{where} scan of run {run.index}")
+        lengths = scan_lengths(cell, corner, run, scan)
+        output = session(deck(cell, corner, netlist, library, part, run, lengths), folder / f"run{run.index}", kit,
+                         f"{where} of run {run.index}")
+        values, missed = read_output(output, f"{where} of run {run.index}", folder / f"run{run.index}")
+        found.update(values)
+        failed |= missed
+    return found, failed
+
+
+def read_output(output: str, where: str, folder: Path) -> tuple[dict, set]:
     try:
         return read_measures(output)
     except CharacteriseError as error:

@@ -4,9 +4,10 @@ from pathlib import Path
 import pytest
 
 from efmir.cells import LATCH_X1, LOADS_PF, NANDSR_X1
-from efmir.characterise import (ENERGY_SHARE, PULSE_GUARD, SLEWS_NS, STEP_NS, Arc, CharacteriseError, Measures, Run,
-                                check_function, check_netlist, deck, edges, figures, holds, kit_library, point_name,
-                                pulse_widest, read_measures, rests, runs, schedule)
+from efmir.characterise import (ENERGY_SHARE, LEAD_NS, PULSE_GUARD, SETTLE_SHARE, SLEWS_NS, Arc, CharacteriseError,
+                                Measures, Run, check_function, check_netlist, deck, edges, figures, holds, kit_library,
+                                point_name, pulse_widest, read_measures, read_scan, rests, runs, schedule, settle_times,
+                                step_length)
 from efmir.corners import Corner
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -15,6 +16,9 @@ SS = Corner("ss_n55C_1v62", "ss", 1.62, -55)
 MODELS = (".param MC_MM_SWITCH=0", ".include \"/kit/models.spice\"")
 
 POINTS = [point_name(row, column) for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF))]
+
+# Every step of the made-up runs lasts 10 ns
+STEP_S = 10e-9
 
 
 def latch_measures(**changes):
@@ -25,15 +29,20 @@ def latch_measures(**changes):
         "leak_2": 4.0e-10, "node_2_q": 1.8, "node_2_qb": 0.0, "node_2_left": 0.0, "node_2_right": 1.8,
         "q_0_1": -8.8e-15, "q_0_2": 8.7e-15, "q_1_1": 8.0e-15, "q_2_1": 8.0e-15,
     }
+    # Q high goes with the right storage node high; reset holds both high
     levels = {0: [(0, 0), (1, 0), (0, 0)], 1: [(0, 1), (0, 0)], 2: [(1, 0), (0, 0)]}
     for point in POINTS:
         for run, steps in levels.items():
             for step, (q, qb) in enumerate(steps):
+                measures[f"len_{run}_{point}_{step}"] = STEP_S
+                nodes = {"q": q, "qb": qb, "left": 1 - q, "right": 1 - qb}
+                for name, high in nodes.items():
+                    for window in ("w0", "w1"):
+                        measures[f"{window}_{run}_{step}_{name}_{point}"] = 1.8 * high
                 measures[f"lv_{run}_{step}_q_{point}"] = 1.8 * q
                 measures[f"lv_{run}_{step}_qb_{point}"] = 1.8 * qb
         for edge in ("0_1", "0_2", "1_1", "2_1"):
             measures[f"e_{edge}_{point}"] = 30e-15
-            measures[f"s_{edge}_{point}"] = 1e-9
             for pin in ("q", "qb"):
                 measures[f"d_{edge}_{pin}_{point}"] = 100e-12
                 measures[f"tr_{edge}_{pin}_{point}"] = 40e-12
@@ -49,10 +58,10 @@ def test_latch_runs_leave_the_bistable_state_both_ways():
 
 
 def test_latch_schedule_marks_the_evaluation_as_a_race():
-    every, stop = schedule(LATCH_X1)
-    assert [(edge.copy, edge.pin, edge.rising, edge.start_ns, edge.race) for edge in every] == [
-        (0, "EN", True, 10.0, True), (0, "EN", False, 20.0, False), (1, "EN", False, 10.0, False), (2, "EN", False, 10.0, False)]
-    assert stop == 3 * STEP_NS
+    every, count = schedule(LATCH_X1)
+    assert [(edge.copy, edge.pin, edge.rising, edge.index, edge.race) for edge in every] == [
+        (0, "EN", True, 1, True), (0, "EN", False, 2, False), (1, "EN", False, 1, False), (2, "EN", False, 1, False)]
+    assert count == 3
 
 
 def test_nandsr_sequence_moves_one_input_a_step():
@@ -80,17 +89,37 @@ def test_bistable_state_is_measured_both_ways():
     assert len(rests(NANDSR_X1)) == 5
 
 
-def test_deck_loads_the_corner_and_steps_every_point(tmp_path):
-    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "timing").splitlines()
+def test_timing_deck_runs_one_copy_on_its_step_lengths(tmp_path):
+    lengths = {point: (1.0, 2.5, 4.0) for point in POINTS}
+    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "timing", runs(LATCH_X1)[0], lengths).splitlines()
     assert lines[1:3] == list(MODELS)
     assert ".temp -55" in lines
-    assert "ven_r0 EN_r0 0 pwl(0 0 10n 0 {10n+ramp_ns*1n} {vdd} 20n {vdd} {20n+ramp_ns*1n} 0)" in lines
-    assert ".ic v(xrun1.left)={vdd} v(xrun1.right)=0" in lines
+    assert "ven_r0 EN_r0 0 pwl(0 0 {start_1} 0 {start_1+ramp_ns*1n} {vdd} {start_2} {vdd} {start_2+ramp_ns*1n} 0)" in lines
+    assert not any(line.startswith(("xrun1", "xrun2", "xleak")) for line in lines)
     assert lines.count("reset") == len(SLEWS_NS) * len(LOADS_PF)
-    assert not any(line.startswith("xleak") for line in lines)
+
+    # steps start at 1 ns and 3.5 ns, the run stops at 7.5 ns, and every step is 10 ps at most
+    assert "alterparam start_1=1e-09" in lines and "alterparam start_2=3.5e-09" in lines
+    assert lines.count("tran 10p 7.5n") == len(SLEWS_NS) * len(LOADS_PF)
+    assert 'echo "len_0_44_1 = 2.5e-09"' in lines
 
     # a 1.5 ns slew is a 2.5 ns ramp from rail to rail
     assert "alterparam ramp_ns=2.5" in lines and "alterparam load_pf=0.16" in lines
+
+
+def test_scan_deck_writes_every_watched_node(tmp_path):
+    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "scan", runs(LATCH_X1)[1]).splitlines()
+    assert ".ic v(xrun1.left)={vdd} v(xrun1.right)=0" in lines
+    assert ".option method=gear" in lines
+    assert "tran 10p 60n 0 200p" in lines
+    assert "wrdata scan_44.txt v(Q_r1) v(QB_r1) v(xrun1.left) v(xrun1.right)" in lines
+
+
+def test_timing_deck_needs_a_copy_and_its_lengths(tmp_path):
+    with pytest.raises(CharacteriseError, match="one run copy"):
+        deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "scan")
+    with pytest.raises(CharacteriseError, match="step lengths"):
+        deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "timing", runs(LATCH_X1)[0])
 
 
 def test_static_deck_holds_each_state(tmp_path):
@@ -105,12 +134,18 @@ def test_unknown_part_fails(tmp_path):
         deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "noise")
 
 
-def test_pulse_deck_bisects_each_input_at_each_slew(tmp_path):
-    text = deck(NANDSR_X1, TT, tmp_path / "cell.spice", MODELS, "pulse")
+def test_pulse_deck_bisects_one_input_at_each_slew(tmp_path):
+    text = deck(NANDSR_X1, TT, tmp_path / "cell.spice", MODELS, "pulse", pulse=0)
     assert ".ic v(xpulse0.right)={vdd} v(xpulse0.left)=0" in text
     assert "vr_n_p0 R_N_p0 0 {vdd}" in text
-    assert text.count('echo "pulse_1_') == len(SLEWS_NS)
+    assert "xpulse1" not in text
+    assert text.count('echo "pulse_0_') == len(SLEWS_NS)
     assert pulse_widest(0.6) == pytest.approx(4.0)
+
+    # each run ends 3 ns after its own pulse
+    assert "let stop = (1 + $width + 1 + 3) * 1e-9" in text
+    with pytest.raises(CharacteriseError, match="no pulsed input 2"):
+        deck(NANDSR_X1, TT, tmp_path / "cell.spice", MODELS, "pulse", pulse=2)
 
 
 def test_arcs_leave_out_the_race():
@@ -128,9 +163,58 @@ def test_delay_is_the_worst_instance():
 
 def test_energy_takes_off_standing_power():
     result = figures(LATCH_X1, TT, latch_measures())
-    # 30 fJ less 1 nW over 9 ns; one output falls, so no load charge comes off
-    expected = 30e-15 - 1e-9 * ENERGY_SHARE * STEP_NS * 1e-9
+    # 30 fJ less the reset state's 0.53 nW over the window; one output falls, so no load charge comes off
+    expected = 30e-15 - 5.3e-10 * (ENERGY_SHARE * STEP_S + LEAD_NS * 1e-9)
     assert result.output_energy["Q", "EN", False][4][4] == pytest.approx(expected)
+
+
+def mux_measures(**changes):
+    """An arbstage_x1 run that follows its function, with round figures at every point."""
+    from efmir.cells import ARBSTAGE_X1
+    run = runs(ARBSTAGE_X1)[0]
+    measures = {rest.measure: 2e-10 for rest in rests(ARBSTAGE_X1)}
+    measures.update({rest.node_measure(pin): 1.8 * holds(ARBSTAGE_X1.functions[pin], rest.levels)
+                     for rest in rests(ARBSTAGE_X1) for pin in ARBSTAGE_X1.outputs})
+    for edge in edges(ARBSTAGE_X1, run):
+        measures[f"q_{edge.name}"] = 7e-15
+    for point in POINTS:
+        for step, levels in enumerate(run.sequence):
+            measures[f"len_0_{point}_{step}"] = STEP_S
+            for pin in ARBSTAGE_X1.outputs:
+                volts = 1.8 * holds(ARBSTAGE_X1.functions[pin], levels)
+                for name in ("lv", "w0", "w1"):
+                    measures[f"{name}_0_{step}_{pin.lower()}_{point}"] = volts
+        for edge in edges(ARBSTAGE_X1, run):
+            measures[f"e_{edge.name}_{point}"] = 80e-15
+            for pin in ("ya", "yb"):
+                measures[f"d_{edge.name}_{pin}_{point}"] = 100e-12
+                measures[f"tr_{edge.name}_{pin}_{point}"] = 40e-12
+                measures[f"tf_{edge.name}_{pin}_{point}"] = 30e-12
+    measures.update(changes)
+    return ARBSTAGE_X1, Measures(measures, set())
+
+
+def test_energy_of_a_rising_output_takes_off_the_load_charge_it_drew():
+    # A rising at step 1 drives YA up; at 40 fF the load charge is most of the supply's energy
+    cell, measures = mux_measures()
+    load = cell.loads[-1] * 1e-12
+    result = figures(cell, TT, measures)
+    standing = 2e-10 * (ENERGY_SHARE * STEP_S + LEAD_NS * 1e-9)
+    assert result.output_energy["YA", "A", True][0][4] == pytest.approx(80e-15 - standing - load * 1.8 * 1.8)
+
+    # a load still 10 mV short at the window's end has drawn that much less
+    cell, measures = mux_measures(w0_0_1_ya_04=1.79)
+    result = figures(cell, TT, measures)
+    other = load * 1.8 * 1.8
+    both = (80e-15 - standing - load * 1.8 * 1.79 + 80e-15 - standing - other) / 2
+    assert result.output_energy["YA", "A", True][0][4] == pytest.approx(both)
+
+
+def test_standing_power_follows_the_stored_value():
+    # EN high with the right node high is the static copy held that way (leak_2)
+    both = latch_measures(w0_0_1_right_00=0.0, w1_0_1_right_00=0.0, w0_0_1_left_00=0.0, w1_0_1_left_00=0.0)
+    with pytest.raises(CharacteriseError, match="no storage node is high"):
+        figures(LATCH_X1, TT, both)
 
 
 def test_capacitance_is_charge_over_swing():
@@ -160,7 +244,7 @@ def test_lost_stored_value_fails():
 
 def test_delay_past_the_step_fails():
     with pytest.raises(CharacteriseError, match="outside the step"):
-        figures(LATCH_X1, TT, latch_measures(d_0_2_q_44=STEP_NS * 1e-9 * 1.01))
+        figures(LATCH_X1, TT, latch_measures(d_0_2_q_44=STEP_S * 1.01))
 
 
 def test_negative_delay_within_the_half_ramp_is_kept():
@@ -303,3 +387,75 @@ def test_mux_sequence_shows_every_arc_and_state():
     seen = {(edge.pin, edge.rising) for edge in every}
     assert seen == {(pin, rising) for pin in "ABC" for rising in (True, False)}
     assert len(rests(ARBSTAGE_X1)) == 8
+
+
+# step lengths from the scan
+
+def scan_rows(deviation: float, at_ns: float, step_ns: float = 30.0) -> list[list[float]]:
+    """Two scan steps of one node that ends each at 1.8 V, off by deviation at at_ns into step 1."""
+    rows = []
+    for step in range(2):
+        for tenth in range(0, int(step_ns * 10)):
+            time_ns = step * step_ns + tenth / 10
+            value = 1.8 + (deviation if step == 1 and abs(tenth / 10 - at_ns) < 1e-9 else 0.0)
+            rows.append([time_ns * 1e-9, value])
+    return rows
+
+
+def test_settle_time_is_the_sample_after_the_last_one_outside_the_band():
+    band = SETTLE_SHARE * 1.8
+    assert settle_times(scan_rows(band * 1.01, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 4.1])
+    assert settle_times(scan_rows(-band * 1.01, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 4.1])
+    assert settle_times(scan_rows(band * 0.99, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 0.0])
+
+
+def test_a_cell_still_moving_past_half_the_scan_step_fails():
+    settle_times(scan_rows(0.5, 14.8), 2, 30.0, 1.8, "case")
+    with pytest.raises(CharacteriseError, match="still moving"):
+        settle_times(scan_rows(0.5, 15.0), 2, 30.0, 1.8, "case")
+
+
+def test_a_scan_step_without_time_points_fails():
+    with pytest.raises(CharacteriseError, match="step 2 has 0 time points"):
+        settle_times(scan_rows(0.0, 1.0), 3, 30.0, 1.8, "case")
+
+
+def test_step_length_covers_the_ramp_and_the_settling_on_the_grid():
+    assert step_length(1.0, 0.0) == pytest.approx(1.6)
+    assert step_length(0.0, 2.5) == pytest.approx(2.8)
+    assert step_length(2.0, 2.5) == pytest.approx(2.9)
+    assert step_length(2.001, 0.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no scan"),
+    (" time v(q)\n 0 1.8\n 1e-9 1.8 0\n", "3 fields, not 2"),
+    (" time v(q)\n 0 1.8\n 1e-9 1.8x\n", "no number"),
+    (" v(q) time\n 0 1.8\n 1e-9 1.8\n", "time column"),
+])
+def test_garbled_scan_fails(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        read_scan(text, "case")
+
+
+def test_scan_is_read_by_name():
+    names, rows = read_scan(" time v(q)\n 0 1.8\n 1e-9 1.7\n", "case")
+    assert names == ["time", "v(q)"] and rows == [[0.0, 1.8], [1e-9, 1.7]]
+
+
+def test_a_node_moving_in_the_last_tenth_of_a_step_fails():
+    band = SETTLE_SHARE * 1.8
+    figures(LATCH_X1, TT, latch_measures(w0_0_0_q_21=-band * 0.99))
+    with pytest.raises(CharacteriseError, match="too short for the energy"):
+        figures(LATCH_X1, TT, latch_measures(w0_0_0_q_21=-band * 1.01))
+    with pytest.raises(CharacteriseError, match="too short for the energy"):
+        figures(LATCH_X1, TT, latch_measures(w0_1_0_left_21=1.8 + band * 1.01))
+
+
+def test_step_lengths_must_be_printed_and_sane():
+    with pytest.raises(CharacteriseError, match="len_0_13_2 was not printed"):
+        measures = latch_measures().found
+        del measures["len_0_13_2"]
+        figures(LATCH_X1, TT, Measures(measures, set()))
+    with pytest.raises(CharacteriseError, match="outside 0 to 1 us"):
+        figures(LATCH_X1, TT, latch_measures(len_2_13_1=0.0))
