@@ -382,7 +382,7 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], pa
     elif part == "pulse":
         circuit, control = pulse_part(cell, corner, pulse)
     else:
-        circuit, control = timing_part(cell, corner, run, lengths if part == "timing" else None)
+        circuit, control = timing_part(cell, corner, run, lengths if part == "timing" else None, netlist)
     return "\n".join(lines + circuit + [".control", *control, "quit", ".endc", ".end", ""])
 
 
@@ -420,11 +420,20 @@ def scan_file(point: str) -> str:
     return f"scan_{point}.txt"
 
 
-def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None) -> tuple[list[str], list[str]]:
+def inner_nets(cell: Cell, netlist: Path) -> list[str]:
+    """Every net of the extracted cell that is neither a port nor a storage node."""
+    try:
+        circuit = parse_netlist(Path(netlist).read_text(), str(netlist)).circuit(cell.full_name)
+    except (OSError, NetlistError) as error:
+        raise CharacteriseError(f"cannot read the nets of {netlist}: {error}") from None
+    known = {name.lower() for name in cell.ports + cell.storage_nodes}
+    return sorted({node.lower() for node in circuit.nodes} - known)
+
+
+def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None,
+                netlist: Path) -> tuple[list[str], list[str]]:
     """One run copy, stepped over slew and load. Without step lengths this is the scan: SCAN_STEP_NS
-    steps at an adaptive time step, writing the copy's outputs and storage nodes for each point. Stack
-    nodes between two off devices drift for tens of ns on leakage alone, carry no energy worth the
-    wait, and are not watched."""
+    steps at an adaptive time step, writing every net of the copy for each point."""
     count = len(run.sequence)
     inputs = {pin: pwl(cell, run, pin) for pin in cell.inputs}
     lines = copy_lines(cell, f"xrun{run.index}", run.port, inputs, run.high)
@@ -432,6 +441,7 @@ def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None) -> t
         lines.append(f"cload_{run.port(pin).lower()} {run.port(pin)} 0 {{load_pf*1p}}")
 
     control = ["set wr_singlescale", "set wr_vecnames"] if lengths is None else []
+    inner = inner_nets(cell, netlist) if lengths is None else []
     for row, slew in enumerate(SLEWS_NS):
         for column, load in enumerate(cell.loads):
             point = point_name(row, column)
@@ -439,6 +449,7 @@ def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None) -> t
             if lengths is None:
                 control += ["reset", f"tran {TIME_STEP_PS}p {count * SCAN_STEP_NS:g}n 0 {SCAN_MAX_STEP_PS}p"]
                 probes = [f"v({node})" for _, node in watched(cell, run)]
+                probes += [f"v(xrun{run.index}.{net})" for net in inner]
                 control += [f"wrdata {scan_file(point)} {' '.join(probes)}", "destroy all"]
                 continue
             times = starts(lengths[point])
@@ -469,11 +480,16 @@ def read_scan(text: str, where: str) -> tuple[list[str], list[list[float]]]:
     return names, rows
 
 
-def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float, where: str) -> list[float]:
-    """For each of count steps of step_ns, when every column last stood more than SETTLE_SHARE of vdd
-    away from its level at the step's end, in ns from the step's start. The sample after the last one
-    outside counts, so the time is never early."""
+def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float, where: str,
+                 banded: list[bool] | None = None) -> list[float]:
+    """For each of count steps of step_ns, in ns from the step's start, when every column has settled.
+    A banded column (an output or storage node) has settled once it stays within SETTLE_SHARE of vdd of
+    its level at the step's end. Any other column (an inner net) has settled once it moves slower than
+    SETTLE_SHARE of vdd per ns, because a stack node between two off devices drifts on leakage for tens
+    of ns with no energy worth the wait. The sample after the last one outside counts, so the time is
+    never early."""
     band = SETTLE_SHARE * vdd
+    banded = banded if banded is not None else [True] * (len(rows[0]) - 1 if rows else 0)
     found = []
     for step in range(count):
         begin, end = step * step_ns * 1e-9, (step + 1) * step_ns * 1e-9
@@ -483,8 +499,12 @@ def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float
         final = inside[-1]
         settle = 0.0
         for previous, row in zip(inside, inside[1:]):
-            if any(abs(value - last) > band for value, last in zip(previous[1:], final[1:])):
-                settle = row[0] - begin
+            span_ns = (row[0] - previous[0]) * 1e9
+            for column, kind in enumerate(banded, 1):
+                moving = (abs(previous[column] - final[column]) > band if kind
+                          else abs(row[column] - previous[column]) > band * span_ns)
+                if moving:
+                    settle = row[0] - begin
         if settle > (end - begin) / 2:
             raise CharacteriseError(f"{where}: the cell is still moving {settle * 1e9:.3g} ns into step {step}, "
                                     f"past half the scan's {step_ns:g} ns")
@@ -511,9 +531,10 @@ def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path) -> dict[str
                 text = path.read_text()
             except OSError as error:
                 raise CharacteriseError(f"cannot read the scan {path}: {error.strerror or error}") from None
-            _, rows = read_scan(text, str(path))
+            names, rows = read_scan(text, str(path))
+            banded = [name.lower() in {f"v({node.lower()})" for _, node in watched(cell, run)} for name in names[1:]]
             settles = settle_times(rows, count, SCAN_STEP_NS, corner.vdd,
-                                   f"{cell.full_name} at {corner.name}, run {run.index}, point {point}")
+                                   f"{cell.full_name} at {corner.name}, run {run.index}, point {point}", banded)
             lengths[point] = tuple(step_length(settle, ramp if step else 0.0) for step, settle in enumerate(settles))
     return lengths
 

@@ -107,12 +107,16 @@ def test_timing_deck_runs_one_copy_on_its_step_lengths(tmp_path):
     assert "alterparam ramp_ns=2.5" in lines and "alterparam load_pf=0.16" in lines
 
 
-def test_scan_deck_writes_every_watched_node(tmp_path):
-    lines = deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "scan", runs(LATCH_X1)[1]).splitlines()
+def test_scan_deck_writes_every_net(tmp_path):
+    netlist = Path(__file__).parent / "cases" / "second" / "latch_x1.spice"
+    lines = deck(LATCH_X1, SS, netlist, MODELS, "scan", runs(LATCH_X1)[1]).splitlines()
     assert ".ic v(xrun1.left)={vdd} v(xrun1.right)=0" in lines
     assert ".option method=gear" in lines
     assert "tran 10p 60n 0 200p" in lines
-    assert "wrdata scan_44.txt v(Q_r1) v(QB_r1) v(xrun1.left) v(xrun1.right)" in lines
+    assert ("wrdata scan_44.txt v(Q_r1) v(QB_r1) v(xrun1.left) v(xrun1.right) "
+            "v(xrun1.tail_left) v(xrun1.tail_right)") in lines
+    with pytest.raises(CharacteriseError, match="cannot read the nets"):
+        deck(LATCH_X1, SS, tmp_path / "cell.spice", MODELS, "scan", runs(LATCH_X1)[1])
 
 
 def test_timing_deck_needs_a_copy_and_its_lengths(tmp_path):
@@ -407,6 +411,16 @@ def test_settle_time_is_the_sample_after_the_last_one_outside_the_band():
     assert settle_times(scan_rows(band * 1.01, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 4.1])
     assert settle_times(scan_rows(-band * 1.01, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 4.1])
     assert settle_times(scan_rows(band * 0.99, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 0.0])
+
+
+def test_an_inner_net_settles_once_it_moves_slower_than_the_band_a_ns():
+    # 0.1 ns samples: a drift of 1.7 mV a sample is under 18 mV/ns, 1.9 mV is over
+    band = SETTLE_SHARE * 1.8
+    rows = [[tenth * 1e-10, 1.8, 1.0 + tenth * band * 0.1 * 0.95] for tenth in range(300)]
+    assert settle_times(rows, 1, 30.0, 1.8, "case", [True, False]) == [0.0]
+    rows = [[tenth * 1e-10, 1.8, 1.0 + (tenth * band * 0.1 * 1.05 if tenth < 40 else 0.0)] for tenth in range(300)]
+    assert settle_times(rows, 1, 30.0, 1.8, "case", [True, False]) == pytest.approx([4.0])
+    assert settle_times(rows, 1, 30.0, 1.8, "case", [True, True]) == pytest.approx([4.0])
 
 
 def test_a_cell_still_moving_past_half_the_scan_step_fails():
