@@ -51,7 +51,7 @@ At every step of every run, at each corner and table point, the outputs must set
 
 `efmir reference` extracts sky130_fd_sc_hs__inv_1 from the platform GDS with Magic, characterises it with the same code at tt, and prints its delay tables beside the hs Liberty's with the median and worst error. Both sides simulate the kit cell's own devices (nfet_01v8_lvt and pfet_01v8), while our cells use nfet_01v8 and pfet_01v8.
 
-`make block` places and routes `block/core32` with OpenROAD-flow-scripts on the sky130hs platform into `build/block/`, and signoff's routed check takes its final odb and GDS. The block holds eight latch_x1 on one enable, eight nandsr_x1 on one set and reset pair, and a chain of three arbstage_x1 launched by one edge into an arbiter_x1, one cell a row in the middle of the core, with the two outputs of each bit leaving on met3 at the same height on opposite edges. Only our cells and the hs tap and fill cells may be placed, because the kit ships no netlist of any other hs cell for routed LVS. The flow therefore starts from the netlist without synthesis, buffers no port, repairs no timing and inserts no antenna diode, and `place.tcl` marks every signal net don't-touch for the one `repair_design` that no setting skips.
+`make block` places and routes `block/core32` with OpenROAD-flow-scripts on the sky130hs platform into `build/block/`, and signoff's routed check takes its final odb and GDS. The block holds eight latch_x1 on one enable, eight nandsr_x1 on one set and reset pair, and a chain of three arbstage_x1 launched by one edge into an arbiter_x1, one cell a row in the middle of the core, with the two outputs of each bit leaving on met3 at the same height on opposite edges. Only our cells and the hs tap and fill cells may be placed, because the kit ships no netlist of any other hs cell for routed LVS. The flow therefore starts from the netlist without synthesis, buffers no port, repairs no timing and inserts no antenna diode, and `place.tcl` marks every signal net don't-touch for the one `repair_design` that no setting skips. The flow's metrics, power and IR-drop reports run with a global switching activity (0.1 transitions a ns, duty 0.5) set before each reporting step, because OpenSTA segfaults in `report_power` on a latch group with no `data_in` or `enable`, and in openroad only a global activity avoids that.
 
 ## PUF figures
 
