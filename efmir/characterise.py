@@ -25,6 +25,12 @@ TIME_STEP_PS = 10
 SCAN_STEP_NS = 30.0
 SCAN_MAX_STEP_PS = 200
 SETTLE_SHARE = 0.01
+
+# An edge that moves no output puts its energy into inner nets, and some of
+# those float between two off devices and drift for tens of ns, so no step
+# length settles them. Such a step is given this length at the lightest load,
+# the only point whose quiet edges go into Liberty.
+QUIET_STEP_NS = 10.0
 SETTLE_MARGIN = 1.3
 SETTLE_FLOOR_NS = 0.3
 STEP_GRID_NS = 0.1
@@ -481,13 +487,14 @@ def read_scan(text: str, where: str) -> tuple[list[str], list[list[float]]]:
 
 
 def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float, where: str,
-                 banded: list[bool] | None = None) -> list[float]:
+                 banded: list[bool] | None = None) -> list[tuple[float, bool]]:
     """For each of count steps of step_ns, in ns from the step's start, when every column has settled.
     A banded column (an output or storage node) has settled once it stays within SETTLE_SHARE of vdd of
     its level at the step's end. Any other column (an inner net) has settled once it moves slower than
     SETTLE_SHARE of vdd per ns, because a stack node between two off devices drifts on leakage for tens
     of ns with no energy worth the wait. The sample after the last one outside counts, so the time is
-    never early."""
+    never early. Each time comes with whether the step is quiet, that is no banded column moves by half
+    a supply."""
     band = SETTLE_SHARE * vdd
     banded = banded if banded is not None else [True] * (len(rows[0]) - 1 if rows else 0)
     found = []
@@ -508,7 +515,8 @@ def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float
         if settle > (end - begin) / 2:
             raise CharacteriseError(f"{where}: the cell is still moving {settle * 1e9:.3g} ns into step {step}, "
                                     f"past half the scan's {step_ns:g} ns")
-        found.append(settle * 1e9)
+        quiet = all(abs(inside[0][column] - final[column]) < vdd / 2 for column, kind in enumerate(banded, 1) if kind)
+        found.append((settle * 1e9, quiet))
     return found
 
 
@@ -535,7 +543,9 @@ def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path) -> dict[str
             banded = [name.lower() in {f"v({node.lower()})" for _, node in watched(cell, run)} for name in names[1:]]
             settles = settle_times(rows, count, SCAN_STEP_NS, corner.vdd,
                                    f"{cell.full_name} at {corner.name}, run {run.index}, point {point}", banded)
-            lengths[point] = tuple(step_length(settle, ramp if step else 0.0) for step, settle in enumerate(settles))
+            lengths[point] = tuple(max(step_length(settle, ramp if step else 0.0),
+                                       QUIET_STEP_NS if quiet and step and column == 0 else 0.0)
+                                   for step, (settle, quiet) in enumerate(settles))
     return lengths
 
 

@@ -406,21 +406,33 @@ def scan_rows(deviation: float, at_ns: float, step_ns: float = 30.0) -> list[lis
     return rows
 
 
+def times(rows, banded=None) -> list[float]:
+    return [settle for settle, _ in settle_times(rows, 2 if len(rows) > 300 else 1, 30.0, 1.8, "case", banded)]
+
+
 def test_settle_time_is_the_sample_after_the_last_one_outside_the_band():
     band = SETTLE_SHARE * 1.8
-    assert settle_times(scan_rows(band * 1.01, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 4.1])
-    assert settle_times(scan_rows(-band * 1.01, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 4.1])
-    assert settle_times(scan_rows(band * 0.99, 4.0), 2, 30.0, 1.8, "case") == pytest.approx([0.0, 0.0])
+    assert times(scan_rows(band * 1.01, 4.0)) == pytest.approx([0.0, 4.1])
+    assert times(scan_rows(-band * 1.01, 4.0)) == pytest.approx([0.0, 4.1])
+    assert times(scan_rows(band * 0.99, 4.0)) == pytest.approx([0.0, 0.0])
 
 
 def test_an_inner_net_settles_once_it_moves_slower_than_the_band_a_ns():
     # 0.1 ns samples: a drift of 1.7 mV a sample is under 18 mV/ns, 1.9 mV is over
     band = SETTLE_SHARE * 1.8
     rows = [[tenth * 1e-10, 1.8, 1.0 + tenth * band * 0.1 * 0.95] for tenth in range(300)]
-    assert settle_times(rows, 1, 30.0, 1.8, "case", [True, False]) == [0.0]
+    assert times(rows, [True, False]) == [0.0]
     rows = [[tenth * 1e-10, 1.8, 1.0 + (tenth * band * 0.1 * 1.05 if tenth < 40 else 0.0)] for tenth in range(300)]
-    assert settle_times(rows, 1, 30.0, 1.8, "case", [True, False]) == pytest.approx([4.0])
-    assert settle_times(rows, 1, 30.0, 1.8, "case", [True, True]) == pytest.approx([4.0])
+    assert times(rows, [True, False]) == pytest.approx([4.0])
+    assert times(rows, [True, True]) == pytest.approx([4.0])
+
+
+def test_a_step_is_quiet_when_no_banded_node_moves_half_a_supply():
+    rows = [[tenth * 1e-10, 1.8 if tenth < 20 else 0.0, 1.8] for tenth in range(300)]
+    assert settle_times(rows, 1, 30.0, 1.8, "case")[0][1] is False
+    rows = [[tenth * 1e-10, 1.8 if tenth < 20 else 0.91, 1.8] for tenth in range(300)]
+    assert settle_times(rows, 1, 30.0, 1.8, "case", [True, True])[0][1] is True
+    assert settle_times(rows, 1, 30.0, 1.8, "case", [False, True])[0][1] is True
 
 
 def test_a_cell_still_moving_past_half_the_scan_step_fails():
