@@ -22,9 +22,15 @@ TIME_STEP_PS = 10
 # an adaptive time step finds when every net of the cell has settled after
 # each edge. The timing run gives each step that time with a margin and runs
 # at a fixed 10 ps step throughout, so no quiet hold is paid for at 10 ps.
-SCAN_STEP_NS = 30.0
+# A scan step is twice the ramp, SCAN_SETTLE_NS and SCAN_NS_PER_PF of the
+# load. A scan that finds the cell still moving in the second half of a step
+# is run again with steps twice as long, up to SCAN_STRETCHES times.
+SCAN_SETTLE_NS = 2.0
+SCAN_NS_PER_PF = 60.0
+SCAN_STRETCHES = 2
 SCAN_MAX_STEP_PS = 200
 SETTLE_SHARE = 0.01
+INNER_RATE_SHARE = 0.05
 
 # An edge that moves no output puts its energy into inner nets, and some of
 # those float between two off devices and drift for tens of ns, so no step
@@ -72,6 +78,10 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?", re.IGNORECASE)
 
 
 class CharacteriseError(RuntimeError):
+    pass
+
+
+class StillMoving(CharacteriseError):
     pass
 
 
@@ -361,7 +371,7 @@ PARTS = ("static", "timing", "pulse")
 
 
 def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], part: str,
-         run: Run | None = None, lengths: dict | None = None, pulse: int | None = None) -> str:
+         run: Run | None = None, lengths: dict | None = None, pulse: int | None = None, stretch: int = 1) -> str:
     if part not in PARTS + ("scan",):
         raise CharacteriseError(f"no deck part '{part}'; the parts are {', '.join(PARTS)}")
     if part in ("timing", "scan") and run is None:
@@ -378,7 +388,7 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], pa
         f".param vdd={corner.vdd:g} ramp_ns={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={cell.loads[0]:g}",
     ]
     if part in ("timing", "scan"):
-        lines.append(".param " + " ".join(f"start_{step}={step * SCAN_STEP_NS:g}n" for step in range(1, len(run.sequence))))
+        lines.append(".param " + " ".join(f"start_{step}={step}n" for step in range(1, len(run.sequence))))
     if part == "scan":
         # Trapezoidal steps of 200 ps ring by tens of mV on a lightly loaded output, which would read
         # as motion, so the scan integrates with Gear
@@ -388,7 +398,7 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], pa
     elif part == "pulse":
         circuit, control = pulse_part(cell, corner, pulse)
     else:
-        circuit, control = timing_part(cell, corner, run, lengths if part == "timing" else None, netlist)
+        circuit, control = timing_part(cell, corner, run, lengths if part == "timing" else None, netlist, stretch)
     return "\n".join(lines + circuit + [".control", *control, "quit", ".endc", ".end", ""])
 
 
@@ -437,9 +447,9 @@ def inner_nets(cell: Cell, netlist: Path) -> list[str]:
 
 
 def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None,
-                netlist: Path) -> tuple[list[str], list[str]]:
-    """One run copy, stepped over slew and load. Without step lengths this is the scan: SCAN_STEP_NS
-    steps at an adaptive time step, writing every net of the copy for each point."""
+                netlist: Path, stretch: int = 1) -> tuple[list[str], list[str]]:
+    """One run copy, stepped over slew and load. Without step lengths this is the scan: steps of
+    scan_step_ns times stretch at an adaptive time step, writing every net of the copy for each point."""
     count = len(run.sequence)
     inputs = {pin: pwl(cell, run, pin) for pin in cell.inputs}
     lines = copy_lines(cell, f"xrun{run.index}", run.port, inputs, run.high)
@@ -453,7 +463,9 @@ def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None,
             point = point_name(row, column)
             control += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam load_pf={load:g}"]
             if lengths is None:
-                control += ["reset", f"tran {TIME_STEP_PS}p {count * SCAN_STEP_NS:g}n 0 {SCAN_MAX_STEP_PS}p"]
+                scan = scan_step_ns(slew, load) * stretch
+                control += [f"alterparam start_{step}={step * scan * 1e-9:.9g}" for step in range(1, count)]
+                control += ["reset", f"tran {TIME_STEP_PS}p {count * scan:g}n 0 {SCAN_MAX_STEP_PS}p"]
                 probes = [f"v({node})" for _, node in watched(cell, run)]
                 probes += [f"v(xrun{run.index}.{net})" for net in inner]
                 control += [f"wrdata {scan_file(point)} {' '.join(probes)}", "destroy all"]
@@ -491,7 +503,7 @@ def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float
     """For each of count steps of step_ns, in ns from the step's start, when every column has settled.
     A banded column (an output or storage node) has settled once it stays within SETTLE_SHARE of vdd of
     its level at the step's end. Any other column (an inner net) has settled once it moves slower than
-    SETTLE_SHARE of vdd per ns, because a stack node between two off devices drifts on leakage for tens
+    INNER_RATE_SHARE of vdd per ns, because a stack node between two off devices drifts on leakage for tens
     of ns with no energy worth the wait. The sample after the last one outside counts, so the time is
     never early. Each time comes with whether the step is quiet, that is no banded column moves by half
     a supply."""
@@ -509,15 +521,19 @@ def settle_times(rows: list[list[float]], count: int, step_ns: float, vdd: float
             span_ns = (row[0] - previous[0]) * 1e9
             for column, kind in enumerate(banded, 1):
                 moving = (abs(previous[column] - final[column]) > band if kind
-                          else abs(row[column] - previous[column]) > band * span_ns)
+                          else abs(row[column] - previous[column]) > INNER_RATE_SHARE * vdd * span_ns)
                 if moving:
                     settle = row[0] - begin
         if settle > (end - begin) / 2:
-            raise CharacteriseError(f"{where}: the cell is still moving {settle * 1e9:.3g} ns into step {step}, "
+            raise StillMoving(f"{where}: the cell is still moving {settle * 1e9:.3g} ns into step {step}, "
                                     f"past half the scan's {step_ns:g} ns")
         quiet = all(abs(inside[0][column] - final[column]) < vdd / 2 for column, kind in enumerate(banded, 1) if kind)
         found.append((settle * 1e9, quiet))
     return found
+
+
+def scan_step_ns(slew_ns: float, load_pf: float) -> float:
+    return round(2 * (slew_ns / (SLEW_HIGH - SLEW_LOW) + SCAN_SETTLE_NS + SCAN_NS_PER_PF * load_pf), 3)
 
 
 def step_length(settle_ns: float, ramp_ns: float) -> float:
@@ -526,7 +542,7 @@ def step_length(settle_ns: float, ramp_ns: float) -> float:
     return math.ceil(round(wanted / STEP_GRID_NS, 6)) * STEP_GRID_NS
 
 
-def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path) -> dict[str, tuple[float, ...]]:
+def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path, stretch: int = 1) -> dict[str, tuple[float, ...]]:
     """Step lengths of every point of a run copy from the scan files in folder."""
     count = len(run.sequence)
     lengths = {}
@@ -541,7 +557,7 @@ def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path) -> dict[str
                 raise CharacteriseError(f"cannot read the scan {path}: {error.strerror or error}") from None
             names, rows = read_scan(text, str(path))
             banded = [name.lower() in {f"v({node.lower()})" for _, node in watched(cell, run)} for name in names[1:]]
-            settles = settle_times(rows, count, SCAN_STEP_NS, corner.vdd,
+            settles = settle_times(rows, count, scan_step_ns(slew, cell.loads[column]) * stretch, corner.vdd,
                                    f"{cell.full_name} at {corner.name}, run {run.index}, point {point}", banded)
             lengths[point] = tuple(max(step_length(settle, ramp if step else 0.0),
                                        QUIET_STEP_NS if quiet and step and column == 0 else 0.0)
@@ -753,15 +769,30 @@ def step_lengths(measures: Measures, run: Run, point: str) -> list[float]:
     return lengths
 
 
+def moved(cell: Cell, corner: Corner, measures: Measures, run: Run, point: str, step: int) -> tuple[str, float]:
+    """The output or storage node that moves most over the last tenth of a step, and by how much."""
+    found = [(measures[f"w1_{run.index}_{step}_{name}_{point}"] - measures[f"w0_{run.index}_{step}_{name}_{point}"], name)
+             for name, _ in watched(cell, run)]
+    volts, name = max(found, key=lambda item: abs(item[0]))
+    return name, volts
+
+
+def moving_steps(cell: Cell, corner: Corner, measures: Measures, run: Run) -> set[tuple[str, int]]:
+    """The points and steps of a run copy in which a watched node moves more than SETTLE_SHARE of vdd over
+    the last tenth of the step."""
+    return {(point_name(row, column), step)
+            for row in range(len(SLEWS_NS)) for column in range(len(cell.loads)) for step in range(len(run.sequence))
+            if abs(moved(cell, corner, measures, run, point_name(row, column), step)[1]) > SETTLE_SHARE * corner.vdd}
+
+
 def check_still(cell: Cell, corner: Corner, measures: Measures, run: Run, point: str) -> None:
     """Every output and storage node must move less than SETTLE_SHARE of vdd over the last tenth of each
     step, where the standing power is read."""
     for step in range(len(run.sequence)):
-        for name, _ in watched(cell, run):
-            moved = measures[f"w1_{run.index}_{step}_{name}_{point}"] - measures[f"w0_{run.index}_{step}_{name}_{point}"]
-            if abs(moved) > SETTLE_SHARE * corner.vdd:
-                raise CharacteriseError(f"{name} of run {run.index} moves {moved:+.4f} V in the last tenth of step {step} "
-                                        f"(point {point}), so the step is too short for the energy")
+        name, volts = moved(cell, corner, measures, run, point, step)
+        if abs(volts) > SETTLE_SHARE * corner.vdd:
+            raise CharacteriseError(f"{name} of run {run.index} moves {volts:+.4f} V in the last tenth of step {step} "
+                                    f"(point {point}), so the step is too short for the energy")
 
 
 def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
@@ -911,11 +942,26 @@ def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, 
         return found, failed
     for run in runs(cell):
         scan = folder / f"run{run.index}_scan"
-        session(deck(cell, corner, netlist, library, "scan", run), scan, kit, f"{where} scan of run {run.index}")
-        lengths = scan_lengths(cell, corner, run, scan)
-        output = session(deck(cell, corner, netlist, library, part, run, lengths), folder / f"run{run.index}", kit,
-                         f"{where} of run {run.index}")
-        values, missed = read_output(output, f"{where} of run {run.index}", folder / f"run{run.index}")
+        for stretch in (2 ** count for count in range(SCAN_STRETCHES + 1)):
+            session(deck(cell, corner, netlist, library, "scan", run, stretch=stretch), scan, kit,
+                    f"{where} scan of run {run.index}")
+            try:
+                lengths = scan_lengths(cell, corner, run, scan, stretch)
+                break
+            except StillMoving:
+                if stretch == 2 ** SCAN_STRETCHES:
+                    raise
+        # A race near balance can resolve later at a 10 ps step than in the scan, so a step found
+        # still moving is run again twice as long
+        for attempt in range(SCAN_STRETCHES + 1):
+            output = session(deck(cell, corner, netlist, library, part, run, lengths), folder / f"run{run.index}", kit,
+                             f"{where} of run {run.index}")
+            values, missed = read_output(output, f"{where} of run {run.index}", folder / f"run{run.index}")
+            moving = moving_steps(cell, corner, Measures(values, missed), run)
+            if not moving or attempt == SCAN_STRETCHES:
+                break
+            lengths = {point: tuple(length * (2 if (point, step) in moving else 1) for step, length in enumerate(steps))
+                       for point, steps in lengths.items()}
         found.update(values)
         failed |= missed
     return found, failed

@@ -112,7 +112,11 @@ def test_scan_deck_writes_every_net(tmp_path):
     lines = deck(LATCH_X1, SS, netlist, MODELS, "scan", runs(LATCH_X1)[1]).splitlines()
     assert ".ic v(xrun1.left)={vdd} v(xrun1.right)=0" in lines
     assert ".option method=gear" in lines
-    assert "tran 10p 60n 0 200p" in lines
+    # 0.16 pF after a 2.5 ns ramp: steps of 2 (2.5 + 2 + 9.6) ns
+    assert "alterparam start_1=2.82e-08" in lines and "tran 10p 56.4n 0 200p" in lines
+    assert "alterparam start_1=4.093e-09" in lines and "tran 10p 8.186n 0 200p" in lines
+    stretched = deck(LATCH_X1, SS, netlist, MODELS, "scan", runs(LATCH_X1)[1], stretch=2).splitlines()
+    assert "alterparam start_1=8.186e-09" in stretched and "tran 10p 16.372n 0 200p" in stretched
     assert ("wrdata scan_44.txt v(Q_r1) v(QB_r1) v(xrun1.left) v(xrun1.right) "
             "v(xrun1.tail_left) v(xrun1.tail_right)") in lines
     with pytest.raises(CharacteriseError, match="cannot read the nets"):
@@ -485,3 +489,12 @@ def test_step_lengths_must_be_printed_and_sane():
         figures(LATCH_X1, TT, Measures(measures, set()))
     with pytest.raises(CharacteriseError, match="outside 0 to 1 us"):
         figures(LATCH_X1, TT, latch_measures(len_2_13_1=0.0))
+
+
+def test_the_steps_still_moving_are_found_for_a_second_run():
+    from efmir.characterise import moving_steps
+    band = SETTLE_SHARE * 1.8
+    run = runs(LATCH_X1)[0]
+    assert moving_steps(LATCH_X1, TT, latch_measures(), run) == set()
+    measures = latch_measures(w0_0_1_q_32=1.8 - band * 1.01, w0_0_2_left_14=1.8 + band * 0.99)
+    assert moving_steps(LATCH_X1, TT, measures, run) == {("32", 1)}
