@@ -55,6 +55,15 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 ENERGY_SHARE = 0.9
 LEAD_NS = 0.05
 
+# The supply's charge is integrated by ngspice itself: a current mirror of
+# each source at vdd charges a capacitor, so the charge telescopes over every time
+# step whatever its order. The integ measure instead sums the source current
+# by trapezoids, which misreads the backward-Euler steps after each
+# breakpoint by up to 3% of a quiet edge's energy at a 10 ps step. The
+# resistor gives the capacitor a DC level and drains its standing current.
+MIRROR_F = 1e-12
+MIRROR_OHM = 1e9
+
 # Pulse widths: the pulse starts at PULSE_START_NS, the cell is read
 # PULSE_SETTLE_NS after the pulse ends, and the bisection starts from
 # 0 and a width that must work; the stated width is the least that worked
@@ -70,7 +79,7 @@ RAIL_SHARE = 0.1
 # A hung ngspice is a failure, never a result
 TIMEOUT_S = 1800
 
-MEASURE = re.compile(r"^\s*((?:lv|d|tr|tf|e|q|w0|w1|len|leak|node|pulse|reach)_\w+)\s*=\s*(\S+)", re.IGNORECASE)
+MEASURE = re.compile(r"^\s*((?:lv|d|tr|tf|ea|eb|q|w0|w1|len|leak|node|pulse|reach)_\w+)\s*=\s*(\S+)", re.IGNORECASE)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", re.IGNORECASE)
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
                            r"unable to open|could not find a valid modelname|too (few|many) parameters", re.IGNORECASE)
@@ -356,7 +365,8 @@ def point_measures(cell: Cell, corner: Corner, run: Run, row: int, column: int, 
             lines.append(f"meas tran tf_{tag} trig v({out}) val={high:g} fall=1 td={start:g}n "
                          f"targ v({out}) val={low:g} fall=1 td={start:g}n")
         energy_end = start + ENERGY_SHARE * length
-        lines.append(f"meas tran e_{edge.name}_{point} integ supply{run.index} from={start - LEAD_NS:g}n to={energy_end:g}n")
+        lines.append(f"meas tran ea_{edge.name}_{point} find v(qsupply{run.index}) at={start - LEAD_NS:g}n")
+        lines.append(f"meas tran eb_{edge.name}_{point} find v(qsupply{run.index}) at={energy_end:g}n")
         if (row, column) == (0, 0):
             lines.append(f"meas tran q_{edge.name} integ i(v{source.lower()}) from={start - LEAD_NS:g}n "
                          f"to={energy_end:g}n")
@@ -453,6 +463,11 @@ def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None,
     count = len(run.sequence)
     inputs = {pin: pwl(cell, run, pin) for pin in cell.inputs}
     lines = copy_lines(cell, f"xrun{run.index}", run.port, inputs, run.high)
+    if lengths is not None:
+        for port in (port for port in cell.supplies if level(port) != "0"):
+            lines.append(f"fsupply_{port.lower()}{run.index} 0 qsupply{run.index} v{run.port(port).lower()} 1")
+        lines += [f"csupply{run.index} qsupply{run.index} 0 {MIRROR_F:g}",
+                  f"rsupply{run.index} qsupply{run.index} 0 {MIRROR_OHM:g}"]
     for pin in cell.outputs:
         lines.append(f"cload_{run.port(pin).lower()} {run.port(pin)} 0 {{load_pf*1p}}")
 
@@ -473,8 +488,6 @@ def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None,
             times = starts(lengths[point])
             control += [f"alterparam start_{step}={times[step] * 1e-9:.9g}" for step in range(1, count)]
             control += ["reset", f"tran {TIME_STEP_PS}p {times[-1]:g}n"]
-            supply = " + ".join(f"v({run.port(port)})*i(v{run.port(port).lower()})" for port in cell.supplies)
-            control.append(f"let supply{run.index} = -({supply})")
             control += point_measures(cell, corner, run, row, column, lengths[point])
             control.append("destroy all")
     return lines, control
@@ -761,6 +774,15 @@ def standing(cell: Cell, corner: Corner, measures: Measures, run: Run, step: int
     raise CharacteriseError(f"the static session holds no state {when(cell, levels)}")
 
 
+def supply_energy(measures: Measures, edge: Edge, point: str, window: float, vdd: float) -> float:
+    """Energy from the supplies at vdd over the window after an edge, from the mirror capacitor's voltage
+    at its ends.
+    The mirror holds i(VPWR) flowing into its node, which is negative while the supply delivers, and
+    the resistor drains the capacitor's level over the window."""
+    start, end = measures[f"ea_{edge.name}_{point}"], measures[f"eb_{edge.name}_{point}"]
+    return -vdd * (MIRROR_F * (end - start) + (start + end) / 2 / MIRROR_OHM * window)
+
+
 def step_lengths(measures: Measures, run: Run, point: str) -> list[float]:
     """The step lengths, in s, that a run copy's timing session printed for a point."""
     lengths = [measures[f"len_{run.index}_{point}_{step}"] for step in range(len(run.sequence))]
@@ -824,7 +846,7 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
                 # The charge that a rising output has drawn into its load by the window's end comes off,
                 # not the full CV2, so a load still settling there does not read as internal energy
                 length = lengths[edge.index]
-                energy = measures[f"e_{edge.name}_{point}"]
+                energy = supply_energy(measures, edge, point, ENERGY_SHARE * length + LEAD_NS * 1e-9, corner.vdd)
                 energy -= standing(cell, corner, measures, run, edge.index, point) * (ENERGY_SHARE * length + LEAD_NS * 1e-9)
                 for pin in moved:
                     if after[pin]:

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from efmir.cells import LATCH_X1, LOADS_PF, NANDSR_X1
-from efmir.characterise import (ENERGY_SHARE, LEAD_NS, PULSE_GUARD, SETTLE_SHARE, SLEWS_NS, Arc, CharacteriseError,
+from efmir.characterise import (ENERGY_SHARE, LEAD_NS, MIRROR_F, MIRROR_OHM, PULSE_GUARD, SETTLE_SHARE, SLEWS_NS, Arc, CharacteriseError,
                                 Measures, Run, check_function, check_netlist, deck, edges, figures, holds, kit_library,
                                 point_name, pulse_widest, read_measures, read_scan, rests, runs, schedule, settle_times,
                                 step_length)
@@ -19,6 +19,13 @@ POINTS = [point_name(row, column) for row in range(len(SLEWS_NS)) for column in 
 
 # Every step of the made-up runs lasts 10 ns
 STEP_S = 10e-9
+
+
+def mirror(edge: str, point: str, joules: float, vdd: float = 1.8) -> dict[str, float]:
+    """Mirror capacitor levels at both ends of an energy window that give joules from the supply, centred
+    on 0 V so that the mirror's resistor drains nothing."""
+    swing = joules / (vdd * MIRROR_F)
+    return {f"ea_{edge}_{point}": swing / 2, f"eb_{edge}_{point}": -swing / 2}
 
 
 def latch_measures(**changes):
@@ -42,7 +49,7 @@ def latch_measures(**changes):
                 measures[f"lv_{run}_{step}_q_{point}"] = 1.8 * q
                 measures[f"lv_{run}_{step}_qb_{point}"] = 1.8 * qb
         for edge in ("0_1", "0_2", "1_1", "2_1"):
-            measures[f"e_{edge}_{point}"] = 30e-15
+            measures.update(mirror(edge, point, 30e-15))
             for pin in ("q", "qb"):
                 measures[f"d_{edge}_{pin}_{point}"] = 100e-12
                 measures[f"tr_{edge}_{pin}_{point}"] = 40e-12
@@ -97,6 +104,7 @@ def test_timing_deck_runs_one_copy_on_its_step_lengths(tmp_path):
     assert "ven_r0 EN_r0 0 pwl(0 0 {start_1} 0 {start_1+ramp_ns*1n} {vdd} {start_2} {vdd} {start_2+ramp_ns*1n} 0)" in lines
     assert not any(line.startswith(("xrun1", "xrun2", "xleak")) for line in lines)
     assert lines.count("reset") == len(SLEWS_NS) * len(LOADS_PF)
+    assert "fsupply_vpwr0 0 qsupply0 vvpwr_r0 1" in lines and not any(line.startswith("fsupply_vgnd") for line in lines)
 
     # steps start at 1 ns and 3.5 ns, the run stops at 7.5 ns, and every step is 10 ps at most
     assert "alterparam start_1=1e-09" in lines and "alterparam start_2=3.5e-09" in lines
@@ -193,7 +201,7 @@ def mux_measures(**changes):
                 for name in ("lv", "w0", "w1"):
                     measures[f"{name}_0_{step}_{pin.lower()}_{point}"] = volts
         for edge in edges(ARBSTAGE_X1, run):
-            measures[f"e_{edge.name}_{point}"] = 80e-15
+            measures.update(mirror(edge.name, point, 80e-15))
             for pin in ("ya", "yb"):
                 measures[f"d_{edge.name}_{pin}_{point}"] = 100e-12
                 measures[f"tr_{edge.name}_{pin}_{point}"] = 40e-12
@@ -223,6 +231,16 @@ def test_standing_power_follows_the_stored_value():
     both = latch_measures(w0_0_1_right_00=0.0, w1_0_1_right_00=0.0, w0_0_1_left_00=0.0, w1_0_1_left_00=0.0)
     with pytest.raises(CharacteriseError, match="no storage node is high"):
         figures(LATCH_X1, TT, both)
+
+
+def test_supply_energy_adds_what_the_mirror_resistor_drained():
+    from efmir.characterise import Edge, supply_energy
+    edge = Edge(0, "EN", False, 2, False)
+    measures = Measures({"ea_0_2_44": -1.0, "eb_0_2_44": -1.0 - 30e-15 / (1.8 * MIRROR_F)}, set())
+    drained = (-1.0 - 15e-15 / (1.8 * MIRROR_F)) / MIRROR_OHM * 9e-9
+    assert supply_energy(measures, edge, "44", 9e-9, 1.8) == pytest.approx(30e-15 - 1.8 * drained)
+    with pytest.raises(CharacteriseError, match="eb_0_2_44 was not printed"):
+        supply_energy(Measures({"ea_0_2_44": -1.0}, set()), edge, "44", 9e-9, 1.8)
 
 
 def test_capacitance_is_charge_over_swing():
