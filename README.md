@@ -35,16 +35,18 @@ and the tests (unit tests, `make cells`, the tests that simulate the build, `mak
 
 `efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. signoff judges every cell that `signoff/efmir.toml` names, so any other cell whose views are missing or older than its sources is built first, and the build says so.
 
-`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models. Each cell and corner takes three ngspice sessions of one thread each (`--jobs` sessions at once): a DC session for leakage, a timing session that steps input slew and load with `alterparam`, and a pulse-width session. The latch types take a fourth, the resolution fit described under PUF figures. They are kept apart because every copy of the cell in a circuit is solved at every time step, and the DC copies would triple the cost of the timing runs.
+`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, included section by section because a `.lib` of the whole file takes about 7 s to load. Every session is one ngspice thread (`--jobs` sessions at once): a DC session for leakage, two timing sessions for each run copy of the cell, which step input slew and load with `alterparam`, and a pulse-width session for each pulsed input. The latch types take one more, the resolution fit described under PUF figures. Copies are kept in sessions of their own because every copy in a circuit is solved at every time step, so a short run beside a long one would be paid for over the long one.
 
 The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
+
+The time step is at most 10 ps from every input edge until the cell has settled, because a larger step moves a race. Holding it there through the quiet part of each step would cost most of the run, so each run copy is first scanned at an adaptive step (Gear, at most 200 ps) with long steps, and each step of the timing run lasts 1.3 times the time the scan shows the cell needing to settle, or the input ramp if that is longer, plus 0.3 ns. Settled means that every output and storage node stays within 1% of the supply of its final level, and that every inner net moves slower than 5% of the supply a ns, since a stack node between two off devices drifts on leakage for tens of ns. A step whose edge moves no output keeps 10 ns at the lightest load, where its input energy is taken, because its energy lies in such inner nets. The timing run then steps at a fixed 10 ps throughout. Every output and storage node must move less than 1% of the supply over the last tenth of each step, or that step is run again twice as long, and after two such runs the characterisation fails. A scan that finds the cell still moving in the second half of a scan step is run again with steps twice as long.
 
 | figure | how it is measured |
 |---|---|
 | delay and output slew | 5 by 5 tables over input slew 0.01 to 1.5 ns and load 0.5 fF to 0.16 pF (the range of the hs x1 templates), delays at 50%, slews 20% to 80%, straight input ramps. Where an arc appears in several steps or runs, the slowest is kept |
-| internal energy | supply energy over 9 ns after the edge, less the standing power and, for a rising output, the load's CV2, shared equally between the outputs that move |
-| minimum pulse width | for a low pulse on S_N or R_N, bisected in 10 halvings at each slew from a width that works, plus 5% |
-| input capacitance | charge drawn from the input source over the 5 ns after a 10 ps edge, divided by the supply |
+| internal energy | supply energy over the first nine tenths of the step after the edge, from 0.05 ns before it, less the DC power of the state the step ends in and, for a rising output, the charge its load has drawn times the supply, shared equally between the outputs that move. The supply current is integrated by a current mirror into a capacitor, whose charge ngspice keeps over every time step, because trapezoids over the source current misread the first-order steps after each breakpoint |
+| minimum pulse width | for a low pulse on S_N or R_N, bisected in 10 halvings at each slew from a width that works, plus 5%, at a 5 ps step, each run ending 3 ns after its own pulse |
+| input capacitance | charge drawn from the input source after a 10 ps edge, over the same window as the energy, divided by the supply. The window opens 0.05 ns before the edge, because ngspice's `integ` drops most of the first time step when its window opens a hair after a time point, as it does at the edge's own breakpoint (this once gave 3.31 and 3.47 fC for the same edge of nandsr_x1) |
 | leakage per input state | DC power from the supplies and the inputs in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
 
 At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), and the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`). Each of the last two must agree within a factor of 1.5.
