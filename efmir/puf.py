@@ -3,7 +3,7 @@
 import math
 import re
 import statistics
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from efmir.cells import Cell
@@ -15,6 +15,11 @@ from efmir.reference import ReferenceError, groups
 # Release: every input leaves its reset level at RELEASE_NS on a 0.05 ns edge
 RELEASE_NS = 0.5
 RAMP_NS = SLEWS_NS[1] / (SLEW_HIGH - SLEW_LOW)
+
+# Decks that only balance release at 0.1 ns. The cell sits at its operating
+# point until the release, so the earlier edge only drops quiet steps from
+# every run.
+BALANCE_RELEASE_NS = 0.1
 
 # Balance current, drawn out of the left storage node and pushed into the
 # right one, bisected over +-BRACKET_UA. The sign of left minus right is read
@@ -28,13 +33,32 @@ DECIDE_NS = 2.5
 NOMINAL_STEPS = 16
 NOMINAL_DECIDE_NS = 5.0
 
+# Early estimate
+#
+# Two pairs of short runs, the second around the first one's estimate, give
+# the balance by a secant on the latest read at which both runs are still
+# graded. A read that early is not the balance at DECIDE_NS. On 8 latch_x1
+# instances read at 0.3 ns it missed by up to 0.06 uA at tt but by 0.77 uA at
+# 2.85 uA at ss, -55 C, where the common mode still falls, and sigma read
+# there came out 24% high. The estimate therefore only seeds a search of the
+# bisection's own grid at DECIDE_NS: the grid point nearest the estimate, then
+# steps away from it that double until the sign turns, then halving. The
+# search ends in the bin that the full bisection ends in, after two runs at
+# DECIDE_NS wherever the estimate is within a step.
+ESTIMATE_PAIRS = ((2.0, 0.15), (0.4, 0.3))
+EARLY_READS_NS = (0.1, 0.15, 0.2, 0.25, 0.3)
+GRADED_SHARE = 0.4
+SEARCH_ROUNDS = 3
+
 # Resolution fit. Instances far from balance resolve early, while the common
 # mode still falls, and their times follow a tau four times shorter than the
 # one at the metastable point (ss, -55 C: 0.23 against 0.5 to 1.1 ns). The
 # fit therefore uses the TAIL_INSTANCES nearest balance, balanced again to
 # about 0.3 pA in a window FINE_WIDEN coarse steps either side, then run
-# TAIL_UA off balance.
+# TAIL_UA off balance. Every instance gets FIT_STEPS, and only those that may
+# be among the nearest are taken on to INSTANCE_STEPS.
 FIT_INSTANCES = 64
+FIT_STEPS = 8
 TAIL_INSTANCES = 8
 FINE_WIDEN = 2
 FINE_STEPS = 18
@@ -43,6 +67,22 @@ TAIL_UA = (1e-3, 1e-4, 1e-5)
 TAIL_WINDOW_NS = 30.0
 UNRESOLVED_SHARE = 1e-6
 REFERENCE_UA = 1.0
+
+# Fine bisection. Its runs read at FINE_SPEEDUP times the parting of the
+# first run, when that is sooner than FINE_DECIDE_NS, because away from ss,
+# -55 C the balance stops moving long before 12 ns. Both edges of the last
+# bin are run again to twice that read, and a sign that disagrees there
+# repeats the bisection at FINE_DECIDE_NS.
+FINE_FIRST_NS = 5.0
+FINE_SPEEDUP = 3.5
+
+# Runs off balance keep the 10 ps step to their end and end once settled:
+# the first TAIL_GUARD_NS after the latest parting that the fine runs saw,
+# the others 1.3 times the first one's settling after it. A run whose outputs
+# have not settled by its end is repeated 1.5 times longer, TAIL_TRIES times
+# at most.
+TAIL_GUARD_NS = 6.0
+TAIL_TRIES = 5
 
 # An output within this share of vdd of a rail has settled
 RAIL_SHARE = 0.1
@@ -75,7 +115,8 @@ class Conditions:
 @dataclass(frozen=True)
 class Instance:
     """One mismatch instance: a word of bits, each with its response and balance current, and for the
-    instances of a fit nearest balance the fine balance and the runs just off it."""
+    instances of a fit nearest balance the fine balance and the runs just off it. runs counts the
+    search's runs at the balance read."""
 
     number: int
     seed: int
@@ -83,6 +124,7 @@ class Instance:
     balance_ua: tuple[float, ...] = ()
     fine_ua: float | None = None
     tail: tuple[tuple[float, float, float], ...] = ()
+    runs: int = 0
 
 
 @dataclass(frozen=True)
@@ -157,9 +199,9 @@ def port_nodes(cell: Cell, bit: int) -> list[str]:
     return nodes
 
 
-def circuit(cell: Cell, netlist: Path, width: int, balance: bool) -> list[str]:
+def circuit(cell: Cell, netlist: Path, width: int, balance: bool, release_ns: float = RELEASE_NS) -> list[str]:
     """One word of width bits. Q carries the largest Liberty load and QN is open, the worst legal split."""
-    start, end = RELEASE_NS, RELEASE_NS + RAMP_NS
+    start, end = release_ns, release_ns + RAMP_NS
     lines = [
         f'.include "{Path(netlist).resolve()}"',
         "vpwr vpwr 0 {vdd}",
@@ -174,6 +216,11 @@ def circuit(cell: Cell, netlist: Path, width: int, balance: bool) -> list[str]:
     return lines
 
 
+def transient(stop: str) -> str:
+    """A run with the time step bounded by TIME_STEP_PS throughout. stop is a time or a $& vector."""
+    return f"tran {TIME_STEP_PS}p {stop} 0 {TIME_STEP_PS}p"
+
+
 def response_lines(width: int, stop_ns: float) -> tuple[list[str], list[str]]:
     """One transient to stop_ns and both outputs' levels there, never a crossing time, because near
     balance an output can cross half supply and fall back."""
@@ -186,15 +233,15 @@ def response_lines(width: int, stop_ns: float) -> tuple[list[str], list[str]]:
     return lines, fields
 
 
-def bisection_lines(cell: Cell, width: int, steps: int, decide_ns: float) -> list[str]:
+def bisection_lines(cell: Cell, width: int, steps: int, decide_ns: float, release_ns: float = RELEASE_NS) -> list[str]:
     """Bisection of every bit's balance current at once, from the bounds lo and hi. The bounds live in
     the const plot, which every transient can see, and alter takes them at full precision."""
-    decide = RELEASE_NS + decide_ns
+    decide = release_ns + decide_ns
     left, right = cell.storage_nodes
     lines = [f"repeat {steps}", "setplot const"]
     for bit in range(width):
         lines += [f"let mid{bit} = (lo{bit} + hi{bit}) / 2", f"alter ibal{bit} dc = mid{bit}"]
-    lines.append(f"tran {TIME_STEP_PS}p {decide + TIME_STEP_PS / 1000:g}n")
+    lines.append(transient(f"{decide + TIME_STEP_PS / 1000:g}n"))
     for bit in range(width):
         lines += [f"meas tran vl{bit} find v(x{bit}.{left}) at={decide:g}n",
                   f"meas tran vr{bit} find v(x{bit}.{right}) at={decide:g}n",
@@ -209,18 +256,197 @@ def printed_bounds(width: int) -> list[str]:
     return ["setplot const", "print " + " ".join(f"lo{bit} hi{bit}" for bit in range(width))]
 
 
-def balance_lines(cell: Cell, width: int, steps: int, decide_ns: float) -> list[str]:
+def balance_lines(cell: Cell, width: int, steps: int, decide_ns: float, release_ns: float) -> list[str]:
     lines = ["setplot const"]
     for bit in range(width):
         lines += [f"let lo{bit} = {-BRACKET_UA * 1e-6:g}", f"let hi{bit} = {BRACKET_UA * 1e-6:g}"]
-    return lines + bisection_lines(cell, width, steps, decide_ns)
+    return lines + bisection_lines(cell, width, steps, decide_ns, release_ns)
 
 
-def fine_lines(cell: Cell, steps: int) -> list[str]:
-    """A second bisection of bit 0 in a window around the result of the first one's steps, read later."""
-    widen = FINE_WIDEN * step_ua(steps) * 1e-6
-    return ["setplot const", f"let lo0 = lo0 - {widen:g}", f"let hi0 = hi0 + {widen:g}",
-            *bisection_lines(cell, 1, FINE_STEPS, FINE_DECIDE_NS)]
+def bounded_lines(cell: Cell, low_ua: float, high_ua: float, steps: int, release_ns: float) -> list[str]:
+    """Bisection of bit 0 on from a bin that an earlier deck found, on the same grid and read."""
+    return ["setplot const", f"let lo0 = {low_ua * 1e-6!r}", f"let hi0 = {high_ua * 1e-6!r}",
+            *bisection_lines(cell, 1, steps, DECIDE_NS, release_ns)]
+
+
+def early_pair(cell: Cell, width: int, vdd: float, first: bool, half_ua: float, read_ns: float,
+               release_ns: float) -> list[str]:
+    """Two runs per bit, read at every early time up to read_ns, and the secant of each bit's pair on
+    the latest read at which both runs are graded. The first pair starts from no current and steps
+    toward the balance."""
+    left, right = cell.storage_nodes
+    reads = [time for time in EARLY_READS_NS if time <= read_ns + 1e-9]
+    stop = f"{release_ns + read_ns + TIME_STEP_PS / 1000:g}n"
+    graded = GRADED_SHARE * vdd
+    edge = (BRACKET_UA - 0.1) * 1e-6
+    lines = ["setplot const"]
+    for bit in range(width):
+        if first:
+            lines.append(f"let ia{bit} = 0")
+        else:
+            lines += [f"let ia{bit} = e{bit} - {half_ua * 1e-6:g}", f"let ib{bit} = e{bit} + {half_ua * 1e-6:g}"]
+    for side in ("a", "b"):
+        if first and side == "b":
+            # more current lowers left minus right, so a positive difference asks for more
+            lines.append("setplot const")
+            lines += [f"let ib{bit} = {2 * half_ua * 1e-6:g} * ((ra{bit}[0] gt 0) * 2 - 1)" for bit in range(width)]
+        lines += [f"alter ibal{bit} dc = i{side}{bit}" for bit in range(width)]
+        lines.append(transient(stop))
+        for bit in range(width):
+            lines.append(f"let split{bit} = v(x{bit}.{left}) - v(x{bit}.{right})")
+            lines += [f"meas tran early{bit}x{index} find split{bit} at={release_ns + time:g}n" for index, time in enumerate(reads)]
+        lines += ["set sim = $curplot", "setplot const"]
+        lines += [f"compose r{side}{bit} values " + " ".join(f"{{$sim}}.early{bit}x{index}" for index in range(len(reads)))
+                  for bit in range(width)]
+        lines.append("destroy all")
+
+    # secant on the latest graded read
+    lines.append(f"let order = vector({len(reads)})")
+    for bit in range(width):
+        lines += [f"let graded = (abs(ra{bit}) lt {graded:g}) * (abs(rb{bit}) lt {graded:g}) * (ra{bit} ne rb{bit})",
+                  "let latest = vecmax(graded * (order + 1)) - 1", "if latest lt 0", "let latest = 0", "end",
+                  f"if ra{bit}[latest] ne rb{bit}[latest]",
+                  f"let e{bit} = ia{bit} - ra{bit}[latest] * (ib{bit} - ia{bit}) / (rb{bit}[latest] - ra{bit}[latest])",
+                  "else", f"let e{bit} = (ia{bit} + ib{bit}) / 2", "end",
+                  f"if e{bit} gt {edge:g}", f"let e{bit} = {edge:g}", "end",
+                  f"if e{bit} lt {-edge:g}", f"let e{bit} = {-edge:g}", "end"]
+    return lines
+
+
+def estimate_lines(cell: Cell, width: int, vdd: float, release_ns: float) -> list[str]:
+    lines = []
+    for index, (half, read) in enumerate(ESTIMATE_PAIRS):
+        lines += early_pair(cell, width, vdd, index == 0, half, read, release_ns)
+    return lines
+
+
+def search_lines(cell: Cell, width: int, steps: int, decide_ns: float, release_ns: float) -> list[str]:
+    """Each bit's bin on the grid of a steps-deep bisection, read at decide_ns: the grid point nearest
+    the estimate first, then points away from it at doubling distance until the sign turns, then
+    halving. Every run serves all bits; a bit that is done keeps its bin. Grid indices run from 0 at
+    -BRACKET_UA to 2^steps at +BRACKET_UA, and an index that stays at -1 or 2^steps + 1 is a side
+    never seen."""
+    left, right = cell.storage_nodes
+    step = step_ua(steps)
+    top = 2 ** steps
+    decide = release_ns + decide_ns
+    lines = ["setplot const"]
+    for bit in range(width):
+        lines += [f"let j{bit} = floor((e{bit} * 1e6 + {BRACKET_UA:g}) / {step!r} + 0.5)",
+                  f"if j{bit} lt 1", f"let j{bit} = 1", "end", f"if j{bit} gt {top - 1}", f"let j{bit} = {top - 1}", "end",
+                  f"let below{bit} = -1", f"let above{bit} = {top + 1}", f"let leap{bit} = 1", f"let done{bit} = 0"]
+    lines += ["let runs = 0", "let busy = 1", "while busy"]
+    lines += [f"alter ibal{bit} dc = (j{bit} * {step!r} - {BRACKET_UA:g}) * 1e-6" for bit in range(width)]
+    lines.append(transient(f"{decide + TIME_STEP_PS / 1000:g}n"))
+    for bit in range(width):
+        lines += [f"meas tran vl{bit} find v(x{bit}.{left}) at={decide:g}n",
+                  f"meas tran vr{bit} find v(x{bit}.{right}) at={decide:g}n",
+                  f"let low{bit} = vl{bit} lt vr{bit}", f'set low{bit} = "$&low{bit}"']
+    lines += ["setplot const", "destroy all", "let runs = runs + 1"]
+    for bit in range(width):
+        lines += [f"if done{bit} eq 0",
+                  f"if $low{bit}", f"let above{bit} = j{bit}", "else", f"let below{bit} = j{bit}", "end",
+                  f"if (below{bit} ge 0) * (above{bit} le {top})",
+                  f"if above{bit} - below{bit} le 1", f"let done{bit} = 1", "else",
+                  f"let j{bit} = floor((below{bit} + above{bit}) / 2)", "end",
+                  "else",
+                  f"if above{bit} le {top}", f"let j{bit} = above{bit} - leap{bit}", "else", f"let j{bit} = below{bit} + leap{bit}", "end",
+                  f"let leap{bit} = leap{bit} * 2",
+                  # a side already seen at the bracket's edge puts the balance outside
+                  f"if j{bit} lt 0", f"let j{bit} = 0", f"let done{bit} = above{bit} eq 0", "end",
+                  f"if j{bit} gt {top}", f"let j{bit} = {top}", f"let done{bit} = below{bit} eq {top}", "end",
+                  "end", "end"]
+    lines.append("let busy = 0")
+    lines += [f"let busy = busy + (done{bit} eq 0)" for bit in range(width)]
+    lines += [f"if runs ge {SEARCH_ROUNDS * steps}", "let busy = 0", "end", "end"]
+    for bit in range(width):
+        lines += [f"let lo{bit} = (below{bit} * {step!r} - {BRACKET_UA:g}) * 1e-6",
+                  f"let hi{bit} = (above{bit} * {step!r} - {BRACKET_UA:g}) * 1e-6"]
+    return lines
+
+
+def fine_lines(cell: Cell, low_ua: float, high_ua: float, vdd: float, release_ns: float) -> list[str]:
+    """The bisection of bit 0 over the fine window, FINE_STEPS deep. Its first run stops FINE_FIRST_NS
+    after the release if it has parted by then, and the later reads move to FINE_SPEEDUP times that
+    parting. Both edges of the last bin are then checked at twice that read, and a failed check bisects
+    again at FINE_DECIDE_NS. latest keeps the latest parting of any run, in seconds."""
+    left, right = cell.storage_nodes
+    release = release_ns * 1e-9
+    full = (release_ns + FINE_DECIDE_NS) * 1e-9
+    step = TIME_STEP_PS * 1e-12
+
+    def fine_run(current: str, read: str) -> list[str]:
+        return [f"alter ibal0 dc = {current}", f"let stop = {read} + {step:g}", transient("$&stop"),
+                f"meas tran vl0 find v(x0.{left}) at=$&{read}", f"meas tran vr0 find v(x0.{right}) at=$&{read}",
+                "let low0 = vl0 lt vr0",
+                f"let apart = abs(v(x0.{left}) - v(x0.{right})) ge {vdd / 2:g}",
+                "let parting = vecmin(time + (apart eq 0))",
+                "set sim = $curplot", "setplot const",
+                "let below = {$sim}.low0", "let parting = {$sim}.parting", "destroy all",
+                "if (parting lt 1) * (parting gt latest)", "let latest = parting", "end"]
+
+    def bisect(count: int) -> list[str]:
+        return [f"repeat {count}", "setplot const", "let mid0 = (lo0 + hi0) / 2", *fine_run("mid0", "readat"),
+                "if below", "let hi0 = mid0", "else", "let lo0 = mid0", "end", "end"]
+
+    # A pair that has parted keeps its sign, so the first run may stop early
+    lines = ["setplot const", f"let lo0 = {low_ua * 1e-6!r}", f"let hi0 = {high_ua * 1e-6!r}",
+             f"let full = {full:g}", f"let first = {release + FINE_FIRST_NS * 1e-9:g}", "let readat = full",
+             "let latest = 0", "let mid0 = (lo0 + hi0) / 2", *fine_run("mid0", "first"),
+             "if parting lt 1",
+             f"let readat = {release:g} + {FINE_SPEEDUP:g} * (parting - {release:g})",
+             "if readat gt full", "let readat = full", "end",
+             "else", *fine_run("mid0", "full"), "end",
+             "if below", "let hi0 = mid0", "else", "let lo0 = mid0", "end",
+             *bisect(FINE_STEPS - 1),
+
+             # check the last bin later
+             "let checked = 1",
+             "if readat lt full",
+             f"let checkat = {release:g} + 2 * (readat - {release:g})", "if checkat gt full", "let checkat = full", "end",
+             "let lower = lo0", "let upper = hi0",
+             *fine_run("lower", "checkat"), "let checked = below eq 0",
+             *fine_run("upper", "checkat"), "let checked = checked * below",
+             "if checked eq 0", f"let lo0 = {low_ua * 1e-6!r}", f"let hi0 = {high_ua * 1e-6!r}", "let readat = full",
+             *bisect(FINE_STEPS), "end",
+             "end"]
+    return lines
+
+
+def tail_lines(cell: Cell, number: int, vdd: float, release_ns: float) -> list[str]:
+    """Runs of bit 0 TAIL_UA off its fine balance: when the storage nodes are half a supply apart, and
+    when both outputs last reach their final levels (Q above 90% of vdd, QN below 10%). A run ends a
+    guard after the latest parting of the fine runs, and is repeated longer until both outputs hold
+    their final levels at its end."""
+    left, right = cell.storage_nodes
+    cap = (release_ns + TAIL_WINDOW_NS) * 1e-9
+    lines = ["setplot const", f"let guard = {TAIL_GUARD_NS * 1e-9:g}", "let partedat = latest",
+             f"if partedat lt {release_ns * 1e-9:g}", f"let partedat = {(release_ns + FINE_DECIDE_NS) * 1e-9:g}", "end"]
+    for index, offset in enumerate(TAIL_UA):
+        lines += ["setplot const", f"let amps = (lo0 + hi0) / 2 + {tail_sign(cell) * offset * 1e-6:g}",
+                  "alter ibal0 dc = amps", "let stop = partedat + guard", f"if stop gt {cap:g}", f"let stop = {cap:g}", "end",
+                  "let tries = 0", "let going = 1",
+                  "while going",
+                  transient("$&stop"),
+                  f"let unread = (v(q0) lt {(1 - RAIL_SHARE) * vdd:g}) + (v(qn0) gt {RAIL_SHARE * vdd:g})",
+                  "let held = unread[length(unread) - 1] eq 0",
+                  "set sim = $curplot", "setplot const", "let holds = {$sim}.held", "let tries = tries + 1",
+                  f"let going = (holds eq 0) * (tries lt {TAIL_TRIES})",
+                  "if going", "destroy all", "let stop = stop * 1.5", f"if stop gt {cap:g}", f"let stop = {cap:g}", "end", "end",
+                  "end",
+                  "setplot $sim",
+                  f"let split = abs(v(x0.{left}) - v(x0.{right}))",
+                  'set ts = "unsettled"', 'set tv = "unsettled"',
+                  "if holds",
+                  f"meas tran ts when split={vdd / 2:g} rise=1", 'set ts = "$&ts"',
+                  "meas tran tv when unread=0.5 fall=last", 'set tv = "$&tv"',
+                  "let settle = tv - ts",
+                  "setplot const",
+                  "if {$sim}.ts gt partedat", "let partedat = {$sim}.ts", "end",
+                  f"let guard = 1.3 * {{$sim}}.settle + {0.5e-9:g}",
+                  "end",
+                  "setplot const", f'echo "tail {number} {index} $ts $tv"', "destroy all"]
+    return lines
 
 
 def tail_sign(cell: Cell) -> int:
@@ -228,49 +454,63 @@ def tail_sign(cell: Cell) -> int:
     return 1 if cell.q_from == cell.storage_nodes[0] else -1
 
 
-def tail_lines(cell: Cell, number: int, vdd: float) -> list[str]:
-    """Runs of bit 0 TAIL_UA off its fine balance: when the storage nodes are half a supply apart, and
-    when both outputs last reach their final levels (Q above 90% of vdd, QN below 10%)."""
-    left, right = cell.storage_nodes
-    stop = RELEASE_NS + TAIL_WINDOW_NS
-    lines = []
-    for index, offset in enumerate(TAIL_UA):
-        lines += ["setplot const", f"let amps = (lo0 + hi0) / 2 + {tail_sign(cell) * offset * 1e-6:g}",
-                  "alter ibal0 dc = amps", f"tran {TIME_STEP_PS}p {stop:g}n",
-                  f"let split = abs(v(x0.{left}) - v(x0.{right}))",
-                  f"meas tran ts when split={vdd / 2:g} rise=1", 'set ts = "$&ts"',
-                  f"let unread = (v(q0) lt {(1 - RAIL_SHARE) * vdd:g}) + (v(qn0) gt {RAIL_SHARE * vdd:g})",
-                  "meas tran tv when unread=0.5 fall=last", 'set tv = "$&tv"',
-                  f'echo "tail {number} {index} $ts $tv"', "destroy all"]
-    return lines
-
-
 def control(cell: Cell, conditions: Conditions, width: int, seeds: list[int], stop_ns: float | None = None,
-            steps: int | None = None, decide_ns: float = DECIDE_NS, tails: int = 0) -> list[str]:
-    """A loop over instances, each seeded and reset, then given a response run, a bisection, or both;
-    the first tails instances also get a fine bisection and the runs off balance."""
+            steps: int | None = None, decide_ns: float = DECIDE_NS, search: bool = True,
+            release_ns: float = RELEASE_NS) -> list[str]:
+    """A loop over instances, each seeded and reset, then given a response run, a balance, or both. A
+    balance is the estimate and grid search unless search is off, which bisects from the bracket."""
     lines = [".control", "set num_threads=1", "set numdgt=15"]
     for number, seed in enumerate(seeds):
         lines += [f"* instance {number}", f"setseed {seed}", "reset"]
         if stop_ns is not None:
             response, fields = response_lines(width, stop_ns)
             lines += response + [f'echo "response {number} {" ".join(fields)}"', "destroy all"]
-        if steps is not None:
-            lines += balance_lines(cell, width, steps, decide_ns)
+        if steps is not None and search:
+            lines += estimate_lines(cell, width, conditions.vdd, release_ns)
+            lines += search_lines(cell, width, steps, decide_ns, release_ns)
+            lines += ["setplot const", f'echo "balance {number} $&runs"', *printed_bounds(width)[1:]]
+        elif steps is not None:
+            lines += balance_lines(cell, width, steps, decide_ns, release_ns)
             lines += [f'echo "balance {number}"', *printed_bounds(width)]
-        if number < tails and steps is not None:
-            lines += fine_lines(cell, steps) + [f'echo "fine {number}"', *printed_bounds(1)]
-            lines += tail_lines(cell, number, conditions.vdd)
     return lines + ["quit", ".endc", ".end", ""]
 
 
 def deck(cell: Cell, netlist: Path, conditions: Conditions, width: int, seeds: list[int], title: str,
          stop_ns: float | None = None, steps: int | None = None, decide_ns: float = DECIDE_NS,
-         tails: int = 0) -> str:
+         search: bool = True, release_ns: float | None = None) -> str:
+    # The response keeps its release, so a deck that reads one balances at the same release
+    release = release_ns if release_ns is not None else BALANCE_RELEASE_NS if stop_ns is None else RELEASE_NS
     lines = [f"* {cell.full_name} {title} at {conditions.name}, {len(seeds)} instances of {width} bits",
              *conditions.header(),
-             *circuit(cell, netlist, width, balance=steps is not None)]
-    return "\n".join(lines + control(cell, conditions, width, seeds, stop_ns, steps, decide_ns, tails))
+             *circuit(cell, netlist, width, steps is not None, release)]
+    return "\n".join(lines + control(cell, conditions, width, seeds, stop_ns, steps, decide_ns, search, release))
+
+
+def refine_deck(cell: Cell, netlist: Path, conditions: Conditions, bins: list[tuple[int, float, float]],
+                steps: int, title: str) -> str:
+    """Bisection of single-bit instances on from the bins (seed, low, high) of a shallower one."""
+    lines = [f"* {cell.full_name} {title} at {conditions.name}, {len(bins)} instances",
+             *conditions.header(), *circuit(cell, netlist, 1, True, BALANCE_RELEASE_NS),
+             ".control", "set num_threads=1", "set numdgt=15"]
+    for number, (seed, low, high) in enumerate(bins):
+        lines += [f"* instance {number}", f"setseed {seed}", "reset",
+                  *bounded_lines(cell, low, high, steps, BALANCE_RELEASE_NS),
+                  f'echo "balance {number}"', *printed_bounds(1)]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def tail_deck(cell: Cell, netlist: Path, conditions: Conditions, windows: list[tuple[int, float, float]],
+              title: str) -> str:
+    """For each single-bit instance (seed, window low, window high): the fine balance, then the runs off it."""
+    lines = [f"* {cell.full_name} {title} at {conditions.name}, {len(windows)} instances",
+             *conditions.header(), *circuit(cell, netlist, 1, True, BALANCE_RELEASE_NS),
+             ".control", "set num_threads=1", "set numdgt=15"]
+    for number, (seed, low, high) in enumerate(windows):
+        lines += [f"* instance {number}", f"setseed {seed}", "reset",
+                  *fine_lines(cell, low, high, conditions.vdd, BALANCE_RELEASE_NS),
+                  "setplot const", f'echo "fine {number} $&checked"', *printed_bounds(1)[1:],
+                  *tail_lines(cell, number, conditions.vdd, BALANCE_RELEASE_NS)]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
 def run(text: str, folder: Path, kit: str = "sky130A") -> str:
@@ -306,7 +546,7 @@ def bit_of(q: float, qn: float, vdd: float, where: str) -> int:
 
 def read_output(text: str) -> dict:
     """{(kind, instance[, run]): fields} from the marked lines. The bounds that print after a balance or
-    fine marker are that bisection's fields."""
+    fine marker are that bisection's fields, beside the marker's own under "marker"."""
     found, bounds = {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -318,7 +558,7 @@ def read_output(text: str) -> dict:
                 key += (fields.pop(0) if fields else "",)
             if key in found:
                 raise PufError(f"instance {marker[2]} printed two {kind} lines")
-            found[key] = fields if kind in ("response", "tail") else {}
+            found[key] = fields if kind in ("response", "tail") else {"marker": fields}
             bounds = found[key] if kind in ("balance", "fine") else None
             continue
         printed = PRINTED.match(line)
@@ -346,14 +586,25 @@ def balance_ua(low: float, high: float, steps: int, where: str) -> float:
     return (low + high) / 2
 
 
+def marker_count(fields: dict, where: str) -> int:
+    """The run count that a search prints on its balance marker; a bisection prints none."""
+    values = fields.get("marker", [])
+    if not values:
+        return 0
+    count = number(values[0], where)
+    if count < 1 or count != int(count):
+        raise PufError(f"{where}: the search printed {values[0]} runs")
+    return int(count)
+
+
 def read_echoes(text: str, seeds: list[int], width: int, vdd: float, steps: int | None = None,
-                responses: bool = True, tails: int = 0) -> list[Instance]:
+                responses: bool = True) -> list[Instance]:
     """Every instance's printed results, in order; a missing, doubled or garbled one raises."""
     found = read_output(text)
     instances = []
     for index, seed in enumerate(seeds):
         where = f"instance {index} (seed {seed})"
-        bits, balance, fine, tail = [], [], None, []
+        bits, balance, runs = [], [], 0
         if responses:
             fields = found.get(("response", index))
             if fields is None or len(fields) != 2 * width:
@@ -366,33 +617,77 @@ def read_echoes(text: str, seeds: list[int], width: int, vdd: float, steps: int 
             fields = found.get(("balance", index))
             if fields is None:
                 raise PufError(f"{where}: no balance was printed")
+            runs = marker_count(fields, where)
             for bit in range(width):
-                low, high = bounds_ua(fields, bit, 2 * BRACKET_UA / 2 ** steps, where)
+                low, high = bounds_ua(fields, bit, step_ua(steps), where)
                 balance.append(balance_ua(low, high, steps, f"{where}, bit {bit}"))
-
-        if index < tails:
-            fields = found.get(("fine", index))
-            if fields is None:
-                raise PufError(f"{where}: no fine balance was printed")
-            coarse = step_ua(steps)
-            window = (balance[0] - (FINE_WIDEN + 0.5) * coarse, balance[0] + (FINE_WIDEN + 0.5) * coarse)
-            step = (window[1] - window[0]) / 2 ** FINE_STEPS
-            low, high = bounds_ua(fields, 0, step, where)
-            if low < window[0] + step / 2 or high > window[1] - step / 2:
-                raise PufError(f"{where}: the fine balance lies on the edge of its window {window[0]:g} to {window[1]:g} uA")
-            fine = (low + high) / 2
-            for position, offset in enumerate(TAIL_UA):
-                fields = found.get(("tail", index, str(position)))
-                if fields is None or len(fields) != 2:
-                    raise PufError(f"{where}: no complete run {offset:g} uA off balance")
-                parted, valid = (number(value, where) * 1e9 for value in fields)
-                tail.append((offset, parted - (RELEASE_NS + RAMP_NS / 2), valid - parted))
-        instances.append(Instance(index, seed, tuple(bits), tuple(balance), fine, tuple(tail)))
+        instances.append(Instance(index, seed, tuple(bits), tuple(balance), runs=runs))
     return instances
+
+
+def fine_window(balance: float, steps: int) -> tuple[float, float]:
+    """The window of the fine bisection around a balance of a steps-deep one, FINE_WIDEN steps past its bin."""
+    coarse = step_ua(steps)
+    return balance - (FINE_WIDEN + 0.5) * coarse, balance + (FINE_WIDEN + 0.5) * coarse
+
+
+def read_tails(text: str, nearest: list[Instance], steps: int, release_ns: float) -> list[Instance]:
+    """The fine balance and the runs off it of each instance nearest balance, in the order of the deck.
+    Times are taken from the middle of the release edge."""
+    found = read_output(text)
+    tails = []
+    for index, instance in enumerate(nearest):
+        where = f"instance {instance.number} (seed {instance.seed})"
+        fields = found.get(("fine", index))
+        if fields is None:
+            raise PufError(f"{where}: no fine balance was printed")
+        window = fine_window(instance.balance_ua[0], steps)
+        step = (window[1] - window[0]) / 2 ** FINE_STEPS
+        low, high = bounds_ua(fields, 0, step, where)
+        if low < window[0] + step / 2 or high > window[1] - step / 2:
+            raise PufError(f"{where}: the fine balance lies on the edge of its window {window[0]:g} to {window[1]:g} uA")
+        tail = []
+        for position, offset in enumerate(TAIL_UA):
+            fields = found.get(("tail", index, str(position)))
+            if fields is None or len(fields) != 2:
+                raise PufError(f"{where}: no complete run {offset:g} uA off balance")
+            if "unsettled" in fields:
+                raise PufError(f"{where}: the run {offset:g} uA off balance had not settled {TAIL_WINDOW_NS:g} ns "
+                               "after the release")
+            parted, valid = (number(value, where) * 1e9 for value in fields)
+            tail.append((offset, parted - (release_ns + RAMP_NS / 2), valid - parted))
+        tails.append(Instance(instance.number, instance.seed, balance_ua=instance.balance_ua,
+                              fine_ua=(low + high) / 2, tail=tuple(tail)))
+    return tails
+
+
+def possibly_nearest(instances: list[Instance], count: int, steps: int) -> list[Instance]:
+    """Instances whose bin of a steps-deep bisection may hold one of the count balances nearest zero.
+    No bin straddles zero, so every balance in a bin with a larger magnitude lies at least half a step
+    beyond every balance of the count nearest bins."""
+    if count < 1 or count > len(instances):
+        raise PufError(f"cannot pick the {count} nearest of {len(instances)} instances")
+    magnitudes = sorted(abs(instance.balance_ua[0]) for instance in instances)
+    limit = magnitudes[count - 1] + step_ua(steps) / 4
+    return [instance for instance in instances if abs(instance.balance_ua[0]) <= limit]
+
+
+def nearest(instances: list[Instance], count: int) -> list[Instance]:
+    """The count instances nearest balance, the lower seed first on a tie."""
+    if count < 1 or count > len(instances):
+        raise PufError(f"cannot pick the {count} nearest of {len(instances)} instances")
+    return sorted(instances, key=lambda instance: (abs(instance.balance_ua[0]), instance.seed))[:count]
 
 
 def step_ua(steps: int) -> float:
     return 2 * BRACKET_UA / 2 ** steps
+
+
+def below_one_step(balance_ua: float, steps: int) -> bool:
+    """Whether a bisection's balance lies in a bin that touches zero, so that only its bound is known."""
+    if steps < 1 or not math.isfinite(balance_ua):
+        raise PufError(f"a balance of {balance_ua} uA from {steps} steps cannot be judged")
+    return abs(balance_ua) < step_ua(steps)
 
 
 def predicted_bit(cell: Cell, balance: float) -> int:
@@ -475,25 +770,31 @@ def read_resolution_ns(liberty: Path, cell: Cell) -> float:
     return value
 
 
-def measure(cell: Cell, netlist: Path, conditions: Conditions, width: int, seeds: list[int], folder: Path,
-            title: str, kit: str = "sky130A", stop_ns: float | None = None, steps: int | None = None,
-            decide_ns: float = DECIDE_NS, tails: int = 0) -> list[Instance]:
-    """One session over the instances: responses read at stop_ns, balance currents, or both."""
+def checked(netlist: Path, cell: Cell) -> None:
     try:
         check_netlist(netlist, cell)
     except CharacteriseError as error:
         raise PufError(str(error)) from None
-    text = deck(cell, netlist, conditions, width, seeds, title, stop_ns, steps, decide_ns, tails)
+
+
+def measure(cell: Cell, netlist: Path, conditions: Conditions, width: int, seeds: list[int], folder: Path,
+            title: str, kit: str = "sky130A", stop_ns: float | None = None, steps: int | None = None,
+            decide_ns: float = DECIDE_NS, search: bool = True, release_ns: float | None = None) -> list[Instance]:
+    """One session over the instances: responses read at stop_ns, balance currents, or both. search off
+    bisects the whole bracket, the reference that the search is held to."""
+    checked(netlist, cell)
+    text = deck(cell, netlist, conditions, width, seeds, title, stop_ns, steps, decide_ns, search, release_ns)
     output = run(text, folder, kit)
-    return read_echoes(output, seeds, width, conditions.vdd, steps, stop_ns is not None, tails)
+    return read_echoes(output, seeds, width, conditions.vdd, steps, stop_ns is not None)
 
 
 def nominal_offset(cell: Cell, netlist: Path, conditions: Conditions, folder: Path, kit: str = "sky130A") -> float:
-    """The balance current of the cell with mismatch off, in uA."""
+    """The balance current of the cell with mismatch off, in uA. It keeps the release of the earlier full
+    bisection, so that every grid point that both read gets the same sign."""
     if conditions.mismatch:
         raise PufError("the nominal offset needs conditions with mismatch off")
     instances = measure(cell, netlist, conditions, 1, [1], folder, "nominal offset", kit,
-                        steps=NOMINAL_STEPS, decide_ns=NOMINAL_DECIDE_NS)
+                        steps=NOMINAL_STEPS, decide_ns=NOMINAL_DECIDE_NS, release_ns=RELEASE_NS)
     return instances[0].balance_ua[0]
 
 
@@ -502,11 +803,25 @@ def resolution(cell: Cell, conditions: Conditions, netlist: Path, folder: Path, 
     """Balance currents of single-bit instances from seed 1, then runs off balance of the ones nearest
     balance, one in eight and at most TAIL_INSTANCES. Those are the instances that make the tail, and an
     instance held at balance by a large injected current does not sit where a balanced one would."""
+    checked(netlist, cell)
     seeds = instance_seeds(1, instances)
-    balanced = measure(cell, netlist, conditions, 1, seeds, folder / "balance", "resolution fit", kit,
-                       steps=INSTANCE_STEPS)
     count = max(1, min(TAIL_INSTANCES, instances // 8))
-    nearest = sorted(balanced, key=lambda instance: (abs(instance.balance_ua[0]), instance.seed))[:count]
-    tails = measure(cell, netlist, conditions, 1, [instance.seed for instance in nearest], folder / "tail",
-                    "resolution tail", kit, steps=INSTANCE_STEPS, tails=count)
-    return fit(tails, [instance.balance_ua[0] for instance in balanced]), tails
+    coarse = measure(cell, netlist, conditions, 1, seeds, folder / "balance", "resolution fit", kit, steps=FIT_STEPS)
+
+    # Deeper bins for the instances that may be among the nearest
+    candidates = possibly_nearest(coarse, count, FIT_STEPS)
+    bins = [(instance.seed, instance.balance_ua[0] - step_ua(FIT_STEPS) / 2, instance.balance_ua[0] + step_ua(FIT_STEPS) / 2)
+            for instance in candidates]
+    text = refine_deck(cell, netlist, conditions, bins, INSTANCE_STEPS - FIT_STEPS, "resolution fit, nearest bins")
+    deeper = read_echoes(run(text, folder / "nearest", kit), [seed for seed, _, _ in bins], 1, conditions.vdd,
+                         INSTANCE_STEPS, responses=False)
+    refined = {instance.seed: replace(instance, number=candidate.number)
+               for instance, candidate in zip(deeper, candidates)}
+    balances = [refined.get(instance.seed, instance).balance_ua[0] for instance in coarse]
+
+    # Fine balance and runs off it
+    chosen = nearest(list(refined.values()), count)
+    windows = [(instance.seed, *fine_window(instance.balance_ua[0], INSTANCE_STEPS)) for instance in chosen]
+    text = tail_deck(cell, netlist, conditions, windows, "resolution tail")
+    tails = read_tails(run(text, folder / "tail", kit), chosen, INSTANCE_STEPS, BALANCE_RELEASE_NS)
+    return fit(tails, balances), tails

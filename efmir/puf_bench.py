@@ -17,10 +17,9 @@ from efmir.puf import (RELEASE_NS, Conditions, PufError, instance_seeds, kit_sec
 # 64 copies in one netlist cost 8 to 12 s a transient; one copy about 0.1 s.
 INSTANCES = 64
 
-# The offset deck only gives sigma, so 8 steps of 0.25 uA do. Against 12
-# steps, sigma moved by 0.4% and 0.6% in the two samples at ss, -55 C, and
-# the deck took 24 s in place of 34 s on one core. The nominal offset is
-# bisected finer.
+# The offset deck only gives sigma, so bins of 8 steps (0.25 uA) do. Against
+# 12 steps, sigma moved by 0.4% and 0.6% in the two samples at ss, -55 C. The
+# nominal offset is bisected finer.
 SIGMA_STEPS = 8
 
 ENROLMENT = ("tt", 25.0, 1.8)
@@ -84,7 +83,9 @@ def bench(cell_name: str, root: Path) -> dict[str, float]:
     started = time.monotonic()
     balanced = measure(cell, netlist, here, 1, seeds, folder / "offset", "offset", kit, steps=SIGMA_STEPS)
     balances = [instance.balance_ua[0] for instance in balanced]
-    progress(f"balance currents, {SIGMA_STEPS} steps each, {time.monotonic() - started:.1f} s")
+    runs = sum(instance.runs for instance in balanced)
+    progress(f"balance currents in bins of {SIGMA_STEPS} steps, {runs} runs at the balance read, "
+             f"{time.monotonic() - started:.1f} s")
 
     responses = metrics.Responses(words, 1)
     metrics.write_responses(folder / "responses.csv", words)
