@@ -10,8 +10,8 @@ from pathlib import Path
 from efmir import metrics
 from efmir.cells import Cell
 from efmir.corners import PROCESSES
-from efmir.puf import (INSTANCE_STEPS, RELEASE_NS, Conditions, PufError, disagreements, instance_seeds, kit_section,
-                       measure, nominal_offset, resolution, step_ua)
+from efmir.puf import (INSTANCE_STEPS, NOMINAL_STEPS, RELEASE_NS, Conditions, PufError, below_one_step, disagreements,
+                       instance_seeds, kit_section, measure, nominal_offset, resolution, step_ua)
 
 # Every session stays within this many devices, because each nfet_01v8
 # expands the kit's 48 bins and costs about 0.82 MB
@@ -175,14 +175,21 @@ def run(study: Study, root: Path, kit: str = "sky130A", echo=print) -> dict:
 
 def summary(study: Study, figures: dict) -> str:
     resolved = figures["resolution"]
+    ratio, offset = interval(figures["offset_in_sigma"]), f"{figures['offset_ua']:+.4f} uA"
+
+    # A nominal balance in the bin next to zero is only a bound
+    if below_one_step(figures["offset_ua"], NOMINAL_STEPS):
+        step = step_ua(NOMINAL_STEPS)
+        ratio = f"below {step / figures['sigma_ua'].value:.2g} (one bisection step over sigma)"
+        offset = f"below {step:.2g} uA (one bisection step)"
     lines = [
         f"{study.cell.full_name} at {study.condition} against enrolment at {metrics.ENROLMENT}, "
         f"{study.instances} instances of {study.word} bits, seeds from {instance_seeds(study.seed, study.instances)[0]}",
         f"bias              {interval(figures['bias'])}",
         f"stability (flips) {interval(figures['flips'])}",
         f"uniqueness        {interval(figures['uniqueness'])} at enrolment",
-        f"offset over sigma {interval(figures['offset_in_sigma'])}",
-        f"sigma             {interval(figures['sigma_ua'], 3)} uA, nominal offset {figures['offset_ua']:+.4f} uA "
+        f"offset over sigma {ratio}",
+        f"sigma             {interval(figures['sigma_ua'], 3)} uA, nominal offset {offset} "
         f"(balance steps {step_ua(INSTANCE_STEPS):g} uA)",
         f"resolution        t0 {resolved.t0_ns:.3f} ns and tau {resolved.tau_ns:.4f} ns of the slowest of {resolved.lines} "
         f"instances near balance, output settling {resolved.settle_ns:.3f} ns; all but 1e-6 resolved by "

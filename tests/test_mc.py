@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from efmir import mc
+from efmir import mc, metrics, puf
 from efmir.cells import ARBSTAGE_X1, LATCH_X1
 from efmir.cli import main
 
@@ -91,3 +91,33 @@ def test_garbled_size_table_fails_and_writes_nothing(project):
 def test_cells_without_a_race_are_refused(project):
     with pytest.raises(mc.McError, match="not a latch-type cell"):
         mc.check(study(cell=ARBSTAGE_X1), project)
+
+
+# summary
+
+def figures(offset_ua):
+    share = metrics.Interval(0.5, 0.4, 0.6, 512)
+    sigma = metrics.Interval(1.0, 0.9, 1.1, 512)
+    resolved = puf.Resolution(0.9, 0.88, 5.0, 1.0, 0.0, 8, 17.49)
+    return {"bias": share, "flips": share, "uniqueness": share, "sigma_ua": sigma,
+            "offset_in_sigma": metrics.Interval(abs(offset_ua), abs(offset_ua) / 1.1, abs(offset_ua) / 0.9, 512),
+            "offset_ua": offset_ua, "resolution": resolved}
+
+
+def test_summary_gives_a_measured_nominal_offset_as_a_number():
+    text = mc.summary(study(), figures(-0.0747))
+    assert "nominal offset -0.0747 uA" in text
+    assert "offset over sigma 0.0747 (95% 0.0679 to 0.0830, n = 512)" in text
+
+
+@pytest.mark.parametrize("offset_ua", [puf.step_ua(16) / 2, -puf.step_ua(16) / 2])
+def test_summary_gives_a_nominal_offset_in_the_first_step_as_a_bound(offset_ua):
+    text = mc.summary(study(), figures(offset_ua))
+    assert "nominal offset below 0.00098 uA (one bisection step)" in text
+    assert "offset over sigma below 0.00098 (one bisection step over sigma)" in text
+    assert "0.0005" not in text
+
+
+def test_summary_gives_an_offset_just_past_the_first_step_as_a_number():
+    text = mc.summary(study(), figures(1.5 * puf.step_ua(16)))
+    assert "nominal offset +0.0015 uA" in text
