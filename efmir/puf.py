@@ -45,6 +45,9 @@ NOMINAL_DECIDE_NS = 5.0
 # steps away from it that double until the sign turns, then halving. The
 # search ends in the bin that the full bisection ends in, after two runs at
 # DECIDE_NS wherever the estimate is within a step.
+#
+# Each pair is (half its width in uA, its last read in ns). The first one runs
+# at no current and at twice its half width toward the balance.
 ESTIMATE_PAIRS = ((2.0, 0.15), (0.4, 0.3))
 EARLY_READS_NS = (0.1, 0.15, 0.2, 0.25, 0.3)
 GRADED_SHARE = 0.4
@@ -72,7 +75,9 @@ REFERENCE_UA = 1.0
 # first run, when that is sooner than FINE_DECIDE_NS, because away from ss,
 # -55 C the balance stops moving long before 12 ns. Both edges of the last
 # bin are run again to twice that read, and a sign that disagrees there
-# repeats the bisection at FINE_DECIDE_NS.
+# walks the fine grid from that bin at FINE_DECIDE_NS. At ss, -55 C the
+# balance of one instance in eight still moves a few fine steps after its
+# read.
 FINE_FIRST_NS = 5.0
 FINE_SPEEDUP = 3.5
 
@@ -321,26 +326,33 @@ def estimate_lines(cell: Cell, width: int, vdd: float, release_ns: float) -> lis
 
 
 def search_lines(cell: Cell, width: int, steps: int, decide_ns: float, release_ns: float) -> list[str]:
-    """Each bit's bin on the grid of a steps-deep bisection, read at decide_ns: the grid point nearest
-    the estimate first, then points away from it at doubling distance until the sign turns, then
-    halving. Every run serves all bits; a bit that is done keeps its bin. Grid indices run from 0 at
-    -BRACKET_UA to 2^steps at +BRACKET_UA, and an index that stays at -1 or 2^steps + 1 is a side
-    never seen."""
-    left, right = cell.storage_nodes
+    """Each bit's bin on the grid of a steps-deep bisection, read at decide_ns, from the grid point
+    nearest the estimate."""
     step = step_ua(steps)
     top = 2 ** steps
-    decide = release_ns + decide_ns
     lines = ["setplot const"]
     for bit in range(width):
         lines += [f"let j{bit} = floor((e{bit} * 1e6 + {BRACKET_UA:g}) / {step!r} + 0.5)",
-                  f"if j{bit} lt 1", f"let j{bit} = 1", "end", f"if j{bit} gt {top - 1}", f"let j{bit} = {top - 1}", "end",
-                  f"let below{bit} = -1", f"let above{bit} = {top + 1}", f"let leap{bit} = 1", f"let done{bit} = 0"]
-    lines += ["let runs = 0", "let busy = 1", "while busy"]
-    lines += [f"alter ibal{bit} dc = (j{bit} * {step!r} - {BRACKET_UA:g}) * 1e-6" for bit in range(width)]
-    lines.append(transient(f"{decide + TIME_STEP_PS / 1000:g}n"))
+                  f"if j{bit} lt 1", f"let j{bit} = 1", "end", f"if j{bit} gt {top - 1}", f"let j{bit} = {top - 1}", "end"]
+    return lines + grid_lines(cell, width, -BRACKET_UA, step, top, release_ns + decide_ns, SEARCH_ROUNDS * steps)
+
+
+def grid_lines(cell: Cell, width: int, origin_ua: float, step: float, top: int, read_ns: float,
+               limit: int) -> list[str]:
+    """The walk of every bit from its grid index j to its bin, read at read_ns: points away from j at
+    doubling distance until the sign turns, then halving. Every run serves all bits; a bit that is
+    done keeps its bin. Index 0 is origin_ua and top is the far end of the grid. A side that stays at
+    -1 or top + 1 was never seen, and limit bounds the runs."""
+    left, right = cell.storage_nodes
+    lines = ["setplot const"]
     for bit in range(width):
-        lines += [f"meas tran vl{bit} find v(x{bit}.{left}) at={decide:g}n",
-                  f"meas tran vr{bit} find v(x{bit}.{right}) at={decide:g}n",
+        lines += [f"let below{bit} = -1", f"let above{bit} = {top + 1}", f"let leap{bit} = 1", f"let done{bit} = 0"]
+    lines += ["let runs = 0", "let busy = 1", "while busy"]
+    lines += [f"alter ibal{bit} dc = (j{bit} * {step!r} + {origin_ua!r}) * 1e-6" for bit in range(width)]
+    lines.append(transient(f"{read_ns + TIME_STEP_PS / 1000:g}n"))
+    for bit in range(width):
+        lines += [f"meas tran vl{bit} find v(x{bit}.{left}) at={read_ns:g}n",
+                  f"meas tran vr{bit} find v(x{bit}.{right}) at={read_ns:g}n",
                   f"let low{bit} = vl{bit} lt vr{bit}", f'set low{bit} = "$&low{bit}"']
     lines += ["setplot const", "destroy all", "let runs = runs + 1"]
     for bit in range(width):
@@ -352,28 +364,30 @@ def search_lines(cell: Cell, width: int, steps: int, decide_ns: float, release_n
                   "else",
                   f"if above{bit} le {top}", f"let j{bit} = above{bit} - leap{bit}", "else", f"let j{bit} = below{bit} + leap{bit}", "end",
                   f"let leap{bit} = leap{bit} * 2",
-                  # a side already seen at the bracket's edge puts the balance outside
+                  # a side already seen at the grid's end puts the balance outside
                   f"if j{bit} lt 0", f"let j{bit} = 0", f"let done{bit} = above{bit} eq 0", "end",
                   f"if j{bit} gt {top}", f"let j{bit} = {top}", f"let done{bit} = below{bit} eq {top}", "end",
                   "end", "end"]
     lines.append("let busy = 0")
     lines += [f"let busy = busy + (done{bit} eq 0)" for bit in range(width)]
-    lines += [f"if runs ge {SEARCH_ROUNDS * steps}", "let busy = 0", "end", "end"]
+    lines += [f"if runs ge {limit}", "let busy = 0", "end", "end"]
     for bit in range(width):
-        lines += [f"let lo{bit} = (below{bit} * {step!r} - {BRACKET_UA:g}) * 1e-6",
-                  f"let hi{bit} = (above{bit} * {step!r} - {BRACKET_UA:g}) * 1e-6"]
+        lines += [f"let lo{bit} = (below{bit} * {step!r} + {origin_ua!r}) * 1e-6",
+                  f"let hi{bit} = (above{bit} * {step!r} + {origin_ua!r}) * 1e-6"]
     return lines
 
 
 def fine_lines(cell: Cell, low_ua: float, high_ua: float, vdd: float, release_ns: float) -> list[str]:
     """The bisection of bit 0 over the fine window, FINE_STEPS deep. Its first run stops FINE_FIRST_NS
     after the release if it has parted by then, and the later reads move to FINE_SPEEDUP times that
-    parting. Both edges of the last bin are then checked at twice that read, and a failed check bisects
-    again at FINE_DECIDE_NS. latest keeps the latest parting of any run, in seconds."""
+    parting. Both edges of the last bin are then checked at twice that read, and a failed check walks
+    the fine grid from that bin at FINE_DECIDE_NS. latest keeps the latest parting of any run, in
+    seconds."""
     left, right = cell.storage_nodes
     release = release_ns * 1e-9
     full = (release_ns + FINE_DECIDE_NS) * 1e-9
     step = TIME_STEP_PS * 1e-12
+    fine = (high_ua - low_ua) / 2 ** FINE_STEPS
 
     def fine_run(current: str, read: str) -> list[str]:
         return [f"alter ibal0 dc = {current}", f"let stop = {read} + {step:g}", transient("$&stop"),
@@ -382,14 +396,14 @@ def fine_lines(cell: Cell, low_ua: float, high_ua: float, vdd: float, release_ns
                 f"let apart = abs(v(x0.{left}) - v(x0.{right})) ge {vdd / 2:g}",
                 "let parting = vecmin(time + (apart eq 0))",
                 "set sim = $curplot", "setplot const",
-                "let below = {$sim}.low0", "let parting = {$sim}.parting", "destroy all",
+                "let over = {$sim}.low0", "let parting = {$sim}.parting", "destroy all",
                 "if (parting lt 1) * (parting gt latest)", "let latest = parting", "end"]
 
     def bisect(count: int) -> list[str]:
         return [f"repeat {count}", "setplot const", "let mid0 = (lo0 + hi0) / 2", *fine_run("mid0", "readat"),
-                "if below", "let hi0 = mid0", "else", "let lo0 = mid0", "end", "end"]
+                "if over", "let hi0 = mid0", "else", "let lo0 = mid0", "end", "end"]
 
-    # A pair that has parted keeps its sign, so the first run may stop early
+    # Nodes that have parted keep their sign, so the first run may stop early
     lines = ["setplot const", f"let lo0 = {low_ua * 1e-6!r}", f"let hi0 = {high_ua * 1e-6!r}",
              f"let full = {full:g}", f"let first = {release + FINE_FIRST_NS * 1e-9:g}", "let readat = full",
              "let latest = 0", "let mid0 = (lo0 + hi0) / 2", *fine_run("mid0", "first"),
@@ -397,7 +411,7 @@ def fine_lines(cell: Cell, low_ua: float, high_ua: float, vdd: float, release_ns
              f"let readat = {release:g} + {FINE_SPEEDUP:g} * (parting - {release:g})",
              "if readat gt full", "let readat = full", "end",
              "else", *fine_run("mid0", "full"), "end",
-             "if below", "let hi0 = mid0", "else", "let lo0 = mid0", "end",
+             "if over", "let hi0 = mid0", "else", "let lo0 = mid0", "end",
              *bisect(FINE_STEPS - 1),
 
              # check the last bin later
@@ -405,10 +419,11 @@ def fine_lines(cell: Cell, low_ua: float, high_ua: float, vdd: float, release_ns
              "if readat lt full",
              f"let checkat = {release:g} + 2 * (readat - {release:g})", "if checkat gt full", "let checkat = full", "end",
              "let lower = lo0", "let upper = hi0",
-             *fine_run("lower", "checkat"), "let checked = below eq 0",
-             *fine_run("upper", "checkat"), "let checked = checked * below",
-             "if checked eq 0", f"let lo0 = {low_ua * 1e-6!r}", f"let hi0 = {high_ua * 1e-6!r}", "let readat = full",
-             *bisect(FINE_STEPS), "end",
+             *fine_run("lower", "checkat"), "let checked = over eq 0",
+             *fine_run("upper", "checkat"), "let checked = checked * over",
+             "if checked eq 0", f"let j0 = floor((lo0 * 1e6 - {low_ua!r}) / {fine!r} + 0.5)",
+             *grid_lines(cell, 1, low_ua, fine, 2 ** FINE_STEPS, release_ns + FINE_DECIDE_NS, SEARCH_ROUNDS * FINE_STEPS),
+             "end",
              "end"]
     return lines
 

@@ -126,7 +126,7 @@ def test_estimate_reads_early_and_secant_keeps_inside_the_bracket():
 def test_search_walks_the_grid_of_the_bisection():
     lines = puf.search_lines(LATCH_X1, 1, 16, 5.0, 0.5)
     assert "let j0 = floor((e0 * 1e6 + 32) / 0.0009765625 + 0.5)" in lines
-    assert "alter ibal0 dc = (j0 * 0.0009765625 - 32) * 1e-6" in lines
+    assert "alter ibal0 dc = (j0 * 0.0009765625 + -32.0) * 1e-6" in lines
     assert "meas tran vl0 find v(x0.left) at=5.5n" in lines
     assert "if runs ge 48" in lines
     # the first point keeps one step inside each end of the grid
@@ -144,11 +144,14 @@ def test_tail_runs_raise_the_loaded_output():
     nandsr = puf.tail_deck(NANDSR_X1, Path("cell.spice"), conditions, [(5, -0.1, 0.1)], "test")
     assert "let amps = (lo0 + hi0) / 2 + 1e-11" in latch
     assert "let amps = (lo0 + hi0) / 2 + -1e-11" in nandsr
-    assert latch.count("repeat 17") == 1 and latch.count("repeat 18") == 1
+    assert latch.count("repeat 17") == 1 and latch.count("repeat 18") == 0
 
 
 def test_fine_bisection_reads_no_later_than_the_fine_read():
     lines = puf.fine_lines(LATCH_X1, -0.1, 0.1, 1.8, 0.1)
+    # a failed check walks the same grid at the fine read
+    assert "let j0 = floor((lo0 * 1e6 - -0.1) / 7.62939453125e-07 + 0.5)" in lines
+    assert "meas tran vl0 find v(x0.left) at=12.1n" in lines and "if runs ge 54" in lines
     assert "let full = 1.21e-08" in lines and "let first = 5.1e-09" in lines
     assert lines[lines.index("if readat gt full") + 1] == "let readat = full"
     assert lines[lines.index("if checkat gt full") + 1] == "let checkat = full"
