@@ -48,10 +48,10 @@ module efmir_arbiter_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.003 pF
     specify
-        (A => Q) = (0.155763, 0.17482);
-        (A => QN) = 0.313814;
-        (B => Q) = 0.313818;
-        (B => QN) = (0.15563, 0.174888);
+        (A => Q) = (0.155363, 0.174832);
+        (A => QN) = 0.313825;
+        (B => Q) = 0.31383;
+        (B => QN) = (0.155324, 0.174901);
     endspecify
 endmodule
 `endcelldefine

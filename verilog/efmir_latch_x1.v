@@ -34,7 +34,7 @@ module efmir_latch_x1 (
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.005 pF
     specify
         (EN => Q) = 0.13517;
-        (EN => QB) = 0.135335;
+        (EN => QB) = 0.135337;
     endspecify
 endmodule
 `endcelldefine

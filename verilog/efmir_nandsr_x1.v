@@ -48,8 +48,8 @@ module efmir_nandsr_x1 (
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.005 pF
     specify
         (S_N => Q) = 0.278251;
-        (S_N => QN) = (0.136235, 0.184827);
-        (R_N => Q) = (0.136192, 0.184605);
+        (S_N => QN) = (0.135964, 0.184827);
+        (R_N => Q) = (0.13585, 0.184605);
         (R_N => QN) = 0.278225;
     endspecify
 endmodule
