@@ -353,3 +353,42 @@ probes. Each finding was fixed in the plan and in the lock.
      - The benches loop over single instances with ``setseed`` and
        ``reset``, and bisect with ``alter``, which needs no reset. Per-run
        times under ``taskset -c 0,1`` are in ``runs/puf-benches.md``.
+   * - U2
+     - A time step bounded only by breakpoints at the source corners moved
+       the balance skews of eight arbiter chains by -10.2 to +12.6 ps
+       against a 2 ps step and turned one chain over. reltol = 1e-4 still
+       left 1.8 ps, because the race runs inside the chain after the last
+       source corner.
+     - High
+     - Every transient keeps a step of at most 10 ps from each input edge
+       until every storage node and output has settled, races included.
+       Only quiet holds may take a longer step.
+     - The timing runs of ``efmir lib`` step at 10 ps throughout. Each step
+       lasts as long as a scan at an adaptive step finds the cell settling,
+       with a margin, so no quiet hold is simulated at 10 ps. In the timing
+       run every output and storage node must move less than 1% of the
+       supply over the last tenth of each step, or the step is run again
+       twice as long, and after two such runs the characterisation fails.
+       The pulse-width runs step at 5 ps and end 3 ns after their own pulse.
+       The mismatch decks step at 10 ps from the release to their read.
+       ``tests/built/test_balance_search.py`` holds eight latch_x1
+       instances at tt_025C_1v80 and ss_n55C_1v62 to the same decks at a
+       2 ps step, within one bisection step. The arbiter chain's bench is
+       not written yet.
+   * - U3
+     - Interpolating the balance from the storage nodes' difference at the
+       bisection's 2.5 ns read: at tt the difference is already a sign
+       (+1.803 V at -0.23 uA, -1.797 V at -0.22 uA), and at ss, -55 C it is
+       graded only within 0.02 uA, narrower than the 0.25 uA final step, so
+       the interpolation returns the midpoint.
+     - Medium
+     - Interpolate only from an early read while the difference is graded,
+       and hold the result to the full bisection at all four corners.
+     - An early read alone missed the balance by up to 0.77 uA at
+       ss, -55 C, where the common mode still falls, so the early estimate
+       only seeds a search of the bisection's own grid at the 2.5 ns read,
+       which ends in the bin of the full bisection.
+       ``tests/built/test_balance_search.py`` holds the search to the full
+       8-step bisection on eight latch_x1 instances at all four corners,
+       within one step. The sign-off benches gave the same bits and sigma as
+       before (``runs/ci-budget.md``).

@@ -14,10 +14,12 @@ Each row is two samples of 64 single-bit instances (seeds 1 to 64 and 65 to 128)
 | latch_x1 | ff_n55C_1v98 | 0.594 / 0.609 | 0.496 / 0.468 | 0.047 / 0.062 | 4.38 / 4.78 | 0.088 / 0.081 | 0.386 | 3.08 |
 | nandsr_x1 | tt_025C_1v80 | 0.484 / 0.500 | 0.507 / 0.508 | 0.000 / 0.000 | 1.86 / 1.89 | 0.049 / 0.048 | 0.091 | 4.09 |
 | nandsr_x1 | ss_125C_1v62 | 0.484 / 0.438 | 0.507 / 0.508 | 0.031 / 0.062 | 1.24 / 1.19 | 0.047 / 0.049 | 0.058 | 5.49 |
-| nandsr_x1 | ss_n55C_1v62 | 0.469 / 0.438 | 0.507 / 0.508 | 0.016 / 0.062 | 1.09 / 1.05 | 0.000 / 0.000 | 0.000 | 17.61 |
+| nandsr_x1 | ss_n55C_1v62 | 0.469 / 0.438 | 0.507 / 0.508 | 0.016 / 0.062 | 1.09 / 1.05 | below 0.001 | below 0.00098 (one step) | 17.61 |
 | nandsr_x1 | ff_n55C_1v98 | 0.516 / 0.516 | 0.507 / 0.508 | 0.031 / 0.016 | 2.85 / 2.97 | 0.066 / 0.063 | 0.187 | 3.04 |
 
 Uniqueness is taken at enrolment, so it is the same at every corner of a sample. With one bit an instance it is close to 2b(1 - b) for a bias b, and the study figure comes from `efmir mc` below.
+
+nandsr_x1's nominal balance at ss_n55C_1v62 ends the 16-step bisection in the bin from 0 to 0.00098 uA, so it is below one step and is given as such here and in the summary of `efmir mc`. The bench prints the bin's middle (0.0005 uA), because signoff judges a number.
 
 The misses of the specification:
 
@@ -37,7 +39,7 @@ The misses of the specification:
 | latch_x1 | ff_n55C_1v98 | 0.535 (0.492 to 0.578) | 0.031 (0.019 to 0.050) | 0.490 (0.474 to 0.506) | 0.082 (0.077 to 0.086) | 4.74 | 3.08 | 413 |
 | nandsr_x1 | tt_025C_1v80 | 0.496 (0.453 to 0.539) | 0.000 (0 to 0.007) | 0.499 (0.487 to 0.510) | 0.051 (0.048 to 0.054) | 1.79 | 4.09 | 297 |
 | nandsr_x1 | ss_125C_1v62 | 0.498 (0.455 to 0.541) | 0.037 (0.024 to 0.057) | 0.499 (0.487 to 0.510) | 0.051 (0.048 to 0.054) | 1.15 | 5.49 | 394 |
-| nandsr_x1 | ss_n55C_1v62 | 0.482 (0.439 to 0.526) | 0.033 (0.021 to 0.053) | 0.499 (0.487 to 0.510) | 0.0005 (0.0004 to 0.0005) | 1.03 | 17.61 | 494 |
+| nandsr_x1 | ss_n55C_1v62 | 0.482 (0.439 to 0.526) | 0.033 (0.021 to 0.053) | 0.499 (0.487 to 0.510) | below 0.001 | 1.03 | 17.61 | 494 |
 | nandsr_x1 | ff_n55C_1v98 | 0.506 (0.463 to 0.549) | 0.029 (0.018 to 0.048) | 0.499 (0.487 to 0.510) | 0.068 (0.063 to 0.072) | 2.77 | 3.04 | 396 |
 
 Each study fits its own resolution time at the condition and at enrolment and reads there, so its column agrees with the Liberty attribute to the rounding. The largest resident set that `/usr/bin/time` reported for a study was 107 MB.
