@@ -31,35 +31,35 @@ SCAN_STRETCHES = 2
 SCAN_MAX_STEP_PS = 200
 SETTLE_SHARE = 0.01
 INNER_RATE_SHARE = 0.05
+SETTLE_MARGIN = 1.3
+SETTLE_FLOOR_NS = 0.3
+STEP_GRID_NS = 0.1
 
 # An edge that moves no output puts its energy into inner nets, and some of
 # those float between two off devices and drift for tens of ns, so no step
 # length settles them. Such a step is given this length at the lightest load,
 # the only point whose quiet edges go into Liberty.
 QUIET_STEP_NS = 10.0
-SETTLE_MARGIN = 1.3
-SETTLE_FLOOR_NS = 0.3
-STEP_GRID_NS = 0.1
 
 # Thresholds of the library: delays at 50%, slews from 20% to 80% with a
 # straight ramp, so the full ramp lasts slew / 0.6
 DELAY_SHARE = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
-# Supply energy and input charge are integrated over the first nine tenths
-# of the step after an edge, and the DC power of the state that the step
-# ends in, from the static session, is taken off that energy. Both start a
-# little before the edge, because ngspice's integ measure drops most of the
+# Supply energy and input charge are integrated from LEAD_NS before an edge
+# over the first nine tenths of its step, and the DC power of the state that
+# the step ends in, from the static session, is taken off that energy. The
+# charge needs the lead, because ngspice's integ measure drops most of the
 # first time step when its window opens a hair after a time point, and the
 # edge's own breakpoint is such a point.
 ENERGY_SHARE = 0.9
 LEAD_NS = 0.05
 
 # The supply's charge is integrated by ngspice itself: a current mirror of
-# each source at vdd charges a capacitor, so the charge telescopes over every time
-# step whatever its order. The integ measure instead sums the source current
-# by trapezoids, which misreads the backward-Euler steps after each
-# breakpoint by up to 3% of a quiet edge's energy at a 10 ps step. The
+# each source at vdd charges a capacitor, so the charge telescopes over every
+# time step whatever its order. The integ measure instead sums the source
+# current by trapezoids, which misreads the backward-Euler steps after each
+# breakpoint, by about 3% of a quiet edge's energy at a 10 ps step. The
 # resistor gives the capacitor a DC level and drains its standing current.
 MIRROR_F = 1e-12
 MIRROR_OHM = 1e9
