@@ -59,13 +59,13 @@ At every step of every run, at each corner and table point, the outputs must set
 
 A latch-type cell is judged by what its mismatch does: the fraction of ones (bias), the mean Hamming distance between instances at enrolment (uniqueness), the bits that change from enrolment at tt, 25 C, 1.8 V (flips), and the nominal cell's offset over the spread of the offset (offset over sigma). Every figure is simulated with the kit's mismatch models on single instances in a loop. Each instance is seeded with `setseed` and `reset`, because `.option seed` returns every reset to one sample, and one copy simulates about a hundred times faster than a copy among 64 in one netlist. Instance i of sample K takes seed 64 (K - 1) + i + 1, so the same netlist and seed give the same draw at every corner and enrolment needs no copy of its own.
 
-The offset is a current. A source from one storage node to the other, inside the cell, is bisected until the pair balances, over +-32 uA with the sign read 2.5 ns after the release. Every balance current is taken with the release edge at a 0.05 ns input slew (20% to 80%), which is a full ramp of 83 ps, and the balance depends on that slew. With a 0.1 ns EN ramp instead, the sigma of the same 16 instances moved by 3% and their balances by 0.2 uA rms. `efmir mc` and the resolution fit take 12 steps (0.016 uA), the sign-off benches 8 (0.25 uA), which moves sigma by under 1%, and the nominal cell, with mismatch off, 16 steps read at 5 ns. A negative balance current pushes charge into the left node, so the cell leans the way that node falls without it. The sigma of latch_x1 over 64 instances is 1.6 to 4.8 uA, depending on the corner and the sample.
+The offset is a current. A source from one storage node to the other, inside the cell, is bisected until the pair balances, over +-32 uA with the sign read 2.5 ns after the release. Every balance current is taken with the release edge at a 0.05 ns input slew (20% to 80%), which is a full ramp of 83 ps, and the balance depends on that slew. With a 0.1 ns EN ramp instead, the sigma of the same 16 instances moved by 3% and their balances by 0.2 uA rms. `efmir mc` and the resolution fit take 12 steps (0.016 uA), the sign-off benches 8 (0.25 uA), which moves sigma by under 1%, and the nominal cell, with mismatch off, 16 steps read at 5 ns. A run at each step of a bisection would cost most of a sample run, so the balance is found on the bisection's own grid instead. Two pairs of short runs give an estimate from the storage nodes' difference while it is still graded (read 0.1 to 0.3 ns after the release), and runs at the 2.5 ns read then step away from the grid point nearest that estimate, doubling until the sign turns and halving after, so the search ends in the bin that the full bisection ends in, usually after two runs. An early read alone is no balance: at ss, -55 C the common mode still falls 0.3 ns after the release, and the estimate there missed the balance by up to 0.77 uA. `tests/built/test_balance_search.py` holds the search to the full bisection at all four corners and to a 2 ps time step. A negative balance current pushes charge into the left node, so the cell leans the way that node falls without it. The sigma of latch_x1 over 64 instances is 1.6 to 4.8 uA, depending on the corner and the sample.
 
 Responses are read from both outputs' levels at the cell's `efmir_resolution_ns`, never from a crossing, because near balance an output can cross half supply and fall back. Q carries the largest Liberty load and QN is open, the worst legal split.
 
 ### Resolution time
 
-The pair of a latch-type cell resolves in t = t0 + tau ln(1 uA / offset), so a cell close to balance takes as long as it likes. `efmir lib` writes the time by which all but 1e-6 of instances have resolved into each corner's Liberty as the defined cell attribute `efmir_resolution_ns`. It bisects 64 instances for sigma, takes the eight nearest balance, bisects each of them again to about 0.3 pA, and runs each 1e-3, 1e-4 and 1e-5 uA off its balance. Each of those eight gives a line, and the slowest line at the offset below which 1e-6 of a Gaussian with that sigma lies, plus the slowest time from the nodes parting to both outputs' final levels, is the attribute. The instances far from balance must not be used: they resolve while the common mode is still falling and follow a tau four times shorter than at the metastable point (0.23 against 0.5 to 1.1 ns at ss, -55 C). `build/lib/resolution.json` keeps each fit.
+The pair of a latch-type cell resolves in t = t0 + tau ln(1 uA / offset), so a cell close to balance takes as long as it likes. `efmir lib` writes the time by which all but 1e-6 of instances have resolved into each corner's Liberty as the defined cell attribute `efmir_resolution_ns`. It balances 64 instances to 8 steps for sigma, takes those that may be among the eight nearest balance on to 12 steps, balances the eight nearest again to about 0.3 pA, and runs each 1e-3, 1e-4 and 1e-5 uA off its balance until both outputs have settled. The fine balance is read at 3.5 times the time its first run takes to part, at most 12 ns, and both edges of its last bin are run again at twice that read; if either disagrees, the fine grid is walked again at 12 ns. Each of those eight gives a line, and the slowest line at the offset below which 1e-6 of a Gaussian with that sigma lies, plus the slowest time from the nodes parting to both outputs' final levels, is the attribute. The instances far from balance must not be used: they resolve while the common mode is still falling and follow a tau four times shorter than at the metastable point (0.23 against 0.5 to 1.1 ns at ss, -55 C). `build/lib/resolution.json` keeps each fit.
 
 ### efmir mc
 
