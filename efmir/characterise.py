@@ -611,22 +611,21 @@ def pulse_control(cell: Cell, corner: Corner, index: int) -> list[str]:
     """Bisection of one input's pulse at each slew, in ngspice's control language. Each run lasts until
     PULSE_SETTLE_NS after its own pulse has ended, so a narrow pulse is not simulated for the widest."""
     lines = ["set numdgt=12"]
-    for high in (list(cell.pulses.values())[index],):
-        node = f"v(xpulse{index}.{high})"
-        for row, slew in enumerate(SLEWS_NS):
-            ramp, widest = slew / (SLEW_HIGH - SLEW_LOW), pulse_widest(slew)
-            run = [f"let stop = ({PULSE_START_NS:g} + $width + {ramp:g} + {PULSE_SETTLE_NS:g}) * 1e-9", 'set stop = "$&stop"',
-                   "let read = stop - 1e-11", 'set read = "$&read"',
-                   f"alterparam pw_{index} = $width", "reset",
-                   f"tran {TIME_STEP_PS / 2:g}p $stop", f"meas tran final find {node} at=$read"]
-            lines += [f"alterparam ramp_ns={ramp:g}", f"set width = {widest:g}", *run,
-                      f"let reach_{index}_{row} = final", f"print reach_{index}_{row}", "destroy all",
-                      "set low = 0", f"set high = {widest:g}",
-                      f"repeat {PULSE_STEPS}",
-                      "let middle = ($low + $high) / 2", 'set width = "$&middle"', *run,
-                      f"if final < {corner.vdd / 2:g}", 'set high = "$width"', "else", 'set low = "$width"', "end",
-                      "destroy all", "end",
-                      f'echo "pulse_{index}_{row} = $high"']
+    node = f"v(xpulse{index}.{list(cell.pulses.values())[index]})"
+    for row, slew in enumerate(SLEWS_NS):
+        ramp, widest = slew / (SLEW_HIGH - SLEW_LOW), pulse_widest(slew)
+        run = [f"let stop = ({PULSE_START_NS:g} + $width + {ramp:g} + {PULSE_SETTLE_NS:g}) * 1e-9", 'set stop = "$&stop"',
+               "let read = stop - 1e-11", 'set read = "$&read"',
+               f"alterparam pw_{index} = $width", "reset",
+               f"tran {TIME_STEP_PS / 2:g}p $stop", f"meas tran final find {node} at=$read"]
+        lines += [f"alterparam ramp_ns={ramp:g}", f"set width = {widest:g}", *run,
+                  f"let reach_{index}_{row} = final", f"print reach_{index}_{row}", "destroy all",
+                  "set low = 0", f"set high = {widest:g}",
+                  f"repeat {PULSE_STEPS}",
+                  "let middle = ($low + $high) / 2", 'set width = "$&middle"', *run,
+                  f"if final < {corner.vdd / 2:g}", 'set high = "$width"', "else", 'set low = "$width"', "end",
+                  "destroy all", "end",
+                  f'echo "pulse_{index}_{row} = $high"']
     return lines
 
 
