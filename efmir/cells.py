@@ -126,6 +126,10 @@ ARBITER_X1 = Cell(
     )),
     bistable=({"A": 1, "B": 1},),
     pulses={"B": "left", "A": "right"},
+    # A and B rising together race like a latch type released, which the
+    # resolution fit needs; A rising first pulls left low and sets Q
+    reset={"A": 0, "B": 0},
+    q_from="left",
     # Each output charges through two pfets in series, so the cell drives less
     # than the hs x1 range: 160 fF takes up to 6.9 ns to half swing.
     loads=(0.0005, 0.003, 0.01, 0.02, 0.04),

@@ -61,6 +61,9 @@ SEARCH_ROUNDS = 3
 # TAIL_UA off balance. Every instance gets FIT_STEPS, and only those that may
 # be among the nearest are taken on to INSTANCE_STEPS.
 FIT_INSTANCES = 64
+
+# The fit's seed block, which no sign-off sample or default study uses
+FIT_SAMPLE = 1001
 FIT_STEPS = 8
 TAIL_INSTANCES = 8
 FINE_WIDEN = 2
@@ -815,11 +818,11 @@ def nominal_offset(cell: Cell, netlist: Path, conditions: Conditions, folder: Pa
 
 def resolution(cell: Cell, conditions: Conditions, netlist: Path, folder: Path, kit: str = "sky130A",
                instances: int = FIT_INSTANCES) -> tuple[Resolution, list[Instance]]:
-    """Balance currents of single-bit instances from seed 1, then runs off balance of the ones nearest
+    """Balance currents of single-bit instances of the fit's own seed block, then runs off balance of the ones nearest
     balance, one in eight and at most TAIL_INSTANCES. Those are the instances that make the tail, and an
     instance held at balance by a large injected current does not sit where a balanced one would."""
     checked(netlist, cell)
-    seeds = instance_seeds(1, instances)
+    seeds = instance_seeds(FIT_SAMPLE, instances)
     count = max(1, min(TAIL_INSTANCES, instances // 8))
     coarse = measure(cell, netlist, conditions, 1, seeds, folder / "balance", "resolution fit", kit, steps=FIT_STEPS)
 
