@@ -177,19 +177,21 @@ def lib(context, corner_names, jobs, kit):
 @click.option("--temp", type=float, required=True, help="Temperature in C.")
 @click.option("--vdd", type=float, required=True, help="Supply in V.")
 @click.option("--instances", type=int, default=64, show_default=True, help="PUF instances (words).")
-@click.option("--word", type=int, default=8, show_default=True, help="Bits of one word, one cell each.")
+@click.option("--word", type=int, default=8, show_default=True,
+              help="Bits of one word: cells of a latch type, or challenges of the arbiter's chain.")
+@click.option("--stages", type=int, help="arbiter_x1 only: arbstage_x1 stages of the chain.  [default: 4]")
 @click.option("--seed", type=int, default=1, show_default=True, help="The seed block: instance i takes seed (seed - 1) * instances + i + 1.")
 @click.option("--extracted", is_flag=True, help="Simulate the netlist that signoff extract writes, not the schematic's.")
 @click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
 @click.pass_context
-def mc(context, cell, process, temp, vdd, instances, word, seed, extracted, kit):
+def mc(context, cell, process, temp, vdd, instances, word, stages, seed, extracted, kit):
     """Bias, stability, uniqueness and offset over sigma of CELL's words under mismatch, with enrolment at tt, 25 C, 1.8 V."""
     try:
         chosen = lookup(cell)
     except UnknownCell as error:
         raise click.BadParameter(str(error), param_hint="CELL") from None
     root = builder.project_root(context.obj["root"])
-    study = Study(chosen, process, temp, vdd, instances, word, seed, extracted)
+    study = Study(chosen, process, temp, vdd, instances, word, seed, extracted, stages)
     try:
         run_study(study, root, kit, click.echo)
     except McError as error:

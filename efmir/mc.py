@@ -1,14 +1,15 @@
-"""efmir mc: PUF words of one cell under the kit's mismatch, at one condition and at enrolment."""
+"""efmir mc: PUF words of one cell, or of the arbiter's chain, under the kit's mismatch, at one condition and at enrolment."""
 
 import math
 import shutil
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
+from efmir import chain as chains
 from efmir import metrics
-from efmir.cells import Cell
+from efmir.cells import ARBITER_X1, ARBSTAGE_X1, Cell
 from efmir.corners import PROCESSES
 from efmir.puf import (INSTANCE_STEPS, NOMINAL_STEPS, RELEASE_NS, Conditions, PufError, below_one_step, disagreements,
                        instance_seeds, kit_section, measure, nominal_offset, resolution, step_ua)
@@ -18,6 +19,9 @@ from efmir.puf import (INSTANCE_STEPS, NOMINAL_STEPS, RELEASE_NS, Conditions, Pu
 MAX_DEVICES = 8000
 
 ENROLMENT = ("tt", 25.0, 1.8)
+
+# The arbiter's word is a chain of this many stages under --word challenges
+CHAIN_STAGES = 4
 
 
 class McError(RuntimeError):
@@ -64,6 +68,7 @@ class Study:
     word: int
     seed: int
     extracted: bool
+    stages: int | None = None
 
     @property
     def condition(self) -> str:
@@ -72,30 +77,48 @@ class Study:
     @property
     def folder_name(self) -> str:
         source = "extracted" if self.extracted else "schematic"
-        return f"{self.condition}-w{self.word}-i{self.instances}-s{self.seed}-{source}"
+        stages = f"-c{self.stages}" if self.stages else ""
+        return f"{self.condition}-w{self.word}{stages}-i{self.instances}-s{self.seed}-{source}"
 
-    def netlist(self, root: Path) -> Path:
+    def netlist(self, root: Path, cell: Cell | None = None) -> Path:
         kind = "extracted" if self.extracted else "schematic"
-        return root / "build" / kind / f"{self.cell.full_name}.spice"
+        return root / "build" / kind / f"{(cell or self.cell).full_name}.spice"
 
 
 def check(study: Study, root: Path) -> int:
     """Everything that can be refused before a simulation: returns the devices of one session."""
     if not study.cell.reset:
-        raise McError(f"{study.cell.full_name} is not a latch-type cell; efmir mc runs latch, nandsr and norsr types")
+        raise McError(f"{study.cell.full_name} is no PUF bit: efmir mc runs the latch types, and arbiter_x1 with "
+                      f"its chain of {ARBSTAGE_X1.name}")
+    if study.stages is not None and study.cell != ARBITER_X1:
+        raise McError("--stages sets the length of the arbiter's chain, and only arbiter_x1 has one")
+    if study.stages is not None and study.stages < 1:
+        raise McError("--stages must be 1 or more")
     if study.process not in PROCESSES:
         raise McError(f"unknown corner '{study.process}'. Known corners: {', '.join(PROCESSES)}")
     if not -60 <= study.temp <= 130 or not 1.0 <= study.vdd <= 2.2:
         raise McError(f"{study.temp:g} C and {study.vdd:g} V lie outside the models' range for this kit")
     if study.instances < 3 or study.word < 1 or study.seed < 1:
         raise McError("--instances must be 3 or more, --word and --seed 1 or more")
-    netlist = study.netlist(root)
-    if not netlist.is_file():
-        which = "signoff extract, through `efmir build " if study.extracted else "`efmir build "
-        raise McError(f"{netlist.relative_to(root)} is missing: {which}{study.cell.name}` writes it")
-    devices = study.word * device_count(root / study.cell.folder / "sizes.toml")
-    if devices > MAX_DEVICES:
-        raise McError(f"a word of {study.word} cells is {devices} devices, past the {MAX_DEVICES} of one session")
+    if study.cell == ARBITER_X1:
+        stages = study.stages or CHAIN_STAGES
+        cells = (ARBSTAGE_X1, ARBITER_X1)
+        devices = stages * device_count(root / ARBSTAGE_X1.folder / "sizes.toml") + \
+            device_count(root / ARBITER_X1.folder / "sizes.toml")
+        if devices > MAX_DEVICES:
+            raise McError(f"a chain of {stages} stages is {devices} devices, past the {MAX_DEVICES} of one session")
+        if study.word > 2 ** stages:
+            raise McError(f"a chain of {stages} stages has {2 ** stages} challenges, fewer than --word {study.word}")
+    else:
+        cells = (study.cell,)
+        devices = study.word * device_count(root / study.cell.folder / "sizes.toml")
+        if devices > MAX_DEVICES:
+            raise McError(f"a word of {study.word} cells is {devices} devices, past the {MAX_DEVICES} of one session")
+    for cell in cells:
+        netlist = study.netlist(root, cell)
+        if not netlist.is_file():
+            which = "signoff extract, through `efmir build " if study.extracted else "`efmir build "
+            raise McError(f"{netlist.relative_to(root)} is missing: {which}{cell.name}` writes it")
     return devices
 
 
@@ -103,25 +126,37 @@ def interval(item: metrics.Interval, digits: int = 4) -> str:
     return f"{item.value:.{digits}f} (95% {item.low:.{digits}f} to {item.high:.{digits}f}, n = {item.size})"
 
 
-def run(study: Study, root: Path, kit: str = "sky130A", echo=print) -> dict:
-    """Runs the study into build/mc/CELL/RUN and returns its figures. Nothing is left in the folder's
-    results unless every stage passed."""
-    devices = check(study, root)
+def empty_folder(study: Study, root: Path) -> Path:
     folder = root / "build" / "mc" / study.cell.full_name / study.folder_name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    netlist = study.netlist(root)
-    seeds = instance_seeds(study.seed, study.instances)
-    echo(f"[mc] {study.cell.full_name} at {study.condition}: {study.instances} instances of {study.word} bits, "
-         f"{devices} devices a session, seeds {seeds[0]} to {seeds[-1]}, {netlist.relative_to(root)}")
+    return folder
 
+
+def timed(echo):
+    """A runner of labelled stages that echoes each one's time."""
     def stage(label, work):
         echo(f"[mc] {label}")
         started = time.monotonic()
         result = work()
         echo(f"[mc] {label} took {time.monotonic() - started:.1f} s")
         return result
+    return stage
+
+
+def run(study: Study, root: Path, kit: str = "sky130A", echo=print) -> dict:
+    """Runs the study into build/mc/CELL/RUN and returns its figures. Nothing is left in the folder's
+    results unless every stage passed."""
+    devices = check(study, root)
+    if study.cell == ARBITER_X1:
+        return run_chain(study, root, devices, kit, echo)
+    folder = empty_folder(study, root)
+    netlist = study.netlist(root)
+    seeds = instance_seeds(study.seed, study.instances)
+    echo(f"[mc] {study.cell.full_name} at {study.condition}: {study.instances} instances of {study.word} bits, "
+         f"{devices} devices a session, seeds {seeds[0]} to {seeds[-1]}, {netlist.relative_to(root)}")
+    stage = timed(echo)
 
     corner = Conditions(study.condition, kit_section(kit, f"{study.process}_mm"), study.temp, study.vdd)
     resolved = stage(f"resolution fit at {study.condition}", lambda: resolution(
@@ -171,6 +206,104 @@ def run(study: Study, root: Path, kit: str = "sky130A", echo=print) -> dict:
     echo(summary(study, figures))
     echo(f"[mc] wrote {(folder / 'responses.csv').relative_to(root)}")
     return figures
+
+
+def run_chain(study: Study, root: Path, devices: int, kit: str, echo) -> dict:
+    """The arbiter's study: chains of --stages arbstage_x1 and the arbiter under --word challenges. Offsets
+    are balancing launch skews in ps, and sigma comes from the first challenge of every chain."""
+    stages = study.stages or CHAIN_STAGES
+    chain = chains.Chain(stages, chains.draw_challenges(study.word, stages))
+    folder = empty_folder(study, root)
+    netlists = (study.netlist(root, ARBSTAGE_X1), study.netlist(root, ARBITER_X1))
+    seeds = instance_seeds(study.seed, study.instances)
+    challenges = " ".join("".join(str(bit) for bit in challenge) for challenge in chain.challenges)
+    echo(f"[mc] {ARBITER_X1.full_name} chains of {stages} {ARBSTAGE_X1.full_name} at {study.condition}: "
+         f"{study.instances} chains, {devices} devices a session, seeds {seeds[0]} to {seeds[-1]}, "
+         f"{', '.join(str(path.relative_to(root)) for path in netlists)}")
+    echo(f"[mc] challenges from seed {chains.CHALLENGE_SEED}, C of the first stage first: {challenges}")
+    stage = timed(echo)
+
+    def conditions_run(conditions: Conditions, label: str, balanced: tuple[int, ...], seeds_here):
+        fit = stage(f"resolution fit of {ARBITER_X1.full_name} at {conditions.name}", lambda: resolution(
+            ARBITER_X1, conditions, netlists[1], folder / f"{label}-fit", kit, study.instances)[0])
+        window = chains.windows(fit)
+        nominal = replace(conditions, mismatch=False)
+        arrivals = chains.scout(chain, nominal, netlists, window, folder / f"{label}-scout", kit)
+        measured = stage(f"chains at {conditions.name}, read {window.read_ns:.2f} ns after the later arrival",
+                         lambda: chains.measure(chain, conditions, netlists, seeds_here, window, arrivals, balanced,
+                                                folder / label, "mc", kit))
+        return fit, window, nominal, arrivals, measured
+
+    try:
+        corner = Conditions(study.condition, kit_section(kit, f"{study.process}_mm"), study.temp, study.vdd)
+        resolved, window, nominal, arrivals, measured = conditions_run(corner, "corner", (0,), seeds)
+        words = {study.condition: {instance.number: instance.bits for instance in measured}}
+        if (study.process, study.temp, study.vdd) != ENROLMENT:
+            process, temp, vdd = ENROLMENT
+            enrolment = Conditions(metrics.ENROLMENT, kit_section(kit, f"{process}_mm"), temp, vdd)
+            enrolled = conditions_run(enrolment, "enrolment", (), seeds)[-1]
+            words[metrics.ENROLMENT] = {instance.number: instance.bits for instance in enrolled}
+        every = tuple(range(len(chain.challenges)))
+        balanced = stage(f"nominal chain at {study.condition}", lambda: chains.measure(
+            chain, nominal, netlists, None, window, arrivals, every, folder / "nominal", "mc nominal", kit)[0])
+    except PufError as error:
+        raise McError(str(error)) from None
+
+    # The sign of every balancing skew must predict its response
+    wrong = chains.disagreements(measured)
+    if wrong:
+        raise McError(f"{len(wrong)} responses differ from the sign of their balancing skew: " + "; ".join(wrong[:4]))
+    skews = [instance.balance_ps[0] for instance in measured]
+    offset = chains.largest_skew(balanced.balance_ps)
+
+    responses = metrics.Responses(words, study.word)
+    ones = sum(bit for word in words[study.condition].values() for bit in word)
+    total = study.instances * study.word
+    flips = round(metrics.flips(responses, study.condition) * total)
+    sigma, ratio = metrics.offset_in_sigma(offset, skews)
+    figures = {
+        "bias": metrics.wilson(ones, total),
+        "flips": metrics.wilson(flips, total),
+        "uniqueness": metrics.uniqueness_interval(responses),
+        "sigma_ps": sigma,
+        "offset_in_sigma": ratio,
+        "offset_ps": offset,
+        "nominal_ps": dict(balanced.balance_ps),
+        "resolution": resolved,
+        "late_reads": sum(instance.late_reads for instance in measured),
+    }
+    metrics.write_responses(folder / "responses.csv", words)
+    text = chain_summary(study, chain, figures)
+    (folder / "summary.txt").write_text(text + "\n")
+    echo(text)
+    echo(f"[mc] wrote {(folder / 'responses.csv').relative_to(root)}")
+    return figures
+
+
+def chain_summary(study: Study, chain: chains.Chain, figures: dict) -> str:
+    resolved = figures["resolution"]
+    step = chains.step_ps()
+    offset = f"{figures['offset_ps']:+.3f} ps"
+    ratio = interval(figures["offset_in_sigma"])
+    if abs(figures["offset_ps"]) < step:
+        offset = f"below {step:.2g} ps (one bisection step)"
+        ratio = f"below {step / figures['sigma_ps'].value:.2g} (one bisection step over sigma)"
+    nominal = ", ".join(f"{value:+.3f}" for _, value in sorted(figures["nominal_ps"].items()))
+    lines = [
+        f"{ARBITER_X1.full_name} chains of {chain.stages} {ARBSTAGE_X1.full_name} at {study.condition} against "
+        f"enrolment at {metrics.ENROLMENT}, {study.instances} chains under {study.word} challenges, seeds from "
+        f"{instance_seeds(study.seed, study.instances)[0]}",
+        f"bias              {interval(figures['bias'])}",
+        f"stability (flips) {interval(figures['flips'])}",
+        f"uniqueness        {interval(figures['uniqueness'])} at enrolment",
+        f"offset over sigma {ratio}",
+        f"sigma             {interval(figures['sigma_ps'], 3)} ps of launch skew under the first challenge, nominal "
+        f"offset {offset}, the largest of {nominal} ps (bisection steps {step:g} ps)",
+        f"resolution        the arbiter's t0 {resolved.t0_ns:.3f} ns and tau {resolved.tau_ns:.4f} ns, output settling "
+        f"{resolved.settle_ns:.3f} ns; all but 1e-6 resolved {math.ceil(resolved.resolution_ns * 100) / 100:.2f} ns "
+        f"after the later arrival, where {figures['late_reads']} responses were read and the rest once settled",
+    ]
+    return "\n".join(lines)
 
 
 def summary(study: Study, figures: dict) -> str:

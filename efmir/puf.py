@@ -1,5 +1,6 @@
 """Mismatch decks of the latch-type cells: responses, balance currents and the resolution time."""
 
+import json
 import math
 import re
 import statistics
@@ -843,3 +844,24 @@ def resolution(cell: Cell, conditions: Conditions, netlist: Path, folder: Path, 
     text = tail_deck(cell, netlist, conditions, windows, "resolution tail")
     tails = read_tails(run(text, folder / "tail", kit), chosen, INSTANCE_STEPS, BALANCE_RELEASE_NS)
     return fit(tails, balances), tails
+
+
+def read_fit(path: Path, cell: Cell, corner: str) -> Resolution:
+    """One cell's resolution fit at a corner from the resolution.json that efmir lib writes."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise PufError(f"cannot read {path}: {error.strerror or error}; `efmir lib` writes it") from None
+    except json.JSONDecodeError as error:
+        raise PufError(f"{path} is garbled: {error}") from None
+    entry = table.get(cell.full_name, {}).get(corner) if isinstance(table, dict) else None
+    if not isinstance(entry, dict):
+        raise PufError(f"{path} holds no fit of {cell.full_name} at {corner}")
+    try:
+        values = {name: entry[name] for name in Resolution.__dataclass_fields__}
+    except KeyError as error:
+        raise PufError(f"{path}: the fit of {cell.full_name} at {corner} has no {error.args[0]}") from None
+    if any(not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)
+           for value in values.values()):
+        raise PufError(f"{path}: the fit of {cell.full_name} at {corner} holds a value that is no number")
+    return Resolution(**values)

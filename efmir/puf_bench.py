@@ -1,5 +1,5 @@
-"""The sign-off bench puf_CELL of a latch-type cell. signoff runs it once for each corner and sample:
-python3 -m efmir.puf_bench CELL, from the project's root."""
+"""The sign-off bench puf_CELL of a latch-type cell or of the arbiter's chain. signoff runs it once for
+each corner and sample: python3 -m efmir.puf_bench CELL, from the project's root."""
 
 import os
 import statistics
@@ -8,10 +8,11 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
+from efmir import chain as chains
 from efmir import metrics
-from efmir.cells import UnknownCell, lookup
+from efmir.cells import ARBITER_X1, UnknownCell, lookup
 from efmir.puf import (RELEASE_NS, Conditions, PufError, instance_seeds, kit_section, measure,
-                       nominal_offset, read_resolution_ns, read_signoff_header)
+                       nominal_offset, read_fit, read_resolution_ns, read_signoff_header)
 
 # 64 single-bit instances a sample, each a run of its own with its own seed.
 # 64 copies in one netlist cost 8 to 12 s a transient; one copy about 0.1 s.
@@ -23,6 +24,11 @@ INSTANCES = 64
 SIGMA_STEPS = 8
 
 ENROLMENT = ("tt", 25.0, 1.8)
+
+# An arbiter instance is a chain of two arbstage_x1 under all four
+# challenges. Sigma comes from the balancing skews of the first challenge.
+CHAIN_STAGES = 2
+SIGMA_CHALLENGE = 0
 
 
 def environment(name: str) -> str:
@@ -53,6 +59,8 @@ def bench(cell_name: str, root: Path) -> dict[str, float]:
     kit = os.environ.get("PDK", "sky130A")
     models = tuple(line for line in header if not line.lower().startswith((".temp", ".param vdd")))
     here = Conditions(corner, models, temp, vdd)
+    if cell == ARBITER_X1:
+        return chain_bench(root, here, netlist, folder, seed if mismatch else None, process, kit)
 
     nominal = nominal_offset(cell, netlist, replace(here, mismatch=False), folder / "nominal", kit)
     progress(f"{cell.full_name} at {corner}: nominal offset {nominal:+.4f} uA")
@@ -98,6 +106,76 @@ def bench(cell_name: str, root: Path) -> dict[str, float]:
         "flips": metrics.flips(responses, corner),
         "sigma": sigma,
         "offset_in_sigma": abs(nominal) / sigma,
+    }
+
+
+def chain_window(root: Path, corner: str) -> chains.Windows:
+    """Windows of the chain's runs from the arbiter's fit at a corner, read at its Liberty attribute."""
+    library = root / "build" / "lib"
+    read = read_resolution_ns(library / f"efmir__{corner}.lib", ARBITER_X1)
+    return chains.windows(read_fit(library / "resolution.json", ARBITER_X1, corner), read)
+
+
+def chain_bench(root: Path, here: Conditions, netlist: Path, folder: Path, sample: int | None, process: str,
+                kit: str) -> dict[str, float]:
+    """The arbiter's figures from chains of CHAIN_STAGES stages: offset and sigma are launch skews in ps."""
+    chain = chains.Chain(CHAIN_STAGES, chains.every_challenge(CHAIN_STAGES))
+    netlists = chains.check_netlists(root, netlist)
+    window = chain_window(root, here.name)
+    nominal_here = replace(here, mismatch=False)
+
+    started = time.monotonic()
+    arrivals = chains.scout(chain, nominal_here, netlists, window, folder / "scout", kit)
+    nominal = chains.measure(chain, nominal_here, netlists, None, window, arrivals, tuple(range(len(chain.challenges))),
+                             folder / "nominal", "nominal offset", kit)[0]
+    offset = abs(chains.largest_skew(nominal.balance_ps))
+    skews = ", ".join(f"{value:+.3f}" for _, value in sorted(nominal.balance_ps.items()))
+    progress(f"{ARBITER_X1.full_name} chain of {CHAIN_STAGES} at {here.name}: nominal balancing skews {skews} ps, "
+             f"{time.monotonic() - started:.1f} s")
+    if sample is None:
+        return {"offset": offset}
+
+    # Responses and the balancing skews of one challenge at the corner
+    seeds = instance_seeds(sample, INSTANCES)
+    started = time.monotonic()
+    measured = chains.measure(chain, here, netlists, seeds, window, arrivals, (SIGMA_CHALLENGE,), folder / "response",
+                              "responses and skews", kit)
+    words = {here.name: {instance.number: instance.bits for instance in measured}}
+    late = sum(instance.late_reads for instance in measured)
+    progress(f"responses of seeds {seeds[0]} to {seeds[-1]}, {late} read at {window.read_ns:g} ns after the later "
+             f"arrival, and skews of challenge {SIGMA_CHALLENGE}, {time.monotonic() - started:.1f} s")
+    wrong = chains.disagreements(measured)
+    if wrong:
+        raise PufError(f"{len(wrong)} responses differ from the sign of their balancing skew: " + "; ".join(wrong[:4]))
+
+    # Enrolment on the same netlists and seeds, which gives the same draws
+    corner = here.name
+    if (process, here.temp, here.vdd) != ENROLMENT:
+        started = time.monotonic()
+        enrolment = Conditions(metrics.ENROLMENT, kit_section(kit, f"{ENROLMENT[0]}_mm"), *ENROLMENT[1:])
+        typical = chain_window(root, metrics.ENROLMENT)
+        typical_arrivals = chains.scout(chain, replace(enrolment, mismatch=False), netlists, typical,
+                                        folder / "enrolment-scout", kit)
+        enrolled = chains.measure(chain, enrolment, netlists, seeds, typical, typical_arrivals, (), folder / "enrolment",
+                                  "enrolment", kit)
+        words[metrics.ENROLMENT] = {instance.number: instance.bits for instance in enrolled}
+        progress(f"enrolment, {time.monotonic() - started:.1f} s")
+    elif corner != metrics.ENROLMENT:
+        words[metrics.ENROLMENT] = words.pop(corner)
+        corner = metrics.ENROLMENT
+
+    balances = [instance.balance_ps[SIGMA_CHALLENGE] for instance in measured]
+    responses = metrics.Responses(words, len(chain.challenges))
+    metrics.write_responses(folder / "responses.csv", words)
+    sigma = statistics.stdev(balances)
+    if sigma <= 0:
+        raise PufError("every chain has the same balancing skew")
+    return {
+        "bias": metrics.bias(responses, corner),
+        "uniqueness": metrics.uniqueness(responses),
+        "flips": metrics.flips(responses, corner),
+        "sigma": sigma,
+        "offset_in_sigma": offset / sigma,
     }
 
 

@@ -89,7 +89,7 @@ def test_garbled_size_table_fails_and_writes_nothing(project):
 
 
 def test_cells_without_a_race_are_refused(project):
-    with pytest.raises(mc.McError, match="not a latch-type cell"):
+    with pytest.raises(mc.McError, match="is no PUF bit"):
         mc.check(study(cell=ARBSTAGE_X1), project)
 
 
