@@ -31,6 +31,7 @@ EDGE_SHIFTS = 3
 # balance parted (plus the output settling, for a response), and is run
 # again to the full read only if it has not parted or settled by then.
 FIRST_SIGMA = 0.005
+PARTED_SHARE = 0.5
 APART_SHARE = 0.9
 
 # Response runs first end this much past the nominal chain's later arrival,
@@ -41,7 +42,9 @@ ARRIVAL_MARGIN = 1.3
 # length uses the same ones
 CHALLENGE_SEED = 7
 
-MARKER = re.compile(r"^(response|skew)\s+(\d+)\s+(\d+)\s+(.*)$")
+MARKER = re.compile(r"^(response|skew)\s+(\d+)\s+(\d+)\s*(.*)$")
+PRINTED = re.compile(r"^(lo|hi|center|runs)\s*=\s*(\S+)$")
+SKEW_FIELDS = ("lo", "hi", "center", "runs")
 
 
 @dataclass(frozen=True)
@@ -193,7 +196,7 @@ def bisection_lines(number: int, index: int, vdd: float, window: Windows, crosse
     over +-BRACKET_PS around center (default the arrival difference). The skew delays the launch edge
     that reaches the arbiter's B input, which is va's where the challenge crosses the paths an odd number
     of times. A wins where left falls below right."""
-    half = vdd / 2
+    parted = PARTED_SHARE * vdd
     early, late = ("vb", "va") if crossed else ("va", "vb")
     bracket = BRACKET_PS * 1e-12
     lines = ["setplot const", f"let center = {center if center is not None else 'ta - tb'}",
@@ -204,14 +207,14 @@ def bisection_lines(number: int, index: int, vdd: float, window: Windows, crosse
              *later_lines("mid"), f"let stop = later + {window.part_first_ns * 1e-9!r}", transient("$&stop"),
              "let split = v(xarb.left) - v(xarb.right)", "let fin = split[length(split) - 1]",
              *keep(["fin"]), "let runs = runs + 1",
-             f"if abs(fin) lt {half:g}",
+             f"if abs(fin) lt {parted:g}",
              f"let readat = later + {window.part_ns * 1e-9!r}", f"let stop = readat + {TIME_STEP_PS * 1e-12:g}",
              transient("$&stop"),
              "meas tran vl find v(xarb.left) at=$&readat", "meas tran vr find v(xarb.right) at=$&readat",
              "let fin = vl - vr", *keep(["fin"]), "let runs = runs + 1", "end",
              "if fin lt 0", "let hi = mid", "else", "let lo = mid", "end",
              "end",
-             f'echo "skew {number} {index} $&lo $&hi $&center $&runs"']
+             f'echo "skew {number} {index}"', "print lo hi center runs"]
     return lines
 
 
@@ -270,14 +273,24 @@ def redo_deck(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path],
 
 
 def read_output(text: str) -> dict:
-    found = {}
+    """{(kind, chain, challenge): fields} from the marked lines. A skew marker's fields are the lo, hi,
+    center and runs that print after it, at full precision, in that order."""
+    found, printed = {}, None
     for line in text.splitlines():
-        marker = MARKER.match(line.strip())
+        line = line.strip()
+        marker = MARKER.match(line)
         if marker:
             key = (marker[1], int(marker[2]), int(marker[3]))
             if key in found:
                 raise PufError(f"chain {marker[2]} printed two {marker[1]} lines for challenge {marker[3]}")
             found[key] = marker[4].split()
+            printed = found[key] if marker[1] == "skew" else None
+            continue
+        value = PRINTED.match(line)
+        if value and printed is not None:
+            if len(printed) >= len(SKEW_FIELDS) or value[1] != SKEW_FIELDS[len(printed)]:
+                raise PufError(f"a bisection printed {value[1]} out of order")
+            printed.append(value[2])
     return found
 
 

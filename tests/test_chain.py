@@ -101,6 +101,11 @@ def test_a_chain_that_printed_nothing_fails():
         chain.read_chains((CASES / "three_chains.txt").read_text(), FOUR, [1, 2, 3, 4], 1.8, (3,))
 
 
+def test_bounds_out_of_order_fail():
+    with pytest.raises(PufError, match="out of order"):
+        chain.read_output("skew 0 0\nhi = 1e-12\nlo = 0\ncenter = 0\nruns = 7")
+
+
 def test_too_few_runs_fail():
     with pytest.raises(PufError, match="runs"):
         chain.read_skew(["-2.4113E-12", "-2.2238E-12", "3.4012E-12", "6"], "case")
@@ -132,10 +137,15 @@ def response(number, index, q=1.8, qn=0.0):
     return f"response {number} {index} {q} {qn} 3e-09 5e-10 5e-10 1"
 
 
+def skew(number, index, low, high, center, runs):
+    return "\n".join([f"skew {number} {index}", f"lo = {low!r}", f"hi = {high!r}", f"center = {center!r}",
+                      f"runs = {runs}"])
+
+
 def test_a_balance_in_an_end_bin_is_bisected_a_bracket_out(monkeypatch):
     single = chain.Chain(1, ((0,),))
-    first = "\n".join([response(0, 0), f"skew 0 0 {(12 - STEP) * 1e-12!r} {12e-12!r} 0 7"])
-    moved = f"skew 0 0 {14e-12!r} {(14 + STEP) * 1e-12!r} {24e-12!r} 7"
+    first = "\n".join([response(0, 0), skew(0, 0, (12 - STEP) * 1e-12, 12e-12, 0, 7)])
+    moved = skew(0, 0, 14e-12, (14 + STEP) * 1e-12, 24e-12, 7)
     decks = fake_runs(monkeypatch, [first, moved])
     found = chain.measure(single, CONDITIONS, (Path("s"), Path("a")), [5], WINDOW, (0.5,), (0,), Path("f"), "case")
     assert found[0].balance_ps[0] == pytest.approx(14 + STEP / 2)
@@ -145,10 +155,10 @@ def test_a_balance_in_an_end_bin_is_bisected_a_bracket_out(monkeypatch):
 
 def test_a_balance_past_every_bracket_fails(monkeypatch):
     single = chain.Chain(1, ((0,),))
-    outputs = ["\n".join([response(0, 0), f"skew 0 0 {-12e-12!r} {(-12 + STEP) * 1e-12!r} 0 7"])]
+    outputs = ["\n".join([response(0, 0), skew(0, 0, -12e-12, (-12 + STEP) * 1e-12, 0, 7)])]
     for shift in range(1, chain.EDGE_SHIFTS + 1):
         center = -24 * shift
-        outputs.append(f"skew 0 0 {(center - 12) * 1e-12!r} {(center - 12 + STEP) * 1e-12!r} {center * 1e-12!r} 7")
+        outputs.append(skew(0, 0, (center - 12) * 1e-12, (center - 12 + STEP) * 1e-12, center * 1e-12, 7))
     fake_runs(monkeypatch, outputs)
     with pytest.raises(PufError, match="more than 84 ps"):
         chain.measure(single, CONDITIONS, (Path("s"), Path("a")), [5], WINDOW, (0.5,), (0,), Path("f"), "case")

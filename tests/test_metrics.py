@@ -23,6 +23,16 @@ def test_three_instances_worked_by_hand():
     assert worst_and_best(responses) == (("ff_n55C_1v98", pytest.approx(4 / 6)), ("ss_n55C_1v62", pytest.approx(1 / 6)))
 
 
+def test_three_chains_worked_by_hand():
+    # four challenges a chain; enrolment 1010, 0110, 1111 differ pairwise in 2, 2 and 2 of 4 bits
+    responses = read_responses(CASES / "chain_hand.csv")
+    assert responses.width == 4
+    assert uniqueness(responses) == pytest.approx(6 / 12)
+    assert bias(responses, ENROLMENT) == pytest.approx(8 / 12)
+    # ss: chain 1 went 0110 to 0111, chain 2 1111 to 1101
+    assert flips(responses, "ss_n55C_1v62") == pytest.approx(2 / 12)
+
+
 def tally(path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "puf_tally.py"), str(path)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -36,7 +46,7 @@ def tally(path):
     return found
 
 
-@pytest.mark.parametrize("case", ["hand", "drawn"])
+@pytest.mark.parametrize("case", ["hand", "drawn", "chain_hand"])
 def test_the_tally_agrees_exactly(case):
     responses = read_responses(CASES / f"{case}.csv")
     counted = tally(CASES / f"{case}.csv")

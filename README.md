@@ -35,7 +35,7 @@ and the tests (unit tests, `make cells`, the tests that simulate the build, `mak
 
 `efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. signoff judges every cell that `signoff/efmir.toml` names, so any other cell whose views are missing or older than its sources is built first, and the build says so.
 
-`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, included section by section because a `.lib` of the whole file takes about 7 s to load. Every session is one ngspice thread (`--jobs` sessions at once): a DC session for leakage, two timing sessions for each run copy of the cell, which step input slew and load with `alterparam`, and a pulse-width session for each pulsed input. The latch types take one more, the resolution fit described under PUF figures. Copies are kept in sessions of their own because every copy in a circuit is solved at every time step, so a short run beside a long one would be paid for over the long one.
+`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, included section by section because a `.lib` of the whole file takes about 7 s to load. Every session is one ngspice thread (`--jobs` sessions at once): a DC session for leakage, two timing sessions for each run copy of the cell, which step input slew and load with `alterparam`, and a pulse-width session for each pulsed input. The latch types and arbiter_x1 take one more, the resolution fit described under PUF figures. Copies are kept in sessions of their own because every copy in a circuit is solved at every time step, so a short run beside a long one would be paid for over the long one.
 
 The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
 
@@ -49,7 +49,7 @@ The time step is at most 10 ps from every input edge until the cell has settled,
 | input capacitance | charge drawn from the input source after a 10 ps edge, over the same window as the energy, divided by the supply. The window opens 0.05 ns before the edge, because ngspice's `integ` drops most of the first time step when its window opens a hair after a time point, as it does at the edge's own breakpoint (this once gave 3.31 and 3.47 fC for the same edge of nandsr_x1) |
 | leakage per input state | DC power from the supplies and the inputs in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
 
-At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), and the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`). Each of the last two must agree within a factor of 1.5.
+At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), and the launch-skew sigma of the arbiter's two-stage chain at tt against an estimate from lone stages and a lone arbiter (`benches/checks/chain_sigma.py`). Each of the last three must agree within a factor of 1.5.
 
 `efmir reference` extracts sky130_fd_sc_hs__inv_1 from the platform GDS with Magic, characterises it with the same code at tt, and prints its delay tables beside the hs Liberty's with the median and worst error. Both sides simulate the kit cell's own devices (nfet_01v8_lvt and pfet_01v8), while our cells use nfet_01v8 and pfet_01v8.
 
@@ -63,19 +63,27 @@ The offset is a current. A source from one storage node to the other, inside the
 
 Responses are read from both outputs' levels at the cell's `efmir_resolution_ns`, never from a crossing, because near balance an output can cross half supply and fall back. Q carries the largest Liberty load and QN is open, the worst legal split.
 
+### Arbiter chains
+
+An arbiter bit is a whole chain: stages of arbstage_x1 launched by one edge, split into A and B by two ideal sources, ahead of an arbiter_x1 whose Q carries its largest Liberty load (40 fF) and whose QN is open. The challenge sets each stage's C, and one chain gives one bit under each challenge. Every device draws its own mismatch, and chain i of sample K takes seed 64 (K - 1) + i + 1 as the latch types do.
+
+The offset of a chain is a time: the launch skew that balances the arbiter. We delay the launch edge that reaches the arbiter's B input (the A launch where the challenge crosses the paths an odd number of times) and bisect that delay over +-12 ps around the arrival difference at the arbiter's inputs, 7 steps deep (0.19 ps). The arrival difference is only the start, because the arbiter has an offset of its own: on 8 chains at tt the two differed by up to 7.6 ps and disagreed in sign twice. A bisection that ends in an end bin of its bracket is run again in the next bracket out, three times at most. A negative skew means that the A side wins at no skew, so Q = 1. Sigma is the standard deviation of the balancing skews of the first challenge over all chains, and the nominal offset is the largest balancing skew of the nominal chain over all challenges.
+
+Every chain run steps at 10 ps from the launch to its end. Most races settle long before `efmir_resolution_ns`, so a run first ends at the time by which the arbiter's fit has an instance 0.005 sigma from balance parted, plus, for a response, the output settling of the fit. A bisection run whose storage nodes are half a supply apart by then keeps that sign, and a response whose storage nodes are 90% apart and whose outputs are both at their final levels is read there, since the arbiter cannot leave that state while A and B stay high. Any other run is simulated again to its full read: the sign of the storage nodes when all but 1e-6 of the fit's instances have parted, or both outputs' levels at `efmir_resolution_ns` after the later arrival. `tests/built/test_chain_runs.py` holds these early ends to runs that all go to the full read, and the 10 ps step to a 2 ps step within 0.2 ps, on eight chains at tt.
+
 ### Resolution time
 
-The pair of a latch-type cell resolves in t = t0 + tau ln(1 uA / offset), so a cell close to balance takes as long as it likes. `efmir lib` writes the time by which all but 1e-6 of instances have resolved into each corner's Liberty as the defined cell attribute `efmir_resolution_ns`. It balances 64 instances to 8 steps for sigma, takes those that may be among the eight nearest balance on to 12 steps, balances the eight nearest again to about 0.3 pA, and runs each 1e-3, 1e-4 and 1e-5 uA off its balance until both outputs have settled. The fine balance is read at 3.5 times the time its first run takes to part, at most 12 ns, and both edges of its last bin are run again at twice that read; if either disagrees, the fine grid is walked again at 12 ns. Each of those eight gives a line, and the slowest line at the offset below which 1e-6 of a Gaussian with that sigma lies, plus the slowest time from the nodes parting to both outputs' final levels, is the attribute. The instances far from balance must not be used: they resolve while the common mode is still falling and follow a tau four times shorter than at the metastable point (0.23 against 0.5 to 1.1 ns at ss, -55 C). `build/lib/resolution.json` keeps each fit.
+The pair of a latch-type cell resolves in t = t0 + tau ln(1 uA / offset), so a cell close to balance takes as long as it likes. The arbiter resolves a near tie the same way, and it is fitted like a latch type, with A and B rising together and the balance current between its storage nodes. `efmir lib` writes the time by which all but 1e-6 of instances have resolved into each corner's Liberty as the defined cell attribute `efmir_resolution_ns`. Every fit takes its instances from seeds 64001 to 64064, a block that no sign-off sample and no study with the default seed uses. It balances 64 instances to 8 steps for sigma, takes those that may be among the eight nearest balance on to 12 steps, balances the eight nearest again to about 0.3 pA, and runs each 1e-3, 1e-4 and 1e-5 uA off its balance until both outputs have settled. The fine balance is read at 3.5 times the time its first run takes to part, at most 12 ns, and both edges of its last bin are run again at twice that read; if either disagrees, the fine grid is walked again at 12 ns. Each of those eight gives a line, and the slowest line at the offset below which 1e-6 of a Gaussian with that sigma lies, plus the slowest time from the nodes parting to both outputs' final levels, is the attribute. The instances far from balance must not be used: they resolve while the common mode is still falling and follow a tau four times shorter than at the metastable point (0.23 against 0.5 to 1.1 ns at ss, -55 C). `build/lib/resolution.json` keeps each fit.
 
 ### efmir mc
 
     efmir mc latch_x1 --corner ss --temp -55 --vdd 1.62 --instances 64 --word 8 --extracted
 
-runs a study of 64 words of 8 cells, seeds from `--seed`, on the extracted netlist (or on the schematic's without `--extracted`). It fits its own resolution time at the condition and at enrolment, reads the words there, bisects every cell's balance current, and finds the nominal offset, each stage one ngspice session of one thread. It writes `build/mc/CELL/RUN/responses.csv` (one row per instance and condition, one column per bit) and a summary, and prints bias, flips, uniqueness and offset over sigma with their sizes and 95% intervals (Wilson for the fractions, a jackknife over instances for uniqueness, and the spread of a sample sigma for the ratio). Every response must agree with the sign of its balance current beyond two bisection steps, or the study fails. `tools/puf_tally.py` recounts uniqueness and flips from `responses.csv` with no import from efmir.
+runs a study of 64 words of 8 cells, seeds from `--seed`, on the extracted netlist (or on the schematic's without `--extracted`). For arbiter_x1 a word is a chain of `--stages` arbstage_x1 (4 by default) under `--word` challenges, which are drawn from a fixed seed and printed, and a chain past the 8,000 devices of one session is refused. It fits its own resolution time at the condition and at enrolment, reads the words there, bisects every cell's balance current, and finds the nominal offset, each stage one ngspice session of one thread. It writes `build/mc/CELL/RUN/responses.csv` (one row per instance and condition, one column per bit) and a summary, and prints bias, flips, uniqueness and offset over sigma with their sizes and 95% intervals (Wilson for the fractions, a jackknife over instances for uniqueness, and the spread of a sample sigma for the ratio). Every response must agree with the sign of its balance current (for the arbiter, of the first challenge's balancing skew) beyond two bisection steps, or the study fails. `tools/puf_tally.py` recounts uniqueness and flips from `responses.csv` with no import from efmir.
 
 ### Sign-off benches
 
-`puf_latch_x1` and `puf_nandsr_x1` are command benches in `signoff/efmir.toml` (`python3 -m efmir.puf_bench CELL`), each run by signoff once for each corner and sample. A sample run has a response deck at the corner, an enrolment deck at tt, 25 C, 1.8 V on the same seeds (away from tt), an offset deck that gives sigma, and a nominal deck with mismatch off, and prints `bias`, `uniqueness`, `flips`, `sigma` (uA) and `offset_in_sigma`. A nominal run prints `offset` (uA). `runs/puf-benches.md` gives the figures and the time of each run.
+`puf_latch_x1` and `puf_nandsr_x1` are command benches in `signoff/efmir.toml` (`python3 -m efmir.puf_bench CELL`), each run by signoff once for each corner and sample. A sample run has a response deck at the corner, an enrolment deck at tt, 25 C, 1.8 V on the same seeds (away from tt), an offset deck that gives sigma, and a nominal deck with mismatch off, and prints `bias`, `uniqueness`, `flips`, `sigma` (uA) and `offset_in_sigma`. A nominal run prints `offset` (uA). `puf_arbiter_x1` runs 64 chains of two arbstage_x1 (the netlist that signoff extract wrote) and the arbiter under all four challenges, with the same decks at the corner and at enrolment, and gives `offset` and `sigma` in ps of launch skew. It fails if a response disagrees with the sign of its balancing skew beyond two steps. `runs/puf-benches.md` gives the figures and the time of each run.
 
 ### Planted faults
 
