@@ -26,12 +26,13 @@ EXPECTED = {
 
 
 def run_bench(tmp_path, sources):
+    """{step: the rest of its line}. Icarus applies specify delays only with -gspecify."""
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
         pytest.fail("iverilog and vvp are needed for the model tests")
     program = tmp_path / "models.vvp"
-    subprocess.run([iverilog, "-g2012", "-o", str(program), str(BENCH), *map(str, sources)], check=True)
+    subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(program), str(BENCH), *map(str, sources)], check=True)
     output = subprocess.run([vvp, "-n", str(program)], check=True, capture_output=True, text=True).stdout
     steps = {}
     for line in output.splitlines():

@@ -18,7 +18,9 @@ module tb_models;
     initial begin
         #1 show("reset");
         en = 1'b1; set_n = 1'b1; reset_n = 1'b1;
-        #1 show("evaluate");
+
+        // past the default RESOLUTION_NS of every cell
+        #40 show("evaluate");
         #5 show("hold");
         reset_n = 1'b0;
         #1 show("sr_reset");
