@@ -17,7 +17,7 @@ from efmir.liberty import LibertyError, lef_area, write_liberty
 from efmir.mc import McError, Study, run_cli as run_study
 from efmir.puf import FIT_INSTANCES, Conditions, PufError, kit_section, resolution
 from efmir.reference import KIT_CELLS, HS_LIBERTY, ReferenceError, compare, device_models, extract, flow_file, kit_cell, summary
-from efmir.verilog import VerilogError, write_verilog
+from efmir.verilog import VerilogError, resolution_default, write_verilog
 from efmir.storage_cap import NetlistError, measure_pair, read_netlist
 
 
@@ -102,7 +102,8 @@ def lib(context, corner_names, jobs, kit):
     """Characterise every cell at each corner and write build/lib/efmir__CORNER.lib and build/verilog/CELL.v."""
     root = builder.project_root(context.obj["root"])
     try:
-        corners = select(read_corners(root / LIMITS), corner_names)
+        specified = read_corners(root / LIMITS)
+        corners = select(specified, corner_names)
         areas = {cell.full_name: lef_area(root / "build" / "lef" / f"{cell.full_name}.lef") for cell in CELLS}
     except (CornerError, LibertyError) as error:
         raise click.ClickException(str(error)) from None
@@ -158,17 +159,26 @@ def lib(context, corner_names, jobs, kit):
         path = root / "build" / "lib" / "resolution.json"
         path.write_text(json.dumps(fits, indent=2, sort_keys=True) + "\n")
         click.echo(f"wrote {path.relative_to(root)}")
+    except LibertyError as error:
+        raise click.ClickException(str(error)) from None
 
-        # Verilog delays come from the typical corner only
+    # Verilog delays come from the typical corner only, but the default of a
+    # model's RESOLUTION_NS must cover every corner of the specification
+    try:
+        defaults = {}
+        for name, found in fits.items():
+            times = {corner: fit["resolution_ns"] for corner, fit in found.items()}
+            defaults[name] = resolution_default(times, [corner.name for corner in specified], name)
         typical = [result for result in results if result.corner.process == "tt"]
         if not typical:
             click.echo("Verilog not written: no tt corner was characterised in this run")
         for result in typical:
             path = root / "build" / "verilog" / f"{result.cell.full_name}.v"
-            write_verilog(path, root / result.cell.folder / f"{result.cell.full_name}.v", result)
+            write_verilog(path, root / result.cell.folder / f"{result.cell.full_name}.v", result,
+                          defaults.get(result.cell.full_name))
             click.echo(f"wrote {path.relative_to(root)}")
-    except (LibertyError, VerilogError) as error:
-        raise click.ClickException(str(error)) from None
+    except VerilogError as error:
+        raise click.ClickException(f"Verilog not written: {error}") from None
 
 
 @main.command()

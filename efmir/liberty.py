@@ -23,6 +23,11 @@ def number(value: float) -> str:
     return f"{value:.6g}"
 
 
+def resolution_text(ns: float) -> str:
+    """efmir_resolution_ns as the Liberty states it, rounded up to 10 ps."""
+    return f"{math.ceil(ns * 100) / 100:.2f}"
+
+
 def lef_area(path: Path) -> float:
     """Width times height from the SIZE statement of a LEF macro."""
     try:
@@ -217,7 +222,7 @@ def cell_group(result: Figures, area: float) -> list[str]:
         f"        cell_leakage_power : {number(result.cell_leakage * NANO)};",
     ]
     if result.resolution_ns is not None:
-        lines.append(f"        efmir_resolution_ns : {math.ceil(result.resolution_ns * 100) / 100:.2f};")
+        lines.append(f"        efmir_resolution_ns : {resolution_text(result.resolution_ns)};")
     for state, watts in result.leakage.items():
         lines += ["        leakage_power () {", f'            when : "{state}";', f"            value : {number(watts * NANO)};", "        }"]
     lines += [

@@ -4,10 +4,13 @@ import re
 from pathlib import Path
 
 from efmir.characterise import SLEWS_NS, Figures
-from efmir.liberty import NANO, number
+from efmir.liberty import NANO, number, resolution_text
 
 # The table entry that every specify delay is taken from
 SLEW_INDEX, LOAD_INDEX = 1, 1
+
+# The model's resolution parameter, whose default efmir lib fills in
+RESOLUTION_LINE = re.compile(r"^(\s*parameter\s+real\s+RESOLUTION_NS\s*=\s*)[^;,\n]*;", re.MULTILINE)
 
 
 class VerilogError(ValueError):
@@ -39,11 +42,32 @@ def specify(result: Figures) -> list[str]:
     return lines
 
 
-def write_verilog(path: Path, body: Path, result: Figures) -> None:
+def resolution_default(found: dict[str, float], corners: list[str], cell_name: str) -> str:
+    """The largest efmir_resolution_ns over the corners, as the Liberty writes it."""
+    missing = [name for name in corners if name not in found]
+    if missing:
+        raise VerilogError(f"{cell_name} has no resolution fit at {', '.join(missing)}, so the default of "
+                           "RESOLUTION_NS would be too short; characterise every corner of the specification")
+    return max((resolution_text(found[name]) for name in corners), key=float)
+
+
+def write_verilog(path: Path, body: Path, result: Figures, resolution_ns: str | None = None) -> None:
     try:
         text = Path(body).read_text()
     except OSError as error:
         raise VerilogError(f"cannot read {body}: {error.strerror or error}") from None
+
+    # Resolution default
+    lines = len(RESOLUTION_LINE.findall(text))
+    if result.cell.reset:
+        if lines != 1:
+            raise VerilogError(f"{body} has {lines} lines 'parameter real RESOLUTION_NS = ...;', not one")
+        if resolution_ns is None:
+            raise VerilogError(f"{result.cell.full_name} needs a default for RESOLUTION_NS")
+        text = RESOLUTION_LINE.sub(lambda match: f"{match[1]}{resolution_ns};", text)
+    elif lines:
+        raise VerilogError(f"{body} has a RESOLUTION_NS parameter, but {result.cell.full_name} has no resolution fit")
+
     ends = [match.start() for match in re.finditer(r"^endmodule\b", text, re.MULTILINE)]
     if len(ends) != 1:
         raise VerilogError(f"{body} has {len(ends)} endmodule lines at the line start, not one")
