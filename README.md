@@ -13,7 +13,17 @@ Each cell is one xschem schematic, one Magic Tcl layout source and one size tabl
 | efmir_arbstage_x1 | one stage of an arbiter chain. C low passes A to YA and B to YB, C high crosses them. Each path is two tristate inverters and an output inverter, so the stage restores its edges | A, B, C, YA, YB | 15 sites, 7.20 x 3.33 um (23.98 um2) |
 | efmir_arbiter_x1 | two cross-coupled NAND2 with a Seitz filter on each output. A = B = 0 resets (Q = QN = 0), the first input to rise wins (A gives Q = 1), and a falling input hands the decision to the other one if that is high | A, B, Q, QN | 9 sites, 4.32 x 3.33 um (14.39 um2) |
 
-latch_x1 and nandsr_x1 share one mirror-symmetric floorplan (`cells/cross.tcl`) and arbiter_x1 has its own (`cells/arbiter.tcl`), all on the row template (`cells/template.tcl`). arbstage_x1 is mirror-symmetric about its centre for the two races. Its A and B lines each run half their length on each of the two middle tracks and cross at the centre, because A beside the inverted challenge and B beside C skewed the races by 0.6 to 0.8 ps in the first extracted layout. B bridges over A on met1 at the centre, and a met1 pad on A balances the bridge. The pad sits 0.2 um right of A's gate contact, because with 0.15 um between pad and bridge the router's via on A landed 0.105 um from B in core32. Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and takes the evaluation result from the instance parameter `RESPONSE`. The Liberty states each storing cell as a latch group with clear and preset: EN low clears both outputs of latch_x1, S_N and R_N are the active-low set and reset of nandsr_x1, and for arbiter_x1 B low sets and A low resets, with both low clearing both outputs. arbstage_x1 is combinational.
+latch_x1 and nandsr_x1 share one mirror-symmetric floorplan (`cells/cross.tcl`) and arbiter_x1 has its own (`cells/arbiter.tcl`), all on the row template (`cells/template.tcl`). arbstage_x1 is mirror-symmetric about its centre for the two races. Its A and B lines each run half their length on each of the two middle tracks and cross at the centre, because A beside the inverted challenge and B beside C skewed the races by 0.6 to 0.8 ps in the first extracted layout. B bridges over A on met1 at the centre, and a met1 pad on A balances the bridge. The pad sits 0.2 um right of A's gate contact, because with 0.15 um between pad and bridge the router's via on A landed 0.105 um from B in core32. Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and is described below. The Liberty states each storing cell as a latch group with clear and preset: EN low clears both outputs of latch_x1, S_N and R_N are the active-low set and reset of nandsr_x1, and for arbiter_x1 B low sets and A low resets, with both low clearing both outputs. arbstage_x1 is combinational.
+
+A model cannot know which way a race goes. From a racing edge it drives both outputs to x for `RESOLUTION_NS`, then gives the instance parameter `RESPONSE` on Q and its complement on the other output, so a controller that captures too early reads x in a gate-level simulation. The racing edges are EN rising for latch_x1, S_N and R_N rising in the same time step for nandsr_x1, and for arbiter_x1 the second input rising within `RACE_WINDOW_NS` of the first. If the inputs leave the evaluate state before the time is up, the ordinary behaviour takes over at once (EN low clears latch_x1, and a falling arbiter input hands the decision to the other input). An arbiter input that leads by more than the window wins after its specify delay.
+
+| parameter | cells | default |
+|---|---|---|
+| `RESPONSE` | latch_x1, nandsr_x1, arbiter_x1 | 0 |
+| `RESOLUTION_NS` | latch_x1, nandsr_x1, arbiter_x1 | the largest `efmir_resolution_ns` of the four corners, which `efmir lib` writes into each view. An instance can be given one corner's value instead |
+| `RACE_WINDOW_NS` | arbiter_x1 | 0.1 ns, far wider than the skew sigma of an arbiter chain (about 10 ps), so no lead that mismatch could turn is given a winner |
+
+arbiter_x1 names the leader only when the window closes. Its specify delays (0.155 ns and more at tt) hide that, but without them the leader's output comes up to 0.1 ns late. Icarus Verilog applies specify delays only with `-gspecify`.
 
 The arbiter's outputs charge through two pfets in series, and arbstage_x1 keeps its output inverters at minimum size to keep the races light, so the tables of both stop at 40 fF, which is also their max_capacitance. The other cells span the hs x1 range up to 160 fF.
 
@@ -35,7 +45,7 @@ and the tests (unit tests, `make cells`, the tests that simulate the build, `mak
 
 `efmir build nandsr_x1` renders the schematic with xschem, runs the layout source in Magic (GDS and LEF into `build/`), then calls `signoff extract` and `signoff run --only drc,abutment,lvs,pex,lef,original`, whose output and exit status it passes through unchanged. signoff judges every cell that `signoff/efmir.toml` names, so any other cell whose views are missing or older than its sources is built first, and the build says so.
 
-`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, included section by section because a `.lib` of the whole file takes about 7 s to load. Every session is one ngspice thread (`--jobs` sessions at once): a DC session for leakage, two timing sessions for each run copy of the cell, which step input slew and load with `alterparam`, and a pulse-width session for each pulsed input. The latch types take one more, the resolution fit described under PUF figures. Copies are kept in sessions of their own because every copy in a circuit is solved at every time step, so a short run beside a long one would be paid for over the long one.
+`efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, included section by section because a `.lib` of the whole file takes about 7 s to load. Every session is one ngspice thread (`--jobs` sessions at once): a DC session for leakage, two timing sessions for each run copy of the cell, which step input slew and load with `alterparam`, and a pulse-width session for each pulsed input. The latch types take one more, the resolution fit described under PUF figures. Copies are kept in sessions of their own because every copy in a circuit is solved at every time step, so a short run beside a long one would be paid for over the long one. The default of `RESOLUTION_NS` needs all four corners, so a run of fewer (`--corner`) writes their Liberty, then stops with an error and writes no Verilog.
 
 The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
 
