@@ -66,7 +66,7 @@ def test_resolution_default_is_written_once(tmp_path):
     assert "    parameter real RESOLUTION_NS = 9.31;\n" in text
 
 
-# The largest first, then last; 5.4901 must come out as the Liberty's 5.50
+# The largest first and last. 5.4901 must come out as the Liberty's 5.50
 @pytest.mark.parametrize("times", [[6.02, 4.15, 5.4901, 3.08], [3.08, 4.15, 5.4901, 6.02]])
 def test_resolution_default_is_the_largest_corner(times):
     assert resolution_default(dict(zip(CORNERS, times)), CORNERS, "efmir_latch_x1") == "6.02"
