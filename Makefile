@@ -25,6 +25,7 @@ second:
 	$(PYTHON) benches/checks/arbiter_x1.py
 	$(PYTHON) benches/checks/offset_sigma.py --cell efmir_latch_x1
 	$(PYTHON) benches/checks/resolution_tau.py --cell efmir_latch_x1
+	$(PYTHON) benches/checks/chain_sigma.py
 
 # Copy the LEF, Liberty and Verilog that the build just wrote over the committed views
 views:

@@ -19,10 +19,11 @@ LAUNCH_NS = 0.2
 # arrival difference at the arbiter's inputs, SKEW_STEPS deep (0.19 ps). The
 # arrival difference is only the start: on 16 two-stage chains at tt it
 # missed the balance by 4.1 ps rms. A balance in an end bin of the bracket is
-# bisected again in the next bracket out, EDGE_SHIFTS times at most.
+# bisected again in a bracket centred on that end, EDGE_SHIFTS times at most,
+# so that a balance on the edge itself lies in the middle of the next one.
 BRACKET_PS = 12.0
 SKEW_STEPS = 7
-EDGE_SHIFTS = 3
+EDGE_SHIFTS = 4
 
 # Early end of a run. A race whose storage nodes are half a supply apart
 # keeps its sign, and one whose nodes are 90% apart with both outputs at
@@ -382,8 +383,9 @@ def check_netlists(root: Path, arbiter: Path | None = None) -> tuple[Path, Path]
 def measure(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path], seeds: list[int] | None,
             window: Windows, arrival_ns: tuple[float, ...], balanced: tuple[int, ...], folder: Path,
             title: str, kit: str = "sky130A") -> list[ChainInstance]:
-    """One session over the chains, then one for the bisections that ended in an end bin, each moved a
-    bracket out, up to EDGE_SHIFTS times."""
+    """One session over the chains, then one for the bisections that ended in an end bin, each moved half
+    a bracket that way, up to EDGE_SHIFTS times. A moved bisection that ends in the end bin it came from
+    contradicts the first, so the race is not monotonic in the skew, and that raises."""
     text = deck(chain, conditions, netlists, seeds, window, arrival_ns, balanced, title)
     listed = seeds if seeds is not None else [None]
     chains, edges = read_chains(run(text, Path(folder), kit), chain, listed, conditions.vdd, balanced)
@@ -391,15 +393,20 @@ def measure(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path], s
         if not edges:
             break
         tasks = []
+        sides = []
         for position, index, low, high, center, arrival_a, arrival_b in edges:
-            moved = center + on_edge(low, high, center) * 2 * BRACKET_PS
-            tasks.append((position, listed[position], index, moved * 1e-12, arrival_a, arrival_b))
+            side = on_edge(low, high, center)
+            sides.append(side)
+            tasks.append((position, listed[position], index, (center + side * BRACKET_PS) * 1e-12, arrival_a, arrival_b))
         text = redo_deck(chain, conditions, netlists, window, tasks, f"{title}, bisections moved out")
         found = read_output(run(text, Path(folder) / f"moved{shift + 1}", kit))
         edges = []
-        for position, _, index, moved, arrival_a, arrival_b in tasks:
+        for (position, _, index, moved, arrival_a, arrival_b), side in zip(tasks, sides):
             where = f"chain {position}, challenge {index}, bracket around {moved * 1e12:g} ps"
             low, high, center, count = read_skew(found.get(("skew", position, index), []), where)
+            if on_edge(low, high, center) == -side:
+                raise PufError(f"{where}: the bisection ended at {low:g} ps, against the end bin of the bracket "
+                               "before, so the race does not turn once with the skew")
             instance = chains[position]
             instance.balance_ps[index] = (low + high) / 2
             chains[position] = ChainInstance(instance.number, instance.seed, instance.bits, instance.arrival_ps,
@@ -407,7 +414,7 @@ def measure(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path], s
             if on_edge(low, high, center):
                 edges.append((position, index, low, high, center, arrival_a, arrival_b))
     if edges:
-        raise PufError(f"{len(edges)} balancing skews lie more than {(2 * EDGE_SHIFTS + 1) * BRACKET_PS:g} ps from "
+        raise PufError(f"{len(edges)} balancing skews lie more than {(EDGE_SHIFTS + 1) * BRACKET_PS:g} ps from "
                        "their arrival difference")
     return chains
 

@@ -145,23 +145,42 @@ def skew(number, index, low, high, center, runs):
 def test_a_balance_in_an_end_bin_is_bisected_a_bracket_out(monkeypatch):
     single = chain.Chain(1, ((0,),))
     first = "\n".join([response(0, 0), skew(0, 0, (12 - STEP) * 1e-12, 12e-12, 0, 7)])
-    moved = skew(0, 0, 14e-12, (14 + STEP) * 1e-12, 24e-12, 7)
+    moved = skew(0, 0, 14e-12, (14 + STEP) * 1e-12, 12e-12, 7)
     decks = fake_runs(monkeypatch, [first, moved])
     found = chain.measure(single, CONDITIONS, (Path("s"), Path("a")), [5], WINDOW, (0.5,), (0,), Path("f"), "case")
     assert found[0].balance_ps[0] == pytest.approx(14 + STEP / 2)
     assert found[0].runs == 14
-    assert "let center = 2.4e-11" in decks[1] and "setseed 5" in decks[1]
+    assert "let center = 1.2e-11" in decks[1] and "setseed 5" in decks[1]
 
 
 def test_a_balance_past_every_bracket_fails(monkeypatch):
     single = chain.Chain(1, ((0,),))
     outputs = ["\n".join([response(0, 0), skew(0, 0, -12e-12, (-12 + STEP) * 1e-12, 0, 7)])]
     for shift in range(1, chain.EDGE_SHIFTS + 1):
-        center = -24 * shift
+        center = -12 * shift
         outputs.append(skew(0, 0, (center - 12) * 1e-12, (center - 12 + STEP) * 1e-12, center * 1e-12, 7))
     fake_runs(monkeypatch, outputs)
-    with pytest.raises(PufError, match="more than 84 ps"):
+    with pytest.raises(PufError, match="more than 60 ps"):
         chain.measure(single, CONDITIONS, (Path("s"), Path("a")), [5], WINDOW, (0.5,), (0,), Path("f"), "case")
+
+
+def test_a_moved_bisection_that_turns_back_fails(monkeypatch):
+    single = chain.Chain(1, ((0,),))
+    first = "\n".join([response(0, 0), skew(0, 0, (12 - STEP) * 1e-12, 12e-12, 0, 7)])
+    back = skew(0, 0, 0.0, STEP * 1e-12, 12e-12, 7)
+    fake_runs(monkeypatch, [first, back])
+    with pytest.raises(PufError, match="does not turn once"):
+        chain.measure(single, CONDITIONS, (Path("s"), Path("a")), [5], WINDOW, (0.5,), (0,), Path("f"), "case")
+
+
+def test_a_balance_on_the_edge_itself_is_found_in_the_moved_bracket(monkeypatch):
+    # the case of two chains at ss_n55C_1v62: first the lowest bin, then the middle of the bracket below
+    single = chain.Chain(1, ((0,),))
+    first = "\n".join([response(0, 0), skew(0, 0, 52.048e-12, (52.048 + STEP) * 1e-12, 64.048e-12, 7)])
+    moved = skew(0, 0, (52.048 - STEP) * 1e-12 + STEP * 1e-12, (52.048 + STEP) * 1e-12, 52.048e-12, 7)
+    fake_runs(monkeypatch, [first, moved])
+    found = chain.measure(single, CONDITIONS, (Path("s"), Path("a")), [5], WINDOW, (0.5,), (0,), Path("f"), "case")
+    assert found[0].balance_ps[0] == pytest.approx(52.048 + STEP / 2)
 
 
 # Offset and the sign of each response

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import sys
 from pathlib import Path
 
@@ -175,3 +176,114 @@ def test_garbled_waveform_fails(tmp_path):
         tau.read_wave(path, 2)
     with pytest.raises(CheckError, match="cannot read"):
         tau.read_wave(path.with_name("absent.txt"), 2)
+
+
+# Chain sigma
+
+chain = load("chain_sigma")
+
+
+@pytest.mark.parametrize("estimate, measured, inside", [
+    (9.31 * 0.671, 9.31, True),
+    (9.31 * 0.669, 9.31, False),
+    (9.31 * 1.499, 9.31, True),
+    (9.31 * 1.501, 9.31, False),
+])
+def test_chain_ratio_limits(estimate, measured, inside):
+    assert chain.agrees(estimate / measured) is inside
+
+
+def test_parts_add_in_quadrature():
+    assert chain.estimate(6.0, 4.0) == pytest.approx(math.sqrt(2 * 36 + 16))
+    assert chain.estimate(6.0, 4.0, stages=4) == pytest.approx(math.sqrt(4 * 36 + 16))
+
+
+def test_arbiter_offset_as_a_time():
+    slope = chain.sensitivity([0.9985, -0.8726], (-2.0, 2.0))
+    assert slope == pytest.approx(-1.8711 / 4)
+    assert chain.arbiter_time(1.8642, slope) == pytest.approx(1.8642 * 4 / 1.8711)
+
+
+def test_sensitivity_of_the_wrong_sign_fails():
+    with pytest.raises(CheckError, match="not toward the left node"):
+        chain.sensitivity([-0.8726, 0.9985], (-2.0, 2.0))
+    with pytest.raises(CheckError, match="two different skews"):
+        chain.sensitivity([0.9985, -0.8726], (2.0, 2.0))
+
+
+def test_arbiter_fit_is_read():
+    fit = chain.read_fit(CASES / "arbiter.json")
+    assert (fit.sigma_ua, fit.mean_ua, fit.lines, fit.resolution_ns) == (1.8642, -0.1477, 8, 3.1715)
+    assert chain.read_fit(CASES / "arbiter.json", "ss_n55C_1v62").tau_ns == 0.214
+
+
+def test_arbiter_fit_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(CheckError, match="has no efmir_arbiter_x1 at tt_025C_1v80"):
+        chain.read_fit(CASES / "resolution.json")
+    with pytest.raises(CheckError, match="has no efmir_arbiter_x1 at ff_n55C_1v98"):
+        chain.read_fit(CASES / "arbiter.json", "ff_n55C_1v98")
+    with pytest.raises(CheckError, match="is garbled"):
+        chain.read_fit(CASES / "garbled.json")
+    with pytest.raises(CheckError, match="is missing"):
+        chain.read_fit(tmp_path / "resolution.json")
+
+
+def test_arbiter_fit_without_a_number_fails(tmp_path):
+    text = (CASES / "arbiter.json").read_text()
+    path = tmp_path / "resolution.json"
+    path.write_text(text.replace('"mean_ua": -0.1477', '"mean_ua": "-0.15 uA"'))
+    with pytest.raises(CheckError, match="mean_ua"):
+        chain.read_fit(path)
+    path.write_text(text.replace('"settle_ns": 2.1589, ', ""))
+    with pytest.raises(CheckError, match="has no settle_ns"):
+        chain.read_fit(path)
+    path.write_text(text.replace('"lines": 8, "load_pf": 0.04, "mean_ua": -0.1477', '"lines": 7.5, "load_pf": 0.04, "mean_ua": -0.1477'))
+    with pytest.raises(CheckError, match="7.5 lines"):
+        chain.read_fit(path)
+
+
+STAGES_PRINTED = "stage 0 3.83891E-10 3.86832E-10\nNo. of Data Rows : 263\nstage 1 3.81786E-10 3.81203E-10\n"
+
+
+def test_stage_lines_are_read():
+    rows = chain.read_marked(STAGES_PRINTED, "stage", 2, 2)
+    assert chain.stage_differences(rows) == pytest.approx([-2.941, 0.583])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("stage 0 3.83891E-10 3.86832E-10\n", "no stage line for 1"),
+    (STAGES_PRINTED.replace("3.81203E-10", "$&tb"), "cannot read"),
+    (STAGES_PRINTED.replace(" 3.81203E-10", ""), "no 2 finite numbers"),
+    (STAGES_PRINTED.replace("3.81203E-10", "nan"), "no 2 finite numbers"),
+    (STAGES_PRINTED + "stage 1 3.8E-10 3.8E-10\n", "two stage lines"),
+    (STAGES_PRINTED + "stage 2 3.8E-10 3.8E-10\n", "past the 2"),
+])
+def test_missing_or_garbled_stage_line_fails(text, message):
+    with pytest.raises(CheckError, match=message):
+        chain.read_marked(text, "stage", 2, 2)
+
+
+def test_output_before_its_input_fails():
+    with pytest.raises(CheckError, match="before its input edge"):
+        chain.stage_differences([[1.5e-10, 3.8e-10]])
+
+
+def test_balance_is_read_from_its_bin():
+    rows = chain.read_marked("skew 0 9.98047E-07 9.76562E-10\nskew 1 -8.73047E-07 9.76562E-10\n", "skew", 2, 2)
+    assert [chain.balance_ua(*row) for row in rows] == pytest.approx([0.998535, -0.872559], abs=1e-6)
+
+
+def test_balance_off_its_grid_or_on_the_bracket_fails():
+    with pytest.raises(CheckError, match="not on one step"):
+        chain.balance_ua(9.98047e-07, 1.953125e-09)
+    with pytest.raises(CheckError, match="outside"):
+        chain.balance_ua(3.2e-05 - 9.765625e-10, 9.765625e-10)
+
+
+def test_lone_stage_comes_ahead_of_its_load():
+    deck = chain.stage_deck(Path("stage.spice"), chain.Conditions("tt_025C_1v80", (".param x=1",), 25, 1.8), [1, 2])
+    lines = deck.splitlines()
+    assert lines.index(next(line for line in lines if line.startswith("xstage"))) < \
+        lines.index(next(line for line in lines if line.startswith("xload")))
+    assert "xstage in in 0 ya yb vpwr 0 efmir_arbstage_x1" in lines
+    assert [line for line in lines if line.startswith("setseed")] == ["setseed 1", "setseed 2"]
