@@ -4,9 +4,10 @@
 // Two cross-coupled NAND2 with a Seitz filter on each output. A and B both
 // low reset the cell with Q = QN = 0, and the first input to rise wins (A
 // gives Q = 1, B gives QN = 1) until it falls, which hands the decision to
-// the other input at once if that one is high. When both rise in the same
-// time step the race is settled by device mismatch, taken here from the
-// instance parameter RESPONSE.
+// the other input at once if that one is high. A second input that rises
+// within RACE_WINDOW_NS of the first starts a race settled by device
+// mismatch: both outputs are x for RESOLUTION_NS, then Q takes the instance
+// parameter RESPONSE and QN its complement.
 
 `timescale 1ns / 1ps
 `celldefine
@@ -22,29 +23,51 @@ module efmir_arbiter_x1 (
 );
     parameter [0:0] RESPONSE = 1'b0;
 
-    // Both inputs low, and when they last stopped being both low
-    reg  both_low = 1'b0;
-    time left_both_low = 0;
+    // The largest efmir_resolution_ns of the four corners, which efmir lib
+    // writes in. An instance can give one corner's value instead.
+    parameter real RESOLUTION_NS = 14.08;
 
+    // A lead of up to 0.1 ns is a race. The skew of an arbiter chain has a
+    // sigma of about 10 ps, so a lead that mismatch could still turn is never
+    // given a winner.
+    parameter real RACE_WINDOW_NS = 0.1;
+
+    // Input changes so far, and the change whose wait has run out. Any input
+    // change drops the wait that is running.
+    integer change = 0, expired = 0;
+    reg [1:0] last = 2'b00;
+
+    // The leader is given only when the window closes. The specify delays
+    // (0.155 ns and more at tt) hide that, but without them, or with
+    // shorter annotated delays, its output comes up to RACE_WINDOW_NS late.
     task update;
     begin
-        if (both_low && !(A === 1'b0 && B === 1'b0))
-            left_both_low = $time;
-        both_low = (A === 1'b0 && B === 1'b0);
-
+        change = change + 1;
         case ({A, B})
             2'b00: {Q, QN} = 2'b00;
-            2'b10: {Q, QN} = 2'b10;
-            2'b01: {Q, QN} = 2'b01;
-            2'b11: if (left_both_low == $time) {Q, QN} = {RESPONSE, ~RESPONSE};
+            2'b10, 2'b01:
+                if (last === 2'b00)
+                    expired <= #(RACE_WINDOW_NS) change;
+                else
+                    {Q, QN} = {A, B};
+            2'b11:
+                if (last === 2'b00 || {Q, QN} === 2'b00) begin
+                    {Q, QN} = 2'bxx;
+                    expired <= #(RESOLUTION_NS) change;
+                end
             default: {Q, QN} = 2'bxx;
         endcase
+        last = {A, B};
     end
     endtask
 
     // An input that is constant from time 0 makes no event, so look once at the start
     initial #0 update;
     always @(A or B) update;
+
+    always @(expired)
+        if (expired == change)
+            {Q, QN} = ({A, B} === 2'b11) ? {RESPONSE, ~RESPONSE} : {A, B};
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.003 pF
     specify
