@@ -75,8 +75,12 @@ runs or corners.
        edge falls, and the sequence is part of the ``vectors`` step.
      - signoff's logic check judges arbiter_x1 on the vectors A=1, B=1, A=0,
        B=0, B=1, A=1, B=0, A=0 at all four corners, where A falling hands the
-       decision to B and B falling hands it back. The datasheet is not
-       written yet.
+       decision to B and B falling hands it back. The Verilog model does the
+       same, also when A falls before the race has resolved
+       (``tests/cases/models/tb_race.v``). The chain bench and ``efmir mc``
+       hold both launch edges high until they read the arbiter, at
+       ``efmir_resolution_ns`` after the later arrival at the latest. The
+       datasheet and the array's readout are not written yet.
    * - R5
      - Sign-off takes its models from $SIGNOFF_HEADER, and a no-mismatch patch
        in the mc deck writer never reached a spec row. The fault went uncaught

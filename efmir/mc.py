@@ -77,7 +77,7 @@ class Study:
     @property
     def folder_name(self) -> str:
         source = "extracted" if self.extracted else "schematic"
-        stages = f"-c{self.stages}" if self.stages else ""
+        stages = f"-c{self.stages or CHAIN_STAGES}" if self.cell == ARBITER_X1 else ""
         return f"{self.condition}-w{self.word}{stages}-i{self.instances}-s{self.seed}-{source}"
 
     def netlist(self, root: Path, cell: Cell | None = None) -> Path:
@@ -301,7 +301,7 @@ def chain_summary(study: Study, chain: chains.Chain, figures: dict) -> str:
         f"offset {offset}, the largest of {nominal} ps (bisection steps {step:g} ps)",
         f"resolution        the arbiter's t0 {resolved.t0_ns:.3f} ns and tau {resolved.tau_ns:.4f} ns, output settling "
         f"{resolved.settle_ns:.3f} ns; all but 1e-6 resolved {math.ceil(resolved.resolution_ns * 100) / 100:.2f} ns "
-        f"after the later arrival, where {figures['late_reads']} responses were read and the rest once settled",
+        f"after the later arrival, where {figures['late_reads']} responses were read, the rest once settled",
     ]
     return "\n".join(lines)
 
