@@ -252,7 +252,14 @@ run or calculation that shows it. All four held for the plan.
        differs by 0.022 fF and that of YA and YB by 0.00007 fF, and 16
        mismatch samples of its schematic at tt spread one stage's skew by
        4.6 ps (rising) and 16.7 ps (falling). core32's chain is routed with
-       no matching and only proves that the cells route.
+       no matching and only proves that the cells route. The chain benches
+       now give the scale of the case: the launch-skew sigma of a two-stage
+       chain is 12.4 to 12.8 ps at tt_025C_1v80, 22 to 24 ps at both slow
+       corners and 7.4 ps at ff_n55C_1v98 (``puf_arbiter_x1``), and that of
+       a four-stage chain 21.9 ps at tt and 12.6 ps at ff (``efmir mc``), so
+       16 ps of routing skew is 0.7 sigma of a four-stage chain at tt and
+       1.3 sigma of a two-stage one. ``runs/puf-benches.md`` has the
+       figures.
    * - S3
      - No view gives the evaluation time. Liberty describes only reset, so
        it has no arc from EN rising to Q, OpenSTA puts no limit on the path
@@ -357,6 +364,27 @@ probes. Each finding was fixed in the plan and in the lock.
      - The benches loop over single instances with ``setseed`` and
        ``reset``, and bisect with ``alter``, which needs no reset. Per-run
        times under ``taskset -c 0,1`` are in ``runs/puf-benches.md``.
+   * - U1
+     - The chain offset read as the arrival difference at the arbiter's
+       inputs: on 16 two-stage chains at tt it differs from the balancing
+       launch skew by 4.1 ps rms (seed 3: -12.08 against +4.79 ps),
+       anticorrelated, so sigma comes out 23% high (12.56 against
+       10.17 ps) while every sign still agrees with the responses.
+     - High
+     - The launch skew is bisected from the arrival difference over
+       +-12 ps to 0.19 ps, and sigma comes from one challenge a chain.
+     - ``efmir.chain`` bisects the skew that delays the launch edge reaching
+       the arbiter's B input. On the 64 chains of each sign-off sample the
+       arrival difference missed the balance by 2.5 ps rms at ff_n55C_1v98,
+       4.0 to 4.1 ps at tt_025C_1v80 and 6.8 to 7.2 ps at the slow corners,
+       up to 17 ps, so at each slow corner one bisection ended on the edge
+       of its bracket and was run again half a bracket further out. A sigma
+       from arrivals would have been 1% to 16% high, and the signs of the
+       two differed in 3 to 16 chains. Every response agreed with the sign
+       of its chain's balance, which the bench and ``efmir mc`` require.
+       ``benches/checks/chain_sigma.py`` holds the sigma at tt (12.79 ps)
+       to an estimate from lone stages and the arbiter's offset as a time
+       (9.31 ps, ratio 0.73, inside 0.67 to 1.5).
    * - U2
      - A time step bounded only by breakpoints at the source corners moved
        the balance skews of eight arbiter chains by -10.2 to +12.6 ps
@@ -377,8 +405,13 @@ probes. Each finding was fixed in the plan and in the lock.
        The mismatch decks step at 10 ps from the release to their read.
        ``tests/built/test_balance_search.py`` holds eight latch_x1
        instances at tt_025C_1v80 and ss_n55C_1v62 to the same decks at a
-       2 ps step, within one bisection step. The arbiter chain's bench is
-       not written yet.
+       2 ps step, within one bisection step. Every chain run steps at
+       10 ps from the launch to its end, and ends early only where its race
+       has parted or settled. ``tests/built/test_chain_runs.py`` holds eight
+       two-stage chains at tt to the same decks at a 2 ps step within
+       0.2 ps (bisected to 0.023 ps, so that the bins do not hide the
+       difference), and holds the early ends to runs that all go to the
+       full read.
    * - U3
      - Interpolating the balance from the storage nodes' difference at the
        bisection's 2.5 ns read: at tt the difference is already a sign
@@ -396,3 +429,19 @@ probes. Each finding was fixed in the plan and in the lock.
        8-step bisection on eight latch_x1 instances at all four corners,
        within one step. The sign-off benches gave the same bits and sigma as
        before (``runs/ci-budget.md``).
+   * - U5
+     - Budgets: an arbiter sample run with bisection is about 676 s (117
+       core-minutes for one type, against 7 projected); the arbiter's
+       resolution fit about 360 s a corner; sizing at 94 s a candidate
+       takes 3.2 h (PSO) and 5.3 h (ABC) against 2 h and 4 h.
+     - High
+     - An arbiter type at most 12 core-minutes and its fit at most
+       2 core-minutes a corner, by the step rule and the narrow bracket.
+       Sizing on the four worst conditions screened at the initial sizing.
+     - The arbiter's fit takes 17 to 46 s a corner, within its budget. The
+       arbiter type is not: its 12 runs took 31 core-minutes
+       (``runs/ci-budget.md``), 72% of it the response and skew decks at
+       the corners, 22% the enrolments that each run away from tt makes
+       again, and the rest the nominal chain. Most of a response run is
+       spent while Q rises into its 40 fF load after the race has parted.
+       Sizing is not written yet.

@@ -27,9 +27,9 @@ module efmir_arbiter_x1 (
     // writes in. An instance can give one corner's value instead.
     parameter real RESOLUTION_NS = 14.08;
 
-    // A lead of up to 0.1 ns is a race. The skew of an arbiter chain has a
-    // sigma of about 10 ps, so a lead that mismatch could still turn is never
-    // given a winner.
+    // A lead of up to 0.1 ns is a race. That is 25 times the arbiter's own
+    // offset sigma as a time at tt (about 4 ps), so a lead that its mismatch
+    // could still turn is never given a winner.
     parameter real RACE_WINDOW_NS = 0.1;
 
     // Input changes so far, and the change whose wait has run out. Any input

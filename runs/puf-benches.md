@@ -1,6 +1,6 @@
-# PUF figures of latch_x1 and nandsr_x1
+# PUF figures of latch_x1, nandsr_x1 and arbiter_x1
 
-All runs below used the netlists that `signoff extract` wrote from the layouts of the commit that adds this file, and the Liberty that `efmir lib` wrote from them. Balance currents are in uA, drawn out of the left storage node and pushed into the right one.
+The runs of latch_x1 and nandsr_x1 used the netlists that `signoff extract` wrote from the layouts of the commit that adds this file, and the Liberty that `efmir lib` wrote from them. Balance currents are in uA, drawn out of the left storage node and pushed into the right one.
 
 ## Sign-off benches
 
@@ -90,3 +90,65 @@ Everything below runs two sessions at a time on two cores, so a core-minute of w
 | total | 152 | 76 minutes on two cores |
 
 The rest of CI (install, tests, cells, block, reference, `make second` and signoff's other checks) took about 6 minutes of wall time on two cores in the last such run, so eight cells project to about 82 minutes, 22 past the limit of 60. The benches and their faults (62 core-minutes) are about at their budget of 60, and characterisation (90 with the fits) is far past its 25. The timing sessions are most of it (75 to 143 s a corner for the SR and arbiter cells on two cores), so they are where the next cut must come from.
+
+## arbiter_x1 chains
+
+An arbiter bit is a chain of arbstage_x1 stages ahead of an arbiter_x1, whose Q carries 40 fF and whose QN is open. Offsets and sigma are launch skews in ps: the delay of the launch edge that reaches the arbiter's B input at which the race ties. Sigma is taken over the first challenge of every chain (both C low), and the nominal offset is the largest balancing skew of the nominal chain over all challenges. The netlists are those that `signoff extract` wrote from the layouts of commit a8d8dfa, with its Liberty.
+
+### Sign-off bench
+
+`signoff sim signoff/efmir.toml puf_arbiter_x1 --samples 2 -j 5` on commit a8d8dfa: two samples of 64 chains of two stages under all four challenges (seeds 1 to 64 and 65 to 128) and a nominal run at each corner, five runs at a time on five cores. Every response was read once both outputs had settled, before `efmir_resolution_ns` after the later arrival, and every response agreed with the sign of its chain's balancing skew.
+
+| corner | bias | uniqueness | flips | sigma ps | offset_in_sigma | offset ps | efmir_resolution_ns |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.539 / 0.512 | 0.503 / 0.504 | 0 / 0 | 12.79 / 12.42 | 0.037 / 0.039 | 0.479 | 3.18 |
+| ss_125C_1v62 | 0.539 / 0.500 | 0.503 / 0.504 | 0.047 / 0.020 | 23.65 / 22.83 | 0.032 / 0.033 | 0.756 | 4.43 |
+| ss_n55C_1v62 | 0.543 / 0.523 | 0.503 / 0.504 | 0.051 / 0.090 | 24.05 / 22.14 | 0.035 / 0.039 | 0.853 | 14.08 |
+| ff_n55C_1v98 | 0.535 / 0.516 | 0.503 / 0.504 | 0.043 / 0.035 | 7.52 / 7.42 | 0.049 / 0.050 | 0.370 | 2.25 |
+
+The nominal chain balances at +0.48, +0.46, -0.26 and -0.23 ps under its four challenges at tt, and at +0.85, +0.83, -0.41 and -0.57 ps at ss_n55C_1v62, in the order 00, 10, 01, 11 of the two stages' C. Its sign follows the second stage, positive where that passes and negative where it crosses. The goal arbiter_x1_offset_sigma is 0.115: the worst nominal offset (0.853 ps at ss_n55C_1v62) over the least sigma (7.42 ps at ff_n55C_1v98).
+
+The flips at ss_n55C_1v62 miss the bound of 0.05 in both samples (13 and 23 of 256). They are listed in `signoff/pending`. The other six samples give 0 to 0.047.
+
+The arrival difference at the arbiter's inputs, where each bisection starts, missed the balancing skew by 4.0 to 4.1 ps rms at tt, 6.8 to 7.2 ps at the slow corners and 2.5 ps at ff, and by up to 17.0 ps. At each slow corner one bisection of 64 ended in an end bin and was run again half a bracket out. Two chains of sample 2 at ss_n55C_1v62 (seeds 92 and 118) balance within a bin of 12 ps below their arrival difference, on the edge of their first bracket; a probe of seed 92 at fixed skews gave B at 52.1 ps and A at 53.0 ps. A sigma taken from the arrival differences would be 1% to 16% high, and their signs differ from those of the balances in 3 to 16 chains of 64.
+
+### efmir mc, 64 chains of four stages under 8 challenges
+
+`efmir mc arbiter_x1 --corner P --temp T --vdd V --instances 64 --extracted` on commit 2a9d356, seeds 1 to 64, the challenges drawn from seed 7 (C of the first stage first: 1010 0010 0001 1000 0100 0011 1111 1100), one study a core. Intervals are 95% as for the latch types. Every response agreed with the sign of its balancing skew.
+
+| corner | bias | flips | uniqueness | offset over sigma | sigma ps | offset ps | resolution ns | time s |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.516 (0.472 to 0.559) | 0.000 (0 to 0.007) | 0.502 (0.492 to 0.512) | 0.051 (0.042 to 0.059) | 21.88 | +1.106 | 3.18 | 533 |
+MCROWS
+| ff_n55C_1v98 | 0.516 (0.472 to 0.559) | 0.031 (0.019 to 0.050) | 0.502 (0.492 to 0.512) | 0.054 (0.045 to 0.064) | 12.59 | +0.683 | 2.25 | 799 |
+
+Each study fits the arbiter's resolution time at the condition and at enrolment from seeds 64001 to 64064, and reads there after the later arrival.
+
+### Resolution time
+
+The fit of `efmir lib` at each corner, from `build/lib/resolution.json`, with the attribute as each Liberty holds it. The arbiter is fitted as a latch type, with A and B rising together and the balance current between its storage nodes, on seeds 64001 to 64064.
+
+| corner | sigma uA | t0 ns | tau ns | settling ns | efmir_resolution_ns |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.86 | 0.201 | 0.063 | 2.16 | 3.18 |
+| ss_125C_1v62 | 1.22 | 0.265 | 0.101 | 2.80 | 4.43 |
+| ss_n55C_1v62 | 1.11 | -1.495 | 0.875 | 3.78 | 14.08 |
+| ff_n55C_1v98 | 2.87 | 0.145 | 0.035 | 1.66 | 2.25 |
+
+In a probe of 24 chains of sample 1 under all four challenges, run to the full read, the arbiter's storage nodes parted by half a supply within 0.30 ns of the later arrival at tt and within 1.20 ns at ss_n55C_1v62. Both outputs were at their final levels 0.2 to 0.5 ns after the later arrival where QN rose (tt) and 2.1 to 2.5 ns where Q rose into its 40 fF, and 0.3 to 1.5 ns and 3.6 to 4.2 ns at ss_n55C_1v62. The first end of a response run (2.65 ns after the later arrival at tt, 6.83 ns at ss_n55C_1v62) covered all of them.
+
+### Time
+
+Each run of the `signoff sim` above, five at a time on five cores, in seconds:
+
+| corner | nominal run | sample run: nominal chain | responses and skews | enrolment | whole sample run |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 5.6 | 6.3 / 5.3 | 137.1 / 126.5 | none | 143 / 132 |
+| ss_125C_1v62 | 5.9 | 8.6 / 8.0 | 182.8 / 169.0 | 68.2 / 65.5 | 260 / 243 |
+| ss_n55C_1v62 | 14.7 | 15.3 / 20.8 | 264.1 / 268.5 | 63.6 / 78.4 | 343 / 368 |
+| ff_n55C_1v98 | 7.2 | 7.6 / 4.6 | 102.2 / 94.4 | 61.2 / 65.5 | 171 / 165 |
+
+The 12 runs took 1,858 s, 31 core-minutes, against the budget of 12 for an arbiter type. On two cores (`taskset -c 2,3` for tt and `taskset -c 0,1` for ss_n55C_1v62, two sample runs at a time, on commit 8b04dee) a sample run took 128 and 135 s at tt, and 411 s at ss_n55C_1v62, where the second sample stopped on the bracket edge that commit 2a9d356 mends. The resolution fits of the arbiter took 17 to 46 s a corner, inside their budget of 2 core-minutes.
+
+One response run at tt takes about 0.2 s of transient (339 time points and 861 Newton iterations for the 60 devices of the chain, three quarters of it in loading the device models). Of a sample run, 72% goes to the responses and skews at the corner (256 response runs and at least 448 bisection runs), 22% to the enrolment, which each of the three sample runs away from tt of a sample makes again on the same seeds, and the rest to the nominal chain, which each sample run also bisects again. Reading the enrolment once for each sample and the nominal chain once for each corner would save about 6 of the 31 core-minutes.
+
