@@ -15,12 +15,13 @@ from efmir.puf import (RAIL_SHARE, RAMP_NS, REFERENCE_UA, Conditions, PufError, 
 # 0.05 ns input slew
 LAUNCH_NS = 0.2
 
-# Balancing skew: B's launch minus A's, bisected over +-BRACKET_PS around the
+# Balancing skew: the delay of the launch edge that reaches the arbiter's B
+# input against the one that reaches A, bisected over +-BRACKET_PS around the
 # arrival difference at the arbiter's inputs, SKEW_STEPS deep (0.19 ps). The
-# arrival difference is only the start: on 16 two-stage chains at tt it
-# missed the balance by 4.1 ps rms. A balance in an end bin of the bracket is
+# arrival difference misses the balance by up to 17 ps at the slow corners
+# (runs/puf-benches.md), so a balance in an end bin of the bracket is
 # bisected again in a bracket centred on that end, EDGE_SHIFTS times at most,
-# so that a balance on the edge itself lies in the middle of the next one.
+# and a balance on the edge itself lies in the middle of the next one.
 BRACKET_PS = 12.0
 SKEW_STEPS = 7
 EDGE_SHIFTS = 4

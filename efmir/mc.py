@@ -223,25 +223,25 @@ def run_chain(study: Study, root: Path, devices: int, kit: str, echo) -> dict:
     echo(f"[mc] challenges from seed {chains.CHALLENGE_SEED}, C of the first stage first: {challenges}")
     stage = timed(echo)
 
-    def conditions_run(conditions: Conditions, label: str, balanced: tuple[int, ...], seeds_here):
+    def conditions_run(conditions: Conditions, label: str, balanced: tuple[int, ...]):
         fit = stage(f"resolution fit of {ARBITER_X1.full_name} at {conditions.name}", lambda: resolution(
             ARBITER_X1, conditions, netlists[1], folder / f"{label}-fit", kit, study.instances)[0])
         window = chains.windows(fit)
         nominal = replace(conditions, mismatch=False)
         arrivals = chains.scout(chain, nominal, netlists, window, folder / f"{label}-scout", kit)
         measured = stage(f"chains at {conditions.name}, read {window.read_ns:.2f} ns after the later arrival",
-                         lambda: chains.measure(chain, conditions, netlists, seeds_here, window, arrivals, balanced,
+                         lambda: chains.measure(chain, conditions, netlists, seeds, window, arrivals, balanced,
                                                 folder / label, "mc", kit))
         return fit, window, nominal, arrivals, measured
 
     try:
         corner = Conditions(study.condition, kit_section(kit, f"{study.process}_mm"), study.temp, study.vdd)
-        resolved, window, nominal, arrivals, measured = conditions_run(corner, "corner", (0,), seeds)
+        resolved, window, nominal, arrivals, measured = conditions_run(corner, "corner", (0,))
         words = {study.condition: {instance.number: instance.bits for instance in measured}}
         if (study.process, study.temp, study.vdd) != ENROLMENT:
             process, temp, vdd = ENROLMENT
             enrolment = Conditions(metrics.ENROLMENT, kit_section(kit, f"{process}_mm"), temp, vdd)
-            enrolled = conditions_run(enrolment, "enrolment", (), seeds)[-1]
+            enrolled = conditions_run(enrolment, "enrolment", ())[-1]
             words[metrics.ENROLMENT] = {instance.number: instance.bits for instance in enrolled}
         every = tuple(range(len(chain.challenges)))
         balanced = stage(f"nominal chain at {study.condition}", lambda: chains.measure(

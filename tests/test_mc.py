@@ -5,7 +5,7 @@ import pytest
 from click.testing import CliRunner
 
 from efmir import mc, metrics, puf
-from efmir.cells import ARBSTAGE_X1, LATCH_X1
+from efmir.cells import ARBITER_X1, ARBSTAGE_X1, LATCH_X1
 from efmir.cli import main
 
 ROOT = Path(__file__).parent.parent
@@ -93,6 +93,45 @@ def test_cells_without_a_race_are_refused(project):
         mc.check(study(cell=ARBSTAGE_X1), project)
 
 
+@pytest.fixture
+def chain_project(project):
+    for cell in (ARBSTAGE_X1, ARBITER_X1):
+        folder = project / cell.folder
+        folder.mkdir(parents=True)
+        shutil.copy(ROOT / cell.folder / "sizes.toml", folder)
+        ports = " ".join(cell.ports)
+        (project / "build" / "schematic" / f"{cell.full_name}.spice").write_text(f".subckt {cell.full_name} {ports}\n.ends\n")
+    return project
+
+
+def test_a_chain_past_the_device_budget_is_refused(chain_project):
+    assert mc.check(study(cell=ARBITER_X1, stages=332, word=8), chain_project) == 332 * 24 + 12
+    with pytest.raises(mc.McError, match="a chain of 333 stages is 8004 devices, past the 8000"):
+        mc.check(study(cell=ARBITER_X1, stages=333, word=8), chain_project)
+
+
+def test_the_chain_takes_four_stages_unless_told(chain_project):
+    assert mc.check(study(cell=ARBITER_X1), chain_project) == 4 * 24 + 12
+    assert study(cell=ARBITER_X1).folder_name == "ss_n55C_1v62-w8-c4-i64-s1-schematic"
+    assert study(cell=ARBITER_X1, stages=2, word=4).folder_name == "ss_n55C_1v62-w4-c2-i64-s1-schematic"
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(cell=ARBITER_X1, stages=2, word=5), "has 4 challenges, fewer than --word 5"),
+    (dict(cell=ARBITER_X1, stages=0), "--stages must be 1 or more"),
+    (dict(stages=2), "only arbiter_x1 has one"),
+])
+def test_impossible_chain_studies_are_refused(chain_project, changes, message):
+    with pytest.raises(mc.McError, match=message):
+        mc.check(study(**changes), chain_project)
+
+
+def test_a_missing_stage_netlist_is_named(chain_project):
+    (chain_project / "build" / "schematic" / "efmir_arbstage_x1.spice").unlink()
+    with pytest.raises(mc.McError, match="efmir_arbstage_x1.spice is missing"):
+        mc.check(study(cell=ARBITER_X1), chain_project)
+
+
 # summary
 
 def figures(offset_ua):
@@ -121,3 +160,28 @@ def test_summary_gives_a_nominal_offset_in_the_first_step_as_a_bound(offset_ua):
 def test_summary_gives_an_offset_just_past_the_first_step_as_a_number():
     text = mc.summary(study(), figures(1.5 * puf.step_ua(16)))
     assert "nominal offset +0.0015 uA" in text
+
+
+def chain_figures(offset_ps):
+    share = metrics.Interval(0.5, 0.4, 0.6, 512)
+    sigma = metrics.Interval(12.0, 10.0, 14.0, 64)
+    return {"bias": share, "flips": share, "uniqueness": share, "sigma_ps": sigma,
+            "offset_in_sigma": metrics.Interval(abs(offset_ps) / 12, abs(offset_ps) / 14, abs(offset_ps) / 10, 64),
+            "offset_ps": offset_ps, "nominal_ps": {0: offset_ps, 1: 0.0}, "late_reads": 2,
+            "resolution": puf.Resolution(0.2, 0.06, 2.2, 1.9, -0.1, 8, 3.171)}
+
+
+def test_chain_summary_gives_the_nominal_offset_in_ps():
+    chain = mc.chains.Chain(2, ((0, 0), (1, 0)))
+    text = mc.chain_summary(study(cell=ARBITER_X1, stages=2, word=2), chain, chain_figures(-0.479))
+    assert "nominal offset -0.479 ps, the largest of -0.479, +0.000 ps" in text
+    assert "all but 1e-6 resolved 3.18 ns after the later arrival, where 2 responses were read" in text
+
+
+@pytest.mark.parametrize("offset_ps", [0.09, -0.09])
+def test_chain_summary_gives_an_offset_in_the_first_step_as_a_bound(offset_ps):
+    chain = mc.chains.Chain(2, ((0, 0), (1, 0)))
+    text = mc.chain_summary(study(cell=ARBITER_X1, stages=2, word=2), chain, chain_figures(offset_ps))
+    assert "nominal offset below 0.19 ps (one bisection step)" in text
+    assert "offset over sigma below 0.016 (one bisection step over sigma)" in text
+

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -410,3 +411,37 @@ def test_resolution_attribute_is_read_from_its_own_cell():
 def test_bad_resolution_attributes_fail(name, cell, message):
     with pytest.raises(puf.PufError, match=message):
         puf.read_resolution_ns(CASES / name, cell)
+
+
+# Fits that efmir lib keeps
+
+FIT = {"t0_ns": 0.2, "tau_ns": 0.06, "settle_ns": 2.2, "sigma_ua": 1.9, "mean_ua": -0.1, "lines": 8, "resolution_ns": 3.17}
+
+
+def write_fits(path, entry):
+    path.write_text(json.dumps({"efmir_arbiter_x1": {"tt_025C_1v80": entry}}))
+    return path
+
+
+def test_a_fit_is_read(tmp_path):
+    fit = puf.read_fit(write_fits(tmp_path / "resolution.json", FIT), ARBITER_X1, "tt_025C_1v80")
+    assert fit == puf.Resolution(**FIT)
+
+
+@pytest.mark.parametrize("entry, corner, message", [
+    (FIT, "ss_n55C_1v62", "no fit of efmir_arbiter_x1 at ss_n55C_1v62"),
+    ({**FIT, "tau_ns": "fast"}, "tt_025C_1v80", "no number"),
+    ({**FIT, "tau_ns": float("nan")}, "tt_025C_1v80", "no number"),
+    ({key: value for key, value in FIT.items() if key != "settle_ns"}, "tt_025C_1v80", "has no settle_ns"),
+])
+def test_a_fit_that_is_missing_or_garbled_fails(tmp_path, entry, corner, message):
+    with pytest.raises(puf.PufError, match=message):
+        puf.read_fit(write_fits(tmp_path / "resolution.json", entry), ARBITER_X1, corner)
+
+
+def test_a_missing_or_truncated_fit_file_fails(tmp_path):
+    with pytest.raises(puf.PufError, match="efmir lib"):
+        puf.read_fit(tmp_path / "absent.json", ARBITER_X1, "tt_025C_1v80")
+    (tmp_path / "cut.json").write_text('{"efmir_arbiter_x1": {"tt_025C_1v80": {"t0_ns": 0.2')
+    with pytest.raises(puf.PufError, match="garbled"):
+        puf.read_fit(tmp_path / "cut.json", ARBITER_X1, "tt_025C_1v80")
