@@ -51,6 +51,10 @@ def test_mc_runs_a_chain_study():
     responses = metrics.read_responses(CHAIN_RUN / "responses.csv")
     assert responses.conditions == ["tt_025C_1v80"] and responses.width == 2
     assert 0 < metrics.uniqueness(responses) < 1
+    tally = subprocess.run([sys.executable, str(ROOT / "tools" / "puf_tally.py"), str(CHAIN_RUN / "responses.csv")],
+                           capture_output=True, text=True, check=True).stdout
+    counted = re.search(r"^uniqueness (\d+)/(\d+)", tally, re.MULTILINE)
+    assert Fraction(int(counted[1]), int(counted[2])) == Fraction(metrics.uniqueness(responses)).limit_denominator(10 ** 6)
 
 
 def test_mc_refuses_a_chain_past_the_device_limit():

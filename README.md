@@ -77,7 +77,7 @@ Responses are read from both outputs' levels at the cell's `efmir_resolution_ns`
 
 An arbiter bit is a whole chain: stages of arbstage_x1 launched by one edge, split into A and B by two ideal sources, ahead of an arbiter_x1 whose Q carries its largest Liberty load (40 fF) and whose QN is open. The challenge sets each stage's C, and one chain gives one bit under each challenge. Every device draws its own mismatch, and chain i of sample K takes seed 64 (K - 1) + i + 1 as the latch types do.
 
-The offset of a chain is a time: the launch skew that balances the arbiter. We delay the launch edge that reaches the arbiter's B input (the A launch where the challenge crosses the paths an odd number of times) and bisect that delay over +-12 ps around the arrival difference at the arbiter's inputs, 7 steps deep (0.19 ps). The arrival difference is only the start, because the arbiter has an offset of its own: on the 64 chains of the bench's first sample at tt the two differed by 4.1 ps rms and up to 10.0 ps, and had opposite signs in 3 chains (12 in the second sample). A bisection that ends in an end bin of its bracket is run again in a bracket centred on that end, four times at most, so that a balance on the edge itself lies in the middle of the next bracket. At the slow corners the arrival difference misses the balance by up to 17 ps. A negative skew means that the A side wins at no skew, so Q = 1. Sigma is the standard deviation of the balancing skews of the first challenge over all chains, and the nominal offset is the largest balancing skew of the nominal chain over all challenges.
+The offset of a chain is a time: the launch skew that balances the arbiter. We delay the launch edge that reaches the arbiter's B input (the A launch where the challenge crosses the paths an odd number of times) and bisect that delay over +-12 ps around the arrival difference at the arbiter's inputs, 7 steps deep (0.19 ps). The arrival difference is only the start, because the arbiter has an offset of its own: on the 64 chains of the bench's first sample at tt the two differed by 4.1 ps rms and up to 10.0 ps, and had opposite signs in 3 chains (12 in the second sample, `runs/puf-benches.md`). A bisection that ends in an end bin of its bracket is run again in a bracket centred on that end, four times at most, so that a balance on the edge itself lies in the middle of the next bracket. At the slow corners the arrival difference misses the balance by up to 17 ps. A negative skew means that the A side wins at no skew, so Q = 1. Sigma is the standard deviation of the balancing skews of the first challenge over all chains, and the nominal offset is the largest balancing skew of the nominal chain over all challenges.
 
 Every chain run steps at 10 ps from the launch to its end. Most races settle long before `efmir_resolution_ns`, so a run first ends at the time by which the arbiter's fit has an instance 0.005 sigma from balance parted, plus, for a response, the output settling of the fit. A bisection run whose storage nodes are half a supply apart by then keeps that sign, and a response whose storage nodes are 90% apart and whose outputs are both at their final levels is read there, since the arbiter cannot leave that state while A and B stay high. Any other run is simulated again to its full read: the sign of the storage nodes when all but 1e-6 of the fit's instances have parted, or both outputs' levels at `efmir_resolution_ns` after the later arrival. `tests/built/test_chain_runs.py` holds these early ends to runs that all go to the full read, and the 10 ps step to a 2 ps step within 0.2 ps, on eight chains at tt.
 
