@@ -119,10 +119,13 @@ The arrival difference at the arbiter's inputs, where each bisection starts, mis
 | corner | bias | flips | uniqueness | offset over sigma | sigma ps | offset ps | resolution ns | time s |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.516 (0.472 to 0.559) | 0.000 (0 to 0.007) | 0.502 (0.492 to 0.512) | 0.051 (0.042 to 0.059) | 21.88 | +1.106 | 3.18 | 533 |
-MCROWS
+| ss_125C_1v62 | 0.523 (0.480 to 0.566) | 0.074 (0.055 to 0.100) | 0.502 (0.492 to 0.512) | 0.041 (0.034 to 0.048) | 41.63 | +1.698 | 4.43 | 932 |
+| ss_n55C_1v62 | 0.551 (0.508 to 0.593) | 0.070 (0.051 to 0.096) | 0.502 (0.492 to 0.512) | 0.054 (0.045 to 0.064) | 42.28 | +2.300 | 14.08 | 1,356 |
 | ff_n55C_1v98 | 0.516 (0.472 to 0.559) | 0.031 (0.019 to 0.050) | 0.502 (0.492 to 0.512) | 0.054 (0.045 to 0.064) | 12.59 | +0.683 | 2.25 | 799 |
 
-Each study fits the arbiter's resolution time at the condition and at enrolment from seeds 64001 to 64064, and reads there after the later arrival.
+Each study fits the arbiter's resolution time at the condition and at enrolment from seeds 64001 to 64064, and reads there after the later arrival. No response needed its full read.
+
+At the slow corners the four-stage chains flip 7.4% (ss_125C_1v62) and 7.0% (ss_n55C_1v62) of their 512 bits, and the lower ends of both intervals lie above the bound of 0.05. The two-stage chains of the bench flip 2.0% to 9.0% there, on 256 bits a sample. A study took 9 to 23 minutes on one core, against the study budget of 4 minutes: the chains at the condition 388 to 916 s, the enrolment 300 to 342 s, and the fits and the nominal chain the rest.
 
 ### Resolution time
 
