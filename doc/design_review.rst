@@ -256,7 +256,8 @@ run or calculation that shows it. All four held for the plan.
        now give the scale of the case: the launch-skew sigma of a two-stage
        chain is 12.4 to 12.8 ps at tt_025C_1v80, 22 to 24 ps at both slow
        corners and 7.4 ps at ff_n55C_1v98 (``puf_arbiter_x1``), and that of
-       a four-stage chain 21.9 ps at tt and 12.6 ps at ff (``efmir mc``), so
+       a four-stage chain 21.9 ps at tt, 41.6 and 42.3 ps at the slow
+       corners and 12.6 ps at ff (``efmir mc``), so
        16 ps of routing skew is 0.7 sigma of a four-stage chain at tt and
        1.3 sigma of a two-stage one. ``runs/puf-benches.md`` has the
        figures.

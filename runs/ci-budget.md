@@ -87,21 +87,23 @@ The committed energies at the heaviest loads were wrong where the old 10 ns step
 
 `bash .ci/run` on a clean clone with an empty HOME and `CI=true`, with a copy of the shared folder beside it for the lock, was green both times. Stage times in seconds:
 
-| stage | d88f780, `taskset -c 0,1` | e214e44, `taskset -c 0,1` | 4e32c71, all 8 cores |
-|---|---:|---:|---:|
-| venv | 8 | 8 | 7 |
-| install | 11 | 9 | 9 |
-| test | 6 | 7 | 5 |
-| cells | 28 | 30 | 20 |
-| built-tests | 36 | 61 | 61 |
-| lib | 1,330 | 440 | 132 |
-| second | 25 | 32 | 26 |
-| reference | 99 | 79 | 45 |
-| block | 121 | 134 | 134 |
-| signoff | 673 | 544 | 273 |
-| whole CI | 2,337 | 1,344 | 712 |
+| stage | d88f780, `taskset -c 0,1` | e214e44, `taskset -c 0,1` | 4e32c71, all 8 cores | afbdf50, `taskset -c 2,3` |
+|---|---:|---:|---:|---:|
+| venv | 8 | 8 | 7 | 9 |
+| install | 11 | 9 | 9 | 10 |
+| test | 6 | 7 | 5 | 7 |
+| cells | 28 | 30 | 20 | 27 |
+| built-tests | 36 | 61 | 61 | 163 |
+| lib | 1,330 | 440 | 132 | 443 |
+| second | 25 | 32 | 26 | 90 |
+| reference | 99 | 79 | 45 | 67 |
+| block | 121 | 134 | 134 | 125 |
+| signoff | 673 | 544 | 273 | 1,519 |
+| whole CI | 2,337 | 1,344 | 712 | 2,460 |
 
 The run on 8 cores had no shared folder beside it, so its lock item was not applicable. Both ended SIGNOFF OPEN on the pending rows alone, with lock (on two cores), rebuilt, liberty, routed and faults (5 of 5) passing. Under `taskset -c 0,1` signoff's spec took 285 s beside logic (151 s) and arcs (254 s), and the faults 257 s. built-tests gained the balance search's 17 tests (about 60 s). The commits after e214e44 change comments and documents only.
+
+Commit afbdf50 adds the arbiter's chain bench. Its CI ran on a clean clone with an empty HOME, `CI=true` and a copy of the shared folder beside it, under `taskset -c 2,3` while other jobs used the other cores, and was green in 2,460 s (41 minutes), SIGNOFF OPEN on the pending rows alone with lock, rebuilt, liberty, routed and faults (5 of 5) passing. signoff's spec took 1,229 s beside logic (150 s) and arcs (282 s), and the faults 289 s. built-tests gained the chain runs against a 2 ps step and against full reads (about 100 s) and the chain study of `efmir mc` (about 15 s), `second` the chain's skew sigma (66 s of chains and 25 s of lone stages and arbiter, about 70 s on two cores), and `lib` the four fits of arbiter_x1 (17 to 46 s each).
 
 ## Eight cells
 
@@ -114,8 +116,26 @@ Four cells are still to come: latch_x2 (a latch type like latch_x1), norsr_x1 (a
 | resolution fits | 204 core-s, 102 wall | 720 core-s, 360 wall | five latch types at 26 core-s a corner, and two arbiter types at the same, which no fit has shown yet |
 | second, reference, block | 245 | 360 | three more reference cells of about 12 s each, and core32 with every cell |
 | signoff but spec and faults | 260 | 500 | logic and arcs grow with the cells |
-| puf benches | 285 | 1,150 | 143 s a latch type on two cores (five types), and 143 s an arbiter type as the same guess |
+| puf benches | 285 | 1,150 | 143 s a latch type on two cores (five types), and 143 s an arbiter type as the same guess (the chain bench since measured: see below) |
 | faults | 257 | 260 | the same five faults |
 | whole | 1,344 | about 3,450 (58 minutes) | |
 
 Eight cells project to about 58 minutes on two cores, 8 past the target of 50 and just inside the limit of CI. The arbiter benches and fits are guesses, and the plan's caps for them (12 core-minutes a type, 2 core-minutes a fit at each corner) would add another 18 minutes. The next cuts must come from the puf benches, whose response decks at ss_n55C_1v62 read 18 ns after the release, from the resolution fit at ss_n55C_1v62 (36 to 49 s, most of it the 18-step fine bisection read at 12 ns), and from arbstage_x1's timing, the largest characterisation session.
+
+## The arbiter's chain bench
+
+`puf_arbiter_x1` simulates 64 chains of two arbstage_x1 and an arbiter_x1 a sample, each under four challenges at the corner and at enrolment, and bisects the balancing skew of one challenge a chain. One response run at tt is 339 time points, 861 Newton iterations and about 0.2 s of transient for the 60 devices of the chain, three quarters of it in loading the device models, and a reset for each chain's seed costs about 0.13 s more. `runs/puf-benches.md` gives each run's time: 132 to 143 s for a sample run at tt, 243 to 260 s at ss_125C_1v62, 343 to 368 s at ss_n55C_1v62 and 165 to 171 s at ff_n55C_1v98, and 6 to 15 s for a nominal run, 1,858 s or 31 core-minutes for the 12 runs of the type, against the plan's budget of 12. In the CI of afbdf50 the bench took about 930 s of the spec's 1,229 s on two cores.
+
+| part | share | what would cut it |
+|---|---:|---|
+| responses and skews at the corner | 72% | a response run lasts until Q has risen into its 40 fF load, 2.2 ns after the arrival at tt and 3.6 to 4.2 ns at ss_n55C_1v62, while the race parts within 0.3 and 1.2 ns. At least 448 bisection runs a sample |
+| enrolment away from tt | 22% | each of the three sample runs away from tt makes the same enrolment of its sample again. Reading it once a sample would save about 4.5 core-minutes |
+| nominal chain in each sample run | 4% | the nominal run at the same corner bisects the same chain. About 1.3 core-minutes |
+| nominal runs | 2% | |
+
+Every run steps at 10 ps from the launch. Without the early ends a response run at ss_n55C_1v62 would last 14.1 ns past the arrival instead of 6.8, and every bisection run 10.3 ns instead of 3.0. The resolution fits of arbiter_x1 take 17 to 46 s a corner, inside their budget of 2 core-minutes.
+
+### Eight cells again
+
+With the chain bench measured, the two arbiter types take about 62 core-minutes of benches, not 14. On two cores that is 31 minutes of the spec, and eight cells project to about 83 minutes of CI: install, tests, cells and built-tests 300 s, `efmir lib` 950 s, second, reference and block 380 s, logic and arcs 500 s, the puf benches of five latch types 715 s and of two arbiter types 1,860 s, and the faults 290 s. CI with eight cells therefore needs about 46 core-minutes cut before the last four cells come in, as much as three quarters of the two arbiter benches.
+
