@@ -10,9 +10,9 @@ from efmir import chain, puf
 ROOT = Path(__file__).parent.parent.parent
 SEEDS = list(range(1, 9))
 
-# The windows of the arbiter's fit at tt_025C_1v80 (runs/puf-benches.md),
-# fixed here because the fits of efmir lib run after these tests
-WINDOW = chain.Windows(part_first_ns=0.494, part_ns=1.013, settle_ns=2.159, read_ns=3.18)
+# The arbiter's fit at tt_025C_1v80 (runs/puf-benches.md) and its Liberty
+# read, fixed here because the fits of efmir lib run after these tests
+WINDOW = chain.windows(puf.Resolution(0.2013, 0.06259, 2.1589, 1.8642, -0.1477, 8, 3.1715), 3.18)
 
 
 def typical(mismatch=True):
