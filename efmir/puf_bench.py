@@ -95,17 +95,23 @@ def bench(cell_name: str, root: Path) -> dict[str, float]:
     progress(f"balance currents in bins of {SIGMA_STEPS} steps, {runs} runs at the balance read, "
              f"{time.monotonic() - started:.1f} s")
 
-    responses = metrics.Responses(words, 1)
+    return sample_figures(words, 1, corner, balances, abs(nominal), folder)
+
+
+def sample_figures(words: dict, width: int, corner: str, balances: list[float], offset: float,
+                   folder: Path) -> dict[str, float]:
+    """A sample run's figures from its words at the corner and at enrolment, which go to responses.csv."""
+    responses = metrics.Responses(words, width)
     metrics.write_responses(folder / "responses.csv", words)
     sigma = statistics.stdev(balances)
     if sigma <= 0:
-        raise PufError("every instance has the same balance current")
+        raise PufError("every instance has the same balance")
     return {
         "bias": metrics.bias(responses, corner),
         "uniqueness": metrics.uniqueness(responses),
         "flips": metrics.flips(responses, corner),
         "sigma": sigma,
-        "offset_in_sigma": abs(nominal) / sigma,
+        "offset_in_sigma": offset / sigma,
     }
 
 
@@ -165,18 +171,7 @@ def chain_bench(root: Path, here: Conditions, netlist: Path, folder: Path, sampl
         corner = metrics.ENROLMENT
 
     balances = [instance.balance_ps[SIGMA_CHALLENGE] for instance in measured]
-    responses = metrics.Responses(words, len(chain.challenges))
-    metrics.write_responses(folder / "responses.csv", words)
-    sigma = statistics.stdev(balances)
-    if sigma <= 0:
-        raise PufError("every chain has the same balancing skew")
-    return {
-        "bias": metrics.bias(responses, corner),
-        "uniqueness": metrics.uniqueness(responses),
-        "flips": metrics.flips(responses, corner),
-        "sigma": sigma,
-        "offset_in_sigma": offset / sigma,
-    }
+    return sample_figures(words, len(chain.challenges), corner, balances, offset, folder)
 
 
 def main(arguments: list[str]) -> int:
