@@ -145,6 +145,23 @@ def timed(echo):
     return stage
 
 
+def shared_figures(study: Study, words: dict, offset: float, offsets: list[float], unit: str) -> dict:
+    """Bias, flips, uniqueness, sigma and offset over sigma of a study, each with its interval. sigma is
+    named by its unit."""
+    responses = metrics.Responses(words, study.word)
+    ones = sum(bit for word in words[study.condition].values() for bit in word)
+    total = study.instances * study.word
+    flips = round(metrics.flips(responses, study.condition) * total)
+    sigma, ratio = metrics.offset_in_sigma(offset, offsets)
+    return {
+        "bias": metrics.wilson(ones, total),
+        "flips": metrics.wilson(flips, total),
+        "uniqueness": metrics.uniqueness_interval(responses),
+        f"sigma_{unit}": sigma,
+        "offset_in_sigma": ratio,
+    }
+
+
 def run(study: Study, root: Path, kit: str = "sky130A", echo=print) -> dict:
     """Runs the study into build/mc/CELL/RUN and returns its figures. Nothing is left in the folder's
     results unless every stage passed."""
@@ -187,17 +204,8 @@ def run(study: Study, root: Path, kit: str = "sky130A", echo=print) -> dict:
         raise McError(f"{len(wrong)} bits resolve against the sign of their balance current: " + "; ".join(wrong[:4]))
     balances = [value for instance in measured for value in instance.balance_ua]
 
-    responses = metrics.Responses(words, study.word)
-    ones = sum(bit for word in words[study.condition].values() for bit in word)
-    total = study.instances * study.word
-    flips = round(metrics.flips(responses, study.condition) * total)
-    sigma, ratio = metrics.offset_in_sigma(nominal, balances)
     figures = {
-        "bias": metrics.wilson(ones, total),
-        "flips": metrics.wilson(flips, total),
-        "uniqueness": metrics.uniqueness_interval(responses),
-        "sigma_ua": sigma,
-        "offset_in_sigma": ratio,
+        **shared_figures(study, words, nominal, balances, "ua"),
         "offset_ua": nominal,
         "resolution": resolved,
     }
@@ -256,17 +264,8 @@ def run_chain(study: Study, root: Path, devices: int, kit: str, echo) -> dict:
     skews = [instance.balance_ps[0] for instance in measured]
     offset = chains.largest_skew(balanced.balance_ps)
 
-    responses = metrics.Responses(words, study.word)
-    ones = sum(bit for word in words[study.condition].values() for bit in word)
-    total = study.instances * study.word
-    flips = round(metrics.flips(responses, study.condition) * total)
-    sigma, ratio = metrics.offset_in_sigma(offset, skews)
     figures = {
-        "bias": metrics.wilson(ones, total),
-        "flips": metrics.wilson(flips, total),
-        "uniqueness": metrics.uniqueness_interval(responses),
-        "sigma_ps": sigma,
-        "offset_in_sigma": ratio,
+        **shared_figures(study, words, offset, skews, "ps"),
         "offset_ps": offset,
         "nominal_ps": dict(balanced.balance_ps),
         "resolution": resolved,
