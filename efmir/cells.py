@@ -41,6 +41,10 @@ class Cell:
     reset: dict[str, int] = field(default_factory=dict, compare=False)
     q_from: str = ""
 
+    # Mirror image of each net under the cell's own symmetry, by pairs; a net
+    # in no pair (EN, the rails) is its own image
+    mirrored: tuple[tuple[str, str], ...] = field(default=(), compare=False)
+
     # Output loads of the timing tables; the last is the Liberty max_capacitance
     loads: tuple[float, ...] = field(default=LOADS_PF, compare=False)
 
@@ -67,6 +71,7 @@ LATCH_X1 = Cell(
     races=(({"EN": 0}, {"EN": 1}),),
     reset={"EN": 0},
     q_from="left",
+    mirrored=(("left", "right"), ("tail_left", "tail_right"), ("Q", "QB")),
 )
 
 # The sequence never moves both inputs at once, so no step is a race. It
@@ -91,6 +96,7 @@ NANDSR_X1 = Cell(
     pulses={"S_N": "right", "R_N": "left"},
     reset={"S_N": 0, "R_N": 0},
     q_from="right",
+    mirrored=(("left", "right"), ("mid_left", "mid_right"), ("S_N", "R_N"), ("Q", "QN")),
 )
 
 # Swap or pass: C low passes A to YA and B to YB, C high crosses them. The
@@ -130,6 +136,7 @@ ARBITER_X1 = Cell(
     # resolution fit needs; A rising first pulls left low and sets Q
     reset={"A": 0, "B": 0},
     q_from="left",
+    mirrored=(("left", "right"), ("mid_left", "mid_right"), ("A", "B"), ("Q", "QN")),
     # Each output charges through two pfets in series, so the cell drives less
     # than the hs x1 range: 160 fF takes up to 6.9 ns to half swing.
     loads=(0.0005, 0.003, 0.01, 0.02, 0.04),
