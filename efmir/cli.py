@@ -14,6 +14,7 @@ from efmir.cells import CELLS, UnknownCell, lookup
 from efmir.characterise import CharacteriseError, characterise, combine, measure, parts
 from efmir.corners import LIMITS, CornerError, read_corners, select
 from efmir.liberty import LibertyError, lef_area, write_liberty
+from efmir.mirror import UNITS, check_mirror
 from efmir.mc import McError, Study, run_cli as run_study
 from efmir.puf import FIT_INSTANCES, Conditions, PufError, kit_section, resolution
 from efmir.reference import KIT_CELLS, HS_LIBERTY, ReferenceError, compare, device_models, extract, flow_file, kit_cell, summary
@@ -89,6 +90,66 @@ def storage(context, cells, every):
         verdict = "pass" if measurement.passed else "FAIL"
         click.echo(f"{cell.full_name:<18} {first:>6} {first_ff:>9.5f} {second:>6} {second_ff:>9.5f} "
                    f"{measurement.difference_ff:>9.5f} {measurement.limit_ff:>9.5f}  {verdict}")
+    context.exit(1 if failed else 0)
+
+
+@main.command()
+@click.argument("cells", nargs=-1)
+@click.option("--all", "every", is_flag=True, help="Compare every cell of the registry that has a map of mirrored nets.")
+@click.option("--top", type=click.IntRange(min=1), default=3, show_default=True,
+              help="Largest differences listed of each kind, per cell.")
+@click.pass_context
+def mirror(context, cells, every, top):
+    """Capacitors, devices and diffusion of CELL ... against their mirror image on the extracted netlist."""
+    chosen = resolve_cells(cells, every)
+    if every:
+        chosen = [cell for cell in chosen if cell.mirrored]
+    root = builder.project_root(context.obj["root"])
+    checks, failed = [], False
+    for cell in chosen:
+        path = root / "build" / "extracted" / f"{cell.full_name}.spice"
+        try:
+            if not cell.mirrored:
+                raise NetlistError("the cell has no map of mirrored nets")
+            circuit = read_netlist(path).circuit(cell.full_name)
+            try:
+                checks.append((cell, check_mirror(circuit, cell.mirrored)))
+            except NetlistError as error:
+                raise NetlistError(f"{path}: {error}") from None
+        except NetlistError as error:
+            click.echo(f"{cell.full_name}: {error}", err=True)
+            failed = True
+
+    # Largest difference of each kind
+    if checks:
+        headings = [f"{kind} {unit}" for kind, unit in UNITS.items()]
+        click.echo(f"{'cell':<18} " + " ".join(f"{heading:>16}" for heading in headings) + "  devices without mirror")
+    for cell, check in checks:
+        figures = check.figures()
+        click.echo(f"{cell.full_name:<18} " + " ".join(f"{figures[kind]:>16.5f}" for kind in UNITS)
+                   + f"  {figures['device']} of {len(check.devices)}")
+
+    rows = [(cell, difference) for cell, check in checks for kind, found in check.largest(top).items()
+            if kind in UNITS for difference in found]
+    if rows:
+        click.echo()
+        click.echo(f"{'cell':<18} {'kind':<11} {'model':<10} {'nets':<16} {'value':>9} {'image':<16} {'value':>9} {'diff':>9}  unit")
+    for cell, difference in rows:
+        model = difference.model.removeprefix("sky130_fd_pr__") or "-"
+        nets, image = ("-".join(side) for side in (difference.nets, difference.image))
+        click.echo(f"{cell.full_name:<18} {difference.kind:<11} {model:<10} {nets:<16} {difference.values[0]:>9.5f} "
+                   f"{image:<16} {difference.values[1]:>9.5f} {difference.size:>9.5f}  {difference.unit}")
+
+    # Devices with no mirror, with the terminals their mirror would need
+    unmatched = [(cell, match) for cell, check in checks for match in check.largest(top)["device"]]
+    if unmatched:
+        click.echo()
+        click.echo(f"{'cell':<18} {'device':<7} {'model':<10} {'d g s b':<36} {'w':>6} {'l':>6}  mirror wanted (d g s b)")
+    for cell, match in unmatched:
+        device = match.device
+        settings = dict(device.parameters)
+        click.echo(f"{cell.full_name:<18} {device.name:<7} {device.model.removeprefix('sky130_fd_pr__'):<10} "
+                   f"{' '.join(device.nodes):<36} {settings['w']:>6} {settings['l']:>6}  {' '.join(match.wanted)}")
     context.exit(1 if failed else 0)
 
 

@@ -32,11 +32,34 @@ class Capacitor:
     line: int
 
 
+@dataclass(frozen=True)
+class Device:
+    """Any element other than a capacitor, with its nodes as written.
+
+    The model is the subcircuit name of an X instance or the model of an M
+    device, and empty for the rest. Parameters are kept as text, in order.
+    """
+    name: str
+    nodes: tuple[str, ...]
+    model: str
+    parameters: tuple[tuple[str, str], ...]
+    line: int
+
+
 @dataclass
 class Circuit:
     name: str
     capacitors: list[Capacitor] = field(default_factory=list)
     nodes: set[str] = field(default_factory=set)
+    devices: list[Device] = field(default_factory=list)
+
+    # First spelling of each node, by its lower-case name
+    spellings: dict[str, str] = field(default_factory=dict)
+
+    def add_nodes(self, nodes):
+        for node in nodes:
+            self.nodes.add(node.lower())
+            self.spellings.setdefault(node.lower(), node)
 
 
 @dataclass
@@ -127,8 +150,21 @@ def element_nodes(name: str, fields: list[str]) -> list[str]:
     return fields[:count]
 
 
+def parse_device(name: str, fields: list[str], nodes: list[str], number: int) -> Device:
+    positional = [word for word in fields if "=" not in word]
+    letter = name[0].lower()
+    model = ""
+    if letter == "x":
+        model = positional[-1]
+    elif letter == "m" and len(positional) > 4:
+        model = positional[4]
+    parameters = tuple((key.lower(), setting) for key, _, setting in
+                       (word.partition("=") for word in fields if "=" in word))
+    return Device(name, tuple(nodes), model, parameters, number)
+
+
 def parse_netlist(text: str, source: str = "netlist") -> Netlist:
-    """Read every element of a netlist and keep its capacitors and the nodes of all its elements.
+    """Read every element of a netlist and keep its capacitors, its other elements and the nodes of all of them.
 
     The text is read as an included netlist, so its first line is a statement and not a title.
     """
@@ -165,9 +201,11 @@ def parse_netlist(text: str, source: str = "netlist") -> Netlist:
                 if keyword[0] == "c":
                     capacitor = parse_capacitor(name, fields, number)
                     current.capacitors.append(capacitor)
-                    current.nodes.update(capacitor.nodes)
+                    current.add_nodes(fields[:2])
                 else:
-                    current.nodes.update(node.lower() for node in element_nodes(name, fields))
+                    nodes = element_nodes(name, fields)
+                    current.devices.append(parse_device(name, fields, nodes, number))
+                    current.add_nodes(nodes)
         except NetlistError as error:
             raise NetlistError(f"{source}, line {number}: {error}: {statement}") from None
     if current.name:

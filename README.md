@@ -29,6 +29,8 @@ The arbiter's outputs charge through two pfets in series, and arbstage_x1 keeps 
 
 The two storage nodes must see equal wiring capacitance. `efmir storage` sums the extracted capacitors on each storage node and fails when they differ by 0.05 fF or more. The figures of the run behind this README are in `runs/storage.md`.
 
+LVS compares neither diffusion nor parasitics, so `efmir mirror` compares the extracted netlist of a latch-type cell with its own mirror image. Each cell names its mirrored nets in the registry (`mirrored`, for latch_x1 left and right, tail_left and tail_right, Q and QB), and every other net is its own image. The capacitance between each pair of nets is compared with that of the image pair, and the drain and source area and perimeter on each net with those on its image, for n and p devices apart. Every device must have a mirror of the same model, W and L whose terminals are the images of its own, drain and source in either order. The command lists the largest differences of each kind and is a diagnostic with no limit, so it fails only when a netlist or a map cannot be read. The figures of the run on the current netlists are in `runs/mirror.md`.
+
 ## Sign-off
 
 The library is judged by `signoff`, a tool installed on the machine that this project needs (`signoff help`). The project configures it in `signoff/efmir.toml`, which includes the locked specification `signoff/efmir.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
