@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS := efmir_latch_x1 efmir_nandsr_x1 efmir_arbstage_x1 efmir_arbiter_x1
 
-.PHONY: install cells lib reference second views storage block signoff test built-tests check clean
+.PHONY: install cells lib reference second views storage offset block signoff test built-tests check clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -11,6 +11,7 @@ install:
 cells:
 	efmir build --all
 	efmir storage --all
+	efmir mirror --all
 
 lib:
 	efmir lib
@@ -49,6 +50,11 @@ block:
 signoff:
 	signoff run signoff/efmir.toml
 
+# Layout offset of the latch types at every corner, in the sigma of their
+# puf benches from the signoff run
+offset:
+	efmir offset --all
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -57,7 +63,7 @@ built-tests:
 	$(PYTHON) -m pytest -q tests/built
 
 check:
-	@for target in test cells built-tests lib second reference block signoff; do \
+	@for target in test cells built-tests lib second reference block signoff offset; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
 		echo "=== $$target took $$(( $$(date +%s) - start )) s"; \

@@ -7,15 +7,24 @@
 #   p row   out  | VPWR ‖ node | lower | VPWR | cross | node [c4] node | cross | VPWR | lower | node ‖ VPWR | out
 #
 # The storage nodes run from the n row to the p row on met1 at xl and xr.
-# Three li1 lines cross the middle of the cell: the left node at y_left,
-# the lower-column line at y_lower (EN in the latch) and the right node at
-# y_right. EN runs between the two storage nodes so that both couple to it
-# alike. The left node's inner p contact reaches its line through a jog at
-# y_jog and x_jog, left of the gate columns, and the right node carries the
-# mirror image of that jog so that the two nodes keep equal wiring. The lines are 0.34 um apart, so the poly pads of neighbouring
-# columns on neighbouring lines need columns 0.48 um apart. Keep y_right low
-# enough that the c7 poly contact clears the output pfet by 0.235 um
-# (licon.9 with psdm.5a).
+# li1 lines 0.34 um apart cross the middle of the cell. Pads of neighbouring
+# columns on neighbouring lines need columns 0.48 um apart, and the c7 poly
+# contact must clear the output pfet by 0.235 um (licon.9 with psdm.5a).
+#
+# In nandsr_x1 three lines cross: the left node at y_left, the inputs at
+# y_lower and the right node at y_right. The left node's inner p contact
+# reaches its line through a jog at y_jog and x_jog, and the right node
+# carries the mirror image of that jog.
+#
+# In latch_x1 EN takes two lines, one below both nodes (y_en_low) and one
+# above them (y_en_high), joined through the c2 and c6 gates. The left node
+# lies next to the lower EN line and the right node next to the upper one,
+# at the same spacing and over the same length, and the lower line screens
+# both feet (tail_left, tail_right) from the node lines alike. The inner p
+# contacts join their nodes on met1 over the p row, mirror images of each
+# other. Two nodes that cross must sit on different lines, so the cell can
+# never be an exact mirror image; this keeps the difference to the order of
+# the lines.
 
 namespace eval cross {
     variable width_sites 10
@@ -39,6 +48,12 @@ namespace eval cross {
     variable y_right 1.95
     variable y_jog 2.0
     variable x_jog 0.80
+
+    # latch_x1 lines, centred between the n and p contacts
+    variable y_en_low 1.18
+    variable y_latch_left 1.52
+    variable y_latch_right 1.86
+    variable y_en_high 2.20
 }
 
 proc cross::mirror {x} {
@@ -67,6 +82,10 @@ proc cross::draw {sizes names} {
     variable y_right
     variable y_jog
     variable x_jog
+    variable y_en_low
+    variable y_latch_left
+    variable y_latch_right
+    variable y_en_high
 
     set w_out_n [efmir::size $sizes [dict get $names out_n] w]
     set l_out_n [efmir::size $sizes [dict get $names out_n] l]
@@ -81,6 +100,12 @@ proc cross::draw {sizes names} {
     set w_cross_p [efmir::size $sizes [dict get $names cross_p] w]
     set l_cross_p [efmir::size $sizes [dict get $names cross_p] l]
     set equaliser [dict exists $names equaliser]
+    set joined [expr {[dict get $names lower_left] eq [dict get $names lower_right]}]
+    if {$joined} {
+        set y_lower $y_en_low
+        set y_left $y_latch_left
+        set y_right $y_latch_right
+    }
 
     foreach l [list $l_out_n $l_out_p $l_lower_n $l_lower_p $l_cross_n $l_cross_p] {
         if {$l != 0.15} {
@@ -148,7 +173,8 @@ proc cross::draw {sizes names} {
         efmir::rect poly [expr {$x - 0.075}] [expr {$efmir::ndiff_bottom + 0.1}] [expr {$x + 0.075}] [expr {$efmir::pdiff_top - 0.1}]
     }
     if {$equaliser} {
-        efmir::rect poly [expr {$centre - 0.075}] [expr {$y_lower - 0.165}] [expr {$centre + 0.075}] [expr {$efmir::pdiff_top - 0.1}]
+        set y_equaliser [expr {$joined ? $y_en_high : $y_lower}]
+        efmir::rect poly [expr {$centre - 0.075}] [expr {$y_equaliser - 0.165}] [expr {$centre + 0.075}] [expr {$efmir::pdiff_top - 0.1}]
     }
 
     # c1 and c7 are contacted beside their columns, clear of the output strips
@@ -156,20 +182,13 @@ proc cross::draw {sizes names} {
     efmir::rect poly [mirror $pad_c1] [expr {$y_right - 0.075}] [expr {$c7 + 0.075}] [expr {$y_right + 0.075}]
 
     # li1 lines
-    set lower_right [expr {[dict get $names lower_left] eq [dict get $names lower_right]}]
-    if {$lower_right} {
-        efmir::rect locali [expr {$c2 - 0.165}] [expr {$y_lower - 0.085}] [expr {$c6 + 0.165}] [expr {$y_lower + 0.085}]
+    if {$joined} {
+        foreach y [list $y_lower $y_en_high] {
+            efmir::rect locali [expr {$c2 - 0.165}] [expr {$y - 0.085}] [expr {$c6 + 0.165}] [expr {$y + 0.085}]
+        }
     }
     efmir::rect locali [expr {$pad_c1 - 0.165}] [expr {$y_left - 0.085}] [expr {$c5 + 0.165}] [expr {$y_left + 0.085}]
     efmir::rect locali [expr {$c3 - 0.165}] [expr {$y_right - 0.085}] [expr {[mirror $pad_c1] + 0.165}] [expr {$y_right + 0.085}]
-
-    # inner node contacts of the p row down to their lines
-    efmir::rect locali [expr {$x_node_p - 0.085}] [expr {$y_jog - 0.085}] [expr {$x_node_p + 0.085}] $inner_li_top
-    efmir::rect locali [expr {$x_jog - 0.085}] [expr {$y_jog - 0.085}] [expr {$x_node_p + 0.085}] [expr {$y_jog + 0.085}]
-    efmir::rect locali [expr {$x_jog - 0.085}] [expr {$y_left - 0.085}] [expr {$x_jog + 0.085}] [expr {$y_jog + 0.085}]
-    efmir::rect locali [expr {[mirror $x_node_p] - 0.085}] [expr {$y_jog - 0.085}] [expr {[mirror $x_node_p] + 0.085}] $inner_li_top
-    efmir::rect locali [expr {[mirror $x_node_p] - 0.085}] [expr {$y_jog - 0.085}] [expr {[mirror $x_jog] + 0.085}] [expr {$y_jog + 0.085}]
-    efmir::rect locali [expr {[mirror $x_jog] - 0.085}] [expr {$y_left - 0.085}] [expr {[mirror $x_jog] + 0.085}] [expr {$y_jog + 0.085}]
 
     # storage nodes on met1 from the n row to the p row
     set node_w_p $w_cross_p
@@ -178,6 +197,26 @@ proc cross::draw {sizes names} {
     }
     set n_via [expr {$efmir::ndiff_bottom + $w_cross_n / 2.0}]
     set p_via [expr {$efmir::pdiff_top - $node_w_p / 2.0}]
+
+    # inner node contacts of the p row to their nodes
+    if {$joined} {
+        set p_tie [expr {$efmir::pdiff_top - $w_lower_p / 2.0}]
+        if {abs($p_tie - $p_via) > 1e-9} {
+            error "the met1 tie needs the precharge and node pfets equally wide"
+        }
+        efmir::rect metal1 [expr {$x_node_p - 0.115}] [expr {$p_via - 0.145}] [expr {$xl + 0.115}] [expr {$p_via + 0.145}]
+        efmir::rect metal1 [expr {$xr - 0.115}] [expr {$p_via - 0.145}] [expr {[mirror $x_node_p] + 0.115}] [expr {$p_via + 0.145}]
+        foreach x [list $x_node_p [mirror $x_node_p]] {
+            efmir::rect mcon [expr {$x - 0.085}] [expr {$p_via - 0.085}] [expr {$x + 0.085}] [expr {$p_via + 0.085}]
+        }
+    } else {
+        efmir::rect locali [expr {$x_node_p - 0.085}] [expr {$y_jog - 0.085}] [expr {$x_node_p + 0.085}] $inner_li_top
+        efmir::rect locali [expr {$x_jog - 0.085}] [expr {$y_jog - 0.085}] [expr {$x_node_p + 0.085}] [expr {$y_jog + 0.085}]
+        efmir::rect locali [expr {$x_jog - 0.085}] [expr {$y_left - 0.085}] [expr {$x_jog + 0.085}] [expr {$y_jog + 0.085}]
+        efmir::rect locali [expr {[mirror $x_node_p] - 0.085}] [expr {$y_jog - 0.085}] [expr {[mirror $x_node_p] + 0.085}] $inner_li_top
+        efmir::rect locali [expr {[mirror $x_node_p] - 0.085}] [expr {$y_jog - 0.085}] [expr {[mirror $x_jog] + 0.085}] [expr {$y_jog + 0.085}]
+        efmir::rect locali [expr {[mirror $x_jog] - 0.085}] [expr {$y_left - 0.085}] [expr {[mirror $x_jog] + 0.085}] [expr {$y_jog + 0.085}]
+    }
     foreach {x y} [list $xl $y_left $xr $y_right] {
         efmir::rect metal1 [expr {$x - 0.115}] [expr {$n_via - 0.145}] [expr {$x + 0.115}] [expr {$p_via + 0.145}]
         foreach yv [list $n_via $y $p_via] {
@@ -193,8 +232,12 @@ proc cross::draw {sizes names} {
     efmir::poly_contact $c5 $y_left
     efmir::poly_contact $c6 $y_lower
     efmir::poly_contact [mirror $pad_c1] $y_right
+    if {$joined} {
+        efmir::poly_contact $c2 $y_en_high
+        efmir::poly_contact $c6 $y_en_high
+    }
     if {$equaliser} {
-        efmir::poly_contact $centre $y_lower
+        efmir::poly_contact $centre $y_equaliser
     }
 
     # pins, numbered in the schematic's port order
@@ -205,7 +248,7 @@ proc cross::draw {sizes names} {
         set net [dict get $names $key]
         efmir::pin $net locali [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top [port_index $order $net] output
     }
-    if {$lower_right} {
+    if {$joined} {
         set net [dict get $names lower_left]
         efmir::pin $net locali [expr {$c2 - 0.165}] [expr {$y_lower - 0.085}] [expr {$c6 + 0.165}] [expr {$y_lower + 0.085}] [port_index $order $net] input
     } else {

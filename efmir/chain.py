@@ -55,6 +55,13 @@ class Chain:
 
     stages: int
     challenges: tuple[tuple[int, ...], ...]
+    loaded: bool = True
+    skew_steps: int | None = None
+
+    @property
+    def steps(self) -> int:
+        """Bisection depth of a balancing skew, SKEW_STEPS unless the chain sets its own."""
+        return self.skew_steps if self.skew_steps is not None else SKEW_STEPS
 
     def __post_init__(self):
         if self.stages < 1 or not self.challenges:
@@ -135,7 +142,7 @@ def launch(vdd: float, source: str, start: str) -> list[str]:
 
 def circuit(chain: Chain, stage: Path, arbiter: Path) -> list[str]:
     """The chain from the launch sources to the arbiter. Q carries the arbiter's largest Liberty load and
-    QN is open, the worst legal split."""
+    QN is open, the worst legal split, unless the chain is unloaded."""
     start, end = LAUNCH_NS, LAUNCH_NS + RAMP_NS
     lines = [f'.include "{Path(stage).resolve()}"', f'.include "{Path(arbiter).resolve()}"',
              "vpwr vpwr 0 {vdd}",
@@ -145,7 +152,9 @@ def circuit(chain: Chain, stage: Path, arbiter: Path) -> list[str]:
         nets = {"A": f"a{index}", "B": f"b{index}", "C": f"c{index}", "YA": f"a{index + 1}", "YB": f"b{index + 1}"}
         lines += [f"vc{index} c{index} 0 0", f"xs{index} {ports(ARBSTAGE_X1, nets)} {ARBSTAGE_X1.full_name}"]
     nets = {"A": f"a{chain.stages}", "B": f"b{chain.stages}", "Q": "q", "QN": "qn"}
-    lines += [f"xarb {ports(ARBITER_X1, nets)} {ARBITER_X1.full_name}", f"cload q 0 {ARBITER_X1.loads[-1]:g}p"]
+    lines.append(f"xarb {ports(ARBITER_X1, nets)} {ARBITER_X1.full_name}")
+    if chain.loaded:
+        lines.append(f"cload q 0 {ARBITER_X1.loads[-1]:g}p")
     return lines
 
 
@@ -193,7 +202,7 @@ def response_lines(chain: Chain, number: int, index: int, vdd: float, first_stop
 
 
 def bisection_lines(number: int, index: int, vdd: float, window: Windows, crossed: bool,
-                    center: str | None = None) -> list[str]:
+                    center: str | None = None, steps: int | None = None) -> list[str]:
     """The balancing skew of the challenge just run, from ta and tb of its run at no skew: a bisection
     over +-BRACKET_PS around center (default the arrival difference). The skew delays the launch edge
     that reaches the arbiter's B input, which is va's where the challenge crosses the paths an odd number
@@ -203,7 +212,7 @@ def bisection_lines(number: int, index: int, vdd: float, window: Windows, crosse
     bracket = BRACKET_PS * 1e-12
     lines = ["setplot const", f"let center = {center if center is not None else 'ta - tb'}",
              f"let lo = center - {bracket:g}", f"let hi = center + {bracket:g}", "let runs = 0",
-             f"repeat {SKEW_STEPS}", "let mid = (lo + hi) / 2",
+             f"repeat {steps or SKEW_STEPS}", "let mid = (lo + hi) / 2",
              f"let sa = {LAUNCH_NS * 1e-9!r} - mid / 2", f"let sb = {LAUNCH_NS * 1e-9!r} + mid / 2",
              *launch(vdd, early, "sa"), *launch(vdd, late, "sb"),
              *later_lines("mid"), f"let stop = later + {window.part_first_ns * 1e-9!r}", transient("$&stop"),
@@ -242,7 +251,7 @@ def deck(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path], seed
             stop = LAUNCH_NS + ARRIVAL_MARGIN * (arrival_ns[index] - LAUNCH_NS) + window.first_ns
             lines += response_lines(chain, number, index, conditions.vdd, stop, window)
             if index in balanced:
-                lines += bisection_lines(number, index, conditions.vdd, window, crossed(chain, index))
+                lines += bisection_lines(number, index, conditions.vdd, window, crossed(chain, index), steps=chain.steps)
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -270,7 +279,7 @@ def redo_deck(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path],
         lines += ["setplot const", *[f"alter vc{stage} dc = {conditions.vdd * bit:g}"
                                      for stage, bit in enumerate(chain.challenges[index])],
                   f"let ta = {arrival_a!r}", f"let tb = {arrival_b!r}",
-                  *bisection_lines(number, index, conditions.vdd, window, crossed(chain, index), repr(center))]
+                  *bisection_lines(number, index, conditions.vdd, window, crossed(chain, index), repr(center), chain.steps)]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -296,28 +305,29 @@ def read_output(text: str) -> dict:
     return found
 
 
-def step_ps() -> float:
-    return 2 * BRACKET_PS / 2 ** SKEW_STEPS
+def step_ps(steps: int | None = None) -> float:
+    return 2 * BRACKET_PS / 2 ** (steps or SKEW_STEPS)
 
 
-def read_skew(fields: list[str], where: str) -> tuple[float, float, float, int]:
+def read_skew(fields: list[str], where: str, steps: int | None = None) -> tuple[float, float, float, int]:
     """A bisection's last bin (ps), its center (ps) and its run count."""
     if len(fields) != 4:
         raise PufError(f"{where}: the bisection printed {len(fields)} fields, not 4")
     low, high, center = (number(value, where) * 1e12 for value in fields[:3])
     runs = number(fields[3], where)
-    if not math.isclose(high - low, step_ps(), rel_tol=1e-6, abs_tol=1e-9):
-        raise PufError(f"{where}: the bisection ended on [{low:g}, {high:g}] ps, not on one step of {step_ps():g} ps")
-    if runs < SKEW_STEPS or runs != int(runs):
+    step = step_ps(steps)
+    if not math.isclose(high - low, step, rel_tol=1e-6, abs_tol=1e-9):
+        raise PufError(f"{where}: the bisection ended on [{low:g}, {high:g}] ps, not on one step of {step:g} ps")
+    if runs < (steps or SKEW_STEPS) or runs != int(runs):
         raise PufError(f"{where}: the bisection printed {fields[3]} runs")
     return low, high, center, int(runs)
 
 
-def on_edge(low: float, high: float, center: float) -> int:
+def on_edge(low: float, high: float, center: float, steps: int | None = None) -> int:
     """-1 or 1 where a bisection's last bin is an end bin of its bracket, else 0."""
-    if low < center - BRACKET_PS + step_ps() / 2:
+    if low < center - BRACKET_PS + step_ps(steps) / 2:
         return -1
-    if high > center + BRACKET_PS - step_ps() / 2:
+    if high > center + BRACKET_PS - step_ps(steps) / 2:
         return 1
     return 0
 
@@ -339,10 +349,11 @@ def read_chains(text: str, chain: Chain, seeds: list, vdd: float, balanced: tupl
             arrivals.append((arrival_a - arrival_b) * 1e12)
             late += done == 0
             if index in balanced:
-                low, high, center, count = read_skew(found.get(("skew", position, index), []), f"{where}, challenge {index}")
+                low, high, center, count = read_skew(found.get(("skew", position, index), []), f"{where}, challenge {index}",
+                                                     chain.steps)
                 runs += count
                 balance[index] = (low + high) / 2
-                if on_edge(low, high, center):
+                if on_edge(low, high, center, chain.steps):
                     edges.append((position, index, low, high, center, arrival_a, arrival_b))
         chains.append(ChainInstance(position, seed or 0, tuple(bits), tuple(arrivals), balance, late, runs))
     return chains, edges
@@ -396,7 +407,7 @@ def measure(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path], s
         tasks = []
         sides = []
         for position, index, low, high, center, arrival_a, arrival_b in edges:
-            side = on_edge(low, high, center)
+            side = on_edge(low, high, center, chain.steps)
             sides.append(side)
             tasks.append((position, listed[position], index, (center + side * BRACKET_PS) * 1e-12, arrival_a, arrival_b))
         text = redo_deck(chain, conditions, netlists, window, tasks, f"{title}, bisections moved out")
@@ -404,15 +415,15 @@ def measure(chain: Chain, conditions: Conditions, netlists: tuple[Path, Path], s
         edges = []
         for (position, _, index, moved, arrival_a, arrival_b), side in zip(tasks, sides):
             where = f"chain {position}, challenge {index}, bracket around {moved * 1e12:g} ps"
-            low, high, center, count = read_skew(found.get(("skew", position, index), []), where)
-            if on_edge(low, high, center) == -side:
+            low, high, center, count = read_skew(found.get(("skew", position, index), []), where, chain.steps)
+            if on_edge(low, high, center, chain.steps) == -side:
                 raise PufError(f"{where}: the bisection ended at {low:g} ps, against the end bin of the bracket "
                                "before, so the race does not turn once with the skew")
             instance = chains[position]
             instance.balance_ps[index] = (low + high) / 2
             chains[position] = ChainInstance(instance.number, instance.seed, instance.bits, instance.arrival_ps,
                                            instance.balance_ps, instance.late_reads, instance.runs + count)
-            if on_edge(low, high, center):
+            if on_edge(low, high, center, chain.steps):
                 edges.append((position, index, low, high, center, arrival_a, arrival_b))
     if edges:
         raise PufError(f"{len(edges)} balancing skews lie more than {(EDGE_SHIFTS + 1) * BRACKET_PS:g} ps from "

@@ -10,6 +10,7 @@ from pathlib import Path
 import click
 
 from efmir import build as builder
+from efmir import layout_offset as offsets
 from efmir.cells import CELLS, UnknownCell, lookup
 from efmir.characterise import CharacteriseError, characterise, combine, measure, parts
 from efmir.corners import LIMITS, CornerError, read_corners, select
@@ -113,7 +114,7 @@ def mirror(context, cells, every, top):
                 raise NetlistError("the cell has no map of mirrored nets")
             circuit = read_netlist(path).circuit(cell.full_name)
             try:
-                checks.append((cell, check_mirror(circuit, cell.mirrored)))
+                checks.append((cell, check_mirror(circuit, cell.mirrored, cell.supplies)))
             except NetlistError as error:
                 raise NetlistError(f"{path}: {error}") from None
         except NetlistError as error:
@@ -133,12 +134,12 @@ def mirror(context, cells, every, top):
             if kind in UNITS for difference in found]
     if rows:
         click.echo()
-        click.echo(f"{'cell':<18} {'kind':<11} {'model':<10} {'nets':<16} {'value':>9} {'image':<16} {'value':>9} {'diff':>9}  unit")
+        click.echo(f"{'cell':<18} {'kind':<11} {'model':<10} {'nets':<20} {'value':>9} {'image':<20} {'value':>9} {'diff':>9}  unit")
     for cell, difference in rows:
         model = difference.model.removeprefix("sky130_fd_pr__") or "-"
         nets, image = ("-".join(side) for side in (difference.nets, difference.image))
-        click.echo(f"{cell.full_name:<18} {difference.kind:<11} {model:<10} {nets:<16} {difference.values[0]:>9.5f} "
-                   f"{image:<16} {difference.values[1]:>9.5f} {difference.size:>9.5f}  {difference.unit}")
+        click.echo(f"{cell.full_name:<18} {difference.kind:<11} {model:<10} {nets:<20} {difference.values[0]:>9.5f} "
+                   f"{image:<20} {difference.values[1]:>9.5f} {difference.size:>9.5f}  {difference.unit}")
 
     # Devices with no mirror, with the terminals their mirror would need
     unmatched = [(cell, match) for cell, check in checks for match in check.largest(top)["device"]]
@@ -150,6 +151,77 @@ def mirror(context, cells, every, top):
         settings = dict(device.parameters)
         click.echo(f"{cell.full_name:<18} {device.name:<7} {device.model.removeprefix('sky130_fd_pr__'):<10} "
                    f"{' '.join(device.nodes):<36} {settings['w']:>6} {settings['l']:>6}  {' '.join(match.wanted)}")
+    context.exit(1 if failed else 0)
+
+
+@main.command()
+@click.argument("cells", nargs=-1)
+@click.option("--all", "every", is_flag=True, help="Every latch type of the registry and the arbiter.")
+@click.option("--sigmas", type=click.Path(dir_okay=False, path_type=Path), default=str(offsets.SIGMAS), show_default=True,
+              help="signoff's spec values, which hold the puf benches' sigma at each corner and sample.")
+@click.option("--jobs", type=click.IntRange(min=1), default=len(os.sched_getaffinity(0)), show_default="the cores this process may use",
+              help="ngspice sessions at once, one thread each.")
+@click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
+@click.pass_context
+def offset(context, cells, every, sigmas, jobs, kit):
+    """Layout offset of CELL ...: the nominal balance with both outputs open at every corner, at most
+    0.015 of the puf bench's least sigma there."""
+    chosen = resolve_cells(cells, every)
+    if every:
+        chosen = [cell for cell in chosen if cell.reset]
+    root = builder.project_root(context.obj["root"])
+    try:
+        corners = read_corners(root / LIMITS)
+    except CornerError as error:
+        raise click.ClickException(str(error)) from None
+    path = sigmas if sigmas.is_absolute() else root / sigmas
+
+    def session(cell, corner):
+        started = time.monotonic()
+        found = offsets.balance(cell, root, corner, root / "build" / "offset" / cell.full_name / corner.name, kit)
+        click.echo(f"[{cell.full_name}] {corner.name} {found.value:+.4f} {offsets.unit(cell)}, "
+                   f"{time.monotonic() - started:.1f} s", err=True)
+        return found
+
+    verdicts, failed = [], False
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {(cell, corner.name): pool.submit(session, cell, corner) for cell in chosen for corner in corners}
+        for cell in chosen:
+            balances = {}
+            try:
+                for corner in corners:
+                    try:
+                        balances[corner.name] = futures[cell, corner.name].result()
+                    except (PufError, CharacteriseError) as error:
+                        raise offsets.OffsetError(f"{cell.full_name} at {corner.name}: {error}") from None
+                found = offsets.read_sigmas(path, cell)
+                verdicts.append(offsets.judge(cell.full_name, [corner.name for corner in corners], balances, found,
+                                              offsets.unit(cell)))
+            except offsets.OffsetError as error:
+                click.echo(f"{cell.full_name}: {error}", err=True)
+                failed = True
+
+    if verdicts:
+        click.echo(f"{'cell':<18} {'corner':<14} {'balance':>9} {'sigma':>9} unit {'offset/sigma':>12} {'limit':>6}")
+    for verdict in verdicts:
+        for row in verdict.rows:
+            own = "" if row.own is None else f"  (the arbiter's own {row.own:+.4f} {row.unit}, {abs(row.own) / row.sigma:.4f} sigma)"
+            click.echo(f"{verdict.cell:<18} {row.corner:<14} {row.balance:>+9.4f} {row.sigma:>9.4f} {row.unit:<4} "
+                       f"{row.in_sigma:>12.4f} {verdict.limit:>6}{own}")
+    for verdict in verdicts:
+        worst = verdict.worst
+        listed = offsets.LISTED_MISSES.get(verdict.cell)
+        if verdict.passed and listed:
+            outcome = "pass, but it is a listed miss: take it off LISTED_MISSES"
+            failed = True
+        elif verdict.passed:
+            outcome = "pass"
+        elif listed:
+            outcome = f"miss, listed: {listed}"
+        else:
+            outcome = "FAIL"
+            failed = True
+        click.echo(f"{verdict.cell}: worst {worst.in_sigma:.4f} sigma at {worst.corner}, {outcome}")
     context.exit(1 if failed else 0)
 
 

@@ -149,10 +149,17 @@ def compare_sides(kind: str, model: str, totals: dict, reflect, spellings: dict)
     return found
 
 
-def capacitance_differences(circuit: Circuit, image: dict, spellings: dict) -> list[Difference]:
+def capacitance_differences(circuit: Circuit, image: dict, spellings: dict, still: tuple[str, ...] = ()) -> list[Difference]:
+    # Nets that hold still through the race (the rails) act as one, so a
+    # node's coupling is compared with its image's over their sum
+    held = {net.lower() for net in still}
+    joined = "+".join(spellings.get(net.lower(), net) for net in still)
     totals = defaultdict(Decimal)
     for capacitor in circuit.capacitors:
-        totals[tuple(sorted(capacitor.nodes))] += capacitor.farads.scaleb(15)
+        nodes = [joined if node in held else node for node in capacitor.nodes]
+        if nodes[0] == nodes[1]:
+            continue
+        totals[tuple(sorted(nodes))] += capacitor.farads.scaleb(15)
     reflect = lambda pair: tuple(sorted(image.get(net, net) for net in pair))
     return compare_sides("capacitance", "", totals, reflect, spellings)
 
@@ -197,14 +204,21 @@ def match_devices(transistors: list[Transistor], image: dict, spellings: dict) -
     return matches
 
 
-def check_mirror(circuit: Circuit, mirrored) -> MirrorCheck:
-    """Compare every capacitor, device and net's diffusion of the circuit with its image under the map of mirrored nets."""
+def check_mirror(circuit: Circuit, mirrored, still: tuple[str, ...] = ()) -> MirrorCheck:
+    """Compare every capacitor, device and net's diffusion of the circuit with its image under the map of mirrored nets.
+    The capacitors of the still nets are summed as one net."""
     image = net_map(circuit, mirrored)
+    for net in still:
+        if net.lower() in image:
+            raise NetlistError(f"net {net} is in the map, so it cannot hold still")
+        if net.lower() not in circuit.nodes:
+            raise NetlistError(f"still net {net} is on no element of .subckt {circuit.name}")
     spellings = dict(circuit.spellings)
     for pair in mirrored:
         spellings.update((net.lower(), net) for net in pair)
 
     transistors = [transistor(device) for device in circuit.devices]
-    differences = capacitance_differences(circuit, image, spellings) + diffusion_differences(transistors, image, spellings)
+    differences = (capacitance_differences(circuit, image, spellings, still)
+                   + diffusion_differences(transistors, image, spellings))
     differences.sort(key=lambda difference: (-difference.size, KINDS.index(difference.kind), difference.model, difference.nets))
     return MirrorCheck(circuit.name, differences, match_devices(transistors, image, spellings))

@@ -208,8 +208,19 @@ def port_nodes(cell: Cell, bit: int) -> list[str]:
     return nodes
 
 
-def circuit(cell: Cell, netlist: Path, width: int, balance: bool, release_ns: float = RELEASE_NS) -> list[str]:
-    """One word of width bits. Q carries the largest Liberty load and QN is open, the worst legal split."""
+def load_node(cell: Cell, load: str | None, bit: int) -> str | None:
+    """The node of the output that carries the largest Liberty load, or None for a cell with both open."""
+    if load is None:
+        return None
+    if load not in cell.outputs:
+        raise PufError(f"{cell.full_name} has no output {load} to load")
+    return f"q{bit}" if load == cell.outputs[0] else f"qn{bit}"
+
+
+def circuit(cell: Cell, netlist: Path, width: int, balance: bool, release_ns: float = RELEASE_NS,
+            load: str | None = "Q") -> list[str]:
+    """One word of width bits. By default Q carries the largest Liberty load and QN is open, the worst
+    legal split; load names the other output or None for none."""
     start, end = release_ns, release_ns + RAMP_NS
     lines = [
         f'.include "{Path(netlist).resolve()}"',
@@ -219,7 +230,9 @@ def circuit(cell: Cell, netlist: Path, width: int, balance: bool, release_ns: fl
     ]
     for bit in range(width):
         lines.append(f"x{bit} {' '.join(port_nodes(cell, bit))} {cell.full_name}")
-        lines.append(f"cload{bit} q{bit} 0 {cell.loads[-1]:g}p")
+        loaded = load_node(cell, load, bit)
+        if loaded:
+            lines.append(f"cload{bit} {loaded} 0 {cell.loads[-1]:g}p")
         if balance:
             lines.append(f"ibal{bit} x{bit}.{cell.storage_nodes[0]} x{bit}.{cell.storage_nodes[1]} 0")
     return lines
@@ -496,12 +509,12 @@ def control(cell: Cell, conditions: Conditions, width: int, seeds: list[int], st
 
 def deck(cell: Cell, netlist: Path, conditions: Conditions, width: int, seeds: list[int], title: str,
          stop_ns: float | None = None, steps: int | None = None, decide_ns: float = DECIDE_NS,
-         search: bool = True, release_ns: float | None = None) -> str:
+         search: bool = True, release_ns: float | None = None, load: str | None = "Q") -> str:
     # The response keeps its release, so a deck that reads one balances at the same release
     release = release_ns if release_ns is not None else BALANCE_RELEASE_NS if stop_ns is None else RELEASE_NS
     lines = [f"* {cell.full_name} {title} at {conditions.name}, {len(seeds)} instances of {width} bits",
              *conditions.header(),
-             *circuit(cell, netlist, width, steps is not None, release)]
+             *circuit(cell, netlist, width, steps is not None, release, load)]
     return "\n".join(lines + control(cell, conditions, width, seeds, stop_ns, steps, decide_ns, search, release))
 
 
@@ -798,22 +811,25 @@ def checked(netlist: Path, cell: Cell) -> None:
 
 def measure(cell: Cell, netlist: Path, conditions: Conditions, width: int, seeds: list[int], folder: Path,
             title: str, kit: str = "sky130A", stop_ns: float | None = None, steps: int | None = None,
-            decide_ns: float = DECIDE_NS, search: bool = True, release_ns: float | None = None) -> list[Instance]:
+            decide_ns: float = DECIDE_NS, search: bool = True, release_ns: float | None = None,
+            load: str | None = "Q") -> list[Instance]:
     """One session over the instances: responses read at stop_ns, balance currents, or both. search off
     bisects the whole bracket, the reference that the search is held to."""
     checked(netlist, cell)
-    text = deck(cell, netlist, conditions, width, seeds, title, stop_ns, steps, decide_ns, search, release_ns)
+    text = deck(cell, netlist, conditions, width, seeds, title, stop_ns, steps, decide_ns, search, release_ns, load)
     output = run(text, folder, kit)
     return read_echoes(output, seeds, width, conditions.vdd, steps, stop_ns is not None)
 
 
-def nominal_offset(cell: Cell, netlist: Path, conditions: Conditions, folder: Path, kit: str = "sky130A") -> float:
+def nominal_offset(cell: Cell, netlist: Path, conditions: Conditions, folder: Path, kit: str = "sky130A",
+                   load: str | None = "Q") -> float:
     """The balance current of the cell with mismatch off, in uA. It keeps the release of the earlier full
-    bisection, so that every grid point that both read gets the same sign."""
+    bisection, so that every grid point that both read gets the same sign. With load None both outputs
+    are open, which leaves the layout's own offset."""
     if conditions.mismatch:
         raise PufError("the nominal offset needs conditions with mismatch off")
     instances = measure(cell, netlist, conditions, 1, [1], folder, "nominal offset", kit,
-                        steps=NOMINAL_STEPS, decide_ns=NOMINAL_DECIDE_NS, release_ns=RELEASE_NS)
+                        steps=NOMINAL_STEPS, decide_ns=NOMINAL_DECIDE_NS, release_ns=RELEASE_NS, load=load)
     return instances[0].balance_ua[0]
 
 

@@ -86,9 +86,26 @@ def test_command(tmp_path, monkeypatch):
 
     result = CliRunner().invoke(main, ["mirror", "latch_x1", "--top", "1"])
     assert result.exit_code == 0, result.output
-    row = next(line for line in result.output.splitlines() if "capacitance" in line and "left-VGND" in line)
-    assert row.split() == ["efmir_latch_x1", "capacitance", "-", "left-VGND", "0.37000", "right-VGND", "0.30000", "0.07000", "fF"]
+    row = next(line for line in result.output.splitlines() if "capacitance" in line and "VPWR+VGND-left" in line)
+    assert row.split() == ["efmir_latch_x1", "capacitance", "-", "VPWR+VGND-left", "0.37000", "VPWR+VGND-right",
+                           "0.30000", "0.07000", "fF"]
 
     result = CliRunner().invoke(main, ["mirror", "latch_x1", "arbstage_x1"])
     assert result.exit_code == 1
     assert "efmir_arbstage_x1: the cell has no map" in result.output
+
+
+# VPWR and VGND hold still through the race, so only a node's sum over both can lean the cell
+def test_still_rails_are_summed():
+    circuit = read_netlist(CASES / "rails_split.spice").circuit("efmir_latch_x1")
+    apart = check_mirror(circuit, LATCH_X1.mirrored)
+    assert apart.figures()["capacitance"] == Decimal("0.07")
+    summed = check_mirror(circuit, LATCH_X1.mirrored, ("VPWR", "VGND"))
+    assert summed.figures()["capacitance"] == 0
+    assert ("VPWR+VGND", "left") in [difference.nets for difference in summed.differences]
+
+
+def test_still_net_in_the_map_fails():
+    circuit = read_netlist(CASES / "mirrored.spice").circuit("efmir_latch_x1")
+    with pytest.raises(NetlistError, match="cannot hold still"):
+        check_mirror(circuit, LATCH_X1.mirrored, ("left",))

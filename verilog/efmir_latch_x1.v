@@ -22,7 +22,7 @@ module efmir_latch_x1 (
 
     // The largest efmir_resolution_ns of the four corners, which efmir lib
     // writes in. An instance can give one corner's value instead.
-    parameter real RESOLUTION_NS = 17.66;
+    parameter real RESOLUTION_NS = 17.26;
 
     // Input changes so far, and the change whose wait has run out. Any input
     // change drops the wait that is running.
@@ -52,8 +52,8 @@ module efmir_latch_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.005 pF
     specify
-        (EN => Q) = 0.13517;
-        (EN => QB) = 0.135337;
+        (EN => Q) = 0.136743;
+        (EN => QB) = 0.136786;
     endspecify
 endmodule
 `endcelldefine

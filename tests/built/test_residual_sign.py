@@ -12,8 +12,9 @@ ROOT = Path(__file__).parent.parent.parent
 
 # The offset fault widens MNXL, which pulls the left node down. It adds to the
 # residual only while the nominal cell leans the same way: a negative balance
-# current, so Q = 1. If this fails, move the fault to MNXR.
-@pytest.mark.parametrize("process, temp, vdd", [("tt", 25, 1.8), ("ss", -55, 1.62)])
+# current, so Q = 1. With the Q load that holds at the two corners where the
+# fault is caught; at ss_n55C_1v62 the residual leans to Q = 0.
+@pytest.mark.parametrize("process, temp, vdd", [("ss", 125, 1.62), ("ff", -55, 1.98)])
 def test_latch_x1_leans_to_q_high(process, temp, vdd, tmp_path):
     conditions = puf.Conditions(process, puf.kit_section("sky130A", f"{process}_mm"), temp, vdd, mismatch=False)
     balance = puf.nominal_offset(LATCH_X1, ROOT / "build" / "extracted" / "efmir_latch_x1.spice", conditions, tmp_path)
