@@ -446,3 +446,79 @@ probes. Each finding was fixed in the plan and in the lock.
        again, and the rest the nominal chain. Most of a response run is
        spent while Q rises into its 40 fF load after the race has parted.
        Sizing is not written yet.
+
+Fourth round: the layout offset of the latch types
+--------------------------------------------------
+
+A probe at this review found that latch_x1's lean toward Q = 1 was mostly
+drawn in. With both outputs open the nominal extracted cell balanced at
+-0.154 uA at tt (0.054 sigma), and four coupling capacitors made equal in a
+copy of the netlist took it to +0.011 uA. A first fix of per-net coupling
+limits was read by one reviewer with no part in it, who ran probes on edited
+copies of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - V1
+     - Limits set at tt with no load. The Q load alone leaves the redrawn
+       cell at 0.035 sigma at ff_n55C_1v98, and four differences inside the
+       limits on the right node reach 0.057 sigma there.
+     - Medium
+     - The gate is the layout offset at every corner, at most 0.015 sigma.
+     - ``efmir offset --all`` runs in CI after signoff. latch_x1 redrawn
+       gives 0.0062 to 0.0066 sigma at the four corners and nandsr_x1 0.0078
+       to 0.0129 (``runs/storage.md``). With the Q load the redrawn latch_x1
+       is at 0.0014 to 0.041 sigma in the sign-off benches.
+   * - V2
+     - Couplings between two moving nets are never read. EN to tail_left
+       (0.0048 fF) against EN to tail_right (0.0106 fF) gives 0.055 sigma at
+       ff, -55 C with every storage-node coupling equal.
+     - Medium
+     - The diagnostic compares every capacitor with its mirror under the
+       cell's map of mirrored nets.
+     - ``efmir mirror`` and ``tests/test_mirror.py``. On the redrawn
+       latch_x1 the two EN-to-foot couplings are equal (0.0186 fF each), and
+       only EN to the nodes (0.0017 fF) and the rails to the nodes
+       (0.0011 fF, both rails summed) still differ (``runs/mirror.md``).
+   * - V3
+     - Devices are not read, and LVS does not compare diffusion areas.
+       0.02 um2 more on one pull-down's node side gives 0.055 sigma at
+       ff, -55 C.
+     - Medium
+     - The diagnostic compares W, L, terminals, and ad plus as and pd plus
+       ps per net. The gate catches the effect.
+     - ``tests/test_mirror.py`` holds a case with 0.02 um2 more on the left
+       pull-down's node side. The three drawn latch types have no device or
+       diffusion difference.
+   * - V4
+     - Per-net limits fail nandsr_x1, whose foot couplings differ by
+       0.011 fF but cancel to 0.008 to 0.013 sigma at the four corners.
+     - Medium
+     - The gate is the nominal balance with no load at every corner, and
+       per-net differences only name the nets.
+     - ``efmir offset`` passes nandsr_x1 at 0.0078 to 0.0129 sigma without a
+       redraw. arbiter_x1's chain misses at 0.030 to 0.040 sigma, mostly from
+       arbstage_x1's own path difference, and is a listed miss of the gate.
+       The arbiter's own part is 0.005 to 0.007 sigma.
+   * - V5
+     - After the redraw the residual leans to Q = 0 at ss_n55C_1v62 and to
+       Q = 1 elsewhere, so the residual-sign test fails whichever pull-down
+       the fault widens.
+     - Medium
+     - The fault keeps widening MNXL. The sign test moves to the corners
+       where the fault is caught, and the opposition at ss_n55C_1v62 is
+       listed.
+     - ``tests/built/test_residual_sign.py`` holds the lean toward Q = 1 at
+       ss_125C_1v62 and ff_n55C_1v98. With the Q load the redrawn cell leans
+       toward Q = 0 at ss_n55C_1v62 by 0.0024 uA, against the fault. On a
+       copy with the fault the nominal offset with the Q load was 0.422 uA
+       at ss_125C_1v62 and 0.917 uA at ff_n55C_1v98, 0.235 and 0.209 of the
+       unfaulted cell's least sigma there and over the bound of 0.2, and
+       0.197 at ss_n55C_1v62.

@@ -13,7 +13,7 @@ Each cell is one xschem schematic, one Magic Tcl layout source and one size tabl
 | efmir_arbstage_x1 | one stage of an arbiter chain. C low passes A to YA and B to YB, C high crosses them. Each path is two tristate inverters and an output inverter, so the stage restores its edges | A, B, C, YA, YB | 15 sites, 7.20 x 3.33 um (23.98 um2) |
 | efmir_arbiter_x1 | two cross-coupled NAND2 with a Seitz filter on each output. A = B = 0 resets (Q = QN = 0), the first input to rise wins (A gives Q = 1), and a falling input hands the decision to the other one if that is high | A, B, Q, QN | 9 sites, 4.32 x 3.33 um (14.39 um2) |
 
-latch_x1 and nandsr_x1 share one mirror-symmetric floorplan (`cells/cross.tcl`) and arbiter_x1 has its own (`cells/arbiter.tcl`), all on the row template (`cells/template.tcl`). arbstage_x1 is mirror-symmetric about its centre for the two races. Its A and B lines each run half their length on each of the two middle tracks and cross at the centre, because A beside the inverted challenge and B beside C skewed the races by 0.6 to 0.8 ps in the first extracted layout. B bridges over A on met1 at the centre, and a met1 pad on A balances the bridge. The pad sits 0.2 um right of A's gate contact, because with 0.15 um between pad and bridge the router's via on A landed 0.105 um from B in core32. Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and is described below. The Liberty states each storing cell as a latch group with clear and preset: EN low clears both outputs of latch_x1, S_N and R_N are the active-low set and reset of nandsr_x1, and for arbiter_x1 B low sets and A low resets, with both low clearing both outputs. arbstage_x1 is combinational.
+latch_x1 and nandsr_x1 share one mirror-symmetric floorplan (`cells/cross.tcl`) and arbiter_x1 has its own (`cells/arbiter.tcl`), all on the row template (`cells/template.tcl`). Two storage nodes that cross over must lie on different li1 lines, so no such cell is an exact mirror image, and the order of the lines decides what each node sees. In latch_x1, EN runs on two lines, one below both node lines and one above them, joined through the foot and precharge gates. The left node lies next to the lower EN line and the right node next to the upper one, at the same spacing and over the same length, and the lower line screens both feet from the node lines alike. The precharge drains join their nodes on met1 over the p row. An earlier layout ran EN between the two node lines, with the left node next to its own foot, and leaned the nominal cell toward Q = 1 by 0.05 sigma with both outputs open (`runs/storage.md`). arbstage_x1 is mirror-symmetric about its centre for the two races. Its A and B lines each run half their length on each of the two middle tracks and cross at the centre, because A beside the inverted challenge and B beside C skewed the races by 0.6 to 0.8 ps in the first extracted layout. B bridges over A on met1 at the centre, and a met1 pad on A balances the bridge. The pad sits 0.2 um right of A's gate contact, because with 0.15 um between pad and bridge the router's via on A landed 0.105 um from B in core32. Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and is described below. The Liberty states each storing cell as a latch group with clear and preset: EN low clears both outputs of latch_x1, S_N and R_N are the active-low set and reset of nandsr_x1, and for arbiter_x1 B low sets and A low resets, with both low clearing both outputs. arbstage_x1 is combinational.
 
 A model cannot know which way a race goes. From a racing edge it drives both outputs to x for `RESOLUTION_NS`, then gives the instance parameter `RESPONSE` on Q and its complement on the other output, so a controller that captures too early reads x in a gate-level simulation. The racing edges are EN rising for latch_x1, S_N and R_N rising in the same time step for nandsr_x1, and for arbiter_x1 the second input rising within `RACE_WINDOW_NS` of the first. If the inputs leave the evaluate state before the time is up, the ordinary behaviour takes over at once (EN low clears latch_x1, and a falling arbiter input hands the decision to the other input). An arbiter input that leads by more than the window wins after its specify delay.
 
@@ -27,9 +27,13 @@ arbiter_x1 names the leader only when the window closes. Its specify delays (0.1
 
 The arbiter's outputs charge through two pfets in series, and arbstage_x1 keeps its output inverters at minimum size to keep the races light, so the tables of both stop at 40 fF, which is also their max_capacitance. The other cells span the hs x1 range up to 160 fF.
 
-The two storage nodes must see equal wiring capacitance. `efmir storage` sums the extracted capacitors on each storage node and fails when they differ by 0.05 fF or more. The figures of the run behind this README are in `runs/storage.md`.
+### Layout offset
 
-LVS compares neither diffusion nor parasitics, so `efmir mirror` compares the extracted netlist of a latch-type cell with its own mirror image. Each cell names its mirrored nets in the registry (`mirrored`, for latch_x1 left and right, tail_left and tail_right, Q and QB), and every other net is its own image. The capacitance between each pair of nets is compared with that of the image pair, and the drain and source area and perimeter on each net with those on its image, for n and p devices apart. Every device must have a mirror of the same model, W and L whose terminals are the images of its own, drain and source in either order. The command lists the largest differences of each kind and is a diagnostic with no limit, so it fails only when a netlist or a map cannot be read. The figures of the run on the current netlists are in `runs/mirror.md`.
+A drawn difference between the two halves of a latch-type cell leans every instance the same way. `efmir offset` measures it on the extracted netlist: the nominal balance current with mismatch off and both outputs open, at each corner of the specification, divided by the least sigma of the cell's puf bench at that corner (both samples, read from the spec values of the last signoff run). The gate is at most 0.015 sigma at every corner. Per-net limits would be the wrong gate, because couplings between two moving nets and mirrored diffusion areas move the offset as much as the storage-node couplings, and some differences cancel. For the arbiter the balance is the launch skew of its bench's two-stage chain, bisected to 0.0015 ps over every challenge, and the command also prints the arbiter's own part (the skew less the arrival difference at its inputs). A cell that misses and is known to is listed in `LISTED_MISSES` in `efmir/layout_offset.py` with its reason, printed and not failed, and a listed cell that passes fails until it is taken off the list. `tests/built/test_layout_offset.py` holds the balance of latch_x1 to two second runs at tt: a source of 0.1 uA from left to right inside the cell moves it by exactly -0.1 uA, and the mirror image of the netlist balances at its negative.
+
+`efmir storage` sums the extracted capacitors on each storage node and fails when the two sums differ by 0.05 fF or more.
+
+`efmir mirror` names the differences behind an offset. LVS compares neither diffusion nor parasitics, so the command compares the extracted netlist of a latch-type cell with its own mirror image. Each cell names its mirrored nets in the registry (`mirrored`, for latch_x1 left and right, tail_left and tail_right, Q and QB), and every other net is its own image. The capacitance between each pair of nets is compared with that of the image pair, with VPWR and VGND summed as one net, because both are still during the race. The drain and source area and perimeter on each net are compared with those on its image, for n and p devices apart, and every device must have a mirror of the same model, W and L whose terminals are the images of its own, drain and source in either order. The command lists the largest differences of each kind and has no limit, so it fails only when a netlist or a map cannot be read. The figures of the runs behind this README are in `runs/storage.md` and `runs/mirror.md`.
 
 ## Sign-off
 
@@ -41,7 +45,7 @@ On a fresh machine, the main job (build every cell and sign off the library) is
 
     make install && make cells lib block signoff
 
-and the tests (unit tests, `make cells`, the tests that simulate the build, `make lib`, `make second`, `make reference`, `make block`, then `signoff run` whole) are
+and the tests (unit tests, `make cells`, the tests that simulate the build, `make lib`, `make second`, `make reference`, `make block`, `signoff run` whole, then `efmir offset --all`) are
 
     make install && make check
 
@@ -103,13 +107,13 @@ Each fault of the brief is a patch under `tests/faults/` with a `[[fault]]` entr
 
 | fault | patch | must fail |
 |---|---|---|
-| one latch_x1 pull-down (MNXL) widened from 0.50 to 0.55 um, on the side the nominal cell already leans to | `latch_offset.patch`, layout and schematic rebuilt | spec row latch_x1_offset_in_sigma |
+| one latch_x1 pull-down (MNXL) widened from 0.50 to 0.55 um, on the side the loaded nominal cell leans to at ss_125C_1v62 and ff_n55C_1v98 | `latch_offset.patch`, layout and schematic rebuilt | spec row latch_x1_offset_in_sigma |
 | mismatch off in the response and enrolment decks of the puf bench | `no_mismatch_response.patch` | spec row latch_x1_uniqueness |
 | mismatch off in the deck writer of `efmir mc` | `no_mismatch_mc.patch` | `tests/built/test_mc_command.py`, run by command |
 | arbstage_x1's challenge and data pins exchanged | `arbstage_pins.patch`, GDS rebuilt | LVS of efmir_arbstage_x1 |
 | worst and best condition exchanged in the flip summary | `corners_exchanged.patch` | `tests/test_metrics.py -k worst_and_best`, run by command |
 
-The offset fault only adds to the offset if the nominal cell keeps leaning toward Q = 1, so `tests/built/test_residual_sign.py` fails if that lean changes sign at tt or at ss, -55 C.
+The offset fault only adds to the offset where the nominal cell leans toward Q = 1 with the bench's Q load. That holds at ss_125C_1v62 and ff_n55C_1v98, where the fault is caught, and `tests/built/test_residual_sign.py` fails if the lean changes sign there. At ss_n55C_1v62 the loaded cell leans the other way by 0.002 uA, so the fault works against it.
 
 `make views` copies the LEF, Liberty and Verilog just built over the committed `lef/`, `lib/` and `verilog/`, which signoff compares with the rebuilt ones.
 

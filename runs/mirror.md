@@ -1,23 +1,36 @@
 # Mirror image of the latch types
 
-Run: `efmir mirror --all` on the netlists in `build/extracted`. `efmir storage --all` on the same netlists gives the totals of `runs/storage.md`.
+Run: `efmir mirror --all --top 4` on the netlists that `signoff extract` wrote from the layouts of commit 90dd3f7, with VPWR and VGND summed as one still net.
 
 ```
 cell                 capacitance fF         area um2     perimeter um  devices without mirror
-efmir_latch_x1              0.08798          0.00000          0.00000  0 of 13
-efmir_nandsr_x1             0.08481          0.00000          0.00000  0 of 12
-efmir_arbiter_x1            0.07627          0.00000          0.00000  0 of 12
+efmir_latch_x1              0.00167          0.00000          0.00000  0 of 13
+efmir_nandsr_x1             0.01073          0.00000          0.00000  0 of 12
+efmir_arbiter_x1            0.00994          0.00000          0.00000  0 of 12
 
-cell               kind        model      nets                 value image                value      diff  unit
-efmir_latch_x1     capacitance -          left-VGND          0.49730 right-VGND         0.40932   0.08798  fF
-efmir_latch_x1     capacitance -          right-VPWR         0.51833 left-VPWR          0.43486   0.08347  fF
-efmir_latch_x1     capacitance -          left-tail_left     0.05102 right-tail_right   0.03973   0.01129  fF
-efmir_nandsr_x1    capacitance -          left-VGND          0.49896 right-VGND         0.41415   0.08481  fF
-efmir_nandsr_x1    capacitance -          right-VPWR         0.54569 left-VPWR          0.46394   0.08175  fF
-efmir_nandsr_x1    capacitance -          S_N-VPWR           0.11635 R_N-VPWR           0.10444   0.01191  fF
-efmir_arbiter_x1   capacitance -          right-VGND         0.49371 left-VGND          0.41744   0.07627  fF
-efmir_arbiter_x1   capacitance -          left-VPWR          0.56544 right-VPWR         0.49156   0.07388  fF
-efmir_arbiter_x1   capacitance -          A-VPWR             0.10689 B-VPWR             0.09041   0.01648  fF
+cell               kind        model      nets                     value image                    value      diff  unit
+efmir_latch_x1     capacitance -          EN-right               0.49264 EN-left                0.49097   0.00167  fF
+efmir_latch_x1     capacitance -          VPWR+VGND-right        0.97168 VPWR+VGND-left         0.97061   0.00107  fF
+efmir_nandsr_x1    capacitance -          left-mid_left          0.06130 mid_right-right        0.05057   0.01073  fF
+efmir_nandsr_x1    capacitance -          left-S_N               0.11541 R_N-right              0.11104   0.00437  fF
+efmir_nandsr_x1    capacitance -          VPWR+VGND-left         0.96290 VPWR+VGND-right        0.95984   0.00306  fF
+efmir_nandsr_x1    capacitance -          left-mid_right         0.00751 mid_left-right         0.00568   0.00183  fF
+efmir_arbiter_x1   capacitance -          mid_left-right         0.02023 left-mid_right         0.01029   0.00994  fF
+efmir_arbiter_x1   capacitance -          VPWR+VGND-A            0.20560 VPWR+VGND-B            0.20292   0.00268  fF
+efmir_arbiter_x1   capacitance -          VPWR+VGND-right        0.98527 VPWR+VGND-left         0.98288   0.00239  fF
+efmir_arbiter_x1   capacitance -          A-left                 0.02290 B-right                0.02144   0.00146  fF
 ```
 
-Every device of the three cells has its mirror, and the drain and source area and perimeter on each net equal those on its image. The differences are all in the wiring. In each cell one storage node couples about 0.08 fF more to VGND and the other about as much more to VPWR, so the two nearly cancel in the storage-node totals of `efmir storage`. For efmir_latch_x1 the signed differences of the six pairs on a storage node add up to the 0.00761 fF of that run.
+Every device of the three cells has its mirror, and the drain and source area and perimeter on each net equal those on its image, so every difference is in the wiring.
+
+latch_x1 is left with 0.0017 fF more from EN to the right node than to the left and 0.0011 fF more from the rails to the right node. The layout before (commit aa5b338) differed in five couplings between moving nets, which the redraw made equal:
+
+| coupling | left fF | right fF | before, difference fF | after, difference fF |
+|---|---|---|---|---|
+| storage node to its own foot | 0.0510 | 0.0397 | 0.0113 | 0 |
+| storage node to EN | 0.4407 | 0.4506 | 0.0099 | 0.0017 |
+| EN to the foot | 0.0048 | 0.0106 | 0.0058 | 0 |
+| storage node to the rails | 0.9322 | 0.9277 | 0.0045 | 0.0011 |
+| storage node to the other foot | 0.0062 | 0.0048 | 0.0014 | 0 |
+
+The left and right columns are the layout before. nandsr_x1's own-foot couplings differ by 0.011 fF and its S_N and R_N couplings to the nodes by 0.004 fF, yet its layout offset is 0.008 to 0.013 sigma (`runs/storage.md`). arbiter_x1's couplings to the other foot differ by 0.0099 fF, and its own part of the chain's skew is 0.005 to 0.007 sigma.

@@ -1,17 +1,17 @@
 # PUF figures of latch_x1, nandsr_x1 and arbiter_x1
 
-The runs of latch_x1 and nandsr_x1 used the netlists that `signoff extract` wrote from the layouts of the commit that adds this file, and the Liberty that `efmir lib` wrote from them. Balance currents are in uA, drawn out of the left storage node and pushed into the right one.
+The runs of nandsr_x1 used the netlists that `signoff extract` wrote from the layouts of the commit that adds this file, and the Liberty that `efmir lib` wrote from them. latch_x1 was redrawn at commit 90dd3f7, and its rows are from that layout and its Liberty. Balance currents are in uA, drawn out of the left storage node and pushed into the right one.
 
 ## Sign-off benches
 
-Each row is two samples of 64 single-bit instances (seeds 1 to 64 and 65 to 128) and a nominal run, from `signoff run signoff/efmir.toml --only spec,goals` under `taskset -c 0,1`. The CI run of commit d578854 printed the same figures. Q carries 0.16 pF and QB or QN is open, and both outputs are read at the corner's `efmir_resolution_ns` after the release.
+Each row is two samples of 64 single-bit instances (seeds 1 to 64 and 65 to 128) and a nominal run, from `signoff run signoff/efmir.toml --only spec,goals` under `taskset -c 0,1`. The CI run of commit d578854 printed the same figures. The latch_x1 rows are from `signoff run signoff/efmir.toml --only spec` on commit 90dd3f7, on eight cores. Q carries 0.16 pF and QB or QN is open, and both outputs are read at the corner's `efmir_resolution_ns` after the release.
 
 | cell | corner | bias | uniqueness | flips | sigma uA | offset_in_sigma | offset uA | efmir_resolution_ns |
 |---|---|---|---|---|---|---|---|---|
-| latch_x1 | tt_025C_1v80 | 0.578 / 0.641 | 0.496 / 0.468 | 0.000 / 0.000 | 2.84 / 3.09 | 0.079 / 0.073 | 0.225 | 4.15 |
-| latch_x1 | ss_125C_1v62 | 0.578 / 0.672 | 0.496 / 0.468 | 0.031 / 0.031 | 1.79 / 1.92 | 0.080 / 0.075 | 0.144 | 5.65 |
-| latch_x1 | ss_n55C_1v62 | 0.578 / 0.656 | 0.496 / 0.468 | 0.031 / 0.047 | 1.63 / 1.72 | 0.046 / 0.043 | 0.075 | 17.50 |
-| latch_x1 | ff_n55C_1v98 | 0.594 / 0.609 | 0.496 / 0.468 | 0.047 / 0.062 | 4.38 / 4.78 | 0.088 / 0.081 | 0.386 | 3.08 |
+| latch_x1 | tt_025C_1v80 | 0.578 / 0.609 | 0.496 / 0.484 | 0.000 / 0.000 | 2.86 / 3.10 | 0.028 / 0.026 | 0.081 | 4.27 |
+| latch_x1 | ss_125C_1v62 | 0.547 / 0.656 | 0.496 / 0.484 | 0.062 / 0.047 | 1.80 / 1.92 | 0.027 / 0.025 | 0.048 | 5.73 |
+| latch_x1 | ss_n55C_1v62 | 0.578 / 0.609 | 0.496 / 0.484 | 0.031 / 0.031 | 1.60 / 1.74 | 0.0015 / 0.0014 | 0.0024 | 17.26 |
+| latch_x1 | ff_n55C_1v98 | 0.547 / 0.578 | 0.496 / 0.484 | 0.031 / 0.062 | 4.37 / 4.78 | 0.041 / 0.037 | 0.177 | 3.14 |
 | nandsr_x1 | tt_025C_1v80 | 0.484 / 0.500 | 0.507 / 0.508 | 0.000 / 0.000 | 1.86 / 1.89 | 0.049 / 0.048 | 0.091 | 4.09 |
 | nandsr_x1 | ss_125C_1v62 | 0.484 / 0.438 | 0.507 / 0.508 | 0.031 / 0.062 | 1.24 / 1.19 | 0.047 / 0.049 | 0.058 | 5.49 |
 | nandsr_x1 | ss_n55C_1v62 | 0.469 / 0.438 | 0.507 / 0.508 | 0.016 / 0.062 | 1.09 / 1.05 | below 0.001 | below 0.00098 (one step) | 17.61 |
@@ -23,9 +23,22 @@ nandsr_x1's nominal balance at ss_n55C_1v62 ends the 16-step bisection in the bi
 
 The misses of the specification:
 
-- latch_x1 bias lies above 0.6 in four of eight samples (0.609 to 0.672), all of them sample 2. Its nominal cell leans toward Q = 1 by 0.04 to 0.09 sigma, which moves the expected bias by only 0.02 to 0.04, and 64 bits spread the fraction by 0.06. Seeds 65 to 128 happen to give 39 to 43 ones. `efmir mc` on 512 cells gives 0.51 to 0.54.
-- latch_x1 flips reach 0.0625 (4 of 64) at ff_n55C_1v98 in sample 2, and nandsr_x1 flips reach 0.0625 at both ss corners in sample 2. On 512 cells `efmir mc` gives 0.027 to 0.043, all below the 0.05 bound, but the upper ends of their 95% intervals pass it.
-- The goal latch_x1_offset_sigma is 0.238: the worst nominal offset (0.386 uA at ff_n55C_1v98) over the least sigma (1.626 uA at ss_n55C_1v62). At each corner on its own the offset is 0.04 to 0.09 sigma. nandsr_x1 gives 0.178 and meets it.
+- latch_x1 bias lies above 0.6 in three of eight samples (0.609 to 0.656), all of them sample 2. With the Q load its nominal cell leans by at most 0.041 sigma (toward Q = 1 at three corners), which moves the expected bias by under 0.02, and 64 bits spread the fraction by 0.06. Seeds 65 to 128 happen to give 37 to 42 ones. `efmir mc` on 512 cells gives 0.498 and 0.516.
+- latch_x1 flips reach 0.0625 (4 of 64) at ss_125C_1v62 in sample 1 and at ff_n55C_1v98 in sample 2, and nandsr_x1 flips reach 0.0625 at both ss corners in sample 2. On 512 cells `efmir mc` gives 0.023 to 0.037, all below the 0.05 bound, but the upper ends of the 95% intervals of nandsr_x1 pass it.
+The goal latch_x1_offset_sigma, the worst nominal offset over the least sigma, is 0.111 (0.177 uA at ff_n55C_1v98 over 1.598 uA at ss_n55C_1v62) and is met. nandsr_x1 gives 0.178 and meets it too.
+
+### latch_x1 before the redraw
+
+The layout of commit aa5b338 ran EN between the two storage-node lines and leaned the cell toward Q = 1 by 0.05 sigma with both outputs open (`runs/storage.md`). Its bench figures, from the CI run of commit d578854 on the same layout:
+
+| corner | bias | flips | sigma uA | offset_in_sigma | offset uA |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.578 / 0.641 | 0.000 / 0.000 | 2.84 / 3.09 | 0.079 / 0.073 | 0.225 |
+| ss_125C_1v62 | 0.578 / 0.672 | 0.031 / 0.031 | 1.79 / 1.92 | 0.080 / 0.075 | 0.144 |
+| ss_n55C_1v62 | 0.578 / 0.656 | 0.031 / 0.047 | 1.63 / 1.72 | 0.046 / 0.043 | 0.075 |
+| ff_n55C_1v98 | 0.594 / 0.609 | 0.047 / 0.062 | 4.38 / 4.78 | 0.088 / 0.081 | 0.386 |
+
+The redraw cut offset_in_sigma to at most 0.041 and the nominal offset to 0.002 to 0.177 uA. Sigma moved by under 2%. Bias fell by 0.016 to 0.047 in six samples and did not move in two. The flips moved by one or two of 64 bits, up at ss_125C_1v62 and down at ss_n55C_1v62 in sample 2 and ff_n55C_1v98 in sample 1.
 
 ## efmir mc, 64 words of 8 bits
 
@@ -37,12 +50,14 @@ The misses of the specification:
 | latch_x1 | ss_125C_1v62 | 0.527 (0.484 to 0.570) | 0.043 (0.029 to 0.064) | 0.490 (0.474 to 0.506) | 0.073 (0.069 to 0.078) | 1.97 | 5.65 | 448 |
 | latch_x1 | ss_n55C_1v62 | 0.512 (0.469 to 0.555) | 0.027 (0.016 to 0.045) | 0.490 (0.474 to 0.506) | 0.042 (0.040 to 0.045) | 1.77 | 17.50 | 531 |
 | latch_x1 | ff_n55C_1v98 | 0.535 (0.492 to 0.578) | 0.031 (0.019 to 0.050) | 0.490 (0.474 to 0.506) | 0.082 (0.077 to 0.086) | 4.74 | 3.08 | 413 |
+| latch_x1, redrawn | ss_n55C_1v62 | 0.498 (0.455 to 0.541) | 0.023 (0.014 to 0.041) | 0.493 (0.478 to 0.508) | 0.0014 (0.0013 to 0.0015) | 1.76 | 17.26 | 660 |
+| latch_x1, redrawn | ff_n55C_1v98 | 0.516 (0.472 to 0.559) | 0.025 (0.015 to 0.043) | 0.493 (0.478 to 0.508) | 0.038 (0.035 to 0.040) | 4.73 | 3.14 | 448 |
 | nandsr_x1 | tt_025C_1v80 | 0.496 (0.453 to 0.539) | 0.000 (0 to 0.007) | 0.499 (0.487 to 0.510) | 0.051 (0.048 to 0.054) | 1.79 | 4.09 | 297 |
 | nandsr_x1 | ss_125C_1v62 | 0.498 (0.455 to 0.541) | 0.037 (0.024 to 0.057) | 0.499 (0.487 to 0.510) | 0.051 (0.048 to 0.054) | 1.15 | 5.49 | 394 |
 | nandsr_x1 | ss_n55C_1v62 | 0.482 (0.439 to 0.526) | 0.033 (0.021 to 0.053) | 0.499 (0.487 to 0.510) | below 0.001 | 1.03 | 17.61 | 494 |
 | nandsr_x1 | ff_n55C_1v98 | 0.506 (0.463 to 0.549) | 0.029 (0.018 to 0.048) | 0.499 (0.487 to 0.510) | 0.068 (0.063 to 0.072) | 2.77 | 3.04 | 396 |
 
-Each study fits its own resolution time at the condition and at enrolment and reads there, so its column agrees with the Liberty attribute to the rounding. The largest resident set that `/usr/bin/time` reported for a study was 107 MB.
+The rows of latch_x1 redrawn are from commit 90dd3f7, two studies at once beside a signoff run on the same eight cores. The other rows are from earlier commits, those of latch_x1 from the layout before the redraw. Each study fits its own resolution time at the condition and at enrolment and reads there, so its column agrees with the Liberty attribute to the rounding. The largest resident set that `/usr/bin/time` reported for a study was 107 MB.
 
 ## Resolution time
 
