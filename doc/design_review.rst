@@ -329,9 +329,12 @@ probes. Each finding was fixed in the plan and in the lock.
      - High
      - The lock has binding rows CELL_offset_in_sigma (max 0.2, two samples,
        four corners), and the fault targets that row.
-     - ``latch_offset`` targets spec:latch_x1_offset_in_sigma. Unpatched,
-       the row gives 0.043 to 0.088 at the four corners, and signoff's faults
-       check caught the patched cell at 0.175 to 0.292.
+     - ``latch_offset`` targets spec:latch_x1_offset_in_sigma. On the
+       layout before the redraw the row gave 0.043 to 0.088 unpatched and
+       signoff's faults check caught the patched cell at 0.175 to 0.292. On
+       the redrawn latch_x1 it gives 0.0014 to 0.041 unpatched, and the
+       CI of commit fc0a424 caught the patched cell at 0.235 at
+       ss_125C_1v62 (0.127 to 0.235 over the eight samples, three above 0.2).
    * - T3
      - A Liberty arc at the 1e-6 resolution time cannot re-simulate within 5%
        against the nominal 1.09 ns, and at balance Q crosses half supply and
@@ -521,4 +524,5 @@ copies of the extracted netlist.
        copy with the fault the nominal offset with the Q load was 0.422 uA
        at ss_125C_1v62 and 0.917 uA at ff_n55C_1v98, 0.235 and 0.209 of the
        unfaulted cell's least sigma there and over the bound of 0.2, and
-       0.197 at ss_n55C_1v62.
+       0.197 at ss_n55C_1v62. signoff's faults check in the CI of commit
+       fc0a424 caught it at 0.235 at ss_125C_1v62.

@@ -105,6 +105,8 @@ The run on 8 cores had no shared folder beside it, so its lock item was not appl
 
 Commit afbdf50 adds the arbiter's chain bench. Its CI ran on a clean clone with an empty HOME, `CI=true` and a copy of the shared folder beside it, under `taskset -c 2,3` while other jobs used the other cores, and was green in 2,460 s (41 minutes), SIGNOFF OPEN on the pending rows alone with lock, rebuilt, liberty, routed and faults (5 of 5) passing. signoff's spec took 1,229 s beside logic (150 s) and arcs (282 s), and the faults 289 s. built-tests gained the chain runs against a 2 ps step and against full reads (about 100 s) and the chain study of `efmir mc` (about 15 s), `second` the chain's skew sigma (66 s of chains and 25 s of lone stages and arbiter, about 70 s on two cores), and `lib` the four fits of arbiter_x1 (17 to 46 s each).
 
+Commit fc0a424 redraws latch_x1 and adds the layout-offset gate (`efmir offset --all`, after signoff). Its CI ran on a clean clone under `taskset -c 0,1` while two sizing studies kept the other six cores busy, and was green in 2,881 s (48 minutes): venv 8, install 10, test 7, cells 29, built-tests 199, lib 528, second 115, reference 76, block 126, signoff 1,724 and offset 59 s. signoff ended OPEN on the pending rows alone, with faults 5 of 5. The CI of commit aa5b338, with the other cores quieter, took 2,263 s, and every stage of this run was 10 to 33% slower than there, signoff's spec the most (1,418 against 1,031 s), so the shared machine rather than the change explains most of the difference. The gate itself took 59 s on two cores, most of it the arbiter's chain at ss_n55C_1v62 (41 s).
+
 ## Eight cells
 
 Four cells are still to come: latch_x2 (a latch type like latch_x1), norsr_x1 (an SR latch like nandsr_x1), arbiter_x2 (like arbiter_x1) and rbit_x1 (latch_x1 with trim inputs, taken here at twice latch_x1's characterisation). Each item below is the CI run's figure on two cores, scaled by cell kind.
