@@ -107,9 +107,12 @@ proc cross::draw {sizes names} {
         set y_right $y_latch_right
     }
 
-    foreach l [list $l_out_n $l_out_p $l_lower_n $l_lower_p $l_cross_n $l_cross_p] {
-        if {$l != 0.15} {
-            error "this floorplan is drawn for L = 0.15 um only, not $l"
+    # Most contacts sit 0.215 um from their gate's centre, which leaves
+    # licon.11 exactly 0.055 um at L = 0.15. The lower nfets have 0.24 um on
+    # both sides, so they may take L = 0.20.
+    foreach {l longest} [list $l_out_n 0.15 $l_out_p 0.15 $l_lower_n 0.20 $l_lower_p 0.15 $l_cross_n 0.15 $l_cross_p 0.15] {
+        if {$l < 0.15 || $l > $longest} {
+            error "this floorplan draws L from 0.15 to $longest um here, not $l"
         }
     }
 
@@ -121,10 +124,10 @@ proc cross::draw {sizes names} {
     # n row
     efmir::strip n [list \
         [list c $x_out_contact] [list g $c1 $w_out_n 0.15] [list c $x_rail_n] \
-        [list g $c2 $w_lower_n 0.15] [list c $x_mid] [list g $c3 $w_cross_n 0.15] [list c $xl]]
+        [list g $c2 $w_lower_n $l_lower_n] [list c $x_mid] [list g $c3 $w_cross_n 0.15] [list c $xl]]
     efmir::strip n [list \
         [list c $xr] [list g $c5 $w_cross_n 0.15] [list c [mirror $x_mid]] \
-        [list g $c6 $w_lower_n 0.15] [list c [mirror $x_rail_n]] [list g $c7 $w_out_n 0.15] \
+        [list g $c6 $w_lower_n $l_lower_n] [list c [mirror $x_rail_n]] [list g $c7 $w_out_n 0.15] \
         [list c [mirror $x_out_contact]]]
 
     # p row
@@ -139,7 +142,7 @@ proc cross::draw {sizes names} {
         set w_eq [efmir::size $sizes [dict get $names equaliser] w]
         set l_eq [efmir::size $sizes [dict get $names equaliser] l]
         if {$l_eq != 0.15} {
-            error "this floorplan is drawn for L = 0.15 um only, not $l_eq"
+            error "this floorplan draws the equaliser at L = 0.15 um only, not $l_eq"
         }
         efmir::strip p [concat $inner [list [list g $centre $w_eq 0.15]] $inner_right]
     } else {
@@ -201,13 +204,12 @@ proc cross::draw {sizes names} {
     # inner node contacts of the p row to their nodes
     if {$joined} {
         set p_tie [expr {$efmir::pdiff_top - $w_lower_p / 2.0}]
-        if {abs($p_tie - $p_via) > 1e-9} {
-            error "the met1 tie needs the precharge and node pfets equally wide"
-        }
-        efmir::rect metal1 [expr {$x_node_p - 0.115}] [expr {$p_via - 0.145}] [expr {$xl + 0.115}] [expr {$p_via + 0.145}]
-        efmir::rect metal1 [expr {$xr - 0.115}] [expr {$p_via - 0.145}] [expr {[mirror $x_node_p] + 0.115}] [expr {$p_via + 0.145}]
+        set tie_bottom [expr {min($p_tie, $p_via) - 0.145}]
+        set tie_top [expr {max($p_tie, $p_via) + 0.145}]
+        efmir::rect metal1 [expr {$x_node_p - 0.115}] $tie_bottom [expr {$xl + 0.115}] $tie_top
+        efmir::rect metal1 [expr {$xr - 0.115}] $tie_bottom [expr {[mirror $x_node_p] + 0.115}] $tie_top
         foreach x [list $x_node_p [mirror $x_node_p]] {
-            efmir::rect mcon [expr {$x - 0.085}] [expr {$p_via - 0.085}] [expr {$x + 0.085}] [expr {$p_via + 0.085}]
+            efmir::rect mcon [expr {$x - 0.085}] [expr {$p_tie - 0.085}] [expr {$x + 0.085}] [expr {$p_tie + 0.085}]
         }
     } else {
         efmir::rect locali [expr {$x_node_p - 0.085}] [expr {$y_jog - 0.085}] [expr {$x_node_p + 0.085}] $inner_li_top
