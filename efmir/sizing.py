@@ -1,0 +1,365 @@
+"""The objective of efmir size: the worst expected flip rate of a candidate sizing over the sizing conditions."""
+
+import math
+import re
+import shutil
+import statistics
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from efmir import characterise, metrics, optimise
+from efmir.cells import Cell
+from efmir.corners import Corner
+from efmir.mc import condition_name
+from efmir.puf import Conditions, Instance, instance_seeds, kit_section, measure, predicted_bit
+from efmir.size_table import Entry, SizeError, apply, position, read_table, snap, variables
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-55.0, 125.0)
+SUPPLIES = (1.62, 1.98)
+ENROLMENT = ("tt", 25.0, 1.8)
+SCREENED = 4
+
+INSTANCES = 64
+
+# The objective's own seed block, apart from the sign-off samples (from 1),
+# the fits (64001) and the re-scoring below
+OBJECTIVE_SAMPLE = 2001
+
+# Balance currents in bins of 0.0625 uA, about 0.02 to 0.06 of the cells'
+# sigma, so that the margin takes many values inside half a sigma
+MARGIN_STEPS = 10
+
+# Width of the kernel that turns a margin into a flip probability, in sigma.
+# An instance further than three widths from balance counts as a whole flip
+# or none, as in the hard count.
+KERNEL_SIGMA = 0.05
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    process: str
+    temp: float
+    vdd: float
+
+    @property
+    def name(self) -> str:
+        return condition_name(self.process, self.temp, self.vdd)
+
+    def session(self, kit: str) -> Conditions:
+        return Conditions(self.name, kit_section(kit, f"{self.process}_mm"), self.temp, self.vdd)
+
+
+def sizing_conditions() -> list[Condition]:
+    """The twenty: every process at both temperatures and both supplies."""
+    return [Condition(process, temp, vdd) for process in PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES]
+
+
+def enrolment() -> Condition:
+    return Condition(*ENROLMENT)
+
+
+@dataclass(frozen=True)
+class Flips:
+    """One condition against enrolment: the expected flip rate, the hard count and sigma in uA."""
+
+    expected: float
+    hard: int
+    instances: int
+    sigma: float
+
+
+def margins(enrolled: list[float], balances: list[float]) -> list[float]:
+    """Each instance's balance at the condition over sigma there, signed so that a negative margin is a bit
+    that differs from enrolment."""
+    if len(enrolled) != len(balances) or len(balances) < 2:
+        raise SizingError(f"{len(enrolled)} enrolment balances against {len(balances)} at the condition")
+    sigma = statistics.stdev(balances)
+    if not sigma > 0:
+        raise SizingError("every instance has the same balance")
+    return [math.copysign(1.0, before) * after / sigma for before, after in zip(enrolled, balances)]
+
+
+def flip_probability(margin: float, kernel: float = KERNEL_SIGMA) -> float:
+    return 0.5 * math.erfc(margin / (kernel * math.sqrt(2)))
+
+
+def flips(cell: Cell, enrolled: list[float], balances: list[float]) -> Flips:
+    found = margins(enrolled, balances)
+    expected = sum(flip_probability(margin) for margin in found) / len(found)
+    hard = sum(predicted_bit(cell, before) != predicted_bit(cell, after) for before, after in zip(enrolled, balances))
+    return Flips(expected, hard, len(found), statistics.stdev(balances))
+
+
+@dataclass(frozen=True)
+class Score:
+    """A candidate's flips at each condition it was scored at."""
+
+    by_condition: dict[str, Flips]
+
+    @property
+    def worst(self) -> tuple[str, Flips]:
+        """The condition with the highest expected rate, the hard count then the name deciding ties."""
+        return max(self.by_condition.items(), key=lambda item: (item[1].expected, item[1].hard, item[0]))
+
+    @property
+    def value(self) -> float:
+        return self.worst[1].expected
+
+
+def seeds(instances: int = INSTANCES, sample: int = OBJECTIVE_SAMPLE) -> list[int]:
+    return instance_seeds(sample, instances)
+
+
+def balances(cell: Cell, netlist: Path, condition: Condition, chosen: list[int], folder: Path, kit: str) -> list[float]:
+    found: list[Instance] = measure(cell, netlist, condition.session(kit), 1, chosen, folder, "sizing margin", kit,
+                                    steps=MARGIN_STEPS)
+    return [instance.balance_ua[0] for instance in found]
+
+
+def score(cell: Cell, netlist: Path, conditions: list[Condition], chosen: list[int], folder: Path,
+          kit: str = "sky130A", jobs: int = 1) -> Score:
+    """Balance currents of the instances at enrolment and at each condition, one session each and jobs
+    sessions at once."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        enrolled = pool.submit(balances, cell, netlist, enrolment(), chosen, Path(folder) / "enrolment", kit)
+        found = {condition.name: pool.submit(balances, cell, netlist, condition, chosen, Path(folder) / condition.name, kit)
+                 for condition in conditions}
+        return Score({name: flips(cell, enrolled.result(), future.result()) for name, future in found.items()})
+
+
+def screen(initial: Score, conditions: list[Condition], count: int = SCREENED) -> list[Condition]:
+    """The count conditions with the highest expected flip rate at the initial sizing, worst first."""
+    ranked = sorted(conditions, key=lambda condition: (initial.by_condition[condition.name].expected,
+                                                        initial.by_condition[condition.name].hard, condition.name),
+                    reverse=True)
+    return ranked[:count]
+
+
+# candidate netlists
+
+def candidate_netlist(template: str, entries: list[Entry]) -> str:
+    """The schematic's netlist with every device of the table at the table's W and L."""
+    sizes = {device.upper(): entry for entry in entries for device in entry.devices}
+    seen = set()
+
+    def sized(match):
+        device = match[1].upper().removeprefix("X")
+        entry = sizes.get(device)
+        if entry is None:
+            return match[0]
+        seen.add(device)
+        line = match[0]
+        for key, value in (("L", entry.l), ("W", entry.w)):
+            line, count = re.subn(rf"(?<=\s){key}=[0-9.]+(?=\s)", f"{key}={value.normalize():f}", line)
+            if count != 1:
+                raise SizeError(f"device {match[1]} has {count} {key}= settings on its line")
+        return line
+
+    written = re.sub(r"^(X\w+)\s.*$", sized, template, flags=re.MULTILINE)
+    missing = sorted(set(sizes) - seen)
+    if missing:
+        raise SizeError(f"the netlist has no device {', '.join(missing)}")
+    return written
+
+
+def rescored_gain(before: int, after: int, bits: int) -> tuple[float, float, float]:
+    """The gain in flip rate (before less after) on the same bits, with its 95% interval from the two
+    Wilson intervals (Newcombe's method for a difference)."""
+    first, second = before / bits, after / bits
+    first_interval, second_interval = metrics.wilson(before, bits), metrics.wilson(after, bits)
+    low_first, high_first = first_interval.low, first_interval.high
+    low_second, high_second = second_interval.low, second_interval.high
+    gain = first - second
+    low = gain - math.sqrt((first - low_first) ** 2 + (high_second - second) ** 2)
+    high = gain + math.sqrt((high_first - first) ** 2 + (second - low_second) ** 2)
+    return gain, low, high
+
+
+
+
+# the run
+
+# A final sizing whose worst condition was not among those optimised adds it
+# and runs again, at most this many times
+REPEATS = 2
+
+
+@dataclass
+class Candidate:
+    """One evaluated sizing: its sizes, its value (inf when the delay bound rejected it) and its figures."""
+
+    sizes: tuple
+    value: float
+    score: Score | None = None
+    worst_arc: tuple | None = None
+
+
+@dataclass
+class SizeRun:
+    algo: str
+    variables: list
+    initial: tuple
+    best: tuple
+    screened: list
+    initial_all: Score
+    best_all: Score
+    bound: tuple
+    results: list
+    leakage_w: tuple
+    simulations: int
+    seconds: float
+
+
+class Evaluator:
+    """Scores batches of candidate sizes, one worker a candidate, each in a run folder of its own."""
+
+    def __init__(self, cell: Cell, entries: list[Entry], variables: list, template: str, folder: Path,
+                 conditions: list[Condition], chosen: list[int], bound, jobs: int, kit: str, delays, judge):
+        self.cell, self.entries, self.variables, self.template = cell, entries, variables, template
+        self.folder, self.conditions, self.chosen, self.bound = Path(folder), conditions, chosen, bound
+        self.jobs, self.kit, self.delays, self.judge = jobs, kit, delays, judge
+        self.evaluated: dict[tuple, Candidate] = {}
+        self.simulations = 0
+
+    def netlist(self, sizes: tuple, folder: Path) -> Path:
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{self.cell.full_name}.spice"
+        path.write_text(candidate_netlist(self.template, apply(self.entries, self.variables, sizes)))
+        return path
+
+    def one(self, index: int, sizes: tuple) -> Candidate:
+        folder = self.folder / f"candidate{index}"
+        netlist = self.netlist(sizes, folder)
+        accepted, worst = self.judge(self.delays(self.cell, netlist, folder / "arcs", self.kit), self.bound)
+        if not accepted:
+            return Candidate(sizes, math.inf, None, worst)
+        found = score(self.cell, netlist, self.conditions, self.chosen, folder, self.kit)
+        return Candidate(sizes, found.value, found, worst)
+
+    def __call__(self, points) -> list[float]:
+        batch = [snap(point, self.variables) for point in points]
+        start = len(self.evaluated)
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            found = list(pool.map(self.one, range(start, start + len(batch)), batch))
+        for candidate in found:
+            self.evaluated[candidate.sizes] = candidate
+            self.simulations += 2 + (len(self.conditions) + 1 if candidate.score else 0)
+        return [candidate.value for candidate in found]
+
+
+def leakage_w(cell: Cell, netlist: Path, folder: Path, kit: str) -> float:
+    """The leakage averaged over every input state at enrolment, in W."""
+    corner = Corner(enrolment().name, ENROLMENT[0], ENROLMENT[2], ENROLMENT[1])
+    values, failed = characterise.measure(cell, corner, netlist, folder, "static", kit)
+    by_state = characterise.leakage(cell, corner, characterise.Measures(values, failed))
+    return sum(by_state.values()) / len(by_state)
+
+
+OPTIMISERS = {"pso": optimise.pso, "abc": optimise.abc}
+
+
+def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, seed: int, limit: int, instances: int,
+             jobs: int, kit: str, echo, delays, bound_of, judge) -> SizeRun:
+    """Screen the twenty conditions at the initial sizing, optimise on the worst SCREENED, score the best
+    over all twenty, and run again with any condition that is worse than those."""
+    started = time.monotonic()
+    entries = read_table(root / cell.folder / "sizes.toml")
+    chosen_variables = variables(entries)
+    if not chosen_variables:
+        raise SizingError(f"{cell.full_name}'s size table has no range with more than one size")
+    template_path = root / "build" / "schematic" / f"{cell.full_name}.spice"
+    try:
+        template = template_path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {template_path}: {error.strerror or error}; run efmir build {cell.name}") from None
+    folder = root / "build" / "size" / f"{cell.full_name}-{algo}-s{seed}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    chosen = seeds(instances)
+    every = sizing_conditions()
+    initial = snap(position(entries, chosen_variables), chosen_variables)
+    grid = lambda point: tuple(float(size) for size in snap(point, chosen_variables))
+
+    def sized(sizes: tuple, name: str) -> Path:
+        path = folder / name / f"{cell.full_name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(candidate_netlist(template, apply(entries, chosen_variables, sizes)))
+        return path
+
+    # bound and screening at the initial sizing
+    initial_netlist = sized(initial, "initial")
+    bound = bound_of(delays(cell, initial_netlist, folder / "initial" / "arcs", kit))
+    echo(f"[size] delay bound {bound[0]:.4g} ns, from {bound[1]} at {bound[2]}")
+    initial_all = score(cell, initial_netlist, every, chosen, folder / "initial", kit, jobs)
+    screened = screen(initial_all, every)
+    echo(f"[size] initial worst {initial_all.value:.4f} at {initial_all.worst[0]}; optimising at "
+         f"{', '.join(condition.name for condition in screened)}")
+    simulations = len(every) + 1 + 2
+
+    results = []
+    for repeat in range(REPEATS + 1):
+        evaluator = Evaluator(cell, entries, chosen_variables, template, folder / f"run{repeat}", screened, chosen,
+                              bound, jobs, kit, delays, judge)
+        clock = time.monotonic()
+
+        def progress(epoch):
+            echo(f"[size] epoch {epoch.epoch}: best {epoch.best:.4f}, {epoch.evaluations} new of {epoch.candidates}, "
+                 f"{epoch.rejected} rejected, {time.monotonic() - clock:.0f} s")
+
+        lower = [float(variable.lower) for variable in chosen_variables]
+        upper = [float(variable.upper) for variable in chosen_variables]
+        options = {"particles": population} if algo == "pso" else {"sources": population, "limit": limit}
+        result = OPTIMISERS[algo](evaluator, lower, upper, epochs=epochs, seed=seed, snap=grid, callback=progress,
+                                  **options)
+        simulations += evaluator.simulations
+        best = snap(result.best, chosen_variables)
+        if not math.isfinite(result.value):
+            raise SizingError("every candidate broke the delay bound")
+        best_all = score(cell, sized(best, f"best{repeat}"), every, chosen, folder / f"best{repeat}", kit, jobs)
+        simulations += len(every) + 1
+        results.append(result)
+        worst = best_all.worst[0]
+        if worst in {condition.name for condition in screened}:
+            break
+        if repeat == REPEATS:
+            raise SizingError(f"after {REPEATS} repeats the best sizing is still worst at {worst}, which was not optimised")
+        screened.append(next(condition for condition in every if condition.name == worst))
+        echo(f"[size] the best sizing is worst at {worst}: running again with it")
+
+    leakage = (leakage_w(cell, initial_netlist, folder / "initial" / "leakage", kit),
+               leakage_w(cell, sized(best, "best"), folder / "best" / "leakage", kit))
+    return SizeRun(algo, chosen_variables, initial, best, screened, initial_all, best_all, bound, results, leakage,
+                   simulations + 2, time.monotonic() - started)
+
+
+def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, instances: int, command: str) -> str:
+    """The run report: convergence, sizes, the worst conditions, the delay bound and leakage."""
+    names = [f"{variable.entry}.{variable.key}" for variable in run.variables]
+    lines = [f"# efmir size {cell.name}, {run.algo.upper()}, seed {seed}", "",
+             f"Run: `{command}`, {population} {'particles' if run.algo == 'pso' else 'food sources'} by {epochs} epochs, "
+             f"{instances} single-bit instances (seeds {seeds(instances)[0]} to {seeds(instances)[-1]}) on the "
+             f"schematic's netlist. {run.simulations} ngspice sessions in {run.seconds / 60:.1f} min.", "",
+             f"Optimised at {', '.join(condition.name for condition in run.screened)}. The delay bound is "
+             f"{run.bound[0]:.4g} ns, from {run.bound[1]} at {run.bound[2]} at the initial sizing.", ""]
+    for number, result in enumerate(run.results):
+        lines += [f"## Convergence{'' if number == 0 else f', run {number + 1}'}", "",
+                  "| epoch | best expected flips | candidates | new | rejected |", "|---|---|---|---|---|"]
+        lines += [f"| {epoch.epoch} | {epoch.best:.4f} | {epoch.candidates} | {epoch.evaluations} | {epoch.rejected} |"
+                  for epoch in result.history]
+        lines.append("")
+    lines += ["## Sizes", "", "| variable | initial um | best um |", "|---|---|---|"]
+    lines += [f"| {name} | {before} | {after} |" for name, before, after in zip(names, run.initial, run.best)]
+    lines += ["", "## Worst conditions over all twenty", "", "| sizing | worst condition | expected flips | hard flips |"
+              " leakage nW |", "|---|---|---|---|---|"]
+    for label, found, watts in (("initial", run.initial_all, run.leakage_w[0]), ("best", run.best_all, run.leakage_w[1])):
+        name, figures = found.worst
+        lines.append(f"| {label} | {name} | {figures.expected:.4f} | {figures.hard} of {figures.instances} | "
+                     f"{watts * 1e9:.3f} |")
+    return "\n".join(lines) + "\n"
