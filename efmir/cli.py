@@ -10,6 +10,7 @@ from pathlib import Path
 import click
 
 from efmir import build as builder
+from efmir import delay_bound, sizing, size_table
 from efmir import layout_offset as offsets
 from efmir.cells import CELLS, UnknownCell, lookup
 from efmir.characterise import CharacteriseError, characterise, combine, measure, parts
@@ -339,6 +340,48 @@ def mc(context, cell, process, temp, vdd, instances, word, stages, seed, extract
         run_study(study, root, kit, click.echo)
     except McError as error:
         raise click.ClickException(str(error)) from None
+
+
+@main.command()
+@click.argument("cell")
+@click.option("--algo", type=click.Choice(["pso", "abc"]), required=True, help="Particle swarm or artificial bee colony.")
+@click.option("--particles", type=click.IntRange(min=2), default=20, show_default=True, help="PSO: particles.")
+@click.option("--sources", type=click.IntRange(min=2), default=20, show_default=True, help="ABC: food sources.")
+@click.option("--limit", type=click.IntRange(min=1), default=100, show_default=True, help="ABC: trials before a scout.")
+@click.option("--epochs", type=click.IntRange(min=0), default=40, show_default=True)
+@click.option("--seed", type=int, default=3, show_default=True, help="Seed of the optimiser's one generator.")
+@click.option("--instances", type=click.IntRange(min=2), default=sizing.INSTANCES, show_default=True,
+              help="Single-bit mismatch instances of the objective.")
+@click.option("--jobs", type=click.IntRange(min=1), default=len(os.sched_getaffinity(0)), show_default="the cores this process may use",
+              help="Candidates at once, one ngspice session each.")
+@click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
+@click.pass_context
+def size(context, cell, algo, particles, sources, limit, epochs, seed, instances, jobs, kit):
+    """Size CELL for the worst expected flip rate over the sizing conditions, and write the best sizes into
+    its size table and schematic."""
+    try:
+        chosen = lookup(cell)
+    except UnknownCell as error:
+        raise click.BadParameter(str(error), param_hint="CELL") from None
+    root = builder.project_root(context.obj["root"])
+    population = particles if algo == "pso" else sources
+    command = " ".join(["efmir size", chosen.name, "--algo", algo,
+                        f"--particles {particles}" if algo == "pso" else f"--sources {sources} --limit {limit}",
+                        f"--epochs {epochs} --seed {seed}", *([f"--instances {instances}"] if instances != sizing.INSTANCES else [])])
+    try:
+        run = sizing.run_size(chosen, root, algo, population, epochs, seed, limit, instances, jobs, kit, click.echo,
+                              delay_bound.slow_delays, delay_bound.bound, delay_bound.judge)
+        table = root / chosen.folder / "sizes.toml"
+        entries = size_table.read_table(table)
+        best = size_table.apply(entries, run.variables, run.best)
+        size_table.write_table(table, best)
+        size_table.write_schematic(root / chosen.folder / f"{chosen.full_name}.sch", best)
+    except (sizing.SizingError, size_table.SizeError, PufError, CharacteriseError, delay_bound.DelayError) as error:
+        raise click.ClickException(str(error)) from None
+    path = root / "runs" / "size" / f"{chosen.full_name}-{algo}-s{seed}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(sizing.report(chosen, run, seed, population, epochs, instances, command))
+    click.echo(f"wrote {path.relative_to(root)}; best sizes written into {chosen.folder}, so run efmir build {chosen.name}")
 
 
 @main.command()
