@@ -381,7 +381,8 @@ PARTS = ("static", "timing", "pulse")
 
 
 def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], part: str,
-         run: Run | None = None, lengths: dict | None = None, pulse: int | None = None, stretch: int = 1) -> str:
+         run: Run | None = None, lengths: dict | None = None, pulse: int | None = None, stretch: int = 1,
+         slews: tuple[float, ...] = SLEWS_NS) -> str:
     if part not in PARTS + ("scan",):
         raise CharacteriseError(f"no deck part '{part}'; the parts are {', '.join(PARTS)}")
     if part in ("timing", "scan") and run is None:
@@ -395,7 +396,7 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], pa
         *library,
         f'.include "{Path(netlist).resolve()}"',
         f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} ramp_ns={SLEWS_NS[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={cell.loads[0]:g}",
+        f".param vdd={corner.vdd:g} ramp_ns={slews[0] / (SLEW_HIGH - SLEW_LOW):g} load_pf={cell.loads[0]:g}",
     ]
     if part in ("timing", "scan"):
         lines.append(".param " + " ".join(f"start_{step}={step}n" for step in range(1, len(run.sequence))))
@@ -408,7 +409,7 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], pa
     elif part == "pulse":
         circuit, control = pulse_part(cell, corner, pulse)
     else:
-        circuit, control = timing_part(cell, corner, run, lengths if part == "timing" else None, netlist, stretch)
+        circuit, control = timing_part(cell, corner, run, lengths if part == "timing" else None, netlist, stretch, slews)
     return "\n".join(lines + circuit + [".control", *control, "quit", ".endc", ".end", ""])
 
 
@@ -457,7 +458,7 @@ def inner_nets(cell: Cell, netlist: Path) -> list[str]:
 
 
 def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None,
-                netlist: Path, stretch: int = 1) -> tuple[list[str], list[str]]:
+                netlist: Path, stretch: int = 1, slews: tuple[float, ...] = SLEWS_NS) -> tuple[list[str], list[str]]:
     """One run copy, stepped over slew and load. Without step lengths this is the scan: steps of
     scan_step_ns times stretch at an adaptive time step, writing every net of the copy for each point."""
     count = len(run.sequence)
@@ -473,7 +474,7 @@ def timing_part(cell: Cell, corner: Corner, run: Run, lengths: dict | None,
 
     control = ["set wr_singlescale", "set wr_vecnames"] if lengths is None else []
     inner = inner_nets(cell, netlist) if lengths is None else []
-    for row, slew in enumerate(SLEWS_NS):
+    for row, slew in enumerate(slews):
         for column, load in enumerate(cell.loads):
             point = point_name(row, column)
             control += [f"alterparam ramp_ns={slew / (SLEW_HIGH - SLEW_LOW):g}", f"alterparam load_pf={load:g}"]
@@ -555,11 +556,12 @@ def step_length(settle_ns: float, ramp_ns: float) -> float:
     return math.ceil(round(wanted / STEP_GRID_NS, 6)) * STEP_GRID_NS
 
 
-def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path, stretch: int = 1) -> dict[str, tuple[float, ...]]:
+def scan_lengths(cell: Cell, corner: Corner, run: Run, folder: Path, stretch: int = 1,
+                 slews: tuple[float, ...] = SLEWS_NS) -> dict[str, tuple[float, ...]]:
     """Step lengths of every point of a run copy from the scan files in folder."""
     count = len(run.sequence)
     lengths = {}
-    for row, slew in enumerate(SLEWS_NS):
+    for row, slew in enumerate(slews):
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         for column in range(len(cell.loads)):
             point = point_name(row, column)
@@ -798,11 +800,12 @@ def moved(cell: Cell, corner: Corner, measures: Measures, run: Run, point: str, 
     return name, volts
 
 
-def moving_steps(cell: Cell, corner: Corner, measures: Measures, run: Run) -> set[tuple[str, int]]:
+def moving_steps(cell: Cell, corner: Corner, measures: Measures, run: Run,
+                 slews: tuple[float, ...] = SLEWS_NS) -> set[tuple[str, int]]:
     """The points and steps of a run copy in which a watched node moves more than SETTLE_SHARE of vdd over
     the last tenth of the step."""
     return {(point_name(row, column), step)
-            for row in range(len(SLEWS_NS)) for column in range(len(cell.loads)) for step in range(len(run.sequence))
+            for row in range(len(slews)) for column in range(len(cell.loads)) for step in range(len(run.sequence))
             if abs(moved(cell, corner, measures, run, point_name(row, column), step)[1]) > SETTLE_SHARE * corner.vdd}
 
 
@@ -816,7 +819,7 @@ def check_still(cell: Cell, corner: Corner, measures: Measures, run: Run, point:
                                     f"(point {point}), so the step is too short for the energy")
 
 
-def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
+def figures(cell: Cell, corner: Corner, measures: Measures, slews: tuple[float, ...] = SLEWS_NS) -> Figures:
     every, _ = schedule(cell)
     result = Figures(cell, corner, leakage=leakage(cell, corner, measures))
 
@@ -826,7 +829,7 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
             charges = [abs(measures[f"q_{edge.name}"]) for edge in every if edge.copy == 0 and edge.pin == pin and edge.rising == rising]
             table[pin] = sum(charges) / len(charges) / corner.vdd
 
-    shape = (len(SLEWS_NS), len(cell.loads))
+    shape = (len(slews), len(cell.loads))
     delay, transition, output_energy, input_energy = {}, {}, {}, {}
     for row, column in ((row, column) for row in range(shape[0]) for column in range(shape[1])):
         point = point_name(row, column)
@@ -865,7 +868,7 @@ def figures(cell: Cell, corner: Corner, measures: Measures) -> Figures:
                     slew = measures[f"{'tr' if arc.output_rising else 'tf'}_{tag}"]
                     # A slow input can be passed at half swing by a fast output, so a delay may be
                     # negative, but never by more than the half ramp before the crossing.
-                    half_ramp = DELAY_SHARE * SLEWS_NS[row] / (SLEW_HIGH - SLEW_LOW) * 1e-9
+                    half_ramp = DELAY_SHARE * slews[row] / (SLEW_HIGH - SLEW_LOW) * 1e-9
                     if not -half_ramp < seconds < length or not 0 < slew < length:
                         raise CharacteriseError(f"{arc.related} to {pin} at point {point}: delay {seconds:.4g} s and slew "
                                                 f"{slew:.4g} s are outside the step")
@@ -939,8 +942,10 @@ def session(text: str, folder: Path, kit: str, where: str) -> str:
     return done.stdout
 
 
-def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, kit: str = "sky130A") -> tuple[dict, set]:
-    """One part's ngspice session in a run folder of its own: what it printed, and what failed."""
+def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, kit: str = "sky130A",
+            slews: tuple[float, ...] = SLEWS_NS) -> tuple[dict, set]:
+    """One part's ngspice session in a run folder of its own: what it printed, and what failed. The
+    timing part is run at slews, and the pulse part always at SLEWS_NS."""
     library = kit_section(kit, corner.process)
     check_netlist(netlist, cell)
     where = f"{cell.full_name} at {corner.name}, {part}"
@@ -964,10 +969,10 @@ def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, 
     for run in runs(cell):
         scan = folder / f"run{run.index}_scan"
         for stretch in (2 ** count for count in range(SCAN_STRETCHES + 1)):
-            session(deck(cell, corner, netlist, library, "scan", run, stretch=stretch), scan, kit,
+            session(deck(cell, corner, netlist, library, "scan", run, stretch=stretch, slews=slews), scan, kit,
                     f"{where} scan of run {run.index}")
             try:
-                lengths = scan_lengths(cell, corner, run, scan, stretch)
+                lengths = scan_lengths(cell, corner, run, scan, stretch, slews)
                 break
             except StillMoving:
                 if stretch == 2 ** SCAN_STRETCHES:
@@ -975,10 +980,10 @@ def measure(cell: Cell, corner: Corner, netlist: Path, folder: Path, part: str, 
         # A race near balance can resolve later at a 10 ps step than in the scan, so a step found
         # still moving is run again twice as long
         for attempt in range(SCAN_STRETCHES + 1):
-            output = session(deck(cell, corner, netlist, library, part, run, lengths), folder / f"run{run.index}", kit,
-                             f"{where} of run {run.index}")
+            output = session(deck(cell, corner, netlist, library, part, run, lengths, slews=slews),
+                             folder / f"run{run.index}", kit, f"{where} of run {run.index}")
             values, missed = read_output(output, f"{where} of run {run.index}", folder / f"run{run.index}")
-            moving = moving_steps(cell, corner, Measures(values, missed), run)
+            moving = moving_steps(cell, corner, Measures(values, missed), run, slews)
             if not moving or attempt == SCAN_STRETCHES:
                 break
             lengths = {point: tuple(length * (2 if (point, step) in moving else 1) for step, length in enumerate(steps))
@@ -999,13 +1004,13 @@ def parts(cell: Cell) -> list[str]:
     return [part for part in PARTS if part != "pulse" or cell.pulses]
 
 
-def combine(cell: Cell, corner: Corner, results: list[tuple[dict, set]]) -> Figures:
+def combine(cell: Cell, corner: Corner, results: list[tuple[dict, set]], slews: tuple[float, ...] = SLEWS_NS) -> Figures:
     found, failed = {}, set()
     for values, missed in results:
         found.update(values)
         failed |= missed
     try:
-        return figures(cell, corner, Measures(found, failed))
+        return figures(cell, corner, Measures(found, failed), slews)
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell.full_name} at {corner.name}: {error}") from None
 

@@ -13,6 +13,10 @@ SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12
 # Anything else after the scale is refused rather than ignored.
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.IGNORECASE)
 
+# A quoted or braced expression is one word, spaces and all, as xschem writes
+# ad='int((nf+1)/2) * W/nf * 0.29' on every device of a schematic netlist
+WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^{}]*\}|[^\s'"{}])+""")
+
 NODE_COUNTS = {
     "b": 2, "c": 2, "d": 2, "f": 2, "h": 2, "i": 2, "l": 2, "r": 2, "v": 2, "w": 2,
     "j": 3, "q": 3, "z": 3,
@@ -120,6 +124,16 @@ def statements(text: str):
         yield number, words
 
 
+def split_words(statement: str) -> list[str]:
+    text = re.sub(r"\s*=\s*", "=", statement)
+    if text.count("'") % 2 or text.count('"') % 2 or text.count("{") != text.count("}"):
+        raise NetlistError("a quote or brace is never closed")
+    words = WORD.findall(text)
+    if re.sub(r"\s+", "", "".join(words)) != re.sub(r"\s+", "", text):
+        raise NetlistError("a quote or brace is out of place")
+    return words
+
+
 def parse_capacitor(name: str, fields: list[str], number: int) -> Capacitor:
     if len(fields) < 3:
         raise NetlistError("a capacitor needs two nodes and a value")
@@ -172,9 +186,12 @@ def parse_netlist(text: str, source: str = "netlist") -> Netlist:
     current = circuits[""]
     in_control = False
     for number, statement in statements(text):
-        words = re.sub(r"\s*=\s*", "=", statement).split()
-        keyword = words[0].lower()
         try:
+            keyword = statement.split()[0].lower()
+            if in_control or keyword.startswith("."):
+                words = re.sub(r"\s*=\s*", "=", statement).split()
+            else:
+                words = split_words(statement)
             if in_control:
                 in_control = keyword != ".endc"
             elif keyword == ".control":

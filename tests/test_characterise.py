@@ -281,6 +281,16 @@ def test_negative_delay_within_the_half_ramp_is_kept():
         figures(LATCH_X1, TT, latch_measures(d_0_2_q_30=-0.51e-9, d_2_1_q_30=-0.495e-9))
 
 
+def test_one_slew_gives_one_point_tables():
+    # at slew 0.6 ns alone the table is one point, and its half ramp is 0.5 ns
+    cell = replace(LATCH_X1, loads=(0.06,))
+    result = figures(cell, TT, latch_measures(d_0_2_q_00=-0.49e-9, d_2_1_q_00=-0.495e-9), (0.6,))
+    assert result.delay[Arc("EN", False, "Q", False)] == [[pytest.approx(-0.49e-9)]]
+    assert result.output_energy["Q", "EN", False] == [[pytest.approx(30e-15 - 5.3e-10 * (ENERGY_SHARE * STEP_S + LEAD_NS * 1e-9))]]
+    with pytest.raises(CharacteriseError, match="outside the step"):
+        figures(cell, TT, latch_measures(d_0_2_q_00=-0.49e-9, d_2_1_q_00=-0.495e-9), (0.05,))
+
+
 def test_pulse_is_the_least_width_that_worked_with_a_guard():
     measures = latch_measures().found
     cell = replace(LATCH_X1, pulses={"EN": "left"})

@@ -114,3 +114,23 @@ def test_continued_capacitor_keeps_its_first_line():
     text = "* deck\nR1 a b 10\nC1 a\n+ b zz\n"
     with pytest.raises(NetlistError, match="line 3:"):
         parse_netlist(text)
+
+
+def test_quoted_parameters_are_one_word():
+    text = (".subckt cell a b\n"
+            "XM1 a g b b sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad='int((nf+1)/2) * W/nf * 0.29'\n"
+            "+ pd = {2 * (W + 0.29)} nrd=\"0.29 / W\"\n"
+            "C1 a b 1f\n.ends\n")
+    circuit = parse_netlist(text).circuit("cell")
+    assert circuit.nodes == {"a", "g", "b"}
+    device = circuit.devices[0]
+    assert device.model == "sky130_fd_pr__nfet_01v8"
+    assert dict(device.parameters)["ad"] == "'int((nf+1)/2) * W/nf * 0.29'"
+    assert dict(device.parameters)["pd"] == "{2 * (W + 0.29)}"
+
+
+@pytest.mark.parametrize("line", ["XM1 a g b b nfet ad='W * 0.29\n", "XM1 a g b b nfet ad={W * 0.29\n",
+                                  "XM1 a g b b nfet ad=W}*0.29{\n"])
+def test_unclosed_quotes_are_refused(line):
+    with pytest.raises(NetlistError, match="line 1: a quote or brace"):
+        parse_netlist(line)

@@ -41,7 +41,6 @@ def main() -> int:
     slew, load = characterise.SLEWS_NS[arguments.row], cell.loads[arguments.column]
 
     # One point: the table shrinks to this slew and load, and the time step to the one asked for
-    characterise.SLEWS_NS = (slew,)
     characterise.TIME_STEP_PS = arguments.max_step_ps
     single = replace(cell, loads=(load,), pulses={})
     netlist = Path("build/extracted") / f"{cell.full_name}.spice"
@@ -51,13 +50,13 @@ def main() -> int:
     found, failed = characterise.measure(single, corner, netlist, folder / "static", "static")
     for run in characterise.runs(single):
         lengths = {"00": (arguments.step_ns,) * len(run.sequence)}
-        text = characterise.deck(single, corner, netlist, library, "timing", run, lengths)
+        text = characterise.deck(single, corner, netlist, library, "timing", run, lengths, slews=(slew,))
         where = f"{cell.full_name} reference, run {run.index}"
         output = characterise.session(text, folder / f"run{run.index}", "sky130A", where)
         values, missed = characterise.read_output(output, where, folder / f"run{run.index}")
         found.update(values)
         failed |= missed
-    result = characterise.figures(single, corner, characterise.Measures(found, failed))
+    result = characterise.figures(single, corner, characterise.Measures(found, failed), (slew,))
 
     print(f"{cell.full_name} at {corner.name}, slew {slew:g} ns, load {load:g} pF, steps of {arguments.step_ns:g} ns, "
           f"time step at most {arguments.max_step_ps:g} ps")
