@@ -370,13 +370,13 @@ def size(context, cell, algo, particles, sources, limit, epochs, seed, instances
                         f"--epochs {epochs} --seed {seed}", *([f"--instances {instances}"] if instances != sizing.INSTANCES else [])])
     try:
         run = sizing.run_size(chosen, root, algo, population, epochs, seed, limit, instances, jobs, kit, click.echo,
-                              delay_bound.slow_delays, delay_bound.bound, delay_bound.judge)
+                              sizing.slow_delays(root), delay_bound.bound, delay_bound.judge)
         table = root / chosen.folder / "sizes.toml"
         entries = size_table.read_table(table)
         best = size_table.apply(entries, run.variables, run.best)
         size_table.write_table(table, best)
         size_table.write_schematic(root / chosen.folder / f"{chosen.full_name}.sch", best)
-    except (sizing.SizingError, size_table.SizeError, PufError, CharacteriseError, delay_bound.DelayError) as error:
+    except (sizing.SizingError, size_table.SizeError, PufError, CharacteriseError, delay_bound.DelayBoundError) as error:
         raise click.ClickException(str(error)) from None
     path = root / "runs" / "size" / f"{chosen.full_name}-{algo}-s{seed}.md"
     path.parent.mkdir(parents=True, exist_ok=True)

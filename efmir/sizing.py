@@ -9,9 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from efmir import characterise, metrics, optimise
+from efmir import characterise, delay_bound, metrics, optimise
 from efmir.cells import Cell
-from efmir.corners import Corner
+from efmir.corners import LIMITS, Corner
 from efmir.mc import condition_name
 from efmir.puf import Conditions, Instance, instance_seeds, kit_section, measure, predicted_bit
 from efmir.size_table import Entry, SizeError, apply, position, read_table, snap, variables
@@ -198,7 +198,7 @@ class Candidate:
     sizes: tuple
     value: float
     score: Score | None = None
-    worst_arc: tuple | None = None
+    verdict: object = None
 
 
 @dataclass
@@ -237,11 +237,11 @@ class Evaluator:
     def one(self, index: int, sizes: tuple) -> Candidate:
         folder = self.folder / f"candidate{index}"
         netlist = self.netlist(sizes, folder)
-        accepted, worst = self.judge(self.delays(self.cell, netlist, folder / "arcs", self.kit), self.bound)
-        if not accepted:
-            return Candidate(sizes, math.inf, None, worst)
+        verdict = self.judge(self.delays(self.cell, netlist, folder / "arcs", self.kit), self.bound)
+        if not verdict.accepted:
+            return Candidate(sizes, math.inf, None, verdict)
         found = score(self.cell, netlist, self.conditions, self.chosen, folder, self.kit)
-        return Candidate(sizes, found.value, found, worst)
+        return Candidate(sizes, found.value, found, verdict)
 
     def __call__(self, points) -> list[float]:
         batch = [snap(point, self.variables) for point in points]
@@ -250,7 +250,7 @@ class Evaluator:
             found = list(pool.map(self.one, range(start, start + len(batch)), batch))
         for candidate in found:
             self.evaluated[candidate.sizes] = candidate
-            self.simulations += 2 + (len(self.conditions) + 1 if candidate.score else 0)
+            self.simulations += slow_sessions(self.cell) + (len(self.conditions) + 1 if candidate.score else 0)
         return [candidate.value for candidate in found]
 
 
@@ -296,12 +296,12 @@ def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, se
     # bound and screening at the initial sizing
     initial_netlist = sized(initial, "initial")
     bound = bound_of(delays(cell, initial_netlist, folder / "initial" / "arcs", kit))
-    echo(f"[size] delay bound {bound[0]:.4g} ns, from {bound[1]} at {bound[2]}")
+    echo(f"[size] delay bound {bound.delay * 1e12:.1f} ps, from {arc_name(bound.arc)} at {bound.condition}")
     initial_all = score(cell, initial_netlist, every, chosen, folder / "initial", kit, jobs)
     screened = screen(initial_all, every)
     echo(f"[size] initial worst {initial_all.value:.4f} at {initial_all.worst[0]}; optimising at "
          f"{', '.join(condition.name for condition in screened)}")
-    simulations = len(every) + 1 + 2
+    simulations = len(every) + 1 + slow_sessions(cell)
 
     results = []
     for repeat in range(REPEATS + 1):
@@ -339,6 +339,26 @@ def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, se
                    simulations + 2, time.monotonic() - started)
 
 
+def slow_sessions(cell: Cell) -> int:
+    """ngspice sessions of one sizing's arcs: at each slow condition a static session, and a scan and a
+    timing session for each run copy."""
+    return len(delay_bound.SLOW_CORNERS) * (1 + 2 * len(characterise.runs(cell)))
+
+
+def arc_name(arc) -> str:
+    return f"{arc.related} to {arc.output} {arc.edge}"
+
+
+def slow_delays(root: Path):
+    """Every arc's delay at both slow sizing conditions, at the bound's slew and load: {condition: {arc: s}}."""
+    corners = delay_bound.load_corners(root / LIMITS)
+
+    def delays(cell: Cell, netlist: Path, folder: Path, kit: str) -> dict:
+        return {corner.name: delay_bound.arc_delays(cell, corner, netlist, Path(folder) / corner.name, kit)
+                for corner in corners}
+    return delays
+
+
 def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, instances: int, command: str) -> str:
     """The run report: convergence, sizes, the worst conditions, the delay bound and leakage."""
     names = [f"{variable.entry}.{variable.key}" for variable in run.variables]
@@ -347,7 +367,8 @@ def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, in
              f"{instances} single-bit instances (seeds {seeds(instances)[0]} to {seeds(instances)[-1]}) on the "
              f"schematic's netlist. {run.simulations} ngspice sessions in {run.seconds / 60:.1f} min.", "",
              f"Optimised at {', '.join(condition.name for condition in run.screened)}. The delay bound is "
-             f"{run.bound[0]:.4g} ns, from {run.bound[1]} at {run.bound[2]} at the initial sizing.", ""]
+             f"{run.bound.delay * 1e12:.1f} ps, from {arc_name(run.bound.arc)} at {run.bound.condition} at the initial "
+             f"sizing, at a {delay_bound.SLEW_NS:g} ns input slew and {delay_bound.LOAD_PF * 1000:g} fF.", ""]
     for number, result in enumerate(run.results):
         lines += [f"## Convergence{'' if number == 0 else f', run {number + 1}'}", "",
                   "| epoch | best expected flips | candidates | new | rejected |", "|---|---|---|---|---|"]
