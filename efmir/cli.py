@@ -3,6 +3,8 @@
 import dataclasses
 import json
 import os
+import shutil
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -349,14 +351,17 @@ def mc(context, cell, process, temp, vdd, instances, word, stages, seed, extract
 @click.option("--sources", type=click.IntRange(min=2), default=20, show_default=True, help="ABC: food sources.")
 @click.option("--limit", type=click.IntRange(min=1), default=100, show_default=True, help="ABC: trials before a scout.")
 @click.option("--epochs", type=click.IntRange(min=0), default=40, show_default=True)
+@click.option("--stop-after", type=click.IntRange(min=0), help="Stop after this many epochs of the schedule of --epochs.")
 @click.option("--seed", type=int, default=3, show_default=True, help="Seed of the optimiser's one generator.")
 @click.option("--instances", type=click.IntRange(min=2), default=sizing.INSTANCES, show_default=True,
               help="Single-bit mismatch instances of the objective.")
 @click.option("--jobs", type=click.IntRange(min=1), default=len(os.sched_getaffinity(0)), show_default="the cores this process may use",
               help="Candidates at once, one ngspice session each.")
+@click.option("--rescore", is_flag=True, help=f"Then draw the best sizes with efmir build and score both extracted "
+              f"netlists on {sizing.RESCORE_INSTANCES} unseen instances.")
 @click.option("--kit", default="sky130A", show_default=True, help="Process kit under PDK_ROOT.")
 @click.pass_context
-def size(context, cell, algo, particles, sources, limit, epochs, seed, instances, jobs, kit):
+def size(context, cell, algo, particles, sources, limit, epochs, stop_after, seed, instances, jobs, rescore, kit):
     """Size CELL for the worst expected flip rate over the sizing conditions, and write the best sizes into
     its size table and schematic."""
     try:
@@ -367,10 +372,18 @@ def size(context, cell, algo, particles, sources, limit, epochs, seed, instances
     population = particles if algo == "pso" else sources
     command = " ".join(["efmir size", chosen.name, "--algo", algo,
                         f"--particles {particles}" if algo == "pso" else f"--sources {sources} --limit {limit}",
-                        f"--epochs {epochs} --seed {seed}", *([f"--instances {instances}"] if instances != sizing.INSTANCES else [])])
+                        f"--epochs {epochs}", *([f"--stop-after {stop_after}"] if stop_after is not None else []),
+                        f"--seed {seed}", *([f"--instances {instances}"] if instances != sizing.INSTANCES else [])])
+    extracted = root / "build" / "extracted" / f"{chosen.full_name}.spice"
+    kept = root / "build" / "size" / f"{chosen.full_name}-{algo}-s{seed}-initial.spice"
+    if rescore:
+        if not extracted.is_file():
+            raise click.ClickException(f"--rescore needs {extracted.relative_to(root)}: run efmir build {chosen.name} first")
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(extracted, kept)
     try:
         run = sizing.run_size(chosen, root, algo, population, epochs, seed, limit, instances, jobs, kit, click.echo,
-                              sizing.slow_delays(root), delay_bound.bound, delay_bound.judge)
+                              sizing.slow_delays(root), delay_bound.bound, delay_bound.judge, stop_after)
         table = root / chosen.folder / "sizes.toml"
         entries = size_table.read_table(table)
         best = size_table.apply(entries, run.variables, run.best)
@@ -380,8 +393,30 @@ def size(context, cell, algo, particles, sources, limit, epochs, seed, instances
         raise click.ClickException(str(error)) from None
     path = root / "runs" / "size" / f"{chosen.full_name}-{algo}-s{seed}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(sizing.report(chosen, run, seed, population, epochs, instances, command))
-    click.echo(f"wrote {path.relative_to(root)}; best sizes written into {chosen.folder}, so run efmir build {chosen.name}")
+    text = sizing.report(chosen, run, seed, population, epochs, instances, command + (" --rescore" if rescore else ""),
+                         stop_after)
+    path.write_text(text)
+    click.echo(f"wrote {path.relative_to(root)}; best sizes written into {chosen.folder}")
+    if not rescore:
+        click.echo(f"run efmir build {chosen.name} to draw them")
+        return
+
+    # The best sizes drawn and extracted, then both netlists scored again. The committed LEF is
+    # stale until the sizes are adopted, so signoff's checks wait for efmir build then.
+    if builder.build([chosen], root, with_signoff=False):
+        raise click.ClickException(f"efmir build {chosen.name} failed")
+    tool = builder.find_tools(["signoff"])["signoff"]
+    if subprocess.run([tool, "extract", builder.SIGNOFF_CONFIG, chosen.full_name], cwd=root).returncode:
+        raise click.ClickException(f"signoff extract {chosen.full_name} failed")
+    names = dict.fromkeys([run.initial_all.worst[0], run.best_all.worst[0]])
+    conditions = [condition for condition in sizing.sizing_conditions() if condition.name in names]
+    try:
+        found = sizing.rescore(chosen, (kept, extracted), conditions, root / "build" / "size" / f"{chosen.full_name}-{algo}-s{seed}-rescore",
+                               kit, jobs)
+    except (sizing.SizingError, PufError, CharacteriseError) as error:
+        raise click.ClickException(str(error)) from None
+    path.write_text(text + "\n" + sizing.rescore_report(found))
+    click.echo(f"re-scored into {path.relative_to(root)}")
 
 
 @main.command()

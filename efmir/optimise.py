@@ -125,16 +125,26 @@ def _count(name, value, least):
         raise ValueError(f"{name} must be an integer of at least {least}, not {value!r}")
 
 
-def pso(objective, lower, upper, *, particles=20, epochs=40, seed=None, snap=None, callback=None) -> Result:
+def _last(epochs, stop_after):
+    if stop_after is None:
+        return epochs
+    _count("stop_after", stop_after, 0)
+    return min(epochs, stop_after)
+
+
+def pso(objective, lower, upper, *, particles=20, epochs=40, seed=None, snap=None, callback=None,
+        stop_after=None) -> Result:
     """Minimise objective over the box [lower, upper] with a particle swarm.
 
     objective takes a 2-D array of points, one a row, and returns one value per point, with
     math.inf for a rejected point. seed is an int or a numpy Generator, and snap maps a position
-    to the point that is evaluated. callback receives each Epoch as it closes.
+    to the point that is evaluated. callback receives each Epoch as it closes. stop_after ends the
+    run after that many epochs of the schedule of epochs.
     """
     lower, upper = _bounds(lower, upper)
     _count("particles", particles, 2)
     _count("epochs", epochs, 0)
+    last = _last(epochs, stop_after)
     rng = np.random.default_rng(seed)
     evaluate = _Evaluator(objective, len(lower), snap, callback)
     span = upper - lower
@@ -146,7 +156,7 @@ def pso(objective, lower, upper, *, particles=20, epochs=40, seed=None, snap=Non
     own_best, own_value = evaluate(position)
     evaluate.close(0)
 
-    for epoch, inertia in enumerate(np.linspace(*INERTIA, epochs), start=1):
+    for epoch, inertia in enumerate(np.linspace(*INERTIA, epochs)[:last], start=1):
         swarm_best = own_best[np.argmin(own_value)]
         pull_own = PULL * rng.random(position.shape)
         pull_swarm = PULL * rng.random(position.shape)
@@ -169,7 +179,8 @@ def _fitness(values):
     return np.where(values >= 0, 1 / (1 + np.abs(values)), 1 + np.abs(values))
 
 
-def abc(objective, lower, upper, *, sources=20, epochs=40, limit=100, seed=None, snap=None, callback=None) -> Result:
+def abc(objective, lower, upper, *, sources=20, epochs=40, limit=100, seed=None, snap=None, callback=None,
+        stop_after=None) -> Result:
     """Minimise objective over the box [lower, upper] with an artificial bee colony.
 
     The arguments are those of pso, with sources food sources in place of particles. A source
@@ -179,6 +190,7 @@ def abc(objective, lower, upper, *, sources=20, epochs=40, limit=100, seed=None,
     _count("sources", sources, 2)
     _count("epochs", epochs, 0)
     _count("limit", limit, 1)
+    last = _last(epochs, stop_after)
     rng = np.random.default_rng(seed)
     evaluate = _Evaluator(objective, len(lower), snap, callback)
     dimension = len(lower)
@@ -215,7 +227,7 @@ def abc(objective, lower, upper, *, sources=20, epochs=40, limit=100, seed=None,
     trials = np.zeros(sources, dtype=int)
     evaluate.close(0)
 
-    for epoch in range(1, epochs + 1):
+    for epoch in range(1, last + 1):
         # Employed bees
         chosen = np.arange(sources)
         trial = neighbours(chosen)

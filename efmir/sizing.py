@@ -27,6 +27,8 @@ INSTANCES = 64
 # The objective's own seed block, apart from the sign-off samples (from 1),
 # the fits (64001) and the re-scoring below
 OBJECTIVE_SAMPLE = 2001
+RESCORE_SAMPLE = 2002
+RESCORE_INSTANCES = 512
 
 # Balance currents in bins of 0.0625 uA, about 0.02 to 0.06 of the cells'
 # sigma, so that the margin takes many values inside half a sigma
@@ -266,7 +268,7 @@ OPTIMISERS = {"pso": optimise.pso, "abc": optimise.abc}
 
 
 def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, seed: int, limit: int, instances: int,
-             jobs: int, kit: str, echo, delays, bound_of, judge) -> SizeRun:
+             jobs: int, kit: str, echo, delays, bound_of, judge, stop_after: int | None = None) -> SizeRun:
     """Screen the twenty conditions at the initial sizing, optimise on the worst SCREENED, score the best
     over all twenty, and run again with any condition that is worse than those."""
     started = time.monotonic()
@@ -317,7 +319,7 @@ def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, se
         upper = [float(variable.upper) for variable in chosen_variables]
         options = {"particles": population} if algo == "pso" else {"sources": population, "limit": limit}
         result = OPTIMISERS[algo](evaluator, lower, upper, epochs=epochs, seed=seed, snap=grid, callback=progress,
-                                  **options)
+                                  stop_after=stop_after, **options)
         simulations += evaluator.simulations
         best = snap(result.best, chosen_variables)
         if not math.isfinite(result.value):
@@ -359,11 +361,13 @@ def slow_delays(root: Path):
     return delays
 
 
-def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, instances: int, command: str) -> str:
+def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, instances: int, command: str,
+           stop_after: int | None = None) -> str:
     """The run report: convergence, sizes, the worst conditions, the delay bound and leakage."""
     names = [f"{variable.entry}.{variable.key}" for variable in run.variables]
     lines = [f"# efmir size {cell.name}, {run.algo.upper()}, seed {seed}", "",
-             f"Run: `{command}`, {population} {'particles' if run.algo == 'pso' else 'food sources'} by {epochs} epochs, "
+             f"Run: `{command}`, {population} {'particles' if run.algo == 'pso' else 'food sources'} by {epochs} epochs"
+             f"{'' if stop_after is None or stop_after >= epochs else f', stopped after epoch {stop_after}'}, "
              f"{instances} single-bit instances (seeds {seeds(instances)[0]} to {seeds(instances)[-1]}) on the "
              f"schematic's netlist. {run.simulations} ngspice sessions in {run.seconds / 60:.1f} min.", "",
              f"Optimised at {', '.join(condition.name for condition in run.screened)}. The delay bound is "
@@ -383,4 +387,52 @@ def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, in
         name, figures = found.worst
         lines.append(f"| {label} | {name} | {figures.expected:.4f} | {figures.hard} of {figures.instances} | "
                      f"{watts * 1e9:.3f} |")
+    lines += ["", "## Every condition", "", "| condition | initial expected | initial hard | best expected | best hard |",
+              "|---|---|---|---|---|"]
+    for condition in sizing_conditions():
+        before, after = run.initial_all.by_condition[condition.name], run.best_all.by_condition[condition.name]
+        lines.append(f"| {condition.name} | {before.expected:.4f} | {before.hard} | {after.expected:.4f} | {after.hard} |")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Rescored:
+    """Hard flips of the initial and the best sizing's extracted netlists at one condition, on the same
+    unseen instances, and the gain with its 95% interval."""
+
+    condition: str
+    before: int
+    after: int
+    instances: int
+
+    @property
+    def gain(self) -> tuple[float, float, float]:
+        return rescored_gain(self.before, self.after, self.instances)
+
+    @property
+    def significant(self) -> bool:
+        _, low, high = self.gain
+        return low > 0 or high < 0
+
+
+def rescore(cell: Cell, netlists: tuple[Path, Path], conditions: list[Condition], folder: Path, kit: str,
+            jobs: int, instances: int = RESCORE_INSTANCES) -> list[Rescored]:
+    """Both netlists on seeds that the objective never used, at each condition against enrolment."""
+    chosen = instance_seeds(RESCORE_SAMPLE, instances)
+    before, after = (score(cell, netlist, conditions, chosen, Path(folder) / label, kit, jobs)
+                     for netlist, label in zip(netlists, ("initial", "best")))
+    return [Rescored(condition.name, before.by_condition[condition.name].hard, after.by_condition[condition.name].hard,
+                     instances) for condition in conditions]
+
+
+def rescore_report(found: list[Rescored]) -> str:
+    lines = ["## Re-scored on the extracted netlists", "",
+             f"Hard flips of {found[0].instances} single-bit instances (seeds {instance_seeds(RESCORE_SAMPLE, found[0].instances)[0]} "
+             f"on), which the objective never used, at the worst condition of each sizing.", "",
+             "| condition | initial | best | gain | 95% interval | verdict |", "|---|---|---|---|---|---|"]
+    for item in found:
+        gain, low, high = item.gain
+        verdict = "gain" if low > 0 else "loss" if high < 0 else "no gain"
+        lines.append(f"| {item.condition} | {item.before} | {item.after} | {gain:+.4f} | {low:+.4f} to {high:+.4f} | "
+                     f"{verdict} |")
     return "\n".join(lines) + "\n"

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from efmir import optimise
 from efmir.optimise import ObjectiveError, abc, pso
 
 SEED = 0
@@ -183,3 +184,12 @@ def test_abc_invalid_arguments(arguments, name):
 def test_bad_objective(method, objective, message):
     with pytest.raises(ObjectiveError, match=message):
         OPTIMISERS[method](objective, [0.0, 0.0], [1.0, 1.0], seed=SEED)
+
+
+@pytest.mark.parametrize("optimiser", [optimise.pso, optimise.abc])
+def test_stop_after_is_the_start_of_the_full_run(optimiser):
+    full = optimiser(sphere, [-5.0] * 3, [5.0] * 3, epochs=8, seed=5)
+    cut = optimiser(sphere, [-5.0] * 3, [5.0] * 3, epochs=8, seed=5, stop_after=3)
+    assert cut.history == full.history[:4]
+    with pytest.raises(ValueError, match="stop_after"):
+        optimiser(sphere, [-5.0] * 3, [5.0] * 3, epochs=8, seed=5, stop_after=-1)

@@ -117,6 +117,24 @@ The offset fault only adds to the offset where the nominal cell leans toward Q =
 
 `make views` copies the LEF, Liberty and Verilog just built over the committed `lef/`, `lib/` and `verilog/`, which signoff compares with the rebuilt ones.
 
+## Sizing
+
+`efmir size CELL --algo pso --particles 20 --epochs 40 --seed 3` (or `--algo abc --sources 20 --limit 100`) sizes a latch-type cell for the lowest worst-condition flip rate, after the particle swarm and bee colony searches of "PVT Variations Aware Robust Transistor Sizing for Power-Delay Optimal CMOS Digital Circuit Design" (ISCAS 2019), Section II. The variables are the W and L of the cell's size table on the 0.05 um grid, inside the table's `w_range` and `l_range`. Mirrored devices share an entry, so they are one variable, because two pull-downs one step apart are already 0.15 to 0.25 sigma apart. The ranges are what the floorplan can draw. Every width starts at 0.45 um, because the kit's models have no bin under 0.42 um at L = 0.15 um. Only the lower nfets of latch_x1 and nandsr_x1 (the foot and the set and reset inputs) may take L = 0.20 um, since every other gate has a contact 0.215 um from its centre. latch_x1's inner pfets stay at 0.45 um and its inner nfets at 0.55 um, so that the poly contacts of its two EN lines clear them. `tests/built/test_size_bounds.py` draws every cell with every variable at its lower bound and at its upper bound and runs signoff's drc, abutment and lvs on both.
+
+| setting | PSO | ABC |
+|---|---|---|
+| population | 20 particles | 20 food sources |
+| update | equations (1) and (2), inertia from 0.9 to 0.4, c1 = c2 = 1.5, velocity at most 20% of each range | equations (3) to (5), fitness 1 / (1 + f), a scout after 100 trials |
+| candidates, 40 epochs | 820 | 1,620 and one a scout |
+
+Equation (4) of the paper updates u from itself and gives phi in "[1,1]". We take the usual neighbour, x_m with one parameter moved by phi (x_m - x_k) for phi in [-1, 1]. Every random number comes from one numpy generator seeded by `--seed`, so a run repeats exactly, and a candidate already scored is taken from a cache. The optimisers are tested on the sphere, Rosenbrock and Rastrigin functions in `tests/test_optimise.py`.
+
+The objective is the worst expected flip rate over the sizing conditions (tt, ss, ff, sf and fs at -55 and 125 C and at 1.62 and 1.98 V) against enrolment at tt, 25 C, 1.8 V, on 64 single-bit instances of the schematic's netlist with the same seeds for every candidate. A count of 64 bits moves in steps of 1/64 and is zero for most candidates, so each instance gets a margin instead: its balance current at the condition over sigma there, signed by its balance at enrolment, so that a negative margin is a flipped bit. The balance is bisected to 0.0625 uA, and `tests/built/test_sizing_margin.py` shows on the nominal nandsr_x1 that it follows an injected current one for one across half a sigma at ff and ss, -55 C. A margin m counts as a flip with probability 1 - Phi(m / 0.05), so an instance more than 0.15 sigma from balance counts as a whole flip or none, as in the hard count, which the run prints beside it. The twenty conditions are scored once at the initial sizing and the search runs on the four worst. The best sizing is then scored over all twenty, and if another condition is its worst, that condition joins the four and the search runs again, at most twice.
+
+A candidate must meet a delay bound before its flips are computed, as in Section II of the paper. The bound is the slowest arc of the initial sizing at a 0.05 ns input slew and a load of four hs inv_1 inputs (11.8 fF), over both slow corners (ss at -55 and 125 C, 1.62 V), and a candidate with any arc slower at either is rejected. The leakage averaged over all input states at tt is reported for the initial and the best sizing, as the paper reports its fitness. Candidates run one a worker, each in its own folder under `build/size/`, and each epoch prints its best value, the candidates rejected and the time.
+
+The command writes the best sizes into the size table and the schematic and the run report into `runs/size/CELL-ALGO-sSEED.md`. With `--rescore` it then draws and extracts the best sizing, and scores the initial and the best extracted netlists at each sizing's worst condition on 512 instances that the objective never used. The gain in hard flips is given with a 95% interval (Newcombe's, from the two Wilson intervals), and a gain whose interval holds zero is reported as no gain.
+
 ## Tools
 
 The flow uses xschem, Magic, netgen, ngspice, KLayout, OpenSTA, OpenROAD-flow-scripts (`$FLOW_HOME`), Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, all installed on the machine image, and Python 3.11 with click and pytest. Every tool that the brief names is installed here, so none is replaced.
