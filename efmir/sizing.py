@@ -366,7 +366,7 @@ def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, in
     """The run report: convergence, sizes, the worst conditions, the delay bound and leakage."""
     names = [f"{variable.entry}.{variable.key}" for variable in run.variables]
     lines = [f"# efmir size {cell.name}, {run.algo.upper()}, seed {seed}", "",
-             f"Run: `{command}`, {population} {'particles' if run.algo == 'pso' else 'food sources'} by {epochs} epochs"
+             f"Written by `{command}`, {population} {'particles' if run.algo == 'pso' else 'food sources'} by {epochs} epochs"
              f"{'' if stop_after is None or stop_after >= epochs else f', stopped after epoch {stop_after}'}, "
              f"{instances} single-bit instances (seeds {seeds(instances)[0]} to {seeds(instances)[-1]}) on the "
              f"schematic's netlist. {run.simulations} ngspice sessions in {run.seconds / 60:.1f} min.", "",
