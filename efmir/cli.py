@@ -384,11 +384,6 @@ def size(context, cell, algo, particles, sources, limit, epochs, stop_after, see
     try:
         run = sizing.run_size(chosen, root, algo, population, epochs, seed, limit, instances, jobs, kit, click.echo,
                               sizing.slow_delays(root), delay_bound.bound, delay_bound.judge, stop_after)
-        table = root / chosen.folder / "sizes.toml"
-        entries = size_table.read_table(table)
-        best = size_table.apply(entries, run.variables, run.best)
-        size_table.write_table(table, best)
-        size_table.write_schematic(root / chosen.folder / f"{chosen.full_name}.sch", best)
     except (sizing.SizingError, size_table.SizeError, PufError, CharacteriseError, delay_bound.DelayBoundError) as error:
         raise click.ClickException(str(error)) from None
     path = root / "runs" / "size" / f"{chosen.full_name}-{algo}-s{seed}.md"
@@ -396,6 +391,18 @@ def size(context, cell, algo, particles, sources, limit, epochs, stop_after, see
     text = sizing.report(chosen, run, seed, population, epochs, instances, command + (" --rescore" if rescore else ""),
                          stop_after)
     path.write_text(text)
+    if run.uncovered:
+        raise click.ClickException(f"wrote {path.relative_to(root)}, but the best sizing is worst at {run.uncovered}, "
+                                   "where the search never ran, so its sizes are not written")
+
+    # best sizes into the table and the schematic
+    table = root / chosen.folder / "sizes.toml"
+    try:
+        best = size_table.apply(size_table.read_table(table), run.variables, run.best)
+        size_table.write_table(table, best)
+        size_table.write_schematic(root / chosen.folder / f"{chosen.full_name}.sch", best)
+    except size_table.SizeError as error:
+        raise click.ClickException(str(error)) from None
     click.echo(f"wrote {path.relative_to(root)}; best sizes written into {chosen.folder}")
     if not rescore:
         click.echo(f"run efmir build {chosen.name} to draw them")

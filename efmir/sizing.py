@@ -218,6 +218,12 @@ class SizeRun:
     simulations: int
     seconds: float
 
+    @property
+    def uncovered(self) -> str | None:
+        """The best sizing's worst condition where the search never ran, after the last repeat."""
+        worst = self.best_all.worst[0]
+        return None if worst in {condition.name for condition in self.screened} else worst
+
 
 class Evaluator:
     """Scores batches of candidate sizes, one worker a candidate, each in a run folder of its own."""
@@ -331,7 +337,8 @@ def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, se
         if worst in {condition.name for condition in screened}:
             break
         if repeat == REPEATS:
-            raise SizingError(f"after {REPEATS} repeats the best sizing is still worst at {worst}, which was not optimised")
+            echo(f"[size] after {REPEATS} repeats the best sizing is still worst at {worst}, which was not optimised")
+            break
         screened.append(next(condition for condition in every if condition.name == worst))
         echo(f"[size] the best sizing is worst at {worst}: running again with it")
 
@@ -373,6 +380,9 @@ def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, in
              f"Optimised at {', '.join(condition.name for condition in run.screened)}. The delay bound is "
              f"{run.bound.delay * 1e12:.1f} ps, from {arc_name(run.bound.arc)} at {run.bound.condition} at the initial "
              f"sizing, at a {delay_bound.SLEW_NS:g} ns input slew and {delay_bound.LOAD_PF * 1000:g} fF.", ""]
+    if run.uncovered:
+        lines += [f"After {REPEATS} repeats the best sizing is still worst at {run.uncovered}, where the search "
+                  "never ran, so this run is not finished.", ""]
     for number, result in enumerate(run.results):
         lines += [f"## Convergence{'' if number == 0 else f', run {number + 1}'}", "",
                   "| epoch | best expected flips | candidates | new | rejected |", "|---|---|---|---|---|"]

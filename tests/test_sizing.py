@@ -94,3 +94,13 @@ def test_rescored_gain_by_hand():
     assert low > 0
     gain, low, high = sizing.rescored_gain(12, 10, 512)
     assert low < 0 < high
+
+
+@pytest.mark.parametrize("worst, uncovered", [("ss_n55C_1v62", None), ("ff_125C_1v98", "ff_125C_1v98")])
+def test_uncovered_worst_condition(worst, uncovered):
+    conditions = {condition.name: condition for condition in sizing.sizing_conditions()}
+    best = Score({"ss_n55C_1v62": Flips(0.03, 1, 64, 1.0), "ff_125C_1v98": Flips(0.02, 1, 64, 1.0)})
+    if worst == "ff_125C_1v98":
+        best = Score({"ss_n55C_1v62": Flips(0.01, 1, 64, 1.0), "ff_125C_1v98": Flips(0.02, 1, 64, 1.0)})
+    run = sizing.SizeRun("pso", [], (), (), [conditions["ss_n55C_1v62"]], best, best, None, [], (0.0, 0.0), 0, 0.0)
+    assert run.uncovered == uncovered

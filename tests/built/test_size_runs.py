@@ -32,7 +32,9 @@ def test_short_run_writes_its_best_sizes_and_report(algo, population, tmp_path):
                "--seed", "3", "--instances", "8", "--jobs", "2"]
     result = subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=1800)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    assert len(re.findall(r"^\[size\] epoch \d+: best", result.stdout, re.MULTILINE)) == 3
+    # a run that finds a worse condition runs again, so the epochs come in threes
+    epochs = re.findall(r"^\[size\] epoch (\d+): best", result.stdout, re.MULTILINE)
+    assert epochs and epochs == ["0", "1", "2"] * (len(epochs) // 3)
 
     report = (tree / "runs" / "size" / f"efmir_nandsr_x1-{algo}-s3.md").read_text()
     rows = dict(re.findall(r"^\| (\w+\.[wl]) \| [0-9.]+ \| ([0-9.]+) \|$", report, re.MULTILINE))
