@@ -150,6 +150,20 @@ proc cross::draw {sizes names} {
         efmir::strip p $inner_right
     }
 
+    # The strips step their width at the mid contacts, 0.24 um from both
+    # gates. The wider diffusion runs on to the contact's far edge to keep the
+    # 0.25 um overhang of poly.7.
+    foreach {kind w_lower w_cross} [list n $w_lower_n $w_cross_n p $w_lower_p $w_cross_p] {
+        if {$w_lower == $w_cross} continue
+        set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+        lassign [efmir::strip_extent $kind [expr {max($w_lower, $w_cross)}]] bottom top
+        set reach [expr {($w_cross > $w_lower ? -1 : 1) * $efmir::contact / 2.0}]
+        foreach {x side} [list $x_mid 1 [mirror $x_mid] -1] {
+            set far [expr {$x + $side * $reach}]
+            efmir::rect $diff [expr {min($x, $far)}] $bottom [expr {max($x, $far)}] $top
+        }
+    }
+
     # extents of the contact li1
     set n_w [expr {max($w_out_n, $w_lower_n, $w_cross_n)}]
     lassign [efmir::contact_li n $n_w] n_li_bottom n_li_top

@@ -51,8 +51,14 @@ runs or corners.
        seed with the extracted netlist and at least 512 bits, and the gain is
        given with its interval. A gain inside the interval is reported as no
        gain.
-     - Not written yet. The re-score and its interval will be in the sizing
-       issue's run report.
+     - ``efmir size`` takes each instance's balance current at the condition
+       over sigma, signed by its balance at enrolment, as a margin, and
+       counts a margin m as a flip with probability 1 - Phi(m / 0.05). The
+       hard count is printed beside it. ``--rescore`` scores the initial
+       and best extracted netlists on 512 unseen instances and gives the gain
+       with a Newcombe interval, no gain where it holds zero
+       (``tests/test_sizing.py`` holds the interval to a hand calculation).
+       The nandsr_x1 runs are in ``runs/size/``.
    * - R3
      - The latch_x1 phases were stated the wrong way round. With a PMOS
        precharge and an NMOS foot on one EQ net, the cell evaluates with EQ
@@ -148,8 +154,12 @@ runs or corners.
      - Sizing studies run outside CI with a stated time, and CI runs a smoke of
        4 particles by 2 epochs. An arbiter candidate is a chain of at most
        2,000 devices.
-     - Not written yet. The simulation count and time will be in the sizing
-       issue's run report.
+     - Each run report gives its ngspice sessions and time. One nandsr_x1
+       candidate takes about 9 s for its arcs and about 14 s a condition for
+       64 balance currents on one core, and a candidate the delay bound
+       rejects costs only its arcs. CI runs PSO with 4 particles and ABC with
+       4 food sources by 2 epochs on 8 instances in a copy of the tree
+       (``tests/built/test_size_runs.py``).
    * - R10
      - With mirrored devices searched apart, two pull-downs one step apart are
        already 0.15 to 0.25 sigma off. A cell whose pull-downs differ by 1 um
@@ -157,8 +167,10 @@ runs or corners.
        while it fails bias and uniqueness.
      - High
      - A mirrored pair of devices is one search variable.
-     - Not written yet. The unit test that the search space has one variable
-       per mirrored pair comes with the sizing issue.
+     - ``tests/built/test_size_variables.py`` finds each device's mirror by
+       its terminals in the schematic's netlist under the cell's map of
+       mirrored nets and requires both in one entry of the size table, for
+       latch_x1, nandsr_x1 and arbiter_x1.
    * - R11
      - All four sizing corners were ss or ff at 1.62 V. On 256 instances they
        gave 0, 0, 0 and 1 flips, while ff at 125 C and 1.98 V gave 6 and fs at
@@ -166,8 +178,10 @@ runs or corners.
      - High
      - The sizing corners are tt, ss, ff, sf and fs, each at -55 and 125 C and
        at 1.62 and 1.98 V.
-     - Not written yet. The flips at every corner will be listed in the sizing
-       issue's run report.
+     - ``efmir size`` scores the initial sizing at all twenty conditions,
+       searches on the four worst and scores the best at all twenty again,
+       and each run report lists every condition's expected and hard flips
+       for both.
    * - R12
      - One grid step of the offset fault moves the offset by 0.15 sigma at tt
        and 0.25 sigma at ss, -55 C. Placed on the side that cancels a residual
@@ -199,9 +213,12 @@ runs or corners.
        table point of the two: the rising outputs of nandsr_x1 (S_N to Q,
        R_N to QN) are 18 to 51% slower at -55 C everywhere, and every falling
        arc is slower cold at some points and hot at others (0.84 to 1.99 times
-       for latch_x1's EN to Q). No single ss corner bounds every arc. The unit
-       test with an arc just past the bound at each slow corner comes with the
-       sizing issue.
+       for latch_x1's EN to Q). No single ss corner bounds every arc.
+       ``efmir.delay_bound`` takes every arc at both slow corners, and
+       ``tests/test_delay_bound.py`` rejects an arc one float step past the
+       bound at each of them and accepts one at it. On nandsr_x1's schematic
+       the bound is R_N to QN rising at ss_n55C_1v62 (478.5 ps against
+       389.1 ps at ss_125C_1v62).
 
 Second review
 -------------
@@ -433,6 +450,20 @@ probes. Each finding was fixed in the plan and in the lock.
        8-step bisection on eight latch_x1 instances at all four corners,
        within one step. The sign-off benches gave the same bits and sigma as
        before (``runs/ci-budget.md``).
+   * - U4
+     - A sizing margin read as a voltage a fixed time after release is
+       saturated for about 96% of instances at tt (0.6 ns), and tau spans
+       0.04 to 0.9 ns over the sizing conditions, so the objective falls
+       back to the hard count of R2.
+     - Medium
+     - A margin graded for every instance within 0.5 sigma of balance at
+       every condition, shown on the nominal cell with injected currents.
+     - The margin is the balance current itself, bisected to 0.0625 uA at
+       each condition, so no read time enters it.
+       ``tests/built/test_sizing_margin.py`` injects eleven currents across
+       half a sigma into the nominal nandsr_x1 at ff and at ss, -55 C, the
+       fastest and the slowest sizing conditions, and the balance follows
+       each one for one within two bins, every point on a value of its own.
    * - U5
      - Budgets: an arbiter sample run with bisection is about 676 s (117
        core-minutes for one type, against 7 projected); the arbiter's
@@ -448,7 +479,11 @@ probes. Each finding was fixed in the plan and in the lock.
        the corners, 22% the enrolments that each run away from tt makes
        again, and the rest the nominal chain. Most of a response run is
        spent while Q rises into its 40 fF load after the race has parted.
-       Sizing is not written yet.
+       ``efmir size`` screens the twenty conditions once at the initial
+       sizing, searches on the four worst and scores the best over all twenty
+       again, adding a worse condition and running again at most twice. The
+       run reports in ``runs/size/`` give the sessions and time of the
+       nandsr_x1 runs.
 
 Fourth round: the layout offset of the latch types
 --------------------------------------------------

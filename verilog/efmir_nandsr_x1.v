@@ -24,7 +24,7 @@ module efmir_nandsr_x1 (
 
     // The largest efmir_resolution_ns of the four corners, which efmir lib
     // writes in. An instance can give one corner's value instead.
-    parameter real RESOLUTION_NS = 18.47;
+    parameter real RESOLUTION_NS = 16.85;
 
     // Both inputs low, and when they last stopped being both low. This takes
     // $realtime, because $time rounds to whole ns and would take two releases
@@ -66,10 +66,10 @@ module efmir_nandsr_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.005 pF
     specify
-        (S_N => Q) = 0.278251;
-        (S_N => QN) = (0.135964, 0.184827);
-        (R_N => Q) = (0.13585, 0.184605);
-        (R_N => QN) = 0.278225;
+        (S_N => Q) = 0.260445;
+        (S_N => QN) = (0.149508, 0.154501);
+        (R_N => Q) = (0.149434, 0.154351);
+        (R_N => QN) = 0.260445;
     endspecify
 endmodule
 `endcelldefine

@@ -83,7 +83,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPSL
 L=0.15
-W=0.45
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -97,7 +97,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPXL
 L=0.15
-W=0.45
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,7 +125,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNSL
 L=0.15
-W=0.6
+W=0.45
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,7 +139,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MPXR
 L=0.15
-W=0.45
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -167,7 +167,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNRR
 L=0.15
-W=0.6
+W=0.45
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,7 +181,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MPRR
 L=0.15
-W=0.45
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,5 +1,5 @@
-"""Runs after `efmir build`: every cell drawn with every sizing variable at its lower bound, and at its upper
-bound, must pass signoff's drc, abutment and lvs."""
+"""Runs after `efmir build`: every cell drawn with every sizing variable at its lower bound, at its upper bound,
+and at the two alternations of them must pass signoff's drc, abutment and lvs."""
 
 import shutil
 import subprocess
@@ -24,14 +24,19 @@ def copy_tree(target: Path) -> Path:
     return target
 
 
-@pytest.mark.parametrize("side", ["lower", "upper"])
+# Alternate bounds put neighbouring gates at different widths, which the
+# strips must step between
+@pytest.mark.parametrize("side", ["lower", "upper", "alternate", "alternate reversed"])
 def test_every_cell_draws_its_bounds(side, tmp_path):
     tree = copy_tree(tmp_path / "tree")
     for cell in CELLS:
         table = tree / cell.folder / "sizes.toml"
         entries = size_table.read_table(table)
         chosen = size_table.variables(entries)
-        sizes = tuple(variable.lower if side == "lower" else variable.upper for variable in chosen)
+        upper = {"lower": [False] * len(chosen), "upper": [True] * len(chosen),
+                 "alternate": [index % 2 == 1 for index in range(len(chosen))],
+                 "alternate reversed": [index % 2 == 0 for index in range(len(chosen))]}[side]
+        sizes = tuple(variable.upper if high else variable.lower for variable, high in zip(chosen, upper))
         changed = size_table.apply(entries, chosen, sizes)
         size_table.write_table(table, changed)
         size_table.write_schematic(tree / cell.folder / f"{cell.full_name}.sch", changed)

@@ -107,6 +107,8 @@ Commit afbdf50 adds the arbiter's chain bench. Its CI ran on a clean clone with 
 
 Commit fc0a424 redraws latch_x1 and adds the layout-offset gate (`efmir offset --all`, after signoff). Its CI ran on a clean clone under `taskset -c 0,1` while two sizing studies kept the other six cores busy, and was green in 2,881 s (48 minutes): venv 8, install 10, test 7, cells 29, built-tests 199, lib 528, second 115, reference 76, block 126, signoff 1,724 and offset 59 s. signoff ended OPEN on the pending rows alone, with faults 5 of 5. The CI of commit aa5b338, with the other cores quieter, took 2,263 s, and every stage of this run was 10 to 33% slower than there, signoff's spec the most (1,418 against 1,031 s), so the shared machine rather than the change explains most of the difference. The gate itself took 59 s on two cores, most of it the arbiter's chain at ss_n55C_1v62 (41 s).
 
+Commit 0927a8b adds `efmir size` and its tests. Its CI ran the same way, again while the sizing studies used the other six cores, and was green in 3,038 s (51 minutes): venv 10, install 18, test 11, cells 37, built-tests 562, lib 504, second 106, reference 77, block 134, signoff 1,540 and offset 39 s, with faults 5 of 5. built-tests grew by about 360 s. Of that, the short PSO and ABC runs of `tests/built/test_size_runs.py` took 286 s together when run alone under `taskset -c 0,1` on the same loaded machine, and drawing every cell at its lower and upper bounds takes about a minute more. Each short run scores the twenty conditions twice and its candidates' arcs, so its cost is set by the sessions, not by the 8 instances.
+
 ## Eight cells
 
 Four cells are still to come: latch_x2 (a latch type like latch_x1), norsr_x1 (an SR latch like nandsr_x1), arbiter_x2 (like arbiter_x1) and rbit_x1 (latch_x1 with trim inputs, taken here at twice latch_x1's characterisation). Each item below is the CI run's figure on two cores, scaled by cell kind.

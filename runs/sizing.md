@@ -1,0 +1,25 @@
+# Sizing studies of nandsr_x1
+
+Both studies ran `efmir size nandsr_x1` with seed 3, 64 single-bit instances (seeds 128001 to 128064) and `--rescore`, each in a copy of the tree, ABC on the code of commit be20357 and PSO on that of commit 0927a8b, which differ only in the first words of the report and in what a run does when its last repeat still finds a worse condition. The generated reports are `runs/size/efmir_nandsr_x1-pso-s3.md` and `runs/size/efmir_nandsr_x1-abc-s3.md`.
+
+## Cost
+
+One nandsr_x1 candidate costs its arcs at both slow corners (14 sessions, about 9 s on one core) and, if the delay bound accepts it, one session of 64 balance currents at enrolment and at each searched condition (about 14 s each). Early in a run most random candidates are slower than the bound (18 of the first 20), so they cost only their arcs. A full run of 40 epochs did not fit beside the other work, so both runs stop early (`--stop-after`), and the rest stays in `signoff/pending`. From the epochs that ran, one run of 40 epochs would take about 2 hours of PSO or 3 hours of ABC on three cores, and every repeat with a worse condition runs the search again.
+
+## What the runs found
+
+The delay bound is 478.5 ps (R_N to QN rising at ss_n55C_1v62 on the schematic's netlist). The initial sizing is worst at ss_125C_1v62, with an expected flip rate of 0.091 (6 of 64 hard flips), and the four screened conditions are ss_125C_1v62, fs_125C_1v62, fs_n55C_1v62 and tt_125C_1v62.
+
+Every run repeated. The best sizing of four conditions was worst at a fifth, and the best of five at a sixth (ABC: ff_125C_1v98, then ss_n55C_1v62). The objective on the search's own 64 instances fell from 0.091 to 0.030, but on 512 new instances of the extracted netlists the best ABC sizing flipped 16 bits at ss_n55C_1v62 against the initial 10, and 19 against 19 at ss_125C_1v62, so no gain. The gain lies inside its interval, so it is reported as no gain, and the sizes of nandsr_x1 are kept. The best ABC sizing leaked 0.543 nW against 0.390 nW, and its extracted arcs (worst 549.1 ps) stayed inside the extracted initial worst (556.2 ps).
+
+## A longer PSO attempt
+
+A first PSO run with `--stop-after 10` on three cores was stopped by hand in its third search, to leave time for CI, so it wrote no report. Its printed progress, best expected flip rate by epoch:
+
+| search | conditions | epoch 0 | 1 | 2 | 3 | 4 | 5 | 6 to 10 | best sizing's worst condition |
+|---|---|---|---|---|---|---|---|---|---|
+| first | the screened four | 0.0297 | 0.0178 | 0.0178 | 0.0176 | 0.0163 | 0.0163 | 0.0160 | ff_n55C_1v98 |
+| second | and ff_n55C_1v98 | 0.0611 | 0.0611 | 0.0346 | 0.0124 | 0.0121 | 0.0121 | 0.0121 | sf_n55C_1v62 |
+| third | and sf_n55C_1v62 | 0.0611 | 0.0611 | 0.0346 | stopped | | | | |
+
+The first search took 1,793 s and the second 2,334 s on three cores, and the later epochs got cheaper as more candidates came from the cache (5 new of 20 in epoch 10). The run with `--stop-after 3` printed the same values for epochs 0 to 3 on six cores, so the path does not depend on the number of workers.
