@@ -58,7 +58,11 @@ runs or corners.
        and best extracted netlists on 512 unseen instances and gives the gain
        with a Newcombe interval, no gain where it holds zero
        (``tests/test_sizing.py`` holds the interval to a hand calculation).
-       The nandsr_x1 runs are in ``runs/size/``.
+       On nandsr_x1 the objective fell from 0.091 to 0.015 (PSO) and 0.030
+       (ABC) on its own 64 instances. On 512 new ones the PSO sizing flipped
+       7 bits at ss_125C_1v62 against 19, a gain of 0.023 (0.004 to 0.045),
+       and nandsr_x1 took its sizes. The ABC sizing showed no gain
+       (``runs/sizing.md``).
    * - R3
      - The latch_x1 phases were stated the wrong way round. With a PMOS
        precharge and an NMOS foot on one EQ net, the cell evaluates with EQ

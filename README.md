@@ -119,7 +119,7 @@ The offset fault only adds to the offset where the nominal cell leans toward Q =
 
 ## Sizing
 
-`efmir size CELL --algo pso --particles 20 --epochs 40 --seed 3` (or `--algo abc --sources 20 --limit 100`) sizes a latch-type cell for the lowest worst-condition flip rate, after the particle swarm and bee colony searches of "PVT Variations Aware Robust Transistor Sizing for Power-Delay Optimal CMOS Digital Circuit Design" (ISCAS 2019), Section II. The variables are the W and L of the cell's size table on the 0.05 um grid, inside the table's `w_range` and `l_range`. Mirrored devices share an entry, so they are one variable, because two pull-downs one step apart are already 0.15 to 0.25 sigma apart. The ranges are what the floorplan can draw. Every width starts at 0.45 um, because the kit's models have no bin under 0.42 um at L = 0.15 um. Only the lower nfets of latch_x1 and nandsr_x1 (the foot and the set and reset inputs) may take L = 0.20 um, since every other gate has a contact 0.215 um from its centre. latch_x1's inner pfets stay at 0.45 um and its inner nfets at 0.55 um, so that the poly contacts of its two EN lines clear them. `tests/built/test_size_bounds.py` draws every cell with every variable at its lower bound and at its upper bound and runs signoff's drc, abutment and lvs on both.
+`efmir size CELL --algo pso --particles 20 --epochs 40 --seed 3` (or `--algo abc --sources 20 --limit 100`) sizes a latch-type cell for the lowest worst-condition flip rate, after the particle swarm and bee colony searches of "PVT Variations Aware Robust Transistor Sizing for Power-Delay Optimal CMOS Digital Circuit Design" (ISCAS 2019), Section II. The variables are the W and L of the cell's size table on the 0.05 um grid, inside the table's `w_range` and `l_range`. Mirrored devices share an entry, so they are one variable, because two pull-downs one step apart are already 0.15 to 0.25 sigma apart. The ranges are what the floorplan can draw. Every width starts at 0.45 um, because the kit's models have no bin under 0.42 um at L = 0.15 um. Every L stays at 0.15 um, because most gates have a contact 0.215 um from their centre, and a longer lower nfet (foot or input) beside a wider cross nfet leaves no room for both poly.7 and poly.4 at the mid contact. latch_x1's inner pfets stay at 0.45 um and its inner nfets at 0.55 um, so that the poly contacts of its two EN lines clear them. Where neighbouring gates differ in width, the wider diffusion runs on to the far edge of the contact between them. `tests/built/test_size_bounds.py` draws every cell with every variable at its lower bound, at its upper bound and at both alternations of the two, and runs signoff's drc, abutment and lvs on each.
 
 | setting | PSO | ABC |
 |---|---|---|

@@ -1,20 +1,20 @@
 # Mirror image of the latch types
 
-Run: `efmir mirror --all --top 4` on the netlists that `signoff extract` wrote from the layouts of commit 90dd3f7, with VPWR and VGND summed as one still net.
+Run: `efmir mirror --all --top 4` on the netlists that `signoff extract` wrote from the layouts of the commit that gives nandsr_x1 its PSO sizes (latch_x1 and arbiter_x1 as drawn at commit 90dd3f7), with VPWR and VGND summed as one still net.
 
 ```
 cell                 capacitance fF         area um2     perimeter um  devices without mirror
 efmir_latch_x1              0.00167          0.00000          0.00000  0 of 13
-efmir_nandsr_x1             0.01073          0.00000          0.00000  0 of 12
+efmir_nandsr_x1             0.00758          0.00000          0.00000  0 of 12
 efmir_arbiter_x1            0.00994          0.00000          0.00000  0 of 12
 
 cell               kind        model      nets                     value image                    value      diff  unit
 efmir_latch_x1     capacitance -          EN-right               0.49264 EN-left                0.49097   0.00167  fF
 efmir_latch_x1     capacitance -          VPWR+VGND-right        0.97168 VPWR+VGND-left         0.97061   0.00107  fF
-efmir_nandsr_x1    capacitance -          left-mid_left          0.06130 mid_right-right        0.05057   0.01073  fF
-efmir_nandsr_x1    capacitance -          left-S_N               0.11541 R_N-right              0.11104   0.00437  fF
-efmir_nandsr_x1    capacitance -          VPWR+VGND-left         0.96290 VPWR+VGND-right        0.95984   0.00306  fF
-efmir_nandsr_x1    capacitance -          left-mid_right         0.00751 mid_left-right         0.00568   0.00183  fF
+efmir_nandsr_x1    capacitance -          left-mid_left          0.04789 mid_right-right        0.04031   0.00758  fF
+efmir_nandsr_x1    capacitance -          left-S_N               0.11769 R_N-right              0.11316   0.00453  fF
+efmir_nandsr_x1    capacitance -          VPWR+VGND-left         0.97188 VPWR+VGND-right        0.97007   0.00181  fF
+efmir_nandsr_x1    capacitance -          VPWR+VGND-S_N          0.22507 VPWR+VGND-R_N          0.22338   0.00169  fF
 efmir_arbiter_x1   capacitance -          mid_left-right         0.02023 left-mid_right         0.01029   0.00994  fF
 efmir_arbiter_x1   capacitance -          VPWR+VGND-A            0.20560 VPWR+VGND-B            0.20292   0.00268  fF
 efmir_arbiter_x1   capacitance -          VPWR+VGND-right        0.98527 VPWR+VGND-left         0.98288   0.00239  fF
@@ -33,4 +33,4 @@ latch_x1 is left with 0.0017 fF more from EN to the right node than to the left 
 | storage node to the rails | 0.9322 | 0.9277 | 0.0045 | 0.0011 |
 | storage node to the other foot | 0.0062 | 0.0048 | 0.0014 | 0 |
 
-The left and right columns are the layout before. nandsr_x1's own-foot couplings differ by 0.011 fF and its S_N and R_N couplings to the nodes by 0.004 fF, yet its layout offset is 0.008 to 0.013 sigma (`runs/storage.md`). arbiter_x1's couplings to the other foot differ by 0.0099 fF, and its own part of the chain's skew is 0.005 to 0.007 sigma.
+The left and right columns are the layout before. Before its PSO sizes nandsr_x1's own-foot couplings differed by 0.011 fF and its S_N and R_N couplings to the nodes by 0.004 fF, yet its layout offset was 0.008 to 0.013 sigma. With them the two differ by 0.0076 and 0.0045 fF, and its layout offset is 0.0085 to 0.0107 sigma (`runs/storage.md`). arbiter_x1's couplings to the other foot differ by 0.0099 fF, and its own part of the chain's skew is 0.005 to 0.007 sigma.

@@ -2,7 +2,7 @@
 
 ## Layout offset
 
-Run: `efmir offset --all` on the netlists that `signoff extract` wrote from the layouts of commit 90dd3f7, with the sigmas of `signoff run signoff/efmir.toml --only spec` on the same commit.
+Run: `efmir offset --all` on the netlists that `signoff extract` wrote from the layouts of the commit that gives nandsr_x1 its PSO sizes, with the sigmas of `signoff run signoff/efmir.toml --only spec` on the same layouts.
 
 ```
 cell               corner           balance     sigma unit offset/sigma  limit
@@ -10,20 +10,20 @@ efmir_latch_x1     tt_025C_1v80     -0.0190    2.8638 uA         0.0066  0.015
 efmir_latch_x1     ss_125C_1v62     -0.0112    1.7991 uA         0.0062  0.015
 efmir_latch_x1     ss_n55C_1v62     -0.0103    1.5977 uA         0.0064  0.015
 efmir_latch_x1     ff_n55C_1v98     -0.0288    4.3718 uA         0.0066  0.015
-efmir_nandsr_x1    tt_025C_1v80     +0.0200    1.8596 uA         0.0108  0.015
-efmir_nandsr_x1    ss_125C_1v62     +0.0093    1.1906 uA         0.0078  0.015
-efmir_nandsr_x1    ss_n55C_1v62     +0.0122    1.0530 uA         0.0116  0.015
-efmir_nandsr_x1    ff_n55C_1v98     +0.0366    2.8454 uA         0.0129  0.015
+efmir_nandsr_x1    tt_025C_1v80     +0.0229    2.3131 uA         0.0099  0.015
+efmir_nandsr_x1    ss_125C_1v62     +0.0122    1.4400 uA         0.0085  0.015
+efmir_nandsr_x1    ss_n55C_1v62     +0.0142    1.3217 uA         0.0107  0.015
+efmir_nandsr_x1    ff_n55C_1v98     +0.0376    3.6504 uA         0.0103  0.015
 efmir_arbiter_x1   tt_025C_1v80     +0.4470   12.4163 ps         0.0360  0.015  (the arbiter's own +0.0870 ps, 0.0070 sigma)
 efmir_arbiter_x1   ss_125C_1v62     +0.6877   22.8278 ps         0.0301  0.015  (the arbiter's own +0.1602 ps, 0.0070 sigma)
 efmir_arbiter_x1   ss_n55C_1v62     +0.8827   22.1370 ps         0.0399  0.015  (the arbiter's own +0.1037 ps, 0.0047 sigma)
 efmir_arbiter_x1   ff_n55C_1v98     +0.2982    7.4244 ps         0.0402  0.015  (the arbiter's own +0.0502 ps, 0.0068 sigma)
 efmir_latch_x1: worst 0.0066 sigma at tt_025C_1v80, pass
-efmir_nandsr_x1: worst 0.0129 sigma at ff_n55C_1v98, pass
+efmir_nandsr_x1: worst 0.0107 sigma at ss_n55C_1v62, pass
 efmir_arbiter_x1: worst 0.0402 sigma at ff_n55C_1v98, miss, listed: the chain's skew is mostly arbstage_x1's own: its A and B paths differ by 0.2 to 0.5 ps a stage, with the sign of the last stage's crossing (runs/storage.md)
 ```
 
-latch_x1 and nandsr_x1 pass at every corner. nandsr_x1 was not redrawn. Its own-foot couplings differ by 0.011 fF and its S_N and R_N couplings by 0.004 fF (`runs/mirror.md`), and the two cancel to 0.008 to 0.013 sigma.
+latch_x1 and nandsr_x1 pass at every corner. nandsr_x1 keeps its floorplan. Before its PSO sizes its own-foot couplings differed by 0.011 fF and its S_N and R_N couplings by 0.004 fF, which cancelled to 0.008 to 0.013 sigma; with them the two differ by 0.0076 and 0.0045 fF (`runs/mirror.md`) and give 0.0085 to 0.0107 sigma.
 
 arbiter_x1 misses and is listed. Its chain's skew is mostly that of arbstage_x1. With both outputs open and every skew bisected to 0.0015 ps, the nominal two-stage chain balances at these skews (ps), with the arrival difference at the arbiter's inputs at no skew beside each:
 
@@ -53,12 +53,12 @@ The redraw kept the width of 10 sites. EN now runs on two li1 lines, so its inpu
 
 ## Storage-node totals
 
-Run: `efmir storage --all` on the same netlists.
+Run: `efmir storage --all` on the same netlists. nandsr_x1's totals were 1.83014 and 1.80993 fF before its PSO sizes.
 
 ```
 cell                 node      C fF   node      C fF   diff fF  limit fF  verdict
 efmir_latch_x1       left   2.04273  right   2.04547   0.00274   0.05000  pass
-efmir_nandsr_x1      left   1.83014  right   1.80993   0.02021   0.05000  pass
+efmir_nandsr_x1      left   1.81717  right   1.80139   0.01578   0.05000  pass
 efmir_arbiter_x1     left   1.82124  right   1.83189   0.01065   0.05000  pass
 ```
 
