@@ -32,4 +32,4 @@ The first search took 1,793 s and the second 2,334 s on three cores, and the lat
 
 ## nandsr_x1 with the PSO sizes
 
-The adopted sizes were drawn with cross.tcl's width steps at the mid contacts, which pass drc, abutment and lvs, and `efmir lib`, the views and the three puf benches were run again (`runs/puf-benches.md`). Against the sizes before, sigma rose by 19 to 27% (2.31 against 1.86 uA at tt) and the nominal offset stayed within 0.006 uA, so offset_in_sigma fell to 0.004 to 0.051. The layout offset is 0.0085 to 0.0107 sigma, inside the gate. The bench's flips are 0 in every corner of sample 2 but 5 and 4 of 64 at the two ss corners of sample 1, against 2 to 4 of 64 before, so on 64 bits a sample the benches cannot tell the two sizings apart, and only the 512-bit re-score above shows the gain at ss_125C_1v62.
+The adopted sizes were drawn with cross.tcl's width steps at the mid contacts, which pass drc, abutment and lvs, and `efmir lib`, the views and the three puf benches were run again (`runs/puf-benches.md`). Against the sizes before, the least sigma of each corner rose by 21 to 28% (2.31 against 1.86 uA at tt) and the nominal offset moved by at most 0.005 uA, so offset_in_sigma is 0.004 to 0.051 against 0.0004 to 0.066. The layout offset is 0.0085 to 0.0107 sigma, inside the gate. The bench's flips are 0 in every corner of sample 2 but 5 and 4 of 64 at the two ss corners of sample 1, against 1 to 4 of 64 in each sample before, so on 64 bits a sample the benches cannot tell the two sizings apart, and only the 512-bit re-score above shows the gain at ss_125C_1v62.
