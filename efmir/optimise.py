@@ -125,6 +125,16 @@ def _count(name, value, least):
         raise ValueError(f"{name} must be an integer of at least {least}, not {value!r}")
 
 
+def _place(position, start, lower, upper):
+    """Put start in the first row. The random draws are kept, so the other rows do not move."""
+    if start is None:
+        return
+    point = np.asarray(start, dtype=float)
+    if point.shape != lower.shape or (point < lower).any() or (point > upper).any():
+        raise ValueError(f"start {start!r} is not a point inside the bounds")
+    position[0] = point
+
+
 def _last(epochs, stop_after):
     if stop_after is None:
         return epochs
@@ -133,13 +143,14 @@ def _last(epochs, stop_after):
 
 
 def pso(objective, lower, upper, *, particles=20, epochs=40, seed=None, snap=None, callback=None,
-        stop_after=None) -> Result:
+        stop_after=None, start=None) -> Result:
     """Minimise objective over the box [lower, upper] with a particle swarm.
 
     objective takes a 2-D array of points, one a row, and returns one value per point, with
     math.inf for a rejected point. seed is an int or a numpy Generator, and snap maps a position
     to the point that is evaluated. callback receives each Epoch as it closes. stop_after ends the
-    run after that many epochs of the schedule of epochs.
+    run after that many epochs of the schedule of epochs. start, if given, replaces the first random
+    particle, so that the initial design is always among the candidates.
     """
     lower, upper = _bounds(lower, upper)
     _count("particles", particles, 2)
@@ -152,6 +163,7 @@ def pso(objective, lower, upper, *, particles=20, epochs=40, seed=None, snap=Non
 
     # Initial swarm
     position = lower + rng.random((particles, len(lower))) * span
+    _place(position, start, lower, upper)
     velocity = rng.uniform(-reach, reach, position.shape)
     own_best, own_value = evaluate(position)
     evaluate.close(0)
@@ -180,7 +192,7 @@ def _fitness(values):
 
 
 def abc(objective, lower, upper, *, sources=20, epochs=40, limit=100, seed=None, snap=None, callback=None,
-        stop_after=None) -> Result:
+        stop_after=None, start=None) -> Result:
     """Minimise objective over the box [lower, upper] with an artificial bee colony.
 
     The arguments are those of pso, with sources food sources in place of particles. A source
@@ -223,6 +235,7 @@ def abc(objective, lower, upper, *, sources=20, epochs=40, limit=100, seed=None,
 
     # Initial food sources
     position = scatter(sources)
+    _place(position, start, lower, upper)
     _, source_value = evaluate(position)
     trials = np.zeros(sources, dtype=int)
     evaluate.close(0)

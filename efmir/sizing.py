@@ -24,8 +24,9 @@ SCREENED = 4
 
 INSTANCES = 64
 
-# The objective's own seed block, apart from the sign-off samples (from 1),
-# the fits (64001) and the re-scoring below
+# Seed blocks of the objective and the re-scoring. With 64 and 512 instances
+# they take seeds 128001 to 128064 and 1024513 on, apart from the sign-off
+# samples (from 1) and the fits (64001 to 64064).
 OBJECTIVE_SAMPLE = 2001
 RESCORE_SAMPLE = 2002
 RESCORE_INSTANCES = 512
@@ -325,11 +326,11 @@ def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, se
         upper = [float(variable.upper) for variable in chosen_variables]
         options = {"particles": population} if algo == "pso" else {"sources": population, "limit": limit}
         result = OPTIMISERS[algo](evaluator, lower, upper, epochs=epochs, seed=seed, snap=grid, callback=progress,
-                                  stop_after=stop_after, **options)
+                                  stop_after=stop_after, start=[float(size) for size in initial], **options)
         simulations += evaluator.simulations
         best = snap(result.best, chosen_variables)
         if not math.isfinite(result.value):
-            raise SizingError("every candidate broke the delay bound")
+            raise SizingError("every candidate broke the delay bound, the initial sizing among them")
         best_all = score(cell, sized(best, f"best{repeat}"), every, chosen, folder / f"best{repeat}", kit, jobs)
         simulations += len(every) + 1
         results.append(result)

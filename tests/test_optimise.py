@@ -193,3 +193,19 @@ def test_stop_after_is_the_start_of_the_full_run(optimiser):
     assert cut.history == full.history[:4]
     with pytest.raises(ValueError, match="stop_after"):
         optimiser(sphere, [-5.0] * 3, [5.0] * 3, epochs=8, seed=5, stop_after=-1)
+
+
+@pytest.mark.parametrize("optimiser", [optimise.pso, optimise.abc])
+def test_start_is_a_candidate_and_keeps_the_other_draws(optimiser):
+    start = [1.0, -2.0, 0.5]
+    seen = []
+
+    def only_start(batch):
+        seen.extend(tuple(point) for point in np.asarray(batch).tolist())
+        return [0.0 if list(point) == start else math.inf for point in np.asarray(batch).tolist()]
+
+    found = optimiser(only_start, [-5.0] * 3, [5.0] * 3, epochs=2, seed=5, start=start)
+    assert seen[0] == tuple(start)
+    assert list(found.best) == start and found.value == 0.0
+    with pytest.raises(ValueError, match="start"):
+        optimiser(sphere, [-5.0] * 3, [5.0] * 3, epochs=1, seed=5, start=[9.0, 0.0, 0.0])

@@ -127,7 +127,7 @@ The offset fault only adds to the offset where the nominal cell leans toward Q =
 | update | equations (1) and (2), inertia from 0.9 to 0.4, c1 = c2 = 1.5, velocity at most 20% of each range | equations (3) to (5), fitness 1 / (1 + f), a scout after 100 trials |
 | candidates, 40 epochs | 820 | 1,620 and one a scout |
 
-Equation (4) of the paper updates u from itself and gives phi in "[1,1]". We take the usual neighbour, x_m with one parameter moved by phi (x_m - x_k) for phi in [-1, 1]. Every random number comes from one numpy generator seeded by `--seed`, so a run repeats exactly, and a candidate already scored is taken from a cache. The optimisers are tested on the sphere, Rosenbrock and Rastrigin functions in `tests/test_optimise.py`.
+Equation (4) of the paper updates u from itself and gives phi in "[1,1]". We take the usual neighbour, x_m with one parameter moved by phi (x_m - x_k) for phi in [-1, 1]. Every random number comes from one numpy generator seeded by `--seed`, so a run repeats exactly, and a candidate already scored is taken from a cache. The first particle or food source is the initial sizing, which meets the delay bound by construction, so a run always has a candidate that is not rejected. The optimisers are tested on the sphere, Rosenbrock and Rastrigin functions in `tests/test_optimise.py`.
 
 The objective is the worst expected flip rate over the sizing conditions (tt, ss, ff, sf and fs at -55 and 125 C and at 1.62 and 1.98 V) against enrolment at tt, 25 C, 1.8 V, on 64 single-bit instances of the schematic's netlist with the same seeds for every candidate. A count of 64 bits moves in steps of 1/64 and is zero for most candidates, so each instance gets a margin instead: its balance current at the condition over sigma there, signed by its balance at enrolment, so that a negative margin is a flipped bit. The balance is bisected to 0.0625 uA, and `tests/built/test_sizing_margin.py` shows on the nominal nandsr_x1 that it follows an injected current one for one across half a sigma at ff and ss, -55 C. A margin m counts as a flip with probability 1 - Phi(m / 0.05), so an instance more than 0.15 sigma from balance counts as a whole flip or none, as in the hard count, which the run prints beside it. The twenty conditions are scored once at the initial sizing and the search runs on the four worst. The best sizing is then scored over all twenty, and if another condition is its worst, that condition joins the four and the search runs again, at most twice.
 

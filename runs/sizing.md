@@ -6,6 +6,8 @@ Both studies ran `efmir size nandsr_x1` with seed 3, 64 single-bit instances (se
 
 One nandsr_x1 candidate costs its arcs at both slow corners (14 sessions, about 9 s on one core) and, if the delay bound accepts it, one session of 64 balance currents at enrolment and at each searched condition (about 14 s each). Early in a run most random candidates are slower than the bound (18 of the first 20), so they cost only their arcs. A full run of 40 epochs did not fit beside the other work, so both runs stop early (`--stop-after`), and the rest stays in `signoff/pending`. From the epochs that ran, one run of 40 epochs would take about 2 hours of PSO or 3 hours of ABC on three cores, and every repeat with a worse condition runs the search again.
 
+Both runs started from twenty random points. Since then the first particle or food source of every run is the initial sizing, because a short run on the adopted sizes (4 particles by 2 epochs) found every random candidate slower than the new, tighter bound (456.8 ps). The other nineteen starting points are the same draws as before.
+
 ## The search space
 
 Both studies searched seven variables of nandsr_x1: the widths of the cross, input and output devices and the length of the input nfets, which the size table then allowed from 0.15 to 0.20 um. After the runs, drawing the cell at alternate bounds showed that an input nfet of 0.20 um beside a wider cross nfet cannot be drawn (poly.7 and poly.4 at the mid contact), so that range is now the single point 0.15 um. The best ABC sizing used L = 0.20 um, and the best PSO sizing, which nandsr_x1 has taken, uses 0.15 um.
