@@ -202,6 +202,7 @@ class Candidate:
     value: float
     score: Score | None = None
     verdict: object = None
+    leakage_w: float | None = None
 
 
 @dataclass
@@ -247,10 +248,11 @@ class Evaluator:
         folder = self.folder / f"candidate{index}"
         netlist = self.netlist(sizes, folder)
         verdict = self.judge(self.delays(self.cell, netlist, folder / "arcs", self.kit), self.bound)
+        leakage = leakage_w(self.cell, netlist, folder / "leakage", self.kit)
         if not verdict.accepted:
-            return Candidate(sizes, math.inf, None, verdict)
+            return Candidate(sizes, math.inf, None, verdict, leakage)
         found = score(self.cell, netlist, self.conditions, self.chosen, folder, self.kit)
-        return Candidate(sizes, found.value, found, verdict)
+        return Candidate(sizes, found.value, found, verdict, leakage)
 
     def __call__(self, points) -> list[float]:
         batch = [snap(point, self.variables) for point in points]
@@ -259,8 +261,22 @@ class Evaluator:
             found = list(pool.map(self.one, range(start, start + len(batch)), batch))
         for candidate in found:
             self.evaluated[candidate.sizes] = candidate
-            self.simulations += slow_sessions(self.cell) + (len(self.conditions) + 1 if candidate.score else 0)
+            self.simulations += slow_sessions(self.cell) + 1 + (len(self.conditions) + 1 if candidate.score else 0)
+        self.write()
         return [candidate.value for candidate in found]
+
+    def write(self) -> None:
+        """Every candidate scored so far, with its leakage, in candidates.csv beside the run folders."""
+        names = [f"{variable.entry}.{variable.key}" for variable in self.variables]
+        rows = [",".join(["candidate", *names, "expected_flips", "worst_condition", "hard_flips", "worst_arc_ps",
+                          "leakage_nw"])]
+        for index, candidate in enumerate(self.evaluated.values()):
+            worst = candidate.score.worst if candidate.score else ("rejected", None)
+            rows.append(",".join([str(index), *(str(size) for size in candidate.sizes),
+                                  f"{candidate.value:.6f}" if math.isfinite(candidate.value) else "inf", worst[0],
+                                  str(worst[1].hard) if worst[1] else "", f"{candidate.verdict.delay * 1e12:.2f}",
+                                  f"{candidate.leakage_w * 1e9:.4f}"]))
+        (self.folder / "candidates.csv").write_text("\n".join(rows) + "\n")
 
 
 def leakage_w(cell: Cell, netlist: Path, folder: Path, kit: str) -> float:

@@ -44,3 +44,9 @@ def test_short_run_writes_its_best_sizes_and_report(algo, population, tmp_path):
     drawn = size_table.schematic_sizes(tree / NANDSR_X1.folder / f"{NANDSR_X1.full_name}.sch")
     assert all(drawn[device] == (entry.w, entry.l) for entry in entries for device in entry.devices)
     assert len(re.findall(r"^\| \w+_\w+C_\dv\d\d \| ", report, re.MULTILINE)) == 20
+
+    # every candidate's leakage is recorded, rejected ones too
+    table = (tree / "build" / "size" / f"efmir_nandsr_x1-{algo}-s3" / "run0" / "candidates.csv").read_text().splitlines()
+    new = sum(int(count) for count in re.findall(r"^\[size\] epoch \d+: best \S+, (\d+) new", result.stdout, re.MULTILINE)[:3])
+    assert len(table) == new + 1
+    assert all(float(row.split(",")[-1]) > 0 for row in table[1:])

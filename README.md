@@ -131,7 +131,7 @@ Equation (4) of the paper updates u from itself and gives phi in "[1,1]". We tak
 
 The objective is the worst expected flip rate over the sizing conditions (tt, ss, ff, sf and fs at -55 and 125 C and at 1.62 and 1.98 V) against enrolment at tt, 25 C, 1.8 V, on 64 single-bit instances of the schematic's netlist with the same seeds for every candidate. A count of 64 bits moves in steps of 1/64 and is zero for most candidates, so each instance gets a margin instead: its balance current at the condition over sigma there, signed by its balance at enrolment, so that a negative margin is a flipped bit. The balance is bisected to 0.0625 uA, and `tests/built/test_sizing_margin.py` shows on the nominal nandsr_x1 that it follows an injected current one for one across half a sigma at ff and ss, -55 C. A margin m counts as a flip with probability 1 - Phi(m / 0.05), so an instance more than 0.15 sigma from balance counts as a whole flip or none, as in the hard count, which the run prints beside it. The twenty conditions are scored once at the initial sizing and the search runs on the four worst. The best sizing is then scored over all twenty, and if another condition is its worst, that condition joins the four and the search runs again, at most twice.
 
-A candidate must meet a delay bound before its flips are computed, as in Section II of the paper. The bound is the slowest arc of the initial sizing at a 0.05 ns input slew and a load of four hs inv_1 inputs (11.8 fF), over both slow corners (ss at -55 and 125 C, 1.62 V), and a candidate with any arc slower at either is rejected. The leakage averaged over all input states at tt is reported for the initial and the best sizing, as the paper reports its fitness. Candidates run one a worker, each in its own folder under `build/size/`, and each epoch prints its best value, the candidates rejected and the time.
+A candidate must meet a delay bound before its flips are computed, as in Section II of the paper. The bound is the slowest arc of the initial sizing at a 0.05 ns input slew and a load of four hs inv_1 inputs (11.8 fF), over both slow corners (ss at -55 and 125 C, 1.62 V), and a candidate with any arc slower at either is rejected. The leakage averaged over all input states at tt is recorded for every candidate, rejected ones too, in `candidates.csv` in its run folder, and reported for the initial and the best sizing, as the paper reports its fitness. Candidates run one a worker, each in its own folder under `build/size/`, and each epoch prints its best value, the candidates rejected and the time.
 
 The command writes the best sizes into the size table and the schematic and the run report into `runs/size/CELL-ALGO-sSEED.md`. With `--rescore` it then draws and extracts the best sizing, and scores the initial and the best extracted netlists at each sizing's worst condition on 512 instances that the objective never used. The gain in hard flips is given with a 95% interval (Newcombe's, from the two Wilson intervals), and a gain whose interval holds zero is reported as no gain. The nandsr_x1 studies and what they found are in `runs/sizing.md`.
 
