@@ -219,6 +219,7 @@ class SizeRun:
     leakage_w: tuple
     simulations: int
     seconds: float
+    arcs: tuple = ({}, {})
 
     @property
     def uncovered(self) -> str | None:
@@ -320,7 +321,8 @@ def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, se
 
     # bound and screening at the initial sizing
     initial_netlist = sized(initial, "initial")
-    bound = bound_of(delays(cell, initial_netlist, folder / "initial" / "arcs", kit))
+    initial_arcs = delays(cell, initial_netlist, folder / "initial" / "arcs", kit)
+    bound = bound_of(initial_arcs)
     echo(f"[size] delay bound {bound.delay * 1e12:.1f} ps, from {arc_name(bound.arc)} at {bound.condition}")
     initial_all = score(cell, initial_netlist, every, chosen, folder / "initial", kit, jobs)
     screened = screen(initial_all, every)
@@ -361,8 +363,9 @@ def run_size(cell: Cell, root: Path, algo: str, population: int, epochs: int, se
 
     leakage = (leakage_w(cell, initial_netlist, folder / "initial" / "leakage", kit),
                leakage_w(cell, sized(best, "best"), folder / "best" / "leakage", kit))
+    best_arcs = delays(cell, sized(best, "best"), folder / "best" / "arcs", kit)
     return SizeRun(algo, chosen_variables, initial, best, screened, initial_all, best_all, bound, results, leakage,
-                   simulations + 2, time.monotonic() - started)
+                   simulations + 2 + slow_sessions(cell), time.monotonic() - started, (initial_arcs, best_arcs))
 
 
 def slow_sessions(cell: Cell) -> int:
@@ -414,6 +417,12 @@ def report(cell: Cell, run: SizeRun, seed: int, population: int, epochs: int, in
         name, figures = found.worst
         lines.append(f"| {label} | {name} | {figures.expected:.4f} | {figures.hard} of {figures.instances} | "
                      f"{watts * 1e9:.3f} |")
+    lines += ["", "## Arcs", "", f"Every arc at a {delay_bound.SLEW_NS:g} ns input slew and "
+              f"{delay_bound.LOAD_PF * 1000:g} fF, in ps, initial then best.", "",
+              "| arc | " + " | ".join(run.arcs[0]) + " |", "|---|" + "---|" * len(run.arcs[0])]
+    for arc in sorted(run.bound.arcs):
+        lines.append(f"| {arc_name(arc)} | " + " | ".join(
+            f"{run.arcs[0][name][arc] * 1e12:.1f}, {run.arcs[1][name][arc] * 1e12:.1f}" for name in run.arcs[0]) + " |")
     lines += ["", "## Every condition", "", "| condition | initial expected | initial hard | best expected | best hard |",
               "|---|---|---|---|---|"]
     for condition in sizing_conditions():

@@ -45,6 +45,10 @@ def test_short_run_writes_its_best_sizes_and_report(algo, population, tmp_path):
     assert all(drawn[device] == (entry.w, entry.l) for entry in entries for device in entry.devices)
     assert len(re.findall(r"^\| \w+_\w+C_\dv\d\d \| ", report, re.MULTILINE)) == 20
 
+    # every arc, initial then best, at both slow corners
+    arcs = re.findall(r"^\| \w+ to \w+ (?:rise|fall) \| [0-9.]+, [0-9.]+ \| [0-9.]+, [0-9.]+ \|$", report, re.MULTILINE)
+    assert len(arcs) == 6
+
     # every candidate's leakage is recorded, rejected ones too
     table = (tree / "build" / "size" / f"efmir_nandsr_x1-{algo}-s3" / "run0" / "candidates.csv").read_text().splitlines()
     new = sum(int(count) for count in re.findall(r"^\[size\] epoch \d+: best \S+, (\d+) new", result.stdout, re.MULTILINE)[:3])

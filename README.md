@@ -133,7 +133,7 @@ The objective is the worst expected flip rate over the sizing conditions (tt, ss
 
 A candidate must meet a delay bound before its flips are computed, as in Section II of the paper. The bound is the slowest arc of the initial sizing at a 0.05 ns input slew and a load of four hs inv_1 inputs (11.8 fF), over both slow corners (ss at -55 and 125 C, 1.62 V), and a candidate with any arc slower at either is rejected. The leakage averaged over all input states at tt is recorded for every candidate, rejected ones too, in `candidates.csv` in its run folder, and reported for the initial and the best sizing, as the paper reports its fitness. Candidates run one a worker, each in its own folder under `build/size/`, and each epoch prints its best value, the candidates rejected and the time.
 
-The command writes the best sizes into the size table and the schematic and the run report into `runs/size/CELL-ALGO-sSEED.md`. With `--rescore` it then draws and extracts the best sizing, and scores the initial and the best extracted netlists at each sizing's worst condition on 512 instances that the objective never used. The gain in hard flips is given with a 95% interval (Newcombe's, from the two Wilson intervals), and a gain whose interval holds zero is reported as no gain. The nandsr_x1 studies and what they found are in `runs/sizing.md`.
+The command writes the best sizes into the size table and the schematic, and the run report into `runs/size/CELL-ALGO-sSEED.md` with the convergence, the sizes, every arc and the leakage of the initial and the best sizing, every condition's flips, and the sessions and time. With `--rescore` it then draws and extracts the best sizing, and scores the initial and the best extracted netlists at each sizing's worst condition on 512 instances that the objective never used. The gain in hard flips is given with a 95% interval (Newcombe's, from the two Wilson intervals), and a gain whose interval holds zero is reported as no gain. The nandsr_x1 studies and what they found are in `runs/sizing.md`.
 
 ## Tools
 
