@@ -22,7 +22,7 @@ The PSO run repeated twice as well (with ff_n55C_1v98, then sf_n55C_1v62) and en
 
 ## A longer PSO attempt
 
-A first PSO run with `--stop-after 10` on three cores was stopped by hand in its third search, to leave time for CI, so it wrote no report. Its printed progress, best expected flip rate by epoch:
+A first PSO run with `--stop-after 10` on three cores was ended in its third search by killing its processes, to leave time for CI, so it wrote no report. Its printed progress, best expected flip rate by epoch:
 
 | search | conditions | epoch 0 | 1 | 2 | 3 | 4 | 5 | 6 to 10 | best sizing's worst condition |
 |---|---|---|---|---|---|---|---|---|---|
