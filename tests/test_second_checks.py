@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from efmir.reference import Table
+
 CHECKS = Path(__file__).resolve().parent.parent / "benches" / "checks"
 CASES = Path(__file__).resolve().parent / "cases" / "second"
 
@@ -287,3 +289,82 @@ def test_lone_stage_comes_ahead_of_its_load():
         lines.index(next(line for line in lines if line.startswith("xload")))
     assert "xstage in in 0 ya yb vpwr 0 efmir_arbstage_x1" in lines
     assert [line for line in lines if line.startswith("setseed")] == ["setseed 1", "setseed 2"]
+
+
+# arbiter_x1 under unequal output loads
+
+split = load("arbiter_split")
+
+
+@pytest.mark.parametrize("ours, table, inside", [
+    (0.4 * 1.0499, 0.4, True),
+    (0.4 * 1.0501, 0.4, False),
+    (0.4 * 0.9501, 0.4, True),
+    (0.4 * 0.9499, 0.4, False),
+    (0.0300 + 0.00199, 0.0300, True),
+    (0.0300 + 0.00201, 0.0300, False),
+])
+def test_split_allowance(ours, table, inside):
+    assert split.within(ours, table) is inside
+
+
+@pytest.mark.parametrize("figures", [{"hand-over": 0.6, "reset": 0.5}, {"reset": 0.6, "hand-over": 0.5}])
+def test_split_keeps_the_slower_state(figures):
+    assert split.slowest(figures) == 0.6
+
+
+def test_split_needs_both_states():
+    with pytest.raises(split.CheckError, match="states"):
+        split.slowest({"reset": 0.5})
+
+
+def split_names():
+    return {"a0s0o0l0": (0, "hand-over", 0.0, 0), "a0s1o0l0": (0, "reset", 0.0, 0)}
+
+
+def split_output(delay="1.5e-10", slew="4.0e-11", before="1.79", after="0.001"):
+    lines = []
+    for name in split_names():
+        lines += [f"before_{name}            =  {before}", f"after_{name}             =  {after}",
+                  f"delay_{name}             =  {delay}", f"slew_{name}              =  {slew}"]
+    return "\n".join(lines)
+
+
+def test_split_measures_are_read():
+    values = split.read_values(split_output(), split_names(), 1.8, "case")
+    assert values["a0s0o0l0"] == pytest.approx((0.15, 0.04))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no measure"),
+    (split_output(delay="failed"), "not a number"),
+    (split_output(after="1.2"), "not high to low"),
+    (split_output(before="0.5"), "not high to low"),
+    (split_output(delay="-2e-9"), "has delay"),
+])
+def test_split_missing_or_garbled_measures_fail(text, message):
+    with pytest.raises(split.CheckError, match=message):
+        split.read_values(text, split_names(), 1.8, "case")
+
+
+def test_split_compares_the_slower_state_with_its_point():
+    grid = Table([0.01, 0.05], [0.0005, 0.003], [[0.1, 0.2], [0.3, 0.4]])
+    tables = {(0, "cell_fall"): grid, (0, "fall_transition"): grid}
+    names = {"x": (0, "hand-over", 0.04, 1), "y": (0, "reset", 0.04, 1)}
+    rows = split.compare({"x": (0.21, 0.05), "y": (0.19, 0.07)}, names, "tt", 1, tables)
+    assert [(kind, ours, table) for _, kind, ours, table in rows] == [("cell_fall", 0.21, 0.4), ("fall_transition", 0.07, 0.4)]
+
+
+def test_split_missing_liberty_or_arc_fails(tmp_path):
+    with pytest.raises(split.CheckError, match="cannot read"):
+        split.read_tables(tmp_path / "efmir__tt_025C_1v80.lib")
+    (tmp_path / "cut.lib").write_text('library ("cut") { cell ("efmir_arbiter_x1") { pin ("Q") { } } }')
+    with pytest.raises(split.CheckError, match="no timing from A to Q"):
+        split.read_tables(tmp_path / "cut.lib")
+
+
+def test_split_report_lists_each_miss():
+    point = split.Point("tt", 0, 0.0, 4, 4)
+    lines = split.report([(point, "cell_fall", 0.3645, 0.4060), (point, "fall_transition", 0.30, 0.301)])
+    assert sum(line.startswith("MISS") for line in lines) == 1
+    assert "-10.2%" in lines[0]
