@@ -27,6 +27,7 @@ second:
 	$(PYTHON) benches/checks/offset_sigma.py --cell efmir_latch_x1
 	$(PYTHON) benches/checks/resolution_tau.py --cell efmir_latch_x1
 	$(PYTHON) benches/checks/chain_sigma.py
+	$(PYTHON) benches/checks/arbiter_split.py
 
 # Copy the LEF, Liberty and Verilog that the build just wrote over the committed views
 views:

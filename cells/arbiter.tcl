@@ -1,37 +1,53 @@
-# NAND arbiter with a Seitz filter on each storage node, for the arbiter cells
+# NAND arbiter with a Seitz filter on each storage node and a two-inverter
+# buffer behind each filter, for the arbiter cells
 #
-# Mirror-symmetric 9-site floorplan. The left half, with gate columns c1
-# (filter, gated by the right node), c2 (input) and c3 (cross, gated by the
-# right node):
+# Mirror-symmetric 16-site floorplan. The left half, with gate columns d
+# (drive inverter), i (inner inverter), c1 (filter, gated by the right
+# node), c2 (input) and c3 (cross, gated by the right node):
 #
-#   n row   out | c1 | VGND   | c2 | mid  | c3 | node
-#   p row   out | c1 | source | c2 | VPWR | c3 | node
+#   n row   pin | d | VGND | i | inner |  | filter | c1 | VGND   | c2 | mid  | c3 | node
+#   p row   pin | d | VPWR | i | inner |  | filter | c1 | source | c2 | VPWR | c3 | node
 #
-# The filter pfet takes its source from its own half's node, so only the
-# gates cross the middle. Three li1 lines run between the rows: the right
-# node to c1 and c3 on slot 1, the inputs on slot 2 and the left node to c5
-# and c7 on slot 3. Each input pad then lies next to the opposite node's
-# line and clear of its own node's wiring, alike on both sides, so the two
-# inputs couple into the race equally. For the same reason the source
-# contact joins its node on met1 over the p row: an li1 tie between the
-# rows would run beside one input pad only. Pads of neighbouring columns on
-# neighbouring slots need columns 0.48 um apart, and the source contact
-# sits 0.25 um from both its gates so that the strip may step in width
-# there (poly.7).
+# The buffer keeps the pin load off the storage nodes: the filter pfet
+# takes its source from its own half's node and drives only the inner
+# inverter's gate, so neither output's timing depends on the other output's
+# load. The inner node reaches the drive gate on slot 3, and the filter node
+# reaches the inner gate through a poly strap on slot 1 that runs under the
+# inner node's li1 column to a contact on the filter column.
+#
+# Between the filter and the middle the floorplan is the earlier one. Only
+# the gates cross the middle. Three li1 lines run between the rows: the
+# right node to c1 and c3 on slot 1, the inputs on slot 2 and the left node
+# to c5 and c7 on slot 3. Each input pad then lies next to the opposite
+# node's line and clear of its own node's wiring, alike on both sides, so
+# the two inputs couple into the race equally. For the same reason the
+# source contact joins its node on met1 over the p row: an li1 tie between
+# the rows would run beside one input pad only. Pads of neighbouring
+# columns on neighbouring slots need columns 0.48 um apart, and the source
+# contact and the buffer's rail contact sit 0.325 um or more from both their
+# gates so that the strip may step in width there (poly.7). The two node
+# contacts in the middle are 0.56 um apart.
 
 namespace eval arbiter {
-    variable width_sites 9
-    variable centre 2.16
+    variable width_sites 16
+    variable centre 3.84
 
     # column and contact centres of the left half, mirrored about centre
-    variable x_out 0.26
-    variable c1 0.475
-    variable x_source 0.82
-    variable pad_c1 0.68
-    variable c2 1.16
-    variable x_mid 1.40
-    variable c3 1.64
-    variable xl 1.855
+    variable x_pin 0.26
+    variable cd 0.475
+    variable pad_d 0.68
+    variable x_rail 0.80
+    variable ci 1.125
+    variable x_inner 1.34
+    variable pad_i 1.76
+    variable x_out 1.965
+    variable c1 2.18
+    variable pad_c1 2.385
+    variable x_source 2.525
+    variable c2 2.865
+    variable x_mid 3.105
+    variable c3 3.345
+    variable xl 3.56
 
     # li1 slots between the rows
     variable slot1 1.27
@@ -52,11 +68,19 @@ proc arbiter::li_column {x y1 y2} {
 }
 
 # sizes: dict from efmir::read_sizes
-# names: dict with keys out_n, filter_p, input_n, input_p, cross_n, cross_p
-#        (size-table entries), pins out_left, out_right, input_left,
-#        input_right, and ports, the schematic's port order
+# names: dict with keys drive_n, drive_p, inner_n, inner_p, filter_n,
+#        filter_p, input_n, input_p, cross_n, cross_p (size-table entries),
+#        pins out_left, out_right, input_left, input_right, and ports, the
+#        schematic's port order
 proc arbiter::draw {sizes names} {
     variable centre
+    variable x_pin
+    variable cd
+    variable pad_d
+    variable x_rail
+    variable ci
+    variable x_inner
+    variable pad_i
     variable x_out
     variable c1
     variable x_source
@@ -69,7 +93,7 @@ proc arbiter::draw {sizes names} {
     variable slot2
     variable slot3
 
-    foreach key {out_n filter_p input_n input_p cross_n cross_p} {
+    foreach key {drive_n drive_p inner_n inner_p filter_n filter_p input_n input_p cross_n cross_p} {
         set entry [dict get $names $key]
         set w($key) [efmir::size $sizes $entry w]
         set l [efmir::size $sizes $entry l]
@@ -92,13 +116,17 @@ proc arbiter::draw {sizes names} {
     set xr [mirror $xl]
 
     # devices, the right half in mirror order
+    set buffer_n [list \
+        [list c $x_pin] [list g $cd $w(drive_n) 0.15] [list c $x_rail] [list g $ci $w(inner_n) 0.15] [list c $x_inner]]
+    set buffer_p [list \
+        [list c $x_pin] [list g $cd $w(drive_p) 0.15] [list c $x_rail] [list g $ci $w(inner_p) 0.15] [list c $x_inner]]
     set n_left [list \
-        [list c $x_out] [list g $c1 $w(out_n) 0.15] [list c $x_source] \
+        [list c $x_out] [list g $c1 $w(filter_n) 0.15] [list c $x_source] \
         [list g $c2 $w(input_n) 0.15] [list c $x_mid] [list g $c3 $w(cross_n) 0.15] [list c $xl]]
     set p_left [list \
         [list c $x_out] [list g $c1 $w(filter_p) 0.15] [list c $x_source] \
         [list g $c2 $w(input_p) 0.15] [list c $x_mid] [list g $c3 $w(cross_p) 0.15] [list c $xl]]
-    foreach {kind items} [list n $n_left p $p_left] {
+    foreach {kind items} [list n $buffer_n p $buffer_p n $n_left p $p_left] {
         efmir::strip $kind $items
         set mirrored {}
         foreach item [lreverse $items] {
@@ -108,13 +136,20 @@ proc arbiter::draw {sizes names} {
     }
 
     # extents of the contact li1
-    set n_top [lindex [efmir::contact_li n [expr {max($w(out_n), $w(input_n), $w(cross_n))}]] 1]
+    set n_top [lindex [efmir::contact_li n [expr {max($w(filter_n), $w(input_n), $w(cross_n))}]] 1]
     set n_bottom [lindex [efmir::contact_li n 0] 0]
     set p_top [lindex [efmir::contact_li p 0] 1]
     set mid_bottom [lindex [efmir::contact_li p [expr {min($w(input_p), $w(cross_p))}]] 0]
 
-    foreach x [list $x_out [mirror $x_out]] {
+    foreach x [list $x_pin $x_inner $x_out] {
         li_column $x $n_bottom $p_top
+        li_column [mirror $x] $n_bottom $p_top
+    }
+    set buffer_top [lindex [efmir::contact_li n [expr {min($w(drive_n), $w(inner_n))}]] 1]
+    set buffer_bottom [lindex [efmir::contact_li p [expr {min($w(drive_p), $w(inner_p))}]] 0]
+    foreach x [list $x_rail [mirror $x_rail]] {
+        li_column $x 0 $buffer_top
+        li_column $x $buffer_bottom $efmir::row_height
     }
     foreach x [list $x_source [mirror $x_source]] {
         li_column $x 0 $n_top
@@ -124,9 +159,19 @@ proc arbiter::draw {sizes names} {
     }
 
     # gate columns through the middle of the cell
-    foreach x [list $c1 $c2 $c3 $c5 $c6 $c7] {
+    foreach x [list $cd $ci $c1 $c2 $c3 $c5 $c6 $c7 [mirror $ci] [mirror $cd]] {
         efmir::rect poly [expr {$x - 0.075}] [expr {$efmir::ndiff_bottom + 0.1}] [expr {$x + 0.075}] [expr {$efmir::pdiff_top - 0.1}]
     }
+
+    # buffers: the inner node to the drive gate on slot 3, and the filter
+    # node to the inner gate by a poly strap on slot 1 under the inner column
+    foreach {d pd i pi xi} [list $cd $pad_d $ci $pad_i $x_inner \
+                                [mirror $cd] [mirror $pad_d] [mirror $ci] [mirror $pad_i] [mirror $x_inner]] {
+        efmir::rect poly [expr {min($d, $pd) - 0.075}] [expr {$slot3 - 0.075}] [expr {max($d, $pd) + 0.075}] [expr {$slot3 + 0.075}]
+        efmir::rect poly [expr {min($i, $pi) - 0.075}] [expr {$slot1 - 0.075}] [expr {max($i, $pi) + 0.075}] [expr {$slot1 + 0.075}]
+    }
+    li_line [expr {$pad_d - 0.165}] [expr {$x_inner + 0.085}] $slot3
+    li_line [expr {[mirror $x_inner] - 0.085}] [expr {[mirror $pad_d] + 0.165}] $slot3
 
     # c1 and c7 are contacted beside their columns, clear of the outputs
     efmir::rect poly [expr {$c1 - 0.075}] [expr {$slot1 - 0.075}] $pad_c1 [expr {$slot1 + 0.075}]
@@ -148,6 +193,12 @@ proc arbiter::draw {sizes names} {
     }
 
     # poly contacts last
+    foreach x [list $pad_d [mirror $pad_d]] {
+        efmir::poly_contact $x $slot3
+    }
+    foreach x [list $pad_i [mirror $pad_i]] {
+        efmir::poly_contact $x $slot1
+    }
     efmir::poly_contact $pad_c1 $slot1
     efmir::poly_contact $c2 $slot2
     efmir::poly_contact $c3 $slot1
@@ -157,7 +208,7 @@ proc arbiter::draw {sizes names} {
 
     # pins, numbered in the schematic's port order
     set order [dict get $names ports]
-    foreach {key x} [list out_left $x_out out_right [mirror $x_out]] {
+    foreach {key x} [list out_left $x_pin out_right [mirror $x_pin]] {
         set net [dict get $names $key]
         efmir::pin $net locali [expr {$x - 0.085}] [expr {$n_bottom + 0.1}] [expr {$x + 0.085}] [expr {$p_top - 0.1}] [port_index $order $net] output
     }

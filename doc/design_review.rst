@@ -565,3 +565,23 @@ copies of the extracted netlist.
        unfaulted cell's least sigma there and over the bound of 0.2, and
        0.197 at ss_n55C_1v62. signoff's faults check in the CI of commit
        fc0a424 caught it at 0.235 at ss_125C_1v62.
+
+Faults found in the views
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - X1
+     - arbiter_x1's Q and QN fall tables held only for equal loads.
+     - High
+     - Two inverters behind each filter keep pin loads off the storage
+       nodes.
+     - ``benches/checks/arbiter_split.py``, with the other output open and
+       at 40 fF.

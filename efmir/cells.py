@@ -117,11 +117,11 @@ ARBSTAGE_X1 = Cell(
     loads=(0.0005, 0.003, 0.01, 0.02, 0.04),
 )
 
-# Two cross-coupled NAND2 with a metastability filter on the outputs. Both
-# inputs low reset the cell with Q = QN = 0. The first input to rise wins, and
-# the other then holds it. A falling input starts a second race, which the
-# other input wins at once if it is high: the decision is valid only while
-# both inputs are high.
+# Two cross-coupled NAND2, a metastability filter on each storage node and a
+# two-inverter buffer behind each filter. Both inputs low reset the cell with
+# Q = QN = 0. The first input to rise wins, and the other then holds it. A
+# falling input starts a second race, which the other input wins at once if
+# it is high: the decision is valid only while both inputs are high.
 ARBITER_X1 = Cell(
     "arbiter_x1", "efmir_arbiter_x1", ("A", "B", "Q", "QN", "VPWR", "VGND"), ("left", "right"),
     inputs=("A", "B"), outputs=("Q", "QN"),
@@ -136,9 +136,10 @@ ARBITER_X1 = Cell(
     # resolution fit needs; A rising first pulls left low and sets Q
     reset={"A": 0, "B": 0},
     q_from="left",
-    mirrored=(("left", "right"), ("mid_left", "mid_right"), ("A", "B"), ("Q", "QN")),
-    # Each output charges through two pfets in series, so the cell drives less
-    # than the hs x1 range: 160 fF takes up to 6.9 ns to half swing.
+    mirrored=(("left", "right"), ("mid_left", "mid_right"), ("A", "B"), ("Q", "QN"),
+              ("qn_filter", "q_filter"), ("qn_inner", "q_inner")),
+    # The response goes to one readout flip-flop, so the tables stop at the
+    # arbstage_x1 range
     loads=(0.0005, 0.003, 0.01, 0.02, 0.04),
 )
 

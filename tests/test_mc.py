@@ -105,13 +105,13 @@ def chain_project(project):
 
 
 def test_a_chain_past_the_device_budget_is_refused(chain_project):
-    assert mc.check(study(cell=ARBITER_X1, stages=332, word=8), chain_project) == 332 * 24 + 12
-    with pytest.raises(mc.McError, match="a chain of 333 stages is 8004 devices, past the 8000"):
+    assert mc.check(study(cell=ARBITER_X1, stages=332, word=8), chain_project) == 332 * 24 + 20
+    with pytest.raises(mc.McError, match="a chain of 333 stages is 8012 devices, past the 8000"):
         mc.check(study(cell=ARBITER_X1, stages=333, word=8), chain_project)
 
 
 def test_the_chain_takes_four_stages_unless_told(chain_project):
-    assert mc.check(study(cell=ARBITER_X1), chain_project) == 4 * 24 + 12
+    assert mc.check(study(cell=ARBITER_X1), chain_project) == 4 * 24 + 20
     assert study(cell=ARBITER_X1).folder_name == "ss_n55C_1v62-w8-c4-i64-s1-schematic"
     assert study(cell=ARBITER_X1, stages=2, word=4).folder_name == "ss_n55C_1v62-w4-c2-i64-s1-schematic"
 

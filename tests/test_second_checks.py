@@ -318,21 +318,17 @@ def test_split_needs_both_states():
         split.slowest({"reset": 0.5})
 
 
-def split_names():
-    return {"a0s0o0l0": (0, "hand-over", 0.0, 0), "a0s1o0l0": (0, "reset", 0.0, 0)}
-
-
 def split_output(delay="1.5e-10", slew="4.0e-11", before="1.79", after="0.001"):
     lines = []
-    for name in split_names():
-        lines += [f"before_{name}            =  {before}", f"after_{name}             =  {after}",
-                  f"delay_{name}             =  {delay}", f"slew_{name}              =  {slew}"]
+    for point in ("00", "01"):
+        lines += [f"before_{point}            =  {before}", f"after_{point}             =  {after}",
+                  f"delay_{point}             =  {delay}", f"slew_{point}              =  {slew}"]
     return "\n".join(lines)
 
 
 def test_split_measures_are_read():
-    values = split.read_values(split_output(), split_names(), 1.8, "case")
-    assert values["a0s0o0l0"] == pytest.approx((0.15, 0.04))
+    values = split.read_values(split_output(), ["00", "01"], 1.8, "case")
+    assert values["01"] == pytest.approx((0.15, 0.04))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -340,19 +336,29 @@ def test_split_measures_are_read():
     (split_output(delay="failed"), "not a number"),
     (split_output(after="1.2"), "not high to low"),
     (split_output(before="0.5"), "not high to low"),
-    (split_output(delay="-2e-9"), "has delay"),
+    (split_output(delay="-2e-9"), "delay"),
 ])
 def test_split_missing_or_garbled_measures_fail(text, message):
     with pytest.raises(split.CheckError, match=message):
-        split.read_values(text, split_names(), 1.8, "case")
+        split.read_values(text, ["00", "01"], 1.8, "case")
 
 
 def test_split_compares_the_slower_state_with_its_point():
     grid = Table([0.01, 0.05], [0.0005, 0.003], [[0.1, 0.2], [0.3, 0.4]])
     tables = {(0, "cell_fall"): grid, (0, "fall_transition"): grid}
-    names = {"x": (0, "hand-over", 0.04, 1), "y": (0, "reset", 0.04, 1)}
-    rows = split.compare({"x": (0.21, 0.05), "y": (0.19, 0.07)}, names, "tt", 1, tables)
-    assert [(kind, ours, table) for _, kind, ours, table in rows] == [("cell_fall", 0.21, 0.4), ("fall_transition", 0.07, 0.4)]
+    figures = {point: (0.0, 0.0) for point in ("00", "01", "10", "11")}
+    values = {"hand-over": dict(figures, **{"11": (0.21, 0.05)}), "reset": dict(figures, **{"11": (0.19, 0.07)})}
+    rows = split.compare(values, "tt", 0, 0.04, tables)
+    last = [(point.row, point.column, kind, ours, table) for point, kind, ours, table in rows[-2:]]
+    assert last == [(1, 1, "cell_fall", 0.21, 0.4), (1, 1, "fall_transition", 0.07, 0.4)]
+
+
+def test_split_deck_steps_every_point_of_one_copy():
+    text = split.deck(Path("cell.spice"), (".include models",), split.Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+                      0, "hand-over", 0.0, [0.01, 1.5], [0.0005, 0.04])
+    assert text.count("\ntran ") == 4 and text.count("alterparam load_pf=0.04") == 2
+    assert "cother" not in text and "vb B 0 pwl(0 0 2.5n 0" in text
+    assert "va A 0 pwl(0 0 0.5n 0 {0.5n+0.05*1n/0.6} {vdd} 5n {vdd} {5n+slew_ns*1n/0.6} 0)" in text
 
 
 def test_split_missing_liberty_or_arc_fails(tmp_path):
@@ -368,3 +374,4 @@ def test_split_report_lists_each_miss():
     lines = split.report([(point, "cell_fall", 0.3645, 0.4060), (point, "fall_transition", 0.30, 0.301)])
     assert sum(line.startswith("MISS") for line in lines) == 1
     assert "-10.2%" in lines[0]
+

@@ -23,7 +23,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from efmir.cells import lookup  # noqa: E402
 from efmir.characterise import CharacteriseError, check_netlist, kit_section, session  # noqa: E402
-from efmir.corners import CornerError, read_corners  # noqa: E402
+from efmir.corners import Corner, CornerError, read_corners  # noqa: E402
 from efmir.reference import ReferenceError, liberty_table  # noqa: E402
 
 CELL = lookup("arbiter_x1")
@@ -36,9 +36,9 @@ STATES = ("hand-over", "reset")
 
 # Edge times in ns: the arc's input rises, the other input rises in the
 # hand-over state, and the arc's input falls at FALL_NS
-RISE_NS, OTHER_NS, FALL_NS = 1.0, 3.0, 6.0
+RISE_NS, OTHER_NS, FALL_NS = 0.5, 2.5, 5.0
 SETUP_SLEW_NS = 0.05
-SETTLE_NS = 4.0
+SETTLE_NS = 2.5
 
 # ngspice takes the print step as its largest time step too
 STEP_PS = 10
@@ -69,91 +69,77 @@ def slowest(figures: dict[str, float]) -> float:
     return max(figures.values())
 
 
-def ramp(start: float, slew_ns: float, rising: bool, vdd: float) -> str:
-    """A straight ramp through 20% and 80% in slew_ns, as a pwl point pair."""
-    full = slew_ns / 0.6
-    low, high = (0, vdd) if rising else (vdd, 0)
-    return f"{start:.6g}n {low:g} {start + full:.6g}n {high:g}"
+def ramp(start: float, slew: str, rising: bool) -> str:
+    """A straight ramp through 20% and 80% in slew ns (a number or a parameter), as a pwl point pair."""
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return f"{start:g}n {low} {{{start:g}n+{slew}*1n/0.6}} {high}"
 
 
-def instance(name: str, arc: int, state: str, other_pf: float, slew_ns: float, load_pf: float, vdd: float) -> list[str]:
+def deck(netlist: Path, library: tuple[str, ...], corner: Corner, arc: int, state: str, other_pf: float,
+         slews: list[float], loads: list[float]) -> str:
+    """One copy of the cell in one arc, state and split, stepped over every slew and load."""
     falling, output, other, other_output = ARCS[arc]
-    nets = {"VPWR": "VPWR", "VGND": "VGND", falling: f"{falling}_{name}", other: f"{other}_{name}",
-            output: f"{output}_{name}", other_output: f"{other_output}_{name}"}
-    edge = f"0 0 {ramp(RISE_NS, SETUP_SLEW_NS, True, vdd)} {ramp(FALL_NS, slew_ns, False, vdd)}"
-    held = f"0 0 {ramp(OTHER_NS, SETUP_SLEW_NS, True, vdd)}" if state == "hand-over" else "0 0"
-    lines = [f"x{name} {' '.join(nets[port] for port in CELL.ports)} {CELL.full_name}",
-             f"v{falling}_{name} {nets[falling]} 0 pwl({edge})",
-             f"v{other}_{name} {nets[other]} 0 pwl({held})",
-             f"c{output}_{name} {nets[output]} 0 {load_pf:g}p"]
+    nets = {"VPWR": "VPWR", "VGND": "VGND", falling: falling, other: other, output: output, other_output: other_output}
+    edge = f"0 0 {ramp(RISE_NS, str(SETUP_SLEW_NS), True)} {ramp(FALL_NS, 'slew_ns', False)}"
+    held = f"0 0 {ramp(OTHER_NS, str(SETUP_SLEW_NS), True)}" if state == "hand-over" else "0 0"
+    lines = [f"* {CELL.full_name} {falling} to {output} fall at {corner.name}, {state}, {other_output} at {other_pf * 1e3:g} fF",
+             *library, f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g} slew_ns={slews[0]:g} load_pf={loads[0]:g}",
+             f"x1 {' '.join(nets[port] for port in CELL.ports)} {CELL.full_name}",
+             f"vpwr VPWR 0 {{vdd}}", "vgnd VGND 0 0",
+             f"v{falling.lower()} {falling} 0 pwl({edge})", f"v{other.lower()} {other} 0 pwl({held})",
+             f"cload {output} 0 {{load_pf*1p}}"]
     if other_pf > 0:
-        lines.append(f"c{other_output}_{name} {nets[other_output]} 0 {other_pf:g}p")
-    return lines
+        lines.append(f"cother {other_output} 0 {other_pf:g}p")
+    half, low, high, begin = 0.5 * corner.vdd, 0.2 * corner.vdd, 0.8 * corner.vdd, FALL_NS - 0.01
+    control = []
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            end = FALL_NS + slew / 0.6 + SETTLE_NS
+            point = f"{row}{column}"
+            control += [f"alterparam slew_ns={slew:g}", f"alterparam load_pf={load:g}", "reset",
+                        f"tran {STEP_PS}p {end:g}n",
+                        f"meas tran before_{point} find v({output}) at={begin:g}n",
+                        f"meas tran after_{point} find v({output}) at={end - 0.01:g}n",
+                        f"meas tran delay_{point} trig v({falling}) val={half:g} fall=1 td={begin:g}n "
+                        f"targ v({output}) val={half:g} fall=1 td={begin:g}n",
+                        f"meas tran slew_{point} trig v({output}) val={high:g} fall=1 td={begin:g}n "
+                        f"targ v({output}) val={low:g} fall=1 td={begin:g}n",
+                        "destroy all"]
+    return "\n".join(lines + [".control", *control, "quit", ".endc", ".end", ""])
 
 
-def measures(name: str, arc: int, slew_ns: float, vdd: float) -> list[str]:
-    falling, output, _, _ = ARCS[arc]
-    start = FALL_NS - 0.01
-    end = FALL_NS + slew_ns / 0.6 + SETTLE_NS
-    node, source = f"{output}_{name}", f"{falling}_{name}"
-    return [f"meas tran before_{name} find v({node}) at={start:g}n",
-            f"meas tran after_{name} find v({node}) at={end - 0.01:g}n",
-            f"meas tran delay_{name} trig v({source}) val={0.5 * vdd:g} fall=1 td={start:g}n "
-            f"targ v({node}) val={0.5 * vdd:g} fall=1 td={start:g}n",
-            f"meas tran slew_{name} trig v({node}) val={0.8 * vdd:g} fall=1 td={start:g}n "
-            f"targ v({node}) val={0.2 * vdd:g} fall=1 td={start:g}n"]
-
-
-def deck(netlist: Path, library: tuple[str, ...], corner, slew_ns: float, loads: tuple[float, ...]) -> tuple[str, dict]:
-    """One corner and input slew: every arc, state, split and load in one circuit."""
-    lines = [f"* {CELL.full_name} unequal output loads at {corner.name}, slew {slew_ns:g} ns", *library,
-             f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}",
-             f"vpwr VPWR 0 {corner.vdd:g}", "vgnd VGND 0 0"]
-    control, names = [], {}
-    for arc in range(len(ARCS)):
-        for state in STATES:
-            for split, other_pf in enumerate(OTHER_LOADS_PF):
-                for column, load in enumerate(loads):
-                    name = f"a{arc}s{STATES.index(state)}o{split}l{column}"
-                    names[name] = (arc, state, other_pf, column)
-                    lines += instance(name, arc, state, other_pf, slew_ns, load, corner.vdd)
-                    control += measures(name, arc, slew_ns, corner.vdd)
-    end = FALL_NS + slew_ns / 0.6 + SETTLE_NS
-    lines += [".control", f"tran {STEP_PS}p {end:g}n", *control, "quit", ".endc", ".end", ""]
-    return "\n".join(lines), names
-
-
-def read_values(text: str, names: dict, vdd: float, where: str) -> dict[str, tuple[float, float]]:
-    """Delay and transition in ns of each instance. A missing or failed measure, or an output that did
+def read_values(text: str, points: list[str], vdd: float, where: str) -> dict[str, tuple[float, float]]:
+    """Delay and transition in ns at each point. A missing or failed measure, or an output that did
     not start high and end low, fails."""
     found = {match[1].lower(): match[2] for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M)}
     result = {}
-    for name in names:
+    for point in points:
         try:
-            before, after, delay, slew = (float(found[f"{kind}_{name}"]) for kind in ("before", "after", "delay", "slew"))
+            before, after, delay, slew = (float(found[f"{kind}_{point}"]) for kind in ("before", "after", "delay", "slew"))
         except KeyError as error:
             raise CheckError(f"{where}: no measure {error.args[0]}") from None
         except ValueError:
-            raise CheckError(f"{where}: a measure of {name} is not a number") from None
+            raise CheckError(f"{where}: a measure at point {point} is not a number") from None
         if before < 0.9 * vdd or after > 0.1 * vdd:
-            raise CheckError(f"{where}: {name} went from {before:.3f} V to {after:.3f} V, not high to low")
+            raise CheckError(f"{where}: at point {point} the output went from {before:.3f} V to {after:.3f} V, not high to low")
         if not 0 < slew or not -1e-9 < delay < SETTLE_NS * 1e-9:
-            raise CheckError(f"{where}: {name} has delay {delay:.4g} s and transition {slew:.4g} s")
-        result[name] = (delay * 1e9, slew * 1e9)
+            raise CheckError(f"{where}: at point {point} delay {delay:.4g} s and transition {slew:.4g} s")
+        result[point] = (delay * 1e9, slew * 1e9)
     return result
 
 
-def compare(values: dict, names: dict, corner: str, row: int, tables: dict) -> list[tuple]:
-    """Rows (point, kind, ours, table) of the slower state at each split and load."""
+def compare(values: dict, corner: str, arc: int, other_pf: float, tables: dict) -> list[tuple]:
+    """Rows (point, kind, ours, table) of the slower state at each slew and load. values maps each
+    state to its figures by point."""
     rows = []
-    grouped = {}
-    for name, (arc, state, other_pf, column) in names.items():
-        grouped.setdefault((arc, other_pf, column), {})[state] = values[name]
-    for (arc, other_pf, column), states in sorted(grouped.items()):
-        point = Point(corner, arc, other_pf, row, column)
-        for index, kind in enumerate(("cell_fall", "fall_transition")):
-            ours = slowest({state: figures[index] for state, figures in states.items()})
-            rows.append((point, kind, ours, tables[arc, kind].values[row][column]))
+    table = tables[arc, "cell_fall"]
+    for row in range(len(table.slews)):
+        for column in range(len(table.loads)):
+            point = Point(corner, arc, other_pf, row, column)
+            for index, kind in enumerate(("cell_fall", "fall_transition")):
+                ours = slowest({state: figures[f"{row}{column}"][index] for state, figures in values.items()})
+                rows.append((point, kind, ours, tables[arc, kind].values[row][column]))
     return rows
 
 
@@ -172,12 +158,15 @@ def read_tables(path: Path) -> dict:
     return tables
 
 
-def run_point(netlist: Path, corner, row: int, slew: float, tables: dict, folder: Path) -> list[tuple]:
+def run_state(netlist: Path, corner: Corner, arc: int, state: str, other_pf: float, tables: dict, folder: Path) -> dict:
     library = kit_section("sky130A", corner.process)
-    text, names = deck(netlist, library, corner, slew, tuple(tables[0, "cell_fall"].loads))
-    where = f"{CELL.full_name} at {corner.name}, slew {slew:g} ns"
-    output = session(text, folder / f"{corner.name}_{row}", "sky130A", where)
-    return compare(read_values(output, names, corner.vdd, where), names, corner.name, row, tables)
+    table = tables[arc, "cell_fall"]
+    text = deck(netlist, library, corner, arc, state, other_pf, table.slews, table.loads)
+    where = f"{CELL.full_name} {ARCS[arc][0]} to {ARCS[arc][1]} at {corner.name}, {state}, other output at {other_pf * 1e3:g} fF"
+    name = f"{corner.name}_{arc}_{STATES.index(state)}_{OTHER_LOADS_PF.index(other_pf)}"
+    output = session(text, folder / name, "sky130A", where)
+    points = [f"{row}{column}" for row in range(len(table.slews)) for column in range(len(table.loads))]
+    return read_values(output, points, corner.vdd, where)
 
 
 def report(rows: list[tuple]) -> list[str]:
@@ -215,11 +204,15 @@ def main() -> int:
         print(error, file=sys.stderr)
         return 1
 
+    cases = [(corner, arc, other_pf) for corner in corners for arc in range(len(ARCS)) for other_pf in OTHER_LOADS_PF]
     with tempfile.TemporaryDirectory() as folder, ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-        work = [pool.submit(run_point, netlist, corner, row, slew, tables[corner.name], Path(folder))
-                for corner in corners for row, slew in enumerate(tables[corner.name][0, "cell_fall"].slews)]
+        work = {(corner.name, arc, other_pf, state): pool.submit(run_state, netlist, corner, arc, state, other_pf,
+                                                                 tables[corner.name], Path(folder))
+                for corner, arc, other_pf in cases for state in STATES}
         try:
-            rows = [row for job in work for row in job.result()]
+            rows = [row for corner, arc, other_pf in cases
+                    for row in compare({state: work[corner.name, arc, other_pf, state].result() for state in STATES},
+                                       corner.name, arc, other_pf, tables[corner.name])]
         except (CharacteriseError, CheckError) as error:
             print(error, file=sys.stderr)
             return 1

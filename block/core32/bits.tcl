@@ -22,7 +22,7 @@ namespace eval core32 {
         16 stage0  15 -            -
         17 stage1  15 -            -
         18 stage2  15 -            -
-        19 arbiter 9  arbiter_qn   arbiter_q
+        19 arbiter 16 arbiter_qn   arbiter_q
     }
 
     # inputs: port, offset from the column centre in um, die edge

@@ -1,12 +1,13 @@
 // efmir_arbiter_x1 behavioural model
 //
-// Two cross-coupled NAND2 with a Seitz filter on each output. A and B both
-// low reset the cell with Q = QN = 0, and the first input to rise wins (A
-// gives Q = 1, B gives QN = 1) until it falls, which hands the decision to
-// the other input at once if that one is high. A second input that rises
-// within RACE_WINDOW_NS of the first starts a race settled by device
-// mismatch: both outputs are x for RESOLUTION_NS, then Q takes the instance
-// parameter RESPONSE and QN its complement.
+// Two cross-coupled NAND2, a Seitz filter on each storage node and two
+// inverters from each filter to its output. A and B both low reset the cell
+// with Q = QN = 0, and the first input to rise wins (A gives Q = 1, B gives
+// QN = 1) until it falls, which hands the decision to the other input at
+// once if that one is high. A second input that rises within RACE_WINDOW_NS
+// of the first starts a race settled by device mismatch: both outputs are x
+// for RESOLUTION_NS, then Q takes the instance parameter RESPONSE and QN its
+// complement.
 
 `timescale 1ns / 1ps
 `celldefine
@@ -26,8 +27,8 @@ module efmir_arbiter_x1 (
     // writes in. An instance can give one corner's value instead.
     parameter real RESOLUTION_NS = 14.08;
 
-    // A lead of up to 0.1 ns is a race. That is 25 times the arbiter's own
-    // offset sigma as a time at tt (about 4 ps), so a lead that its mismatch
+    // A lead of up to 0.1 ns is a race. That is 30 times the arbiter's own
+    // offset sigma as a time at tt (3.4 ps), so a lead that its mismatch
     // could still turn is never given a winner.
     parameter real RACE_WINDOW_NS = 0.1;
 
@@ -37,7 +38,7 @@ module efmir_arbiter_x1 (
     reg [1:0] last = 2'b00;
 
     // The leader is given only when the window closes. The specify delays
-    // (0.155 ns and more at tt) hide that, but without them, or with
+    // (0.247 ns and more at tt) hide that, but without them, or with
     // shorter annotated delays, its output comes up to RACE_WINDOW_NS late.
     task update;
     begin

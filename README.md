@@ -11,7 +11,7 @@ Each cell is one xschem schematic, one Magic Tcl layout source and one size tabl
 | efmir_latch_x1 | cross-coupled inverters with PMOS precharge and equaliser and a split NMOS foot. EN low resets (Q = QB = 0), EN rising resolves by mismatch, EN high holds | EN, Q, QB | 10 sites, 4.80 x 3.33 um (15.98 um2) |
 | efmir_nandsr_x1 | two cross-coupled NAND2. S_N = R_N = 0 resets (Q = QN = 0), both rising together resolve by mismatch, otherwise an SR latch | S_N, R_N, Q, QN | 10 sites, 4.80 x 3.33 um (15.98 um2) |
 | efmir_arbstage_x1 | one stage of an arbiter chain. C low passes A to YA and B to YB, C high crosses them. Each path is two tristate inverters and an output inverter, so the stage restores its edges | A, B, C, YA, YB | 15 sites, 7.20 x 3.33 um (23.98 um2) |
-| efmir_arbiter_x1 | two cross-coupled NAND2 with a Seitz filter on each output. A = B = 0 resets (Q = QN = 0), the first input to rise wins (A gives Q = 1), and a falling input hands the decision to the other one if that is high | A, B, Q, QN | 9 sites, 4.32 x 3.33 um (14.39 um2) |
+| efmir_arbiter_x1 | two cross-coupled NAND2 with a Seitz filter on each storage node and two inverters from each filter to its output. A = B = 0 resets (Q = QN = 0), the first input to rise wins (A gives Q = 1), and a falling input hands the decision to the other one if that is high | A, B, Q, QN | 16 sites, 7.68 x 3.33 um (25.57 um2) |
 
 latch_x1 and nandsr_x1 share one mirror-symmetric floorplan (`cells/cross.tcl`) and arbiter_x1 has its own (`cells/arbiter.tcl`), all on the row template (`cells/template.tcl`). Two storage nodes that cross over must lie on different li1 lines, so no such cell is an exact mirror image, and the order of the lines decides what each node sees. In latch_x1, EN runs on two lines, one below both node lines and one above them, joined through the foot and precharge gates. The left node lies next to the lower EN line and the right node next to the upper one, at the same spacing and over the same length, and the lower line screens both feet from the node lines alike. The precharge drains join their nodes on met1 over the p row. An earlier layout ran EN between the two node lines, with the left node next to its own foot, and leaned the nominal cell toward Q = 1 by 0.05 sigma with both outputs open (`runs/storage.md`). arbstage_x1 is mirror-symmetric about its centre for the two races. Its A and B lines each run half their length on each of the two middle tracks and cross at the centre, because A beside the inverted challenge and B beside C skewed the races by 0.6 to 0.8 ps in the first extracted layout. B bridges over A on met1 at the centre, and a met1 pad on A balances the bridge. The pad sits 0.2 um right of A's gate contact, because with 0.15 um between pad and bridge the router's via on A landed 0.105 um from B in core32. Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and is described below. The Liberty states each storing cell as a latch group with clear and preset: EN low clears both outputs of latch_x1, S_N and R_N are the active-low set and reset of nandsr_x1, and for arbiter_x1 B low sets and A low resets, with both low clearing both outputs. arbstage_x1 is combinational.
 
@@ -21,11 +21,11 @@ A model cannot know which way a race goes. From a racing edge it drives both out
 |---|---|---|
 | `RESPONSE` | latch_x1, nandsr_x1, arbiter_x1 | 0 |
 | `RESOLUTION_NS` | latch_x1, nandsr_x1, arbiter_x1 | the largest `efmir_resolution_ns` of the four corners, which `efmir lib` writes into each view. An instance can be given one corner's value instead |
-| `RACE_WINDOW_NS` | arbiter_x1 | 0.1 ns, 25 times the arbiter's own offset sigma as a time at tt (about 4 ps), so no lead that the arbiter's mismatch could turn is given a winner |
+| `RACE_WINDOW_NS` | arbiter_x1 | 0.1 ns, 30 times the arbiter's own offset sigma as a time at tt (3.4 ps in `benches/checks/chain_sigma.py`), so no lead that the arbiter's mismatch could turn is given a winner |
 
-arbiter_x1 names the leader only when the window closes. Its specify delays (0.155 ns and more at tt) hide that, but without them the leader's output comes up to 0.1 ns late. Icarus Verilog applies specify delays only with `-gspecify`.
+arbiter_x1 names the leader only when the window closes. Its specify delays (0.247 ns and more at tt) hide that, but without them the leader's output comes up to 0.1 ns late. Icarus Verilog applies specify delays only with `-gspecify`.
 
-The arbiter's outputs charge through two pfets in series, and arbstage_x1 keeps its output inverters at minimum size to keep the races light, so the tables of both stop at 40 fF, which is also their max_capacitance. The other cells span the hs x1 range up to 160 fF.
+arbstage_x1 keeps its output inverters at minimum size to keep the races light, and an arbiter output drives one readout flip-flop, so the tables of both stop at 40 fF, which is also their max_capacitance. The other cells span the hs x1 range up to 160 fF. The characteriser puts one load on both outputs of a cell. In arbiter_x1 each filter drives only the gate of its buffer's first inverter and no pin load reaches a storage node, so either output's tables hold whatever the other output carries.
 
 ### Layout offset
 
@@ -65,7 +65,7 @@ The time step is at most 10 ps from every input edge until the cell has settled,
 | input capacitance | charge drawn from the input source after a 10 ps edge, over the same window as the energy, divided by the supply. The window opens 0.05 ns before the edge, because ngspice's `integ` drops most of the first time step when its window opens a hair after a time point, as it does at the edge's own breakpoint (this once gave 3.31 and 3.47 fC for the same edge of nandsr_x1) |
 | leakage per input state | DC power from the supplies and the inputs in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
 
-At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), and the launch-skew sigma of the arbiter's two-stage chain at tt against an estimate from lone stages and a lone arbiter (`benches/checks/chain_sigma.py`). Each of the last three must agree within a factor of 1.5.
+At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), the launch-skew sigma of the arbiter's two-stage chain at tt against an estimate from lone stages and a lone arbiter (`benches/checks/chain_sigma.py`), and arbiter_x1's A to Q and B to QN fall tables with the other output open and at 40 fF (`benches/checks/arbiter_split.py`). Each of the hand calculation, the tau and the chain sigma must agree within a factor of 1.5. The split bench drops the input from the hand-over state (the other input high) and from the reset state at every table point and corner, and the slower state must agree with the table within 5% or 2 ps.
 
 `efmir reference` extracts sky130_fd_sc_hs__inv_1 from the platform GDS with Magic, characterises it with the same code at tt, and prints its delay tables beside the hs Liberty's with the median and worst error. Both sides simulate the kit cell's own devices (nfet_01v8_lvt and pfet_01v8), while our cells use nfet_01v8 and pfet_01v8.
 

@@ -1,12 +1,12 @@
 # Mirror image of the latch types
 
-Run: `efmir mirror --all --top 4` on the netlists that `signoff extract` wrote from the layouts of the commit that gives nandsr_x1 its PSO sizes (latch_x1 and arbiter_x1 as drawn at commit 90dd3f7), with VPWR and VGND summed as one still net.
+Run: `efmir mirror --all --top 4` on the netlists that `signoff extract` wrote from the layouts of the commit that gives nandsr_x1 its PSO sizes (latch_x1 as drawn at commit 90dd3f7, arbiter_x1 with the output buffers of the commit that adds them), with VPWR and VGND summed as one still net.
 
 ```
 cell                 capacitance fF         area um2     perimeter um  devices without mirror
 efmir_latch_x1              0.00167          0.00000          0.00000  0 of 13
 efmir_nandsr_x1             0.00758          0.00000          0.00000  0 of 12
-efmir_arbiter_x1            0.00994          0.00000          0.00000  0 of 12
+efmir_arbiter_x1            0.00995          0.00000          0.00000  0 of 20
 
 cell               kind        model      nets                     value image                    value      diff  unit
 efmir_latch_x1     capacitance -          EN-right               0.49264 EN-left                0.49097   0.00167  fF
@@ -15,10 +15,10 @@ efmir_nandsr_x1    capacitance -          left-mid_left          0.04789 mid_rig
 efmir_nandsr_x1    capacitance -          left-S_N               0.11769 R_N-right              0.11316   0.00453  fF
 efmir_nandsr_x1    capacitance -          VPWR+VGND-left         0.97188 VPWR+VGND-right        0.97007   0.00181  fF
 efmir_nandsr_x1    capacitance -          VPWR+VGND-S_N          0.22507 VPWR+VGND-R_N          0.22338   0.00169  fF
-efmir_arbiter_x1   capacitance -          mid_left-right         0.02023 left-mid_right         0.01029   0.00994  fF
-efmir_arbiter_x1   capacitance -          VPWR+VGND-A            0.20560 VPWR+VGND-B            0.20292   0.00268  fF
-efmir_arbiter_x1   capacitance -          VPWR+VGND-right        0.98527 VPWR+VGND-left         0.98288   0.00239  fF
-efmir_arbiter_x1   capacitance -          A-left                 0.02290 B-right                0.02144   0.00146  fF
+efmir_arbiter_x1   capacitance -          mid_left-right         0.02031 left-mid_right         0.01036   0.00995  fF
+efmir_arbiter_x1   capacitance -          VPWR+VGND-A            0.19924 VPWR+VGND-B            0.19656   0.00268  fF
+efmir_arbiter_x1   capacitance -          VPWR+VGND-right        0.95868 VPWR+VGND-left         0.95653   0.00215  fF
+efmir_arbiter_x1   capacitance -          A-left                 0.02291 B-right                0.02146   0.00145  fF
 ```
 
 Every device of the three cells has its mirror, and the drain and source area and perimeter on each net equal those on its image, so every difference is in the wiring.
