@@ -13,7 +13,7 @@ Each cell is one xschem schematic, one Magic Tcl layout source and one size tabl
 | efmir_arbstage_x1 | one stage of an arbiter chain. C low passes A to YA and B to YB, C high crosses them. Each path is two tristate inverters and an output inverter, so the stage restores its edges | A, B, C, YA, YB | 15 sites, 7.20 x 3.33 um (23.98 um2) |
 | efmir_arbiter_x1 | two cross-coupled NAND2 with a Seitz filter on each storage node and two inverters from each filter to its output. A = B = 0 resets (Q = QN = 0), the first input to rise wins (A gives Q = 1), and a falling input hands the decision to the other one if that is high | A, B, Q, QN | 16 sites, 7.68 x 3.33 um (25.57 um2) |
 
-latch_x1 and nandsr_x1 share one mirror-symmetric floorplan (`cells/cross.tcl`) and arbiter_x1 has its own (`cells/arbiter.tcl`), all on the row template (`cells/template.tcl`). Two storage nodes that cross over must lie on different li1 lines, so no such cell is an exact mirror image, and the order of the lines decides what each node sees. In latch_x1, EN runs on two lines, one below both node lines and one above them, joined through the foot and precharge gates. The left node lies next to the lower EN line and the right node next to the upper one, at the same spacing and over the same length, and the lower line screens both feet from the node lines alike. The precharge drains join their nodes on met1 over the p row. An earlier layout ran EN between the two node lines, with the left node next to its own foot, and leaned the nominal cell toward Q = 1 by 0.05 sigma with both outputs open (`runs/storage.md`). arbstage_x1 is mirror-symmetric about its centre for the two races. Its A and B lines each run half their length on each of the two middle tracks and cross at the centre, because A beside the inverted challenge and B beside C skewed the races by 0.6 to 0.8 ps in the first extracted layout. B bridges over A on met1 at the centre, and a met1 pad on A balances the bridge. The pad sits 0.2 um right of A's gate contact, because with 0.15 um between pad and bridge the router's via on A landed 0.105 um from B in core32. Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and is described below. The Liberty states each storing cell as a latch group with clear and preset: EN low clears both outputs of latch_x1, S_N and R_N are the active-low set and reset of nandsr_x1, and for arbiter_x1 B low sets and A low resets, with both low clearing both outputs. arbstage_x1 is combinational.
+latch_x1 and nandsr_x1 share one mirror-symmetric floorplan (`cells/cross.tcl`) and arbiter_x1 has its own (`cells/arbiter.tcl`), all on the row template (`cells/template.tcl`). Two storage nodes that cross over must lie on different li1 lines, so no such cell is an exact mirror image, and the order of the lines decides what each node sees. In latch_x1, EN runs on two lines, one below both node lines and one above them, joined through the foot and precharge gates. The left node lies next to the lower EN line and the right node next to the upper one, at the same spacing and over the same length, and the lower line screens both feet from the node lines alike. The precharge drains join their nodes on met1 over the p row. An earlier layout ran EN between the two node lines, with the left node next to its own foot, and leaned the nominal cell toward Q = 1 by 0.05 sigma with both outputs open (`runs/storage.md`). arbstage_x1 is mirror-symmetric about its centre for the two races. Its A and B lines each run half their length on each of the two middle tracks and cross at the centre, because A beside the inverted challenge and B beside C skewed the races by 0.6 to 0.8 ps in the first extracted layout. B bridges over A on met1 at the centre, and a met1 pad on A balances the bridge. The pad sits 0.2 um right of A's gate contact, because with 0.15 um between pad and bridge the router's via on A landed 0.105 um from B in core32. Devices are sky130_fd_pr__nfet_01v8 and pfet_01v8, sized on a 0.05 um grid. The behavioural Verilog (`cells/CELL/CELL.v`) covers reset, evaluate and hold, and is described below. The Liberty states each storing cell as a latch group with clear and preset: EN low clears both outputs of latch_x1, S_N and R_N are the active-low set and reset of nandsr_x1, and for arbiter_x1 B low sets and A low resets, with both low clearing both outputs. OpenSTA reads these as preset and clear arcs, leaves them out unless `sta_preset_clear_arcs_enabled` is set, and even then times only their falling-input edges. So no rising race or hand-over edge of nandsr_x1 or arbiter_x1 (arbiter_x1's A rising to Q rising, say) is ever timed, and the capture of a response is timed from `efmir_resolution_ns`, not from a path report. arbstage_x1 is combinational.
 
 A model cannot know which way a race goes. From a racing edge it drives both outputs to x for `RESOLUTION_NS`, then gives the instance parameter `RESPONSE` on Q and its complement on the other output, so a controller that captures too early reads x in a gate-level simulation. The racing edges are EN rising for latch_x1, S_N and R_N rising in the same time step for nandsr_x1, and for arbiter_x1 the second input rising within `RACE_WINDOW_NS` of the first. If the inputs leave the evaluate state before the time is up, the ordinary behaviour takes over at once (EN low clears latch_x1, and a falling arbiter input hands the decision to the other input). An arbiter input that leads by more than the window wins after its specify delay.
 
