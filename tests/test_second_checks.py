@@ -375,3 +375,105 @@ def test_split_report_lists_each_miss():
     assert sum(line.startswith("MISS") for line in lines) == 1
     assert "-10.2%" in lines[0]
 
+
+# Specify delays against the tt Liberty
+
+delays = load("verilog_delays")
+SPECIFY_LIB = (CASES / "specify.lib").read_text()
+SPECIFY_VIEW = (CASES / "specify.v").read_text()
+
+
+def check_view(view):
+    return delays.compare(view, SPECIFY_LIB, "efmir_arbstage_x1", "case")
+
+
+def test_specify_matching_the_liberty_passes():
+    assert check_view(SPECIFY_VIEW) == []
+
+
+@pytest.mark.parametrize("rise, missed", [("0.187853", False), ("0.187855", True), ("0.187849", True), ("0.116134", True)])
+def test_specify_value_just_past_the_tolerance_misses(rise, missed):
+    misses = check_view(SPECIFY_VIEW.replace("(0.187852, 0.232049)", f"({rise}, 0.232049)"))
+    assert bool(misses) is missed
+
+
+def test_specify_rise_and_fall_in_both_orders():
+    misses = check_view(SPECIFY_VIEW.replace("(0.187852, 0.232049)", "(0.232049, 0.187852)"))
+    assert len(misses) == 2
+
+
+def test_path_that_the_view_lacks_misses():
+    misses = check_view(SPECIFY_VIEW.replace("        (C => YA) = 0.4;\n", ""))
+    assert misses == ["efmir_arbstage_x1: the Liberty times C to YA, and the view has no path for it"]
+
+
+def test_path_that_the_liberty_lacks_misses():
+    misses = check_view(SPECIFY_VIEW.replace("(C => YA) = 0.4;", "(C => YA) = 0.4;\n        (A => YB) = 0.4;"))
+    assert any("(A => YB)" in line for line in misses)
+
+
+def test_delay_count_must_match_the_tables():
+    misses = check_view(SPECIFY_VIEW.replace("(C => YA) = 0.4;", "(C => YA) = (0.4, 0.4);"))
+    assert misses == ["efmir_arbstage_x1: (C => YA) gives 2 delays for 1 Liberty tables"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("// delays in ns", "// times in ns", "names no Liberty point"),
+    ("(C => YA) = 0.4;", "(C => YA) = fast;", "not numbers"),
+    ("(C => YA) = 0.4;", "if (A) (C => YA) = 0.4;", "cannot read"),
+    ("    endspecify\n", "", "specify blocks"),
+    ("at input slew 0.05 ns", "at input slew 0.06 ns", "not a point"),
+])
+def test_garbled_view_fails(old, new, message):
+    with pytest.raises(delays.CheckError, match=message):
+        check_view(SPECIFY_VIEW.replace(old, new))
+
+
+# arbstage_x1 C arcs from a chain's order
+
+stage = load("arbstage_c")
+
+
+@pytest.mark.parametrize("ours, table, over", [
+    (0.0300 + 0.00199, 0.0300, False),
+    (0.0300 + 0.00201, 0.0300, True),
+    (0.4 * 1.0499, 0.4, False),
+    (0.4 * 1.0501, 0.4, True),
+    (0.1, 0.4, False),
+])
+def test_stage_allowance_is_one_sided(ours, table, over):
+    assert stage.exceeds(ours, table) is over
+
+
+@pytest.mark.parametrize("figures", [{"rise": 0.06, "fall": 0.05}, {"fall": 0.06, "rise": 0.05}])
+def test_stage_keeps_the_slower_c_edge(figures):
+    assert stage.slower(figures) == 0.06
+
+
+def test_stage_needs_both_c_edges():
+    with pytest.raises(stage.CheckError, match="C edges"):
+        stage.slower({"fall": 0.05})
+
+
+def test_stage_deck_raises_the_data_input_under_a_still_c():
+    deck = stage.deck(Path("cell.spice"), (".include models",), split.Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+                      0, [0.01, 1.5], [0.0005, 0.04])
+    assert "vc C 0 pwl(0 {vdd} 2.5n {vdd} {2.5n+slew_ns*1n/0.6} 0)" in deck
+    assert "va A 0 pwl(0 0 0.5n 0 {0.5n+0.05*1n/0.6} {vdd})" in deck and "vb B 0 0" in deck
+    assert "trig v(C) val=0.9 fall=1" in deck and deck.count("\ntran ") == 4
+    rising = stage.deck(Path("cell.spice"), (".include models",), split.Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+                        1, [0.01], [0.0005])
+    assert "vc C 0 pwl(0 0 2.5n 0 {2.5n+slew_ns*1n/0.6} {vdd})" in rising and "trig v(C) val=0.9 rise=1" in rising
+
+
+def test_stage_measures_missing_or_garbled_fail():
+    with pytest.raises(stage.CheckError, match="no measure"):
+        stage.read_values("", ["00"], 1.8, "case")
+    with pytest.raises(stage.CheckError, match="not high to low"):
+        stage.read_values(split_output(after="1.0"), ["00"], 1.8, "case")
+
+
+def test_stage_report_lists_a_table_that_is_passed():
+    point = stage.Point("tt", "YB", 4, 0)
+    lines = stage.report([(point, "fall_transition", 0.0592, 0.0548), (point, "cell_fall", 0.30, 0.40)])
+    assert sum(line.startswith("MISS") for line in lines) == 1 and "+8.0%" in lines[0]

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Second simulation of arbstage_x1's C arcs with each state reached in a chain's order.
+
+In a chain the challenge stands while the launch edge comes, so the state
+before a C edge is reached by A or B rising under a C that has long been
+still, and an inner node of the C path holds what that order left on it.
+This bench is written apart from the characteriser. At every point of the
+tables and every corner of the specification it starts from the DC state of
+C with both data inputs low, raises A or B, then moves C so that YA or YB
+falls, for both C edges. The slower edge must not pass the Liberty's
+non-unate cell_fall and fall_transition, the slower of both edges, by more
+than 5% or 2 ps.
+"""
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from efmir.cells import lookup  # noqa: E402
+from efmir.characterise import CharacteriseError, check_netlist, kit_section, session  # noqa: E402
+from efmir.corners import Corner, CornerError, read_corners  # noqa: E402
+from efmir.reference import ReferenceError, liberty_table  # noqa: E402
+
+CELL = lookup("arbstage_x1")
+TOLERANCE_PCT, TOLERANCE_PS = 5.0, 2.0
+KINDS = ("cell_fall", "fall_transition")
+
+# (output that falls, C edge, the data input that rises first): C falling
+# with A high drops YB, C rising with B high drops YB, and their mirrors
+CASES = (("YB", "fall", "A"), ("YB", "rise", "B"), ("YA", "fall", "B"), ("YA", "rise", "A"))
+
+# Edge times in ns: the data input rises, and C moves at MOVE_NS
+DATA_NS, MOVE_NS = 0.5, 2.5
+SETUP_SLEW_NS = 0.05
+SETTLE_NS = 2.5
+
+# ngspice takes the print step as its largest time step too
+STEP_PS = 10
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    output: str
+    row: int
+    column: int
+
+
+def exceeds(ours_ns: float, table_ns: float) -> bool:
+    """Slower than the table by more than 5% of it or 2 ps, whichever is larger."""
+    return ours_ns - table_ns > max(TOLERANCE_PCT / 100 * abs(table_ns), TOLERANCE_PS * 1e-3)
+
+
+def slower(figures: dict[str, float]) -> float:
+    """The slower C edge's figure, as a non-unate table states it."""
+    if set(figures) != {"rise", "fall"}:
+        raise CheckError(f"C edges {sorted(figures)} measured, not rise and fall")
+    return max(figures.values())
+
+
+def ramp(start: float, slew: str, rising: bool) -> str:
+    """A straight ramp through 20% and 80% in slew ns (a number or a parameter), as a pwl point pair."""
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return f"{start:g}n {low} {{{start:g}n+{slew}*1n/0.6}} {high}"
+
+
+def deck(netlist: Path, library: tuple[str, ...], corner: Corner, case: int, slews: list[float],
+         loads: list[float]) -> str:
+    """One copy of the cell in one case, stepped over every slew and load."""
+    output, edge, data = CASES[case]
+    other = "YA" if output == "YB" else "YB"
+    idle = "B" if data == "A" else "A"
+    still = "{vdd}" if edge == "fall" else "0"
+    move_c = ramp(MOVE_NS, "slew_ns", edge == "rise")
+    lines = [f"* {CELL.full_name} C {edge} to {output} fall at {corner.name}, {data} raised first",
+             *library, f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g} slew_ns={slews[0]:g} load_pf={loads[0]:g}",
+             f"x1 {' '.join(port for port in CELL.ports)} {CELL.full_name}",
+             "vpwr VPWR 0 {vdd}", "vgnd VGND 0 0",
+             f"vc C 0 pwl(0 {still} {move_c})",
+             f"v{data.lower()} {data} 0 pwl(0 0 {ramp(DATA_NS, str(SETUP_SLEW_NS), True)})",
+             f"v{idle.lower()} {idle} 0 0",
+             f"cload {output} 0 {{load_pf*1p}}", f"cother {other} 0 {{load_pf*1p}}"]
+    half, low, high, begin = 0.5 * corner.vdd, 0.2 * corner.vdd, 0.8 * corner.vdd, MOVE_NS - 0.01
+    direction = "rise" if edge == "rise" else "fall"
+    control = []
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            end = MOVE_NS + slew / 0.6 + SETTLE_NS
+            point = f"{row}{column}"
+            control += [f"alterparam slew_ns={slew:g}", f"alterparam load_pf={load:g}", "reset",
+                        f"tran {STEP_PS}p {end:g}n",
+                        f"meas tran before_{point} find v({output}) at={begin:g}n",
+                        f"meas tran after_{point} find v({output}) at={end - 0.01:g}n",
+                        f"meas tran delay_{point} trig v(C) val={half:g} {direction}=1 td={begin:g}n "
+                        f"targ v({output}) val={half:g} fall=1 td={begin:g}n",
+                        f"meas tran slew_{point} trig v({output}) val={high:g} fall=1 td={begin:g}n "
+                        f"targ v({output}) val={low:g} fall=1 td={begin:g}n",
+                        "destroy all"]
+    return "\n".join(lines + [".control", *control, "quit", ".endc", ".end", ""])
+
+
+def read_values(text: str, points: list[str], vdd: float, where: str) -> dict[str, tuple[float, float]]:
+    """Delay and transition in ns at each point. A missing or failed measure, or an output that did
+    not start high and end low, fails."""
+    found = {match[1].lower(): match[2] for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M)}
+    result = {}
+    for point in points:
+        try:
+            before, after, delay, slew = (float(found[f"{kind}_{point}"]) for kind in ("before", "after", "delay", "slew"))
+        except KeyError as error:
+            raise CheckError(f"{where}: no measure {error.args[0]}") from None
+        except ValueError:
+            raise CheckError(f"{where}: a measure at point {point} is not a number") from None
+        if before < 0.9 * vdd or after > 0.1 * vdd:
+            raise CheckError(f"{where}: at point {point} the output went from {before:.3f} V to {after:.3f} V, not high to low")
+        if not 0 < slew or not -1e-9 < delay < SETTLE_NS * 1e-9:
+            raise CheckError(f"{where}: at point {point} delay {delay:.4g} s and transition {slew:.4g} s")
+        result[point] = (delay * 1e9, slew * 1e9)
+    return result
+
+
+def compare(values: dict, corner: str, output: str, tables: dict) -> list[tuple]:
+    """Rows (point, kind, ours, table) of the slower C edge at each slew and load. values maps each C
+    edge to its figures by point."""
+    rows = []
+    table = tables[output, "cell_fall"]
+    for row in range(len(table.slews)):
+        for column in range(len(table.loads)):
+            point = Point(corner, output, row, column)
+            for index, kind in enumerate(KINDS):
+                ours = slower({edge: figures[f"{row}{column}"][index] for edge, figures in values.items()})
+                rows.append((point, kind, ours, tables[output, kind].values[row][column]))
+    return rows
+
+
+def read_tables(path: Path) -> dict:
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror or error}") from None
+    tables = {}
+    for output in ("YA", "YB"):
+        for kind in KINDS:
+            try:
+                tables[output, kind] = liberty_table(text, CELL.full_name, output, "C", kind)
+            except ReferenceError as error:
+                raise CheckError(f"{path}: {error}") from None
+    return tables
+
+
+def run_case(netlist: Path, corner: Corner, case: int, tables: dict, folder: Path) -> dict:
+    library = kit_section("sky130A", corner.process)
+    output, edge, data = CASES[case]
+    table = tables[output, "cell_fall"]
+    where = f"{CELL.full_name} C {edge} to {output} fall at {corner.name}, {data} raised first"
+    text = deck(netlist, library, corner, case, table.slews, table.loads)
+    session_output = session(text, folder / f"{corner.name}_{case}", "sky130A", where)
+    points = [f"{row}{column}" for row in range(len(table.slews)) for column in range(len(table.loads))]
+    return read_values(session_output, points, corner.vdd, where)
+
+
+def report(rows: list[tuple]) -> list[str]:
+    lines = []
+    worst = {}
+    for point, kind, ours, table in rows:
+        key = (point.corner, point.output, kind)
+        error = (ours - table) / table
+        if key not in worst or error > worst[key][0]:
+            worst[key] = (error, ours, table, point)
+        if exceeds(ours, table):
+            lines.append(f"MISS {point.corner} C to {point.output} {kind}, slew point {point.row}, load point "
+                         f"{point.column}: {ours:.4f} ns against {table:.4f} ns ({100 * error:+.1f}%)")
+    for (corner, output, kind), (error, ours, table, point) in sorted(worst.items()):
+        lines.append(f"{corner} C to {output} {kind}: most over the table {100 * error:+.1f}% ({ours:.4f} against "
+                     f"{table:.4f} ns at slew point {point.row}, load point {point.column})")
+    return lines
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parents[2])
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args()
+    root = arguments.root
+
+    netlist = root / "build" / "extracted" / f"{CELL.full_name}.spice"
+    try:
+        check_netlist(netlist, CELL)
+        corners = read_corners(root / "signoff" / "efmir.limits.toml")
+        tables = {corner.name: read_tables(root / "build" / "lib" / f"efmir__{corner.name}.lib") for corner in corners}
+    except (CharacteriseError, CornerError, CheckError) as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    with tempfile.TemporaryDirectory() as folder, ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+        work = {(corner.name, case): pool.submit(run_case, netlist, corner, case, tables[corner.name], Path(folder))
+                for corner in corners for case in range(len(CASES))}
+        try:
+            rows = []
+            for corner in corners:
+                for output in ("YB", "YA"):
+                    values = {CASES[case][1]: work[corner.name, case].result()
+                              for case in range(len(CASES)) if CASES[case][0] == output}
+                    rows += compare(values, corner.name, output, tables[corner.name])
+        except (CharacteriseError, CheckError) as error:
+            print(error, file=sys.stderr)
+            return 1
+
+    lines = report(rows)
+    print("\n".join(lines))
+    misses = sum(line.startswith("MISS") for line in lines)
+    print(f"{CELL.full_name} C arcs from a chain's order: {len(rows)} figures, {misses} over the table by more than 5% or 2 ps")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
