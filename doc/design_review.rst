@@ -585,3 +585,11 @@ Faults found in the views
        nodes.
      - ``benches/checks/arbiter_split.py``, with the other output open and
        at 40 fF.
+   * - X2
+     - arbstage_x1's C specify delays were not the Liberty's, and its C to
+       YB fall missed a chain's order.
+     - Low
+     - Specify takes the slower input edge; short runs from DC take the
+       chain's order.
+     - ``benches/checks/verilog_delays.py`` and
+       ``benches/checks/arbstage_c.py``.

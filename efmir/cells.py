@@ -32,6 +32,10 @@ class Cell:
     bistable: tuple[dict[str, int], ...] = field(default=(), compare=False)
     races: tuple[tuple[dict[str, int], dict[str, int]], ...] = field(default=(), compare=False)
 
+    # Short sequences that the characteriser runs in copies of their own, each
+    # from the DC state of its first vector
+    still_runs: tuple[tuple[dict[str, int], ...], ...] = field(default=(), compare=False)
+
     # Low pulses from the first bistable state: the storage node that starts
     # high, which the pulse must bring low
     pulses: dict[str, str] = field(default_factory=dict, compare=False)
@@ -101,7 +105,11 @@ NANDSR_X1 = Cell(
 
 # Swap or pass: C low passes A to YA and B to YB, C high crosses them. The
 # two data paths are matched; C is the asymmetric input. No state, so no
-# latch group.
+# latch group. In a chain the challenge stands while the launch edge comes,
+# and an inner node of the C path keeps what that order leaves on it for
+# microseconds, which the main sequence never does. So each C edge with one
+# data input high is also taken in a short run from C's DC level with that
+# input rising first.
 ARBSTAGE_X1 = Cell(
     "arbstage_x1", "efmir_arbstage_x1", ("A", "B", "C", "YA", "YB", "VPWR", "VGND"), (),
     inputs=("A", "B", "C"), outputs=("YA", "YB"),
@@ -111,6 +119,12 @@ ARBSTAGE_X1 = Cell(
         (0, 0, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1), (0, 0, 1), (0, 1, 1),
         (0, 1, 0), (1, 1, 0), (1, 0, 0), (1, 0, 1), (1, 0, 0),
         (0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 1, 1),
+    )),
+    still_runs=tuple(tuple(dict(zip("ABC", levels)) for levels in run) for run in (
+        ((0, 0, 1), (1, 0, 1), (1, 0, 0)),
+        ((0, 0, 1), (0, 1, 1), (0, 1, 0)),
+        ((0, 0, 0), (1, 0, 0), (1, 0, 1)),
+        ((0, 0, 0), (0, 1, 0), (0, 1, 1)),
     )),
     # The outputs drive the next stage of a chain; the output inverters are
     # minimum size to keep the two races light.

@@ -189,22 +189,29 @@ def when(cell: Cell, levels: dict) -> str:
 def check_sequence(cell: Cell) -> None:
     if not cell.sequence:
         raise CharacteriseError(f"{cell.full_name} has no characterisation sequence")
-    for index, levels in enumerate(cell.sequence):
-        if set(levels) != set(cell.inputs):
-            raise CharacteriseError(f"{cell.full_name}: vector {index} sets {sorted(levels)}, not the inputs {list(cell.inputs)}")
+    for name, sequence in [("vector", cell.sequence)] + [(f"short run {number}, vector", run)
+                                                        for number, run in enumerate(cell.still_runs)]:
+        if len(sequence) < 2:
+            raise CharacteriseError(f"{cell.full_name}: {name.split(',')[0]} has no edge")
+        for index, levels in enumerate(sequence):
+            if set(levels) != set(cell.inputs):
+                raise CharacteriseError(f"{cell.full_name}: {name} {index} sets {sorted(levels)}, not the inputs {list(cell.inputs)}")
     for state in cell.bistable:
         if state not in cell.sequence[:-1]:
             raise CharacteriseError(f"{cell.full_name}: the sequence never leaves the bistable state {when(cell, state)}")
 
 
 def runs(cell: Cell) -> list[Run]:
-    """The cell's sequence, and for each bistable state a short run out of it with each storage node high."""
+    """The cell's sequence, for each bistable state a short run out of it with each storage node high,
+    and the cell's short runs from DC."""
     check_sequence(cell)
     found = [Run(0, tuple(cell.sequence), None)]
     for state in cell.bistable:
         after = cell.sequence[cell.sequence.index(state) + 1]
         for high in cell.storage_nodes:
             found.append(Run(len(found), (state, after), high))
+    for sequence in cell.still_runs:
+        found.append(Run(len(found), tuple(sequence), None))
     return found
 
 

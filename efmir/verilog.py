@@ -18,7 +18,9 @@ class VerilogError(ValueError):
 
 
 def specify(result: Figures) -> list[str]:
-    """One module path per output and related input, rise and fall from the same table entry."""
+    """One module path per output and related input, rise and fall from the same table entry. Where
+    both input edges move the output the same way (a non-unate arc), the slower is taken, as the
+    Liberty states it."""
     cell = result.cell
     lines = [
         "    // delays in ns from the tt Liberty tables at input slew "
@@ -30,10 +32,12 @@ def specify(result: Figures) -> list[str]:
     if not paths:
         raise VerilogError(f"{cell.full_name} has no arc to write a specify block from")
     for related, output in paths:
-        delays = {}
+        seconds = {}
         for arc, table in result.delay.items():
             if (arc.related, arc.output) == (related, output):
-                delays[arc.output_rising] = number(table[SLEW_INDEX][LOAD_INDEX] * NANO)
+                entry = table[SLEW_INDEX][LOAD_INDEX]
+                seconds[arc.output_rising] = max(seconds.get(arc.output_rising, entry), entry)
+        delays = {rising: number(value * NANO) for rising, value in seconds.items()}
         if len(delays) == 2:
             lines.append(f"        ({related} => {output}) = ({delays[True]}, {delays[False]});")
         else:

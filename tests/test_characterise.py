@@ -187,25 +187,25 @@ def test_energy_takes_off_standing_power():
 def mux_measures(**changes):
     """An arbstage_x1 run that follows its function, with round figures at every point."""
     from efmir.cells import ARBSTAGE_X1
-    run = runs(ARBSTAGE_X1)[0]
     measures = {rest.measure: 2e-10 for rest in rests(ARBSTAGE_X1)}
     measures.update({rest.node_measure(pin): 1.8 * holds(ARBSTAGE_X1.functions[pin], rest.levels)
                      for rest in rests(ARBSTAGE_X1) for pin in ARBSTAGE_X1.outputs})
-    for edge in edges(ARBSTAGE_X1, run):
-        measures[f"q_{edge.name}"] = 7e-15
-    for point in POINTS:
-        for step, levels in enumerate(run.sequence):
-            measures[f"len_0_{point}_{step}"] = STEP_S
-            for pin in ARBSTAGE_X1.outputs:
-                volts = 1.8 * holds(ARBSTAGE_X1.functions[pin], levels)
-                for name in ("lv", "w0", "w1"):
-                    measures[f"{name}_0_{step}_{pin.lower()}_{point}"] = volts
+    for run in runs(ARBSTAGE_X1):
         for edge in edges(ARBSTAGE_X1, run):
-            measures.update(mirror(edge.name, point, 80e-15))
-            for pin in ("ya", "yb"):
-                measures[f"d_{edge.name}_{pin}_{point}"] = 100e-12
-                measures[f"tr_{edge.name}_{pin}_{point}"] = 40e-12
-                measures[f"tf_{edge.name}_{pin}_{point}"] = 30e-12
+            measures[f"q_{edge.name}"] = 7e-15
+        for point in POINTS:
+            for step, levels in enumerate(run.sequence):
+                measures[f"len_{run.index}_{point}_{step}"] = STEP_S
+                for pin in ARBSTAGE_X1.outputs:
+                    volts = 1.8 * holds(ARBSTAGE_X1.functions[pin], levels)
+                    for name in ("lv", "w0", "w1"):
+                        measures[f"{name}_{run.index}_{step}_{pin.lower()}_{point}"] = volts
+            for edge in edges(ARBSTAGE_X1, run):
+                measures.update(mirror(edge.name, point, 80e-15))
+                for pin in ("ya", "yb"):
+                    measures[f"d_{edge.name}_{pin}_{point}"] = 100e-12
+                    measures[f"tr_{edge.name}_{pin}_{point}"] = 40e-12
+                    measures[f"tf_{edge.name}_{pin}_{point}"] = 30e-12
     measures.update(changes)
     return ARBSTAGE_X1, Measures(measures, set())
 
@@ -218,12 +218,13 @@ def test_energy_of_a_rising_output_takes_off_the_load_charge_it_drew():
     standing = 2e-10 * (ENERGY_SHARE * STEP_S + LEAD_NS * 1e-9)
     assert result.output_energy["YA", "A", True][0][4] == pytest.approx(80e-15 - standing - load * 1.8 * 1.8)
 
-    # a load still 10 mV short at the window's end has drawn that much less
+    # a load still 10 mV short at the window's end has drawn that much less, in one of the arc's
+    # instances (two in the sequence, one in a short run)
     cell, measures = mux_measures(w0_0_1_ya_04=1.79)
     result = figures(cell, TT, measures)
-    other = load * 1.8 * 1.8
-    both = (80e-15 - standing - load * 1.8 * 1.79 + 80e-15 - standing - other) / 2
-    assert result.output_energy["YA", "A", True][0][4] == pytest.approx(both)
+    full = 80e-15 - standing - load * 1.8 * 1.8
+    short = 80e-15 - standing - load * 1.8 * 1.79
+    assert result.output_energy["YA", "A", True][0][4] == pytest.approx((short + 2 * full) / 3)
 
 
 def test_standing_power_follows_the_stored_value():
@@ -423,6 +424,28 @@ def test_mux_sequence_shows_every_arc_and_state():
     seen = {(edge.pin, edge.rising) for edge in every}
     assert seen == {(pin, rising) for pin in "ABC" for rising in (True, False)}
     assert len(rests(ARBSTAGE_X1)) == 8
+
+
+
+def test_mux_c_edges_are_also_taken_after_a_data_input_rose_from_dc():
+    from efmir.cells import ARBSTAGE_X1
+    short = runs(ARBSTAGE_X1)[1:]
+    assert [run.index for run in short] == [1, 2, 3, 4] and all(run.high is None for run in short)
+    taken = {(tuple(run.sequence[0].values()), edges(ARBSTAGE_X1, run)[0].pin, edges(ARBSTAGE_X1, run)[1].pin,
+              edges(ARBSTAGE_X1, run)[1].rising) for run in short}
+    assert taken == {((0, 0, 1), "A", "C", False), ((0, 0, 1), "B", "C", False),
+                     ((0, 0, 0), "A", "C", True), ((0, 0, 0), "B", "C", True)}
+
+
+@pytest.mark.parametrize("run, message", [
+    (({"A": 0, "B": 0, "C": 1},), "short run 0 has no edge"),
+    (({"A": 0, "B": 0, "C": 1}, {"A": 1, "C": 1}), "short run 0, vector 1 sets"),
+])
+def test_short_run_that_cannot_be_run_fails(run, message):
+    from dataclasses import replace
+    from efmir.cells import ARBSTAGE_X1
+    with pytest.raises(CharacteriseError, match=message):
+        runs(replace(ARBSTAGE_X1, still_runs=(run,)))
 
 
 # step lengths from the scan

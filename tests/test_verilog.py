@@ -39,6 +39,18 @@ def test_specify_takes_rise_and_fall_from_one_entry(tmp_path):
     assert "        (S_N => Q) = 0.301;\n        (R_N => Q) = (0.25, 0.129);\n    endspecify\nendmodule" in text
 
 
+@pytest.mark.parametrize("first, second", [(116e-12, 188e-12), (188e-12, 116e-12)])
+def test_non_unate_path_takes_the_slower_input_edge(tmp_path, first, second):
+    delay = {
+        Arc("C", True, "YA", True): table(first),
+        Arc("C", False, "YA", True): table(second),
+        Arc("C", True, "YA", False): table(232e-12),
+    }
+    path = tmp_path / "efmir_arbstage_x1.v"
+    write_verilog(path, ROOT / "cells" / "efmir_arbstage_x1" / "efmir_arbstage_x1.v", Figures(ARBSTAGE_X1, TT, delay=delay))
+    assert "        (C => YA) = (0.188, 0.232);\n" in path.read_text()
+
+
 def test_body_without_one_endmodule_fails(tmp_path):
     body = tmp_path / "body.v"
     body.write_text("module efmir_nandsr_x1 ();\n" + PARAMETER)

@@ -23,11 +23,11 @@ module efmir_arbstage_x1 (
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.003 pF
     specify
         (A => YA) = (0.132414, 0.210875);
-        (A => YB) = (0.130271, 0.212347);
-        (B => YA) = (0.130467, 0.212277);
-        (B => YB) = (0.132398, 0.211087);
-        (C => YA) = (0.116134, 0.232049);
-        (C => YB) = (0.116033, 0.232157);
+        (A => YB) = (0.131563, 0.212347);
+        (B => YA) = (0.131535, 0.212277);
+        (B => YB) = (0.132403, 0.211087);
+        (C => YA) = (0.191402, 0.232049);
+        (C => YB) = (0.191402, 0.232157);
     endspecify
 endmodule
 `endcelldefine

@@ -53,7 +53,7 @@ and the tests (unit tests, `make cells`, the tests that simulate the build, `mak
 
 `efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, included section by section because a `.lib` of the whole file takes about 7 s to load. Every session is one ngspice thread (`--jobs` sessions at once): a DC session for leakage, two timing sessions for each run copy of the cell, which step input slew and load with `alterparam`, and a pulse-width session for each pulsed input. The latch types and arbiter_x1 take one more, the resolution fit described under PUF figures. Copies are kept in sessions of their own because every copy in a circuit is solved at every time step, so a short run beside a long one would be paid for over the long one. The default of `RESOLUTION_NS` needs all four corners, so a run of fewer (`--corner`) writes their Liberty, then stops with an error and writes no Verilog.
 
-The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
+The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. arbstage_x1 also takes four short runs, each from a DC state with C still and both data inputs low, in which A or B rises and then C moves. That is a chain's order (challenge first, then launch), and an inner node of the C path keeps what the order left on it for microseconds, so C to YB falling with A high takes up to 8% longer to fall than after C rose with A already high. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
 
 The time step is at most 10 ps from every input edge until the cell has settled, because a larger step moves a race. Holding it there through the quiet part of each step would cost most of the run, so each run copy is first scanned at an adaptive step (Gear, at most 200 ps) with long steps, and each step of the timing run lasts 1.3 times the time the scan shows the cell needing to settle, or the input ramp if that is longer, plus 0.3 ns. Settled means that every output and storage node stays within 1% of the supply of its final level, and that every inner net moves slower than 5% of the supply a ns, since a stack node between two off devices drifts on leakage for tens of ns. A step whose edge moves no output keeps 10 ns at the lightest load, where its input energy is taken, because its energy lies in such inner nets. The timing run then steps at a fixed 10 ps throughout. Every output and storage node must move less than 1% of the supply over the last tenth of each step, or that step is run again twice as long, and after two such runs the characterisation fails. A scan that finds the cell still moving in the second half of a scan step is run again with steps twice as long.
 
@@ -65,7 +65,7 @@ The time step is at most 10 ps from every input edge until the cell has settled,
 | input capacitance | charge drawn from the input source after a 10 ps edge, over the same window as the energy, divided by the supply. The window opens 0.05 ns before the edge, because ngspice's `integ` drops most of the first time step when its window opens a hair after a time point, as it does at the edge's own breakpoint (this once gave 3.31 and 3.47 fC for the same edge of nandsr_x1) |
 | leakage per input state | DC power from the supplies and the inputs in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
 
-At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), the launch-skew sigma of the arbiter's two-stage chain at tt against an estimate from lone stages and a lone arbiter (`benches/checks/chain_sigma.py`), and arbiter_x1's A to Q and B to QN fall tables with the other output open and at 40 fF (`benches/checks/arbiter_split.py`). Each of the hand calculation, the tau and the chain sigma must agree within a factor of 1.5. The split bench drops the input from the hand-over state (the other input high) and from the reset state at every table point and corner, and the slower state must agree with the table within 5% or 2 ps.
+At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), the launch-skew sigma of the arbiter's two-stage chain at tt against an estimate from lone stages and a lone arbiter (`benches/checks/chain_sigma.py`), arbiter_x1's A to Q and B to QN fall tables with the other output open and at 40 fF (`benches/checks/arbiter_split.py`), arbstage_x1's C to YA and C to YB fall tables with each state reached in a chain's order (`benches/checks/arbstage_c.py`), and every specify delay of the Verilog views against the tt Liberty entry that the view's header names (`benches/checks/verilog_delays.py`). Each of the hand calculation, the tau and the chain sigma must agree within a factor of 1.5. The split bench drops the input from the hand-over state (the other input high) and from the reset state at every table point and corner, and the slower state must agree with the table within 5% or 2 ps. The arbstage_x1 bench takes both C edges that drop an output at every table point and corner, and the slower must not exceed the non-unate table by more than 5% or 2 ps. A non-unate path of a view states the slower of its two input edges, as the Liberty does.
 
 `efmir reference` extracts sky130_fd_sc_hs__inv_1 from the platform GDS with Magic, characterises it with the same code at tt, and prints its delay tables beside the hs Liberty's with the median and worst error. Both sides simulate the kit cell's own devices (nfet_01v8_lvt and pfet_01v8), while our cells use nfet_01v8 and pfet_01v8.
 
