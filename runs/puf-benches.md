@@ -108,7 +108,7 @@ The rest of CI (install, tests, cells, block, reference, `make second` and signo
 
 ## arbiter_x1 chains
 
-An arbiter bit is a chain of arbstage_x1 stages ahead of an arbiter_x1, whose Q carries 40 fF and whose QN is open. Offsets and sigma are launch skews in ps: the delay of the launch edge that reaches the arbiter's B input at which the race ties. Sigma is taken over the first challenge of every chain (both C low), and the nominal offset is the largest balancing skew of the nominal chain over all challenges. The netlists are those that `signoff extract` wrote from the layouts of commit a8d8dfa, with its Liberty.
+An arbiter bit is a chain of arbstage_x1 stages ahead of an arbiter_x1, whose Q carries 40 fF and whose QN is open. Offsets and sigma are launch skews in ps: the delay of the launch edge that reaches the arbiter's B input at which the race ties. Sigma is taken over the first challenge of every chain (both C low), and the nominal offset is the largest balancing skew of the nominal chain over all challenges. The netlists are those that `signoff extract` wrote from the layouts of commit a8d8dfa, with its Liberty. The last part, under "With output buffers", is of the arbiter_x1 that has two inverters behind each filter; the parts before it are of the cell before that change.
 
 ### Sign-off bench
 
@@ -170,3 +170,38 @@ The 12 runs took 1,858 s, 31 core-minutes, against the budget of 12 for an arbit
 
 One response run at tt takes about 0.2 s of transient (339 time points and 861 Newton iterations for the 60 devices of the chain, three quarters of it in loading the device models). Of a sample run, 72% goes to the responses and skews at the corner (256 response runs and at least 448 bisection runs), 22% to the enrolment, which each of the three sample runs away from tt of a sample makes again on the same seeds, and the rest to the nominal chain, which each sample run also bisects again. Reading the enrolment once for each sample and the nominal chain once for each corner would save about 6 of the 31 core-minutes.
 
+### With output buffers
+
+The same benches on the layouts of the commit that gives arbiter_x1 two inverters behind each filter (arbstage_x1 unchanged), with its Liberty. The sign-off bench is `signoff run signoff/efmir.toml --only spec` on four cores.
+
+| corner | bias | uniqueness | flips | sigma ps | offset_in_sigma | offset ps | efmir_resolution_ns |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.496 / 0.535 | 0.508 / 0.503 | 0 / 0 | 12.03 / 12.53 | 0.040 / 0.038 | 0.479 | 2.06 |
+| ss_125C_1v62 | 0.480 / 0.527 | 0.508 / 0.503 | 0.039 / 0.047 | 22.47 / 23.10 | 0.034 / 0.033 | 0.755 | 2.85 |
+| ss_n55C_1v62 | 0.523 / 0.555 | 0.508 / 0.503 | 0.066 / 0.105 | 22.94 / 22.60 | 0.037 / 0.038 | 0.850 | 13.61 |
+| ff_n55C_1v98 | 0.496 / 0.543 | 0.508 / 0.503 | 0.070 / 0.031 | 7.01 / 7.46 | 0.053 / 0.050 | 0.370 | 1.36 |
+
+The cell has 20 devices where it had 12, so every chain draws a new mismatch sample for its arbiter (the stages come first in the netlist). The flips at ss_n55C_1v62 are 17 and 27 of 256, against 13 and 23 before, and 18 of 256 at ff_n55C_1v98 in sample 1, against 11. The studies of 512 bits below show no rise: the cell flips less than before at ss_125C_1v62, about as often at ss_n55C_1v62, and as often at ff_n55C_1v98 over two seed blocks.
+
+`efmir mc arbiter_x1 --corner P --temp T --vdd V --instances 64 --extracted`, seeds 1 to 64 and the challenges of seed 7 as above, one study a core. The column of flips before is the study above of the cell before. The last row is one more study of each cell at ff_n55C_1v98 on seeds 65 to 128 (`--seed 2`).
+
+| corner | bias | flips | flips, before | offset over sigma | sigma ps | offset ps | resolution ns | time s |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.516 (0.472 to 0.559) | 0.000 (0 to 0.007) | 0.000 | 0.050 (0.041 to 0.058) | 22.30 | +1.106 | 2.06 | 504 |
+| ss_125C_1v62 | 0.518 (0.474 to 0.561) | 0.049 (0.033 to 0.071) | 0.074 | 0.040 (0.033 to 0.047) | 42.64 | +1.697 | 2.85 | 924 |
+| ss_n55C_1v62 | 0.539 (0.496 to 0.582) | 0.074 (0.055 to 0.100) | 0.070 | 0.054 (0.044 to 0.063) | 42.70 | +2.298 | 13.61 | 1,385 |
+| ff_n55C_1v98 | 0.512 (0.469 to 0.555) | 0.043 (0.029 to 0.064) | 0.031 | 0.054 (0.044 to 0.063) | 12.76 | +0.687 | 1.37 | 698 |
+| ff_n55C_1v98, seeds 65 to 128 | | 0.043 (0.029 to 0.064) | 0.053 (0.037 to 0.076) | | | | | |
+
+Over the 1,024 bits of both seed blocks at ff_n55C_1v98 the cell flips 44 against 43 before.
+
+The fit of `efmir lib` on seeds 64001 to 64064:
+
+| corner | sigma uA | t0 ns | tau ns | settling ns | efmir_resolution_ns |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.63 | 0.196 | 0.065 | 1.01 | 2.06 |
+| ss_125C_1v62 | 1.05 | 0.239 | 0.098 | 1.29 | 2.85 |
+| ss_n55C_1v62 | 0.95 | -2.154 | 1.030 | 1.73 | 13.61 |
+| ff_n55C_1v98 | 2.52 | 0.141 | 0.035 | 0.78 | 1.36 |
+
+The storage nodes no longer carry the filter's pin load, so the output settling of the fit is about half what it was and the attribute falls at every corner.
