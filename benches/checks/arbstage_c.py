@@ -14,7 +14,6 @@ than 5% or 2 ps.
 
 import argparse
 import os
-import re
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -22,10 +21,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from efmir.cells import lookup  # noqa: E402
 from efmir.characterise import CharacteriseError, check_netlist, kit_section, session  # noqa: E402
 from efmir.corners import Corner, CornerError, read_corners  # noqa: E402
 from efmir.reference import ReferenceError, liberty_table  # noqa: E402
+from table_points import CheckError, control, points, ramp, read_values  # noqa: E402
 
 CELL = lookup("arbstage_x1")
 TOLERANCE_PCT, TOLERANCE_PS = 5.0, 2.0
@@ -38,14 +39,6 @@ CASES = (("YB", "fall", "A"), ("YB", "rise", "B"), ("YA", "fall", "B"), ("YA", "
 # Edge times in ns: the data input rises, and C moves at MOVE_NS
 DATA_NS, MOVE_NS = 0.5, 2.5
 SETUP_SLEW_NS = 0.05
-SETTLE_NS = 2.5
-
-# ngspice takes the print step as its largest time step too
-STEP_PS = 10
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -68,12 +61,6 @@ def slower(figures: dict[str, float]) -> float:
     return max(figures.values())
 
 
-def ramp(start: float, slew: str, rising: bool) -> str:
-    """A straight ramp through 20% and 80% in slew ns (a number or a parameter), as a pwl point pair."""
-    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
-    return f"{start:g}n {low} {{{start:g}n+{slew}*1n/0.6}} {high}"
-
-
 def deck(netlist: Path, library: tuple[str, ...], corner: Corner, case: int, slews: list[float],
          loads: list[float]) -> str:
     """One copy of the cell in one case, stepped over every slew and load."""
@@ -85,49 +72,14 @@ def deck(netlist: Path, library: tuple[str, ...], corner: Corner, case: int, sle
     lines = [f"* {CELL.full_name} C {edge} to {output} fall at {corner.name}, {data} raised first",
              *library, f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g} slew_ns={slews[0]:g} load_pf={loads[0]:g}",
-             f"x1 {' '.join(port for port in CELL.ports)} {CELL.full_name}",
+             f"x1 {' '.join(CELL.ports)} {CELL.full_name}",
              "vpwr VPWR 0 {vdd}", "vgnd VGND 0 0",
              f"vc C 0 pwl(0 {still} {move_c})",
              f"v{data.lower()} {data} 0 pwl(0 0 {ramp(DATA_NS, str(SETUP_SLEW_NS), True)})",
              f"v{idle.lower()} {idle} 0 0",
              f"cload {output} 0 {{load_pf*1p}}", f"cother {other} 0 {{load_pf*1p}}"]
-    half, low, high, begin = 0.5 * corner.vdd, 0.2 * corner.vdd, 0.8 * corner.vdd, MOVE_NS - 0.01
-    direction = "rise" if edge == "rise" else "fall"
-    control = []
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            end = MOVE_NS + slew / 0.6 + SETTLE_NS
-            point = f"{row}{column}"
-            control += [f"alterparam slew_ns={slew:g}", f"alterparam load_pf={load:g}", "reset",
-                        f"tran {STEP_PS}p {end:g}n",
-                        f"meas tran before_{point} find v({output}) at={begin:g}n",
-                        f"meas tran after_{point} find v({output}) at={end - 0.01:g}n",
-                        f"meas tran delay_{point} trig v(C) val={half:g} {direction}=1 td={begin:g}n "
-                        f"targ v({output}) val={half:g} fall=1 td={begin:g}n",
-                        f"meas tran slew_{point} trig v({output}) val={high:g} fall=1 td={begin:g}n "
-                        f"targ v({output}) val={low:g} fall=1 td={begin:g}n",
-                        "destroy all"]
-    return "\n".join(lines + [".control", *control, "quit", ".endc", ".end", ""])
-
-
-def read_values(text: str, points: list[str], vdd: float, where: str) -> dict[str, tuple[float, float]]:
-    """Delay and transition in ns at each point. A missing or failed measure, or an output that did
-    not start high and end low, fails."""
-    found = {match[1].lower(): match[2] for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M)}
-    result = {}
-    for point in points:
-        try:
-            before, after, delay, slew = (float(found[f"{kind}_{point}"]) for kind in ("before", "after", "delay", "slew"))
-        except KeyError as error:
-            raise CheckError(f"{where}: no measure {error.args[0]}") from None
-        except ValueError:
-            raise CheckError(f"{where}: a measure at point {point} is not a number") from None
-        if before < 0.9 * vdd or after > 0.1 * vdd:
-            raise CheckError(f"{where}: at point {point} the output went from {before:.3f} V to {after:.3f} V, not high to low")
-        if not 0 < slew or not -1e-9 < delay < SETTLE_NS * 1e-9:
-            raise CheckError(f"{where}: at point {point} delay {delay:.4g} s and transition {slew:.4g} s")
-        result[point] = (delay * 1e9, slew * 1e9)
-    return result
+    steps = control(slews, loads, MOVE_NS, "C", edge == "rise", output, corner.vdd)
+    return "\n".join(lines + [".control", *steps, "quit", ".endc", ".end", ""])
 
 
 def compare(values: dict, corner: str, output: str, tables: dict) -> list[tuple]:
@@ -166,8 +118,7 @@ def run_case(netlist: Path, corner: Corner, case: int, tables: dict, folder: Pat
     where = f"{CELL.full_name} C {edge} to {output} fall at {corner.name}, {data} raised first"
     text = deck(netlist, library, corner, case, table.slews, table.loads)
     session_output = session(text, folder / f"{corner.name}_{case}", "sky130A", where)
-    points = [f"{row}{column}" for row in range(len(table.slews)) for column in range(len(table.loads))]
-    return read_values(session_output, points, corner.vdd, where)
+    return read_values(session_output, points(table.slews, table.loads), corner.vdd, where)
 
 
 def report(rows: list[tuple]) -> list[str]:
