@@ -333,8 +333,9 @@ def on_edge(low: float, high: float, center: float, steps: int | None = None) ->
 
 
 def read_chains(text: str, chain: Chain, seeds: list, vdd: float, balanced: tuple[int, ...]) -> tuple[list, list]:
-    """Every chain's responses and bisections; a missing, doubled or garbled line raises. Also the
-    bisections that ended in an end bin: (number, challenge, low, high, center, ta, tb)."""
+    """Every chain's responses and bisections; a missing, doubled or garbled line raises, and so does an
+    unresolved response of a seeded chain. Also the bisections that ended in an end bin: (number,
+    challenge, low, high, center, ta, tb)."""
     found = read_output(text)
     chains, edges = [], []
     for position, seed in enumerate(seeds):
@@ -345,7 +346,14 @@ def read_chains(text: str, chain: Chain, seeds: list, vdd: float, balanced: tupl
             if fields is None or len(fields) != 6:
                 raise PufError(f"{where}: no complete response under challenge {index}")
             q, qn, _, arrival_a, arrival_b, done = (number(value, where) for value in fields)
-            bits.append(bit_of(q, qn, vdd, f"{where}, challenge {index}"))
+            # The nominal chain gives only its balancing skews. With mismatch off a challenge can
+            # balance it to the last digit, and then no read time resolves it, so its bit may be None.
+            try:
+                bits.append(bit_of(q, qn, vdd, f"{where}, challenge {index}"))
+            except PufError:
+                if seed is not None:
+                    raise
+                bits.append(None)
             arrivals.append((arrival_a - arrival_b) * 1e12)
             late += done == 0
             if index in balanced:

@@ -96,6 +96,14 @@ def test_a_broken_session_fails(name, message):
         chain.read_chains((CASES / name).read_text(), FOUR, [1, 2, 3], 1.8, (3,))
 
 
+def test_the_nominal_chain_may_stay_unresolved_where_a_seeded_one_may_not():
+    text = (CASES / "unresolved.txt").read_text()
+    chains, _ = chain.read_chains(text, FOUR, [None, 2, 3], 1.8, (3,))
+    assert chains[0].bits == (1, 1, None, 1) and chains[1].bits == (1, 1, 0, 0)
+    with pytest.raises(PufError, match=r"chain 0 \(seed 1\), challenge 2 has not resolved"):
+        chain.read_chains(text, FOUR, [1, 2, 3], 1.8, (3,))
+
+
 def test_a_chain_that_printed_nothing_fails():
     with pytest.raises(PufError, match="chain 3 .* no complete response"):
         chain.read_chains((CASES / "three_chains.txt").read_text(), FOUR, [1, 2, 3, 4], 1.8, (3,))

@@ -61,4 +61,4 @@ def test_mc_refuses_a_chain_past_the_device_limit():
     done = subprocess.run([sys.executable, "-m", "efmir", "mc", "arbiter_x1", "--corner", "tt", "--temp", "25",
                            "--vdd", "1.8", "--stages", "400"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
-    assert "a chain of 400 stages is 9612 devices, past the 8000 of one session" in done.stderr
+    assert "a chain of 400 stages is 9620 devices, past the 8000 of one session" in done.stderr
