@@ -53,7 +53,7 @@ and the tests (unit tests, `make cells`, the tests that simulate the build, `mak
 
 `efmir lib` characterises every cell at the four corners of the specification and writes `build/lib/efmir__CORNER.lib` and, from the tt corner, `build/verilog/CELL.v` (the behavioural model with a specify block). It simulates the netlist that `signoff extract` wrote, with the kit's `libs.tech/combined` models, included section by section because a `.lib` of the whole file takes about 7 s to load. Every session is one ngspice thread (`--jobs` sessions at once): a DC session for leakage, two timing sessions for each run copy of the cell, which step input slew and load with `alterparam`, and a pulse-width session for each pulsed input. The latch types and arbiter_x1 take one more, the resolution fit described under PUF figures. Copies are kept in sessions of their own because every copy in a circuit is solved at every time step, so a short run beside a long one would be paid for over the long one. The default of `RESOLUTION_NS` needs all four corners, so a run of fewer (`--corner`) writes their Liberty, then stops with an error and writes no Verilog.
 
-The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. arbstage_x1 also takes four short runs, each from a DC state with C still and both data inputs low, in which A or B rises and then C moves. That is a chain's order (challenge first, then launch), and an inner node of the C path keeps what the order left on it for microseconds, so C to YB falling with A high takes up to 8% longer to fall than after C rose with A already high. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
+The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. arbstage_x1 also takes four short runs, each from a DC state with C still and both data inputs low, in which A or B rises and then C moves. That is a chain's order (challenge first, then launch), and an inner node of the C path keeps what the order left on it for microseconds, so YB's fall transition after C falls with A high is up to 8% longer there than after C rose with A already high. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
 
 The time step is at most 10 ps from every input edge until the cell has settled, because a larger step moves a race. Holding it there through the quiet part of each step would cost most of the run, so each run copy is first scanned at an adaptive step (Gear, at most 200 ps) with long steps, and each step of the timing run lasts 1.3 times the time the scan shows the cell needing to settle, or the input ramp if that is longer, plus 0.3 ns. Settled means that every output and storage node stays within 1% of the supply of its final level, and that every inner net moves slower than 5% of the supply a ns, since a stack node between two off devices drifts on leakage for tens of ns. A step whose edge moves no output keeps 10 ns at the lightest load, where its input energy is taken, because its energy lies in such inner nets. The timing run then steps at a fixed 10 ps throughout. Every output and storage node must move less than 1% of the supply over the last tenth of each step, or that step is run again twice as long, and after two such runs the characterisation fails. A scan that finds the cell still moving in the second half of a scan step is run again with steps twice as long.
 

@@ -109,6 +109,8 @@ Commit fc0a424 redraws latch_x1 and adds the layout-offset gate (`efmir offset -
 
 Commit 0927a8b adds `efmir size` and its tests. Its CI ran the same way, again while the sizing studies used the other six cores, and was green in 3,038 s (51 minutes): venv 10, install 18, test 11, cells 37, built-tests 562, lib 504, second 106, reference 77, block 134, signoff 1,540 and offset 39 s, with faults 5 of 5. built-tests grew by about 360 s. Of that, the short PSO and ABC runs of `tests/built/test_size_runs.py` took 286 s together when run alone under `taskset -c 0,1` on the same loaded machine, and drawing every cell at its lower and upper bounds takes about a minute more. Each short run scores the twenty conditions twice and its candidates' arcs, so its cost is set by the sessions, not by the 8 instances.
 
+Commit 400ffab gives arbiter_x1 two inverters behind each filter, adds three second simulations (the arbiter's falling arcs under an unequal load split, arbstage_x1's C arcs in a chain's order, and the specify delays against the tt Liberty) and four short runs to arbstage_x1's characterisation. Its CI ran on a clean clone under `taskset -c 0,1`, with the other six cores idle but for one `make second` of about three minutes, and was green in 3,268 s (54 minutes): venv and install 26, test 14, cells 35, built-tests 564, lib 603, second 259, reference 76, block 118, signoff 1,515 and offset 58 s. signoff ended OPEN on the pending rows alone, with faults 5 of 5; its spec took 1,280 s beside logic (159 s) and arcs (421 s), and the faults 233 s. `second` grew by about 140 s: the split bench takes about 94 s and the arbstage_x1 bench about 45 s on two cores.
+
 ## Eight cells
 
 Four cells are still to come: latch_x2 (a latch type like latch_x1), norsr_x1 (an SR latch like nandsr_x1), arbiter_x2 (like arbiter_x1) and rbit_x1 (latch_x1 with trim inputs, taken here at twice latch_x1's characterisation). Each item below is the CI run's figure on two cores, scaled by cell kind.
