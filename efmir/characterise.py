@@ -189,13 +189,13 @@ def when(cell: Cell, levels: dict) -> str:
 def check_sequence(cell: Cell) -> None:
     if not cell.sequence:
         raise CharacteriseError(f"{cell.full_name} has no characterisation sequence")
-    for name, sequence in [("vector", cell.sequence)] + [(f"short run {number}, vector", run)
-                                                        for number, run in enumerate(cell.still_runs)]:
+    for number, sequence in enumerate((cell.sequence, *cell.still_runs)):
+        where = "the sequence" if number == 0 else f"short run {number - 1}"
         if len(sequence) < 2:
-            raise CharacteriseError(f"{cell.full_name}: {name.split(',')[0]} has no edge")
+            raise CharacteriseError(f"{cell.full_name}: {where} has no edge")
         for index, levels in enumerate(sequence):
             if set(levels) != set(cell.inputs):
-                raise CharacteriseError(f"{cell.full_name}: {name} {index} sets {sorted(levels)}, not the inputs {list(cell.inputs)}")
+                raise CharacteriseError(f"{cell.full_name}: {where}, vector {index} sets {sorted(levels)}, not the inputs {list(cell.inputs)}")
     for state in cell.bistable:
         if state not in cell.sequence[:-1]:
             raise CharacteriseError(f"{cell.full_name}: the sequence never leaves the bistable state {when(cell, state)}")
