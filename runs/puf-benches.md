@@ -181,9 +181,9 @@ The same benches on the layouts of the commit that gives arbiter_x1 two inverter
 | ss_n55C_1v62 | 0.523 / 0.555 | 0.508 / 0.503 | 0.066 / 0.105 | 22.94 / 22.60 | 0.037 / 0.038 | 0.850 | 13.61 |
 | ff_n55C_1v98 | 0.496 / 0.543 | 0.508 / 0.503 | 0.070 / 0.031 | 7.01 / 7.46 | 0.053 / 0.050 | 0.370 | 1.36 |
 
-The cell has 20 devices where it had 12, so every chain draws a new mismatch sample for its arbiter (the stages come first in the netlist). The flips at ss_n55C_1v62 are 17 and 27 of 256, against 13 and 23 before, and 18 of 256 at ff_n55C_1v98 in sample 1, against 11. The studies of 512 bits below show no rise: the cell flips less than before at ss_125C_1v62, about as often at ss_n55C_1v62, and as often at ff_n55C_1v98 over two seed blocks.
+The cell has 20 devices where it had 12, so every chain draws a new mismatch sample for its arbiter (the stages come first in the netlist). The flips at ss_n55C_1v62 are 17 and 27 of 256, against 13 and 23 before, and 18 of 256 at ff_n55C_1v98 in sample 1, against 11. The studies below, of 512 bits each, show no rise: over two seed blocks the cell flips less than before at both slow corners and as often at ff_n55C_1v98.
 
-`efmir mc arbiter_x1 --corner P --temp T --vdd V --instances 64 --extracted`, seeds 1 to 64 and the challenges of seed 7 as above, one study a core. The column of flips before is the study above of the cell before. The last row is one more study of each cell at ff_n55C_1v98 on seeds 65 to 128 (`--seed 2`).
+`efmir mc arbiter_x1 --corner P --temp T --vdd V --instances 64 --extracted`, seeds 1 to 64 and the challenges of seed 7 as above, one study a core. The column of flips before is the study above of the cell before. The last three rows are one more study of each cell at each corner that flips, on seeds 65 to 128 (`--seed 2`).
 
 | corner | bias | flips | flips, before | offset over sigma | sigma ps | offset ps | resolution ns | time s |
 |---|---|---|---|---|---|---|---|---|
@@ -191,9 +191,11 @@ The cell has 20 devices where it had 12, so every chain draws a new mismatch sam
 | ss_125C_1v62 | 0.518 (0.474 to 0.561) | 0.049 (0.033 to 0.071) | 0.074 | 0.040 (0.033 to 0.047) | 42.64 | +1.697 | 2.85 | 924 |
 | ss_n55C_1v62 | 0.539 (0.496 to 0.582) | 0.074 (0.055 to 0.100) | 0.070 | 0.054 (0.044 to 0.063) | 42.70 | +2.298 | 13.61 | 1,385 |
 | ff_n55C_1v98 | 0.512 (0.469 to 0.555) | 0.043 (0.029 to 0.064) | 0.031 | 0.054 (0.044 to 0.063) | 12.76 | +0.687 | 1.37 | 698 |
+| ss_125C_1v62, seeds 65 to 128 | | 0.053 (0.037 to 0.076) | 0.064 (0.046 to 0.089) | | | | | |
+| ss_n55C_1v62, seeds 65 to 128 | | 0.076 (0.056 to 0.102) | 0.096 (0.073 to 0.124) | | | | | |
 | ff_n55C_1v98, seeds 65 to 128 | | 0.043 (0.029 to 0.064) | 0.053 (0.037 to 0.076) | | | | | |
 
-Over the 1,024 bits of both seed blocks at ff_n55C_1v98 the cell flips 44 against 43 before.
+Over the 1,024 bits of both seed blocks the cell flips 52 against 71 before at ss_125C_1v62, 77 against 85 at ss_n55C_1v62 and 44 against 43 at ff_n55C_1v98.
 
 The fit of `efmir lib` on seeds 64001 to 64064:
 
