@@ -23,9 +23,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from efmir.cells import lookup  # noqa: E402
-from efmir.characterise import CharacteriseError, check_netlist, kit_section, session  # noqa: E402
-from efmir.corners import Corner, CornerError, read_corners  # noqa: E402
-from efmir.reference import ReferenceError, liberty_table  # noqa: E402
+import table_points  # noqa: E402
+from efmir.characterise import CharacteriseError, kit_section, session  # noqa: E402
+from efmir.corners import Corner  # noqa: E402
 from table_points import CheckError, control, points, ramp, read_values  # noqa: E402
 
 CELL = lookup("arbstage_x1")
@@ -97,18 +97,7 @@ def compare(values: dict, corner: str, output: str, tables: dict) -> list[tuple]
 
 
 def read_tables(path: Path) -> dict:
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error.strerror or error}") from None
-    tables = {}
-    for output in ("YA", "YB"):
-        for kind in KINDS:
-            try:
-                tables[output, kind] = liberty_table(text, CELL.full_name, output, "C", kind)
-            except ReferenceError as error:
-                raise CheckError(f"{path}: {error}") from None
-    return tables
+    return table_points.read_tables(path, CELL, {output: (output, "C") for output in ("YA", "YB")}, KINDS)
 
 
 def run_case(netlist: Path, corner: Corner, case: int, tables: dict, folder: Path) -> dict:
@@ -145,12 +134,9 @@ def main() -> int:
     arguments = parser.parse_args()
     root = arguments.root
 
-    netlist = root / "build" / "extracted" / f"{CELL.full_name}.spice"
     try:
-        check_netlist(netlist, CELL)
-        corners = read_corners(root / "signoff" / "efmir.limits.toml")
-        tables = {corner.name: read_tables(root / "build" / "lib" / f"efmir__{corner.name}.lib") for corner in corners}
-    except (CharacteriseError, CornerError, CheckError) as error:
+        netlist, corners, tables = table_points.inputs(root, CELL, read_tables)
+    except CheckError as error:
         print(error, file=sys.stderr)
         return 1
 

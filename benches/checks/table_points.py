@@ -1,6 +1,12 @@
 """A falling output timed at every slew and load point of a table, for the second simulations."""
 
 import re
+from pathlib import Path
+
+from efmir.cells import Cell
+from efmir.characterise import CharacteriseError, check_netlist
+from efmir.corners import CornerError, read_corners
+from efmir.reference import ReferenceError, liberty_table
 
 # ngspice takes the print step as its largest time step too
 STEP_PS = 10
@@ -11,6 +17,34 @@ SETTLE_NS = 2.5
 
 class CheckError(RuntimeError):
     pass
+
+
+def read_tables(path: Path, cell: Cell, arcs: dict, kinds: tuple[str, ...]) -> dict:
+    """The tables of each arc, {key: (output, related pin)}, by (key, kind)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror or error}") from None
+    tables = {}
+    for key, (output, related) in arcs.items():
+        for kind in kinds:
+            try:
+                tables[key, kind] = liberty_table(text, cell.full_name, output, related, kind)
+            except ReferenceError as error:
+                raise CheckError(f"{path}: {error}") from None
+    return tables
+
+
+def inputs(root: Path, cell: Cell, read) -> tuple[Path, list, dict]:
+    """The extracted netlist, the corners of the specification and each corner's tables, read by
+    read(path of the corner's Liberty)."""
+    netlist = root / "build" / "extracted" / f"{cell.full_name}.spice"
+    try:
+        check_netlist(netlist, cell)
+        corners = read_corners(root / "signoff" / "efmir.limits.toml")
+    except (CharacteriseError, CornerError) as error:
+        raise CheckError(str(error)) from None
+    return netlist, corners, {corner.name: read(root / "build" / "lib" / f"efmir__{corner.name}.lib") for corner in corners}
 
 
 def ramp(start: float, slew: str, rising: bool) -> str:
