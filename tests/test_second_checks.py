@@ -477,3 +477,115 @@ def test_stage_report_lists_a_table_that_is_passed():
     point = stage.Point("tt", "YB", 4, 0)
     lines = stage.report([(point, "fall_transition", 0.0592, 0.0548), (point, "cell_fall", 0.30, 0.40)])
     assert sum(line.startswith("MISS") for line in lines) == 1 and "+8.0%" in lines[0]
+
+
+# arbiter_x1 at the lightest load, at a converged step
+
+light = load("arbiter_light_load")
+
+
+@pytest.mark.parametrize("ours, table, inside", [
+    (0.0199 - 0.00199, 0.0199, True),
+    (0.0199 - 0.00201, 0.0199, False),
+    (0.4 * 1.0499, 0.4, True),
+    (0.4 * 0.9499, 0.4, False),
+])
+def test_light_allowance(ours, table, inside):
+    assert light.within(ours, table) is inside
+
+
+@pytest.mark.parametrize("coarse, fine, settled", [
+    (0.0172 + 0.000199, 0.0172, True),
+    (0.0172 + 0.000201, 0.0172, False),
+    (0.0172, 0.0172 + 0.000201, False),
+    (0.4, 0.4 + 0.00199, True),
+    (0.4 + 0.00201, 0.4, False),
+])
+def test_light_convergence_limit(coarse, fine, settled):
+    assert light.converged(coarse, fine, 0.0199 if coarse < 0.1 else 0.4) is settled
+
+
+def test_light_every_arc_has_its_makers():
+    found = light.arcs()
+    assert found[("QN", "B", False)] == [(3, 0), (5, 0)] and found[("Q", "B", True)] == [(3, 1)]
+    assert len(found) == 6
+
+
+def light_tables(value=0.02):
+    grid = Table([0.01, 0.05], [0.0005, 0.003], [[value, value], [value, value]])
+    return {(*arc, kind): grid for arc in light.arcs() for kind in ("delay", "transition")}
+
+
+def light_figures(value=0.02, **moved):
+    """Figures of every case, by (edge, row), with moved[case index] = (edge, row, delay, transition)."""
+    figures = {}
+    for index, case in enumerate(light.CASES):
+        figures[index] = {(edge, row): (value, value) for edge in range(len(case.outputs)) for row in range(2)}
+    for index, (edge, row, delay, slew) in moved.items():
+        figures[int(index[1:])][edge, row] = (delay, slew)
+    return figures
+
+
+@pytest.mark.parametrize("hand_over, reset", [(0.025, 0.021), (0.021, 0.025)])
+def test_light_keeps_the_slower_case_in_both_orders(hand_over, reset):
+    figures = light_figures(c3=(0, 1, 0.02, hand_over), c5=(0, 1, 0.02, reset))
+    rows = light.compare(figures, figures, light_tables(), "tt")
+    found = [ours for corner, arc, kind, row, ours, table in rows if arc == ("QN", "B", False) and kind == "transition" and row == 1]
+    assert found == [0.025]
+
+
+def test_light_unconverged_step_fails():
+    coarse = light_figures(c0=(0, 0, 0.02, 0.0203))
+    with pytest.raises(light.CheckError, match="not converged"):
+        light.compare(coarse, light_figures(), light_tables(), "tt")
+
+
+def light_output(before="0.001", after="1.79", delay="2.1e-10", slew="1.7e-11"):
+    lines = []
+    for row in range(2):
+        lines += [f"before_q_{row} = {before}", f"after_q_{row} = {after}", f"delay_q_{row} = {delay}", f"slew_q_{row} = {slew}"]
+    return "\n".join(lines)
+
+
+def test_light_measures_are_read():
+    values = light.read_case(light_output(), light.CASES[0], 2, 1.8, "case")
+    assert values[0, 1] == pytest.approx((0.21, 0.017))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no measure"),
+    (light_output(slew="failed"), "not a number"),
+    (light_output(after="0.5"), "not low to high"),
+    (light_output(before="1.79", after="0.001"), "not low to high"),
+    (light_output(delay="2e-9"), "delay"),
+])
+def test_light_missing_or_garbled_measures_fail(text, message):
+    with pytest.raises(light.CheckError, match=message):
+        light.read_case(text, light.CASES[0], 2, 1.8, "case")
+
+
+def test_light_deck_sets_up_the_hand_over_and_loads_both_outputs():
+    text = light.deck(Path("cell.spice"), (".include models",), split.Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+                      light.CASES[3], [0.01, 1.5], 0.0005, 2.0)
+    assert "vb B 0 pwl(0 0 0.2n 0 {0.2n+0.05*1n/0.6} {vdd} 2.2n {vdd} {2.2n+slew_ns*1n/0.6} 0)" in text
+    assert "va A 0 pwl(0 0 1.2n 0 {1.2n+0.05*1n/0.6} {vdd})" in text
+    assert "cq Q 0 0.0005p" in text and "cqn QN 0 0.0005p" in text
+    assert text.count("\ntran 2p ") == 2 and "targ v(QN) val=0.36 fall=1" in text and "targ v(Q) val=1.44 rise=1" in text
+    reset = light.deck(Path("cell.spice"), (".include models",), split.Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+                       light.CASES[0], [0.01], 0.0005, 1.0)
+    assert "vb B 0 0\n" in reset and "tran 1p " in reset
+
+
+def test_light_missing_liberty_or_arc_fails(tmp_path):
+    with pytest.raises(light.CheckError, match="cannot read"):
+        light.read_tables(tmp_path / "efmir__tt_025C_1v80.lib")
+    (tmp_path / "cut.lib").write_text('library ("cut") { cell ("efmir_arbiter_x1") { pin ("Q") { } } }')
+    with pytest.raises(light.CheckError, match="no timing from A to Q"):
+        light.read_tables(tmp_path / "cut.lib")
+
+
+def test_light_report_lists_each_miss():
+    lines = light.report([("ff", ("Q", "B", True), "transition", 1, 0.0172, 0.0199),
+                          ("ff", ("Q", "B", True), "delay", 1, 0.2, 0.2)])
+    assert sum(line.startswith("MISS") for line in lines) == 1
+    assert "B to Q rise transition" in lines[0] and "-2.70 ps" in lines[0]

@@ -53,25 +53,32 @@ def ramp(start: float, slew: str, rising: bool) -> str:
     return f"{start:g}n {low} {{{start:g}n+{slew}*1n/0.6}} {high}"
 
 
+def edge_lines(tag: str, source: str, rising: bool, output: str, output_rising: bool, begin_ns: float,
+               end_ns: float, vdd: float) -> list[str]:
+    """Measures of one output edge after begin_ns: the output's level then and at the end, the delay
+    from the input's half swing and the 20% to 80% time."""
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    direction, into = ("rise" if rising else "fall"), ("rise" if output_rising else "fall")
+    first, second = (low, high) if output_rising else (high, low)
+    return [f"meas tran before_{tag} find v({output}) at={begin_ns:g}n",
+            f"meas tran after_{tag} find v({output}) at={end_ns - 0.01:g}n",
+            f"meas tran delay_{tag} trig v({source}) val={half:g} {direction}=1 td={begin_ns:g}n "
+            f"targ v({output}) val={half:g} {into}=1 td={begin_ns:g}n",
+            f"meas tran slew_{tag} trig v({output}) val={first:g} {into}=1 td={begin_ns:g}n "
+            f"targ v({output}) val={second:g} {into}=1 td={begin_ns:g}n"]
+
+
 def control(slews: list[float], loads: list[float], edge_ns: float, source: str, rising: bool,
             output: str, vdd: float) -> list[str]:
     """Control lines that step the parameters slew_ns and load_pf over every point and time the fall
     of output after the edge of source at edge_ns."""
-    half, low, high, begin = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd, edge_ns - 0.01
-    direction = "rise" if rising else "fall"
     lines = []
     for row, slew in enumerate(slews):
         for column, load in enumerate(loads):
             end = edge_ns + slew / 0.6 + SETTLE_NS
-            point = f"{row}{column}"
             lines += [f"alterparam slew_ns={slew:g}", f"alterparam load_pf={load:g}", "reset",
                       f"tran {STEP_PS}p {end:g}n",
-                      f"meas tran before_{point} find v({output}) at={begin:g}n",
-                      f"meas tran after_{point} find v({output}) at={end - 0.01:g}n",
-                      f"meas tran delay_{point} trig v({source}) val={half:g} {direction}=1 td={begin:g}n "
-                      f"targ v({output}) val={half:g} fall=1 td={begin:g}n",
-                      f"meas tran slew_{point} trig v({output}) val={high:g} fall=1 td={begin:g}n "
-                      f"targ v({output}) val={low:g} fall=1 td={begin:g}n",
+                      *edge_lines(f"{row}{column}", source, rising, output, False, edge_ns - 0.01, end, vdd),
                       "destroy all"]
     return lines
 
@@ -80,21 +87,30 @@ def points(slews: list[float], loads: list[float]) -> list[str]:
     return [f"{row}{column}" for row in range(len(slews)) for column in range(len(loads))]
 
 
+def printed(text: str) -> dict[str, str]:
+    return {match[1].lower(): match[2] for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M)}
+
+
+def read_edge(found: dict[str, str], tag: str, vdd: float, output_rising: bool, settle_ns: float,
+              where: str) -> tuple[float, float]:
+    """Delay and transition in ns of the edge measured under tag. A missing or failed measure, or an
+    output that did not go from one rail to the other, fails."""
+    try:
+        before, after, delay, slew = (float(found[f"{kind}_{tag}"]) for kind in ("before", "after", "delay", "slew"))
+    except KeyError as error:
+        raise CheckError(f"{where}: no measure {error.args[0]}") from None
+    except ValueError:
+        raise CheckError(f"{where}: a measure of {tag} is not a number") from None
+    low, high = (before, after) if output_rising else (after, before)
+    if low > 0.1 * vdd or high < 0.9 * vdd:
+        sense = "low to high" if output_rising else "high to low"
+        raise CheckError(f"{where}: at {tag} the output went from {before:.3f} V to {after:.3f} V, not {sense}")
+    if not 0 < slew or not -1e-9 < delay < settle_ns * 1e-9:
+        raise CheckError(f"{where}: at {tag} delay {delay:.4g} s and transition {slew:.4g} s")
+    return delay * 1e9, slew * 1e9
+
+
 def read_values(text: str, names: list[str], vdd: float, where: str) -> dict[str, tuple[float, float]]:
-    """Delay and transition in ns at each point. A missing or failed measure, or an output that did
-    not start high and end low, fails."""
-    found = {match[1].lower(): match[2] for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M)}
-    result = {}
-    for point in names:
-        try:
-            before, after, delay, slew = (float(found[f"{kind}_{point}"]) for kind in ("before", "after", "delay", "slew"))
-        except KeyError as error:
-            raise CheckError(f"{where}: no measure {error.args[0]}") from None
-        except ValueError:
-            raise CheckError(f"{where}: a measure at point {point} is not a number") from None
-        if before < 0.9 * vdd or after > 0.1 * vdd:
-            raise CheckError(f"{where}: at point {point} the output went from {before:.3f} V to {after:.3f} V, not high to low")
-        if not 0 < slew or not -1e-9 < delay < SETTLE_NS * 1e-9:
-            raise CheckError(f"{where}: at point {point} delay {delay:.4g} s and transition {slew:.4g} s")
-        result[point] = (delay * 1e9, slew * 1e9)
-    return result
+    """Delay and transition in ns of a falling output at each point."""
+    found = printed(text)
+    return {point: read_edge(found, point, vdd, False, SETTLE_NS, where) for point in names}
