@@ -29,6 +29,7 @@ second:
 	$(PYTHON) benches/checks/chain_sigma.py
 	$(PYTHON) benches/checks/arbiter_split.py
 	$(PYTHON) benches/checks/arbstage_c.py
+	$(PYTHON) benches/checks/arbiter_light_load.py
 	$(PYTHON) benches/checks/verilog_delays.py
 
 # Copy the LEF, Liberty and Verilog that the build just wrote over the committed views

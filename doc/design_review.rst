@@ -420,9 +420,9 @@ probes. Each finding was fixed in the plan and in the lock.
      - Every transient keeps a step of at most 10 ps from each input edge
        until every storage node and output has settled, races included.
        Only quiet holds may take a longer step.
-     - The timing runs of ``efmir lib`` step at 10 ps throughout. Each step
-       lasts as long as a scan at an adaptive step finds the cell settling,
-       with a margin, so no quiet hold is simulated at 10 ps. In the timing
+     - The timing runs of ``efmir lib`` step at 10 ps at most throughout.
+       Each step lasts as long as a scan at an adaptive step finds the cell
+       settling, with a margin, so no quiet hold is simulated at 10 ps. In the timing
        run every output and storage node must move less than 1% of the
        supply over the last tenth of each step, or the step is run again
        twice as long, and after two such runs the characterisation fails.
@@ -593,3 +593,9 @@ Faults found in the views
        chain's order.
      - ``benches/checks/verilog_delays.py`` and
        ``benches/checks/arbstage_c.py``.
+   * - X3
+     - arbiter_x1's 0.5 fF transitions read 2 to 3 ps slow from a 10 ps
+       step.
+     - Low
+     - A charge tolerance of 1e-18 C lets the step shorten on every edge.
+     - ``benches/checks/arbiter_light_load.py`` at 2 ps, checked at 1 ps.

@@ -18,10 +18,18 @@ SLEWS_NS = (0.01, 0.05, 0.2, 0.6, 1.5)
 
 TIME_STEP_PS = 10
 
+# Truncation-error control of the timing runs. The cells' node charges are a
+# few fC, below ngspice's default charge tolerance of 10 fC, so with the
+# defaults the step stays at TIME_STEP_PS through a 13 ps output edge and
+# the edge reads 2 to 3 ps slow. With these the step shortens on every edge.
+CHARGE_TOLERANCE_C = 1e-18
+TRUNCATION_TOLERANCE = 0.125
+
 # Step lengths of the timing runs. A scan of the sequence with long steps and
 # an adaptive time step finds when every net of the cell has settled after
-# each edge. The timing run gives each step that time with a margin and runs
-# at a fixed 10 ps step throughout, so no quiet hold is paid for at 10 ps.
+# each edge. The timing run gives each step that time with a margin, and its
+# time step is at most TIME_STEP_PS throughout, so no quiet hold is paid for
+# at that step.
 # A scan step is twice the ramp, SCAN_SETTLE_NS and SCAN_NS_PER_PF of the
 # load. A scan that finds the cell still moving in the second half of a step
 # is run again with steps twice as long, up to SCAN_STRETCHES times.
@@ -407,6 +415,8 @@ def deck(cell: Cell, corner: Corner, netlist: Path, library: tuple[str, ...], pa
     ]
     if part in ("timing", "scan"):
         lines.append(".param " + " ".join(f"start_{step}={step}n" for step in range(1, len(run.sequence))))
+    if part == "timing":
+        lines.append(f".option chgtol={CHARGE_TOLERANCE_C:g} trtol={TRUNCATION_TOLERANCE:g}")
     if part == "scan":
         # Trapezoidal steps of 200 ps ring by tens of mV on a lightly loaded output, which would read
         # as motion, so the scan integrates with Gear

@@ -106,9 +106,11 @@ def test_timing_deck_runs_one_copy_on_its_step_lengths(tmp_path):
     assert lines.count("reset") == len(SLEWS_NS) * len(LOADS_PF)
     assert "fsupply_vpwr0 0 qsupply0 vvpwr_r0 1" in lines and not any(line.startswith("fsupply_vgnd") for line in lines)
 
-    # steps start at 1 ns and 3.5 ns, the run stops at 7.5 ns, and every step is 10 ps at most
+    # steps start at 1 ns and 3.5 ns, the run stops at 7.5 ns, and every step is 10 ps at most,
+    # shorter where the truncation error of a charge of 1e-18 C asks for it
     assert "alterparam start_1=1e-09" in lines and "alterparam start_2=3.5e-09" in lines
     assert lines.count("tran 10p 7.5n") == len(SLEWS_NS) * len(LOADS_PF)
+    assert ".option chgtol=1e-18 trtol=0.125" in lines
     assert 'echo "len_0_44_1 = 2.5e-09"' in lines
 
     # a 1.5 ns slew is a 2.5 ns ramp from rail to rail
@@ -119,7 +121,7 @@ def test_scan_deck_writes_every_net(tmp_path):
     netlist = Path(__file__).parent / "cases" / "second" / "latch_x1.spice"
     lines = deck(LATCH_X1, SS, netlist, MODELS, "scan", runs(LATCH_X1)[1]).splitlines()
     assert ".ic v(xrun1.left)={vdd} v(xrun1.right)=0" in lines
-    assert ".option method=gear" in lines
+    assert ".option method=gear" in lines and not any("chgtol" in line for line in lines)
     # 0.16 pF after a 2.5 ns ramp: steps of 2 (2.5 + 2 + 9.6) ns
     assert "alterparam start_1=2.82e-08" in lines and "tran 10p 56.4n 0 200p" in lines
     assert "alterparam start_1=4.093e-09" in lines and "tran 10p 8.186n 0 200p" in lines

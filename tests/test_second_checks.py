@@ -358,6 +358,7 @@ def test_split_deck_steps_every_point_of_one_copy():
                       0, "hand-over", 0.0, [0.01, 1.5], [0.0005, 0.04])
     assert text.count("\ntran ") == 4 and text.count("alterparam load_pf=0.04") == 2
     assert "cother" not in text and "vb B 0 pwl(0 0 2.5n 0" in text
+    assert "\n.option chgtol=1e-18 trtol=0.125\n" in text
     assert "va A 0 pwl(0 0 0.5n 0 {0.5n+0.05*1n/0.6} {vdd} 5n {vdd} {5n+slew_ns*1n/0.6} 0)" in text
 
 
@@ -461,6 +462,7 @@ def test_stage_deck_raises_the_data_input_under_a_still_c():
     assert "vc C 0 pwl(0 {vdd} 2.5n {vdd} {2.5n+slew_ns*1n/0.6} 0)" in deck
     assert "va A 0 pwl(0 0 0.5n 0 {0.5n+0.05*1n/0.6} {vdd})" in deck and "vb B 0 0" in deck
     assert "trig v(C) val=0.9 fall=1" in deck and deck.count("\ntran ") == 4
+    assert "\n.option chgtol=1e-18 trtol=0.125\n" in deck
     rising = stage.deck(Path("cell.spice"), (".include models",), split.Corner("tt_025C_1v80", "tt", 1.8, 25.0),
                         1, [0.01], [0.0005])
     assert "vc C 0 pwl(0 0 2.5n 0 {2.5n+slew_ns*1n/0.6} {vdd})" in rising and "trig v(C) val=0.9 rise=1" in rising

@@ -72,10 +72,10 @@ module efmir_arbiter_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.003 pF
     specify
-        (A => Q) = (0.246781, 0.258182);
-        (A => QN) = 0.396493;
-        (B => Q) = 0.396502;
-        (B => QN) = (0.246693, 0.25825);
+        (A => Q) = (0.246454, 0.258095);
+        (A => QN) = 0.396276;
+        (B => Q) = 0.396294;
+        (B => QN) = (0.246368, 0.258163);
     endspecify
 endmodule
 `endcelldefine

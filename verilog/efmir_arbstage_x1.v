@@ -22,12 +22,12 @@ module efmir_arbstage_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.003 pF
     specify
-        (A => YA) = (0.132414, 0.210875);
-        (A => YB) = (0.131563, 0.212347);
-        (B => YA) = (0.131535, 0.212277);
-        (B => YB) = (0.132403, 0.211087);
-        (C => YA) = (0.191402, 0.232049);
-        (C => YB) = (0.191402, 0.232157);
+        (A => YA) = (0.132207, 0.210957);
+        (A => YB) = (0.131319, 0.212404);
+        (B => YA) = (0.131279, 0.212336);
+        (B => YB) = (0.132195, 0.211135);
+        (C => YA) = (0.191234, 0.232367);
+        (C => YB) = (0.191233, 0.232475);
     endspecify
 endmodule
 `endcelldefine

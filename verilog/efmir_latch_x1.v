@@ -52,8 +52,8 @@ module efmir_latch_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.005 pF
     specify
-        (EN => Q) = 0.136743;
-        (EN => QB) = 0.136786;
+        (EN => Q) = 0.136833;
+        (EN => QB) = 0.136873;
     endspecify
 endmodule
 `endcelldefine

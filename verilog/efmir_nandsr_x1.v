@@ -66,10 +66,10 @@ module efmir_nandsr_x1 (
 
     // delays in ns from the tt Liberty tables at input slew 0.05 ns and load 0.005 pF
     specify
-        (S_N => Q) = 0.260445;
-        (S_N => QN) = (0.149508, 0.154501);
-        (R_N => Q) = (0.149434, 0.154351);
-        (R_N => QN) = 0.260445;
+        (S_N => Q) = 0.260401;
+        (S_N => QN) = (0.149429, 0.154627);
+        (R_N => Q) = (0.149354, 0.154472);
+        (R_N => QN) = 0.2604;
     endspecify
 endmodule
 `endcelldefine

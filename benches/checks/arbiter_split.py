@@ -69,7 +69,7 @@ def deck(netlist: Path, library: tuple[str, ...], corner: Corner, arc: int, stat
     edge = f"0 0 {ramp(RISE_NS, str(SETUP_SLEW_NS), True)} {ramp(FALL_NS, 'slew_ns', False)}"
     held = f"0 0 {ramp(OTHER_NS, str(SETUP_SLEW_NS), True)}" if state == "hand-over" else "0 0"
     lines = [f"* {CELL.full_name} {falling} to {output} fall at {corner.name}, {state}, {other_output} at {other_pf * 1e3:g} fF",
-             *library, f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}",
+             *library, f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}", table_points.OPTIONS,
              f".param vdd={corner.vdd:g} slew_ns={slews[0]:g} load_pf={loads[0]:g}",
              f"x1 {' '.join(CELL.ports)} {CELL.full_name}",
              "vpwr VPWR 0 {vdd}", "vgnd VGND 0 0",

@@ -70,7 +70,7 @@ def deck(netlist: Path, library: tuple[str, ...], corner: Corner, case: int, sle
     still = "{vdd}" if edge == "fall" else "0"
     move_c = ramp(MOVE_NS, "slew_ns", edge == "rise")
     lines = [f"* {CELL.full_name} C {edge} to {output} fall at {corner.name}, {data} raised first",
-             *library, f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}",
+             *library, f'.include "{Path(netlist).resolve()}"', f".temp {corner.temp:g}", table_points.OPTIONS,
              f".param vdd={corner.vdd:g} slew_ns={slews[0]:g} load_pf={loads[0]:g}",
              f"x1 {' '.join(CELL.ports)} {CELL.full_name}",
              "vpwr VPWR 0 {vdd}", "vgnd VGND 0 0",

@@ -8,8 +8,11 @@ from efmir.characterise import CharacteriseError, check_netlist
 from efmir.corners import CornerError, read_corners
 from efmir.reference import ReferenceError, liberty_table
 
-# ngspice takes the print step as its largest time step too
+# ngspice takes the print step as its largest time step too. The cells'
+# node charges lie below ngspice's default charge tolerance of 10 fC, so the
+# step shortens on an output edge only with OPTIONS.
 STEP_PS = 10
+OPTIONS = ".option chgtol=1e-18 trtol=0.125"
 
 # An output is settled this long after the end of the input ramp
 SETTLE_NS = 2.5

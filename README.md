@@ -23,7 +23,7 @@ A model cannot know which way a race goes. From a racing edge it drives both out
 | `RESOLUTION_NS` | latch_x1, nandsr_x1, arbiter_x1 | the largest `efmir_resolution_ns` of the four corners, which `efmir lib` writes into each view. An instance can be given one corner's value instead |
 | `RACE_WINDOW_NS` | arbiter_x1 | 0.1 ns, 30 times the arbiter's own offset sigma as a time at tt (3.4 ps in `benches/checks/chain_sigma.py`), so no lead that the arbiter's mismatch could turn is given a winner |
 
-arbiter_x1 names the leader only when the window closes. Its specify delays (0.247 ns and more at tt) hide that, but without them the leader's output comes up to 0.1 ns late. Icarus Verilog applies specify delays only with `-gspecify`.
+arbiter_x1 names the leader only when the window closes. Its specify delays (0.246 ns and more at tt) hide that, but without them the leader's output comes up to 0.1 ns late. Icarus Verilog applies specify delays only with `-gspecify`.
 
 arbstage_x1 keeps its output inverters at minimum size to keep the races light, and an arbiter output drives one readout flip-flop, so the tables of both stop at 40 fF, which is also their max_capacitance. The other cells span the hs x1 range up to 160 fF. The characteriser puts one load on both outputs of a cell. In arbiter_x1 each filter drives only the gate of its buffer's first inverter and no pin load reaches a storage node, so either output's tables hold whatever the other output carries.
 
@@ -55,7 +55,7 @@ and the tests (unit tests, `make cells`, the tests that simulate the build, `mak
 
 The timing session walks each cell through a fixed sequence of input vectors that moves one input a step (for nandsr_x1 it sets, resets, holds and releases each input alone from the reset state), plus a short run out of each bistable state with each storage node high in turn, so that an arc which the nominal cell never shows (latch_x1's EN falling with QB high) is still timed. arbstage_x1 also takes four short runs, each from a DC state with C still and both data inputs low, in which A or B rises and then C moves. That is a chain's order (challenge first, then launch), and an inner node of the C path keeps what the order left on it for microseconds, so YB's fall transition after C falls with A high is up to 8% longer there than after C rose with A already high. The evaluating step of latch_x1 is simulated but gives no arc, because its outcome is set by mismatch.
 
-The time step is at most 10 ps from every input edge until the cell has settled, because a larger step moves a race. Holding it there through the quiet part of each step would cost most of the run, so each run copy is first scanned at an adaptive step (Gear, at most 200 ps) with long steps, and each step of the timing run lasts 1.3 times the time the scan shows the cell needing to settle, or the input ramp if that is longer, plus 0.3 ns. Settled means that every output and storage node stays within 1% of the supply of its final level, and that every inner net moves slower than 5% of the supply a ns, since a stack node between two off devices drifts on leakage for tens of ns. A step whose edge moves no output keeps 10 ns at the lightest load, where its input energy is taken, because its energy lies in such inner nets. The timing run then steps at a fixed 10 ps throughout. Every output and storage node must move less than 1% of the supply over the last tenth of each step, or that step is run again twice as long, and after two such runs the characterisation fails. A scan that finds the cell still moving in the second half of a scan step is run again with steps twice as long.
+The time step is at most 10 ps from every input edge until the cell has settled, because a larger step moves a race. Holding it there through the quiet part of each step would cost most of the run, so each run copy is first scanned at an adaptive step (Gear, at most 200 ps) with long steps, and each step of the timing run lasts 1.3 times the time the scan shows the cell needing to settle, or the input ramp if that is longer, plus 0.3 ns. Settled means that every output and storage node stays within 1% of the supply of its final level, and that every inner net moves slower than 5% of the supply a ns, since a stack node between two off devices drifts on leakage for tens of ns. A step whose edge moves no output keeps 10 ns at the lightest load, where its input energy is taken, because its energy lies in such inner nets. The timing run then steps at 10 ps at most throughout, and ngspice shortens the step on every output edge. For that its charge tolerance is set to 1e-18 C and its truncation-error factor to 0.125, because the default tolerance of 10 fC exceeds every charge in these cells and keeps the step at 10 ps through an output edge of 13 ps, which then reads 2 to 3 ps slow. With the step limit halved and the truncation-error factor cut eightfold, which halves the step on an edge, no delay or transition of the four corners moves by more than a tenth of 5% or 2 ps but three rise transitions of nandsr_x1 at ss_125C_1v62, which move by at most 0.28 ps (`runs/time-step.md`). Every output and storage node must move less than 1% of the supply over the last tenth of each step, or that step is run again twice as long, and after two such runs the characterisation fails. A scan that finds the cell still moving in the second half of a scan step is run again with steps twice as long.
 
 | figure | how it is measured |
 |---|---|
@@ -65,7 +65,7 @@ The time step is at most 10 ps from every input edge until the cell has settled,
 | input capacitance | charge drawn from the input source after a 10 ps edge, over the same window as the energy, divided by the supply. The window opens 0.05 ns before the edge, because ngspice's `integ` drops most of the first time step when its window opens a hair after a time point, as it does at the edge's own breakpoint (this once gave 3.31 and 3.47 fC for the same edge of nandsr_x1) |
 | leakage per input state | DC power from the supplies and the inputs in a copy of the cell held at that state. A state in which the storage pair can hold either value is solved with each node high in turn, and the two are averaged |
 
-At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), the launch-skew sigma of the arbiter's two-stage chain at tt against an estimate from lone stages and a lone arbiter (`benches/checks/chain_sigma.py`), arbiter_x1's A to Q and B to QN fall tables with the other output open and at 40 fF (`benches/checks/arbiter_split.py`), arbstage_x1's C to YA and C to YB fall tables with each state reached in a chain's order (`benches/checks/arbstage_c.py`), and every specify delay of the Verilog views against the tt Liberty entry that the view's header names (`benches/checks/verilog_delays.py`). Each of the hand calculation, the tau and the chain sigma must agree within a factor of 1.5. The split bench drops the input from the hand-over state (the other input high) and from the reset state at every table point and corner, and the slower state must agree with the table within 5% or 2 ps. The arbstage_x1 bench takes both C edges that drop an output at every table point and corner, and the slower must not exceed the non-unate table by more than 5% or 2 ps. A non-unate path of a view states the slower of its two input edges, as the Liberty does.
+At every step of every run, at each corner and table point, the outputs must settle at a rail and follow the cell's latch group, and after an evaluation exactly one output must be high. A cell that does anything else fails the characterisation. For latch_x1 this is the logic check that stands in for signoff's, which cannot judge a cell whose high output only mismatch decides. `make second` simulates, each in a deck of its own, the figures that signoff does not: the latch_x1 figures that no input sequence can show it (the EN-falling arc and its energy, the EN capacitance and the leakage), arbiter_x1's minimum pulse width, which signoff leaves out for a cell with its own vectors (the stated width must hand the decision over, 70% of it must not), the offset sigma of latch_x1 at tt against a hand calculation from the kit's Vth sigma and each device's transconductance at the metastable point (`benches/checks/offset_sigma.py`), the tau of the resolution fit at tt against a second simulation of the nominal cell run 1e-1 to 1e-4 sigma off balance (`benches/checks/resolution_tau.py`), the launch-skew sigma of the arbiter's two-stage chain at tt against an estimate from lone stages and a lone arbiter (`benches/checks/chain_sigma.py`), arbiter_x1's A to Q and B to QN fall tables with the other output open and at 40 fF (`benches/checks/arbiter_split.py`), arbstage_x1's C to YA and C to YB fall tables with each state reached in a chain's order (`benches/checks/arbstage_c.py`), the lightest column (0.5 fF) of every arbiter_x1 delay and transition table (`benches/checks/arbiter_light_load.py`), and every specify delay of the Verilog views against the tt Liberty entry that the view's header names (`benches/checks/verilog_delays.py`). Each of the hand calculation, the tau and the chain sigma must agree within a factor of 1.5. The split bench drops the input from the hand-over state (the other input high) and from the reset state at every table point and corner, and the slower state must agree with the table within 5% or 2 ps. The arbstage_x1 bench takes both C edges that drop an output at every table point and corner, and the slower must not exceed the non-unate table by more than 5% or 2 ps. The light-load bench makes each output edge from every state that makes it, with 0.5 fF on both outputs, at every slew and corner, and the slower state must agree with the table within 5% or 2 ps. It steps at a fixed 2 ps and again at 1 ps, and stops unless the finer step moves every figure by under a tenth of that allowance. The split and arbstage_x1 benches step at 10 ps at most with the characteriser's charge tolerance and truncation-error factor. A non-unate path of a view states the slower of its two input edges, as the Liberty does.
 
 `efmir reference` extracts sky130_fd_sc_hs__inv_1 from the platform GDS with Magic, characterises it with the same code at tt, and prints its delay tables beside the hs Liberty's with the median and worst error. Both sides simulate the kit cell's own devices (nfet_01v8_lvt and pfet_01v8), while our cells use nfet_01v8 and pfet_01v8.
 
