@@ -10,8 +10,6 @@ corner of the specification. The slower state must agree with the table's
 lightest column within 5% or 2 ps.
 """
 
-import argparse
-import os
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -185,13 +183,8 @@ def report(rows: list[tuple]) -> list[str]:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parents[2])
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    arguments = parser.parse_args()
-
     try:
-        netlist, corners, tables = table_points.inputs(arguments.root, CELL, read_tables)
+        arguments, netlist, corners, tables = table_points.setup(__doc__, CELL, read_tables)
     except CheckError as error:
         print(error, file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 """A falling output timed at every slew and load point of a table, for the second simulations."""
 
+import argparse
+import os
 import re
 from pathlib import Path
 
@@ -48,6 +50,15 @@ def inputs(root: Path, cell: Cell, read) -> tuple[Path, list, dict]:
     except (CharacteriseError, CornerError) as error:
         raise CheckError(str(error)) from None
     return netlist, corners, {corner.name: read(root / "build" / "lib" / f"efmir__{corner.name}.lib") for corner in corners}
+
+
+def setup(doc: str, cell: Cell, read) -> tuple[argparse.Namespace, Path, list, dict]:
+    """The command line of a bench (--root, --jobs), then its inputs as inputs() reads them."""
+    parser = argparse.ArgumentParser(description=doc.splitlines()[0])
+    parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parents[2])
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args()
+    return (arguments, *inputs(arguments.root, cell, read))
 
 
 def ramp(start: float, slew: str, rising: bool) -> str:
