@@ -18,10 +18,9 @@ SLEWS_NS = (0.01, 0.05, 0.2, 0.6, 1.5)
 
 TIME_STEP_PS = 10
 
-# Truncation-error control of the timing runs. The cells' node charges are a
-# few fC, below ngspice's default charge tolerance of 10 fC, so with the
-# defaults the step stays at TIME_STEP_PS through a 13 ps output edge and
-# the edge reads 2 to 3 ps slow. With these the step shortens on every edge.
+# Truncation-error control of the timing runs. ngspice's default charge
+# tolerance (10 fC) exceeds every charge in these cells, so without it the
+# step would never shorten on an output edge.
 CHARGE_TOLERANCE_C = 1e-18
 TRUNCATION_TOLERANCE = 0.125
 
