@@ -12,7 +12,7 @@ The extracted arbiter_x1 at ff_n55C_1v98, B falling through a 0.01 ns ramp with 
 | 5 ps limit | 17.65 | 13.28 | 1,626 |
 | 1 ps limit | 17.17 | 12.81 | 8,026 |
 | 0.1 ps limit | 17.12 | 12.79 | 80,026 |
-| 10 ps limit, `trtol=1` or `reltol=1e-4` alone | 19.93, 20.00 | | 827 |
+| 10 ps limit, `trtol=1` or `reltol=1e-4` alone, QN open | 19.93, 20.00 | | 827 |
 | 10 ps limit, `chgtol=1e-18 trtol=1` | 17.19 | 12.86 | 1,169 |
 | 10 ps limit, `chgtol=1e-18 trtol=0.5` | 17.21 | 12.86 | 1,321 |
 | 10 ps limit, `chgtol=1e-18 trtol=0.125` | 17.15 | 12.80 | 1,697 |
