@@ -111,6 +111,8 @@ Commit 0927a8b adds `efmir size` and its tests. Its CI ran the same way, again w
 
 Commit 400ffab gives arbiter_x1 two inverters behind each filter, adds three second simulations (the arbiter's falling arcs under an unequal load split, arbstage_x1's C arcs in a chain's order, and the specify delays against the tt Liberty) and four short runs to arbstage_x1's characterisation. Its CI ran on a clean clone under `taskset -c 0,1`, with the other six cores idle but for one `make second` of about three minutes, and was green in 3,268 s (54 minutes): venv and install 26, test 14, cells 35, built-tests 564, lib 603, second 259, reference 76, block 118, signoff 1,515 and offset 58 s. signoff ended OPEN on the pending rows alone, with faults 5 of 5; its spec took 1,280 s beside logic (159 s) and arcs (421 s), and the faults 233 s. `second` grew by about 140 s: the split bench takes about 94 s and the arbstage_x1 bench about 45 s on two cores.
 
+Commit 9a735c5 sets the charge tolerance and truncation-error factor of the timing runs and adds arbiter_x1's light-load bench to `second`. Its CI ran on a clean clone under `taskset -c 0,1` with the other six cores idle, and was green in 1,670 s (28 minutes): venv 4, install 8, test 4, cells 16, built-tests 286, lib 353, second 209, reference 22, block 63, signoff 676 and offset 29 s. signoff ended OPEN on the pending rows alone, with faults 5 of 5; its spec took 541 s beside logic (60 s) and arcs (96 s), and the faults 134 s. The CI of commit dc27250, run the same way the day before, took 2,974 s, with built-tests 548, lib 598 and signoff 1,337 s. Neither built-tests nor signoff changed between the two, so the machine ran about twice as fast this time, and the cost of the change is taken from the runs on six cores in `runs/time-step.md` instead: `efmir lib` 28% longer, the split bench 33% and the arbstage_x1 bench 46%, and the light-load bench new at about 80 core-seconds. At the speed of that day this estimates the CI at about 3,200 s (53 minutes): lib about 170 s longer and `second` about 60 s.
+
 ## Eight cells
 
 Four cells are still to come: latch_x2 (a latch type like latch_x1), norsr_x1 (an SR latch like nandsr_x1), arbiter_x2 (like arbiter_x1) and rbit_x1 (latch_x1 with trim inputs, taken here at twice latch_x1's characterisation). Each item below is the CI run's figure on two cores, scaled by cell kind.
