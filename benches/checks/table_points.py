@@ -1,4 +1,4 @@
-"""A falling output timed at every slew and load point of a table, for the second simulations."""
+"""Output edges timed against the Liberty tables at their slew and load points, for the second simulations."""
 
 import argparse
 import os
