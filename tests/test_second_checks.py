@@ -591,3 +591,11 @@ def test_light_report_lists_each_miss():
                           ("ff", ("Q", "B", True), "delay", 1, 0.2, 0.2)])
     assert sum(line.startswith("MISS") for line in lines) == 1
     assert "B to Q rise transition" in lines[0] and "-2.70 ps" in lines[0]
+
+
+def test_bench_exit_status_counts_the_misses(capsys):
+    points = light.table_points
+    assert points.finish(["MISS one", "worst two", "MISS three"], "case: {misses} outside") == 1
+    assert points.finish(["worst two"], "case: {misses} outside") == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "case: 0 outside"
+    assert points.OPTIONS == ".option chgtol=1e-18 trtol=0.125"

@@ -22,10 +22,9 @@ from efmir.cells import lookup  # noqa: E402
 import table_points  # noqa: E402
 from efmir.characterise import CharacteriseError, kit_section, session  # noqa: E402
 from efmir.corners import Corner  # noqa: E402
-from table_points import CheckError, edge_lines, printed, ramp, read_edge  # noqa: E402
+from table_points import CheckError, allowance, edge_lines, printed, ramp, read_edge  # noqa: E402
 
 CELL = lookup("arbiter_x1")
-TOLERANCE_PCT, TOLERANCE_PS = 5.0, 2.0
 
 # The largest time step, and the share of the allowance that halving it may
 # move a figure by
@@ -61,11 +60,6 @@ CASES = (
 )
 
 KINDS = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
-
-
-def allowance(table_ns: float) -> float:
-    """5% of the table's figure or 2 ps, whichever is larger, in ns."""
-    return max(TOLERANCE_PCT / 100 * abs(table_ns), TOLERANCE_PS * 1e-3)
 
 
 def within(ours_ns: float, table_ns: float) -> bool:
@@ -202,12 +196,8 @@ def main() -> int:
             print(error, file=sys.stderr)
             return 1
 
-    lines = report(rows)
-    print("\n".join(lines))
-    misses = sum(line.startswith("MISS") for line in lines)
-    print(f"{CELL.full_name} at {1e3 * CELL.loads[0]:g} fF, time step {STEP_PS:g} ps: {len(rows)} figures, "
-          f"{misses} outside 5% or 2 ps")
-    return 1 if misses else 0
+    return table_points.finish(report(rows), f"{CELL.full_name} at {1e3 * CELL.loads[0]:g} fF, time step {STEP_PS:g} ps: "
+                                              f"{len(rows)} figures, {{misses}} outside 5% or 2 ps")
 
 
 if __name__ == "__main__":

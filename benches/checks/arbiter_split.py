@@ -23,11 +23,10 @@ from efmir.cells import lookup  # noqa: E402
 import table_points  # noqa: E402
 from efmir.characterise import CharacteriseError, kit_section, session  # noqa: E402
 from efmir.corners import Corner  # noqa: E402
-from table_points import CheckError, control, points, ramp, read_values  # noqa: E402
+from table_points import CheckError, allowance, control, points, ramp, read_values  # noqa: E402
 
 CELL = lookup("arbiter_x1")
 OTHER_LOADS_PF = (0.0, 0.04)
-TOLERANCE_PCT, TOLERANCE_PS = 5.0, 2.0
 
 # (falling input, its output, the other input, the other output)
 ARCS = (("A", "Q", "B", "QN"), ("B", "QN", "A", "Q"))
@@ -49,8 +48,7 @@ class Point:
 
 
 def within(ours_ns: float, table_ns: float) -> bool:
-    """5% of the table's figure or 2 ps, whichever is larger."""
-    return abs(ours_ns - table_ns) <= max(TOLERANCE_PCT / 100 * abs(table_ns), TOLERANCE_PS * 1e-3)
+    return abs(ours_ns - table_ns) <= allowance(table_ns)
 
 
 def slowest(figures: dict[str, float]) -> float:
@@ -147,11 +145,8 @@ def main() -> int:
             print(error, file=sys.stderr)
             return 1
 
-    lines = report(rows)
-    print("\n".join(lines))
-    misses = sum(line.startswith("MISS") for line in lines)
-    print(f"{CELL.full_name} falling arcs under unequal loads: {len(rows)} figures, {misses} outside 5% or 2 ps")
-    return 1 if misses else 0
+    return table_points.finish(report(rows), f"{CELL.full_name} falling arcs under unequal loads: {len(rows)} figures, "
+                                              "{misses} outside 5% or 2 ps")
 
 
 if __name__ == "__main__":

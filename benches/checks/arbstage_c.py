@@ -24,10 +24,9 @@ from efmir.cells import lookup  # noqa: E402
 import table_points  # noqa: E402
 from efmir.characterise import CharacteriseError, kit_section, session  # noqa: E402
 from efmir.corners import Corner  # noqa: E402
-from table_points import CheckError, control, points, ramp, read_values  # noqa: E402
+from table_points import CheckError, allowance, control, points, ramp, read_values  # noqa: E402
 
 CELL = lookup("arbstage_x1")
-TOLERANCE_PCT, TOLERANCE_PS = 5.0, 2.0
 KINDS = ("cell_fall", "fall_transition")
 
 # (output that falls, C edge, the data input that rises first): C falling
@@ -49,7 +48,7 @@ class Point:
 
 def exceeds(ours_ns: float, table_ns: float) -> bool:
     """Slower than the table by more than 5% of it or 2 ps, whichever is larger."""
-    return ours_ns - table_ns > max(TOLERANCE_PCT / 100 * abs(table_ns), TOLERANCE_PS * 1e-3)
+    return ours_ns - table_ns > allowance(table_ns)
 
 
 def slower(figures: dict[str, float]) -> float:
@@ -146,11 +145,8 @@ def main() -> int:
             print(error, file=sys.stderr)
             return 1
 
-    lines = report(rows)
-    print("\n".join(lines))
-    misses = sum(line.startswith("MISS") for line in lines)
-    print(f"{CELL.full_name} C arcs from a chain's order: {len(rows)} figures, {misses} over the table by more than 5% or 2 ps")
-    return 1 if misses else 0
+    return table_points.finish(report(rows), f"{CELL.full_name} C arcs from a chain's order: {len(rows)} figures, "
+                                              "{misses} over the table by more than 5% or 2 ps")
 
 
 if __name__ == "__main__":

@@ -6,15 +6,18 @@ import re
 from pathlib import Path
 
 from efmir.cells import Cell
-from efmir.characterise import CharacteriseError, check_netlist
+from efmir.characterise import CHARGE_TOLERANCE_C, TRUNCATION_TOLERANCE, CharacteriseError, check_netlist
 from efmir.corners import CornerError, read_corners
 from efmir.reference import ReferenceError, liberty_table
 
 # ngspice takes the print step as its largest time step too. The cells'
 # node charges lie below ngspice's default charge tolerance of 10 fC, so the
-# step shortens on an output edge only with OPTIONS.
+# step shortens on an output edge only with the characteriser's OPTIONS.
 STEP_PS = 10
-OPTIONS = ".option chgtol=1e-18 trtol=0.125"
+OPTIONS = f".option chgtol={CHARGE_TOLERANCE_C:g} trtol={TRUNCATION_TOLERANCE:g}"
+
+# Agreement with a table: 5% of its figure or 2 ps, whichever is larger
+TOLERANCE_PCT, TOLERANCE_PS = 5.0, 2.0
 
 # An output is settled this long after the end of the input ramp
 SETTLE_NS = 2.5
@@ -50,6 +53,20 @@ def inputs(root: Path, cell: Cell, read) -> tuple[Path, list, dict]:
     except (CharacteriseError, CornerError) as error:
         raise CheckError(str(error)) from None
     return netlist, corners, {corner.name: read(root / "build" / "lib" / f"efmir__{corner.name}.lib") for corner in corners}
+
+
+def allowance(table_ns: float) -> float:
+    """How far a figure in ns may lie from the table's."""
+    return max(TOLERANCE_PCT / 100 * abs(table_ns), TOLERANCE_PS * 1e-3)
+
+
+def finish(lines: list[str], summary: str) -> int:
+    """Print a bench's lines and its summary, whose {misses} is the number of MISS lines; the exit
+    status."""
+    misses = sum(line.startswith("MISS") for line in lines)
+    print("\n".join(lines))
+    print(summary.format(misses=misses))
+    return 1 if misses else 0
 
 
 def setup(doc: str, cell: Cell, read) -> tuple[argparse.Namespace, Path, list, dict]:
